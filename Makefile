@@ -1,0 +1,53 @@
+SHELL := /bin/bash
+VENV := .venv
+PYTHON := $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
+export PATH := $(if $(wildcard $(VENV)/bin),$(CURDIR)/$(VENV)/bin:)$(PATH)
+export PYTHONPATH := $(CURDIR)
+CONFIG := signoff/readout.toml
+CAPMATS := capmat_res1 capmat_res2
+GDS := $(CAPMATS:%=build/gds/%.gds)
+NETLISTS := $(CAPMATS:%=build/netlist/%.spice)
+XSCHEM_HOME := $(CURDIR)/build/xschem-home
+
+.PHONY: all venv views gds netlist signoff test pytest pending clean
+
+all: signoff
+
+# The venv holds the dependencies only, so every script imports mosaic from this tree,
+# including the copies that signoff plants faults in.
+venv: $(VENV)/bin/python
+
+$(VENV)/bin/python: pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet $$(python3 design/requirements.py)
+	touch $@
+
+views: gds netlist
+
+gds: $(GDS)
+
+$(GDS) &: design/capmats.py $(wildcard mosaic/*.py) loop/capplan.txt
+	$(PYTHON) design/capmats.py --out build/gds $(CAPMATS)
+
+netlist: $(NETLISTS)
+
+# xschem in batch needs a .xschem folder in HOME, so it gets one of its own.
+build/netlist/%.spice: xschem/%.sch xschem/xschemrc loop/capplan.txt
+	mkdir -p build/netlist $(XSCHEM_HOME)/.xschem
+	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc -o build/netlist -N $*.spice $<
+	$(PYTHON) design/netlist_check.py $@ || { rm -f $@; exit 1; }
+
+signoff: views
+	signoff run $(CONFIG)
+
+pytest: views
+	$(PYTHON) -m pytest -q
+
+test: pytest signoff
+
+pending:
+	@grep -v '^#' signoff/pending | grep -v '^$$'
+
+clean:
+	rm -rf build

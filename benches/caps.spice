@@ -1,0 +1,70 @@
+Resonator capacitor matrices, AC charge into a held summing node
+.param vdd=1.8
+
+* CELLS
+x1 res1_cs1p_t res1_cs1p_b res1_cs1n_t res1_cs1n_b res1_ch1p_t res1_ch1p_b res1_ch1n_t res1_ch1n_b res1_crfp_t res1_crfp_b
++ res1_crfn_t res1_crfn_b res1_cs2p_t res1_cs2p_b res1_cs2n_t res1_cs2n_b res1_ch2p_t res1_ch2p_b res1_ch2n_t res1_ch2n_b res1_vss capmat_res1
+x2 res2_cs1p_t res2_cs1p_b res2_cs1n_t res2_cs1n_b res2_ch1p_t res2_ch1p_b res2_ch1n_t res2_ch1n_b res2_crfp_t res2_crfp_b
++ res2_crfn_t res2_crfn_b res2_cs2p_t res2_cs2p_b res2_cs2n_t res2_cs2n_b res2_ch2p_t res2_ch2p_b res2_ch2n_t res2_ch2n_b res2_vss capmat_res2
+
+* PLATES OF RESONATOR 1
+vres1_cs1p_t res1_cs1p_t 0 dc {vdd/2} ac 0
+vres1_cs1p_b res1_cs1p_b 0 dc {vdd/2} ac 0
+vres1_cs1n_t res1_cs1n_t 0 dc {vdd/2} ac 0
+vres1_cs1n_b res1_cs1n_b 0 dc {vdd/2} ac 0
+vres1_ch1p_t res1_ch1p_t 0 dc {vdd/2} ac 0
+vres1_ch1p_b res1_ch1p_b 0 dc {vdd/2} ac 0
+vres1_ch1n_t res1_ch1n_t 0 dc {vdd/2} ac 0
+vres1_ch1n_b res1_ch1n_b 0 dc {vdd/2} ac 0
+vres1_crfp_t res1_crfp_t 0 dc {vdd/2} ac 0
+vres1_crfp_b res1_crfp_b 0 dc {vdd/2} ac 0
+vres1_crfn_t res1_crfn_t 0 dc {vdd/2} ac 0
+vres1_crfn_b res1_crfn_b 0 dc {vdd/2} ac 0
+vres1_cs2p_t res1_cs2p_t 0 dc {vdd/2} ac 0
+vres1_cs2p_b res1_cs2p_b 0 dc {vdd/2} ac 0
+vres1_cs2n_t res1_cs2n_t 0 dc {vdd/2} ac 0
+vres1_cs2n_b res1_cs2n_b 0 dc {vdd/2} ac 0
+vres1_ch2p_t res1_ch2p_t 0 dc {vdd/2} ac 0
+vres1_ch2p_b res1_ch2p_b 0 dc {vdd/2} ac 0
+vres1_ch2n_t res1_ch2n_t 0 dc {vdd/2} ac 0
+vres1_ch2n_b res1_ch2n_b 0 dc {vdd/2} ac 0
+vres1_vss res1_vss 0 0
+
+* PLATES OF RESONATOR 2
+vres2_cs1p_t res2_cs1p_t 0 dc {vdd/2} ac 0
+vres2_cs1p_b res2_cs1p_b 0 dc {vdd/2} ac 0
+vres2_cs1n_t res2_cs1n_t 0 dc {vdd/2} ac 0
+vres2_cs1n_b res2_cs1n_b 0 dc {vdd/2} ac 0
+vres2_ch1p_t res2_ch1p_t 0 dc {vdd/2} ac 0
+vres2_ch1p_b res2_ch1p_b 0 dc {vdd/2} ac 0
+vres2_ch1n_t res2_ch1n_t 0 dc {vdd/2} ac 0
+vres2_ch1n_b res2_ch1n_b 0 dc {vdd/2} ac 0
+vres2_crfp_t res2_crfp_t 0 dc {vdd/2} ac 0
+vres2_crfp_b res2_crfp_b 0 dc {vdd/2} ac 0
+vres2_crfn_t res2_crfn_t 0 dc {vdd/2} ac 0
+vres2_crfn_b res2_crfn_b 0 dc {vdd/2} ac 0
+vres2_cs2p_t res2_cs2p_t 0 dc {vdd/2} ac 0
+vres2_cs2p_b res2_cs2p_b 0 dc {vdd/2} ac 0
+vres2_cs2n_t res2_cs2n_t 0 dc {vdd/2} ac 0
+vres2_cs2n_b res2_cs2n_b 0 dc {vdd/2} ac 0
+vres2_ch2p_t res2_ch2p_t 0 dc {vdd/2} ac 0
+vres2_ch2p_b res2_ch2p_b 0 dc {vdd/2} ac 0
+vres2_ch2n_t res2_ch2n_t 0 dc {vdd/2} ac 0
+vres2_ch2n_b res2_ch2n_b 0 dc {vdd/2} ac 0
+vres2_vss res2_vss 0 0
+
+* ONE CAPACITOR AT A TIME
+.control
+set num_threads=1
+foreach res 1 2
+  foreach cap cs1p cs1n ch1p ch1n crfp crfn cs2p cs2n ch2p ch2n
+    alter vres{$res}_{$cap}_b acmag=1
+    ac lin 1 1meg 1meg
+    let res{$res}_{$cap}_f = imag(vres{$res}_{$cap}_t#branch) / (2 * pi * real(frequency))
+    print res{$res}_{$cap}_f
+    alter vres{$res}_{$cap}_b acmag=0
+  end
+end
+.endc
+
+.end

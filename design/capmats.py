@@ -1,0 +1,32 @@
+import argparse
+import sys
+from pathlib import Path
+
+from mosaic.capmat import capmat
+from mosaic.geometry import new_layout
+from mosaic.plan import read_plan
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Write the GDS of every capacitor matrix in the plan.")
+    parser.add_argument("--out", default="build/gds")
+    parser.add_argument("--plan", default=None)
+    parser.add_argument("cells", nargs="*")
+    args = parser.parse_args()
+    plan = read_plan(args.plan) if args.plan else read_plan()
+    cells = args.cells or [cell for cell in plan if cell.startswith("capmat_")]
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    for name in cells:
+        if name not in plan:
+            sys.exit(f"{name}: not in the capacitor plan")
+        layout = new_layout()
+        cell, placement = capmat(layout, name, plan[name])
+        cell.write(str(out / f"{name}.gds"))
+        box = cell.dbbox()
+        print(f"{name}: {placement.rows} by {placement.columns} active units, "
+              f"{box.width():.2f} by {box.height():.2f} um")
+
+
+if __name__ == "__main__":
+    main()

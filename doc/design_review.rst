@@ -1,0 +1,49 @@
+Design review
+=============
+
+The project's own record of the review findings on the plan, each with its case, the fix and the test or run that covers it. The findings of the first review (the design-review document that came with the locked specification) are entered here as the parts that they guard are built. Cases of the second review come from reading the plan and the specification. Nothing was simulated for them, because the parts that they concern are not built yet.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 10 30 30
+
+   * - #
+     - case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - A kit MIM given as ``mult`` N simulates as one unit, and the sign-off LVS multiplies by ``m`` only.
+     - blocker
+     - Every capacitor of N units is one kit instance with ``m`` N, written by xschem from MF. The netlist check in ``design/netlist_check.py`` rejects an ``m`` that xschem could not evaluate.
+     - ``tests/test_mim_mult.py`` on the deck ``tests/cases/mim_mult.spice``, and LVS of ``capmat_res1`` and ``capmat_res2``.
+   * - 10
+     - A fault entry whose target row is still open can't be listed.
+     - minor
+     - Each fault lands with the bench that makes its target pass. ``crf_minus_two_ratio`` lands with the ``caps`` bench, and ``crf_minus_two_notch`` waits for the resonator bench.
+     - ``signoff run`` with the faults check, in CI.
+
+The other findings concern the loop study, the OTA, the benches and the doubler, and are entered with them.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - #
+     - case
+     - status
+     - rule for the part
+   * - 1
+     - The ``snr`` bench reads the OTA noise density at 80 kHz, but the sampled circuit folds the OTA's wideband noise into the band. With a time constant of 80 ns the noise bandwidth is 1/(4 tau), about 3.1 MHz, against a Nyquist band of 320 kHz, so white noise folds about 9.8 times in power. An OTA whose unfolded term equals kT/C would take a 78.8 dB figure down to about 71.5 dB.
+     - Not built yet. The case holds for the plan and is listed with the ``snr`` row in ``signoff/pending``.
+     - The ``snr`` bench takes ``.noise`` of the OTA in its closed transfer-phase loop, sums the density over every alias of 80 kHz up to the loop's noise bandwidth, and feeds that sum to the behavioural model. The sum is checked once against a transient with OTA noise.
+   * - 2
+     - No run shows the closed modulator working at the ss and ff corners. Each cell is benched alone, ``snr`` is behavioural, ``power`` reads only current, and ``tran_tone`` runs at tt only. A comparator that resets before the latch regenerates at ff would pass every row.
+     - Not built yet. The case holds for the plan and is listed with the ``tran_tone`` and crossings rows in ``signoff/pending``.
+     - Before a release, ``modulator_tran`` runs outside CI on the final extracted netlist at ss, ff and every crossing of ``make crossings``, each held to the ``tran_tone`` limits.

@@ -1,0 +1,65 @@
+GRID = 0.005
+
+# METAL 1 AND VIA
+M1_1 = 0.14           # width
+M1_2 = 0.14           # spacing
+M1_6 = 0.083          # area, um2
+VIA_1A = 0.15         # exact via size
+VIA_2 = 0.17          # spacing
+VIA_4A = 0.055        # met1 enclosure
+VIA_5A = 0.085        # met1 enclosure on two adjacent edges
+M2_4 = 0.055          # met2 enclosure of via
+M2_5 = 0.085          # met2 enclosure of via on two adjacent edges
+
+# METAL 2 AND VIA2
+M2_1 = 0.14
+M2_2 = 0.14
+M2_6 = 0.0676
+VIA2_1A = 0.2
+VIA2_2 = 0.2
+VIA2_4 = 0.04         # met2 enclosure
+VIA2_5 = 0.085        # met2 enclosure on two adjacent edges
+M3_4 = 0.065          # met3 enclosure of via2
+
+# METAL 3 AND VIA3
+M3_1 = 0.3
+M3_2 = 0.3
+M3_3CD = 0.4          # spacing next to wide met3
+M3_6 = 0.24
+VIA3_1 = 0.2
+VIA3_2 = 0.2
+VIA3_4 = 0.06         # met3 enclosure
+VIA3_5 = 0.09         # met3 enclosure on two adjacent edges
+M4_3 = 0.065          # met4 enclosure of via3
+
+# METAL 4
+M4_1 = 0.3
+M4_2 = 0.3
+M4_4A = 0.24
+M4_5AB = 0.4          # spacing next to wide met4
+
+# MIM CAPACITOR
+CAPM_1 = 1.0          # width
+CAPM_2A = 0.84        # spacing
+CAPM_2B = 1.2         # spacing between bottom plates
+CAPM_2B_A = 1.2       # bottom plate to unrelated met3
+CAPM_3 = 0.14         # met3 enclosure of capm
+CAPM_4 = 0.14         # capm enclosure of via3
+CAPM_5 = 0.14         # capm spacing to via3
+CAPM_8 = 0.1          # capm spacing to via2
+CAPM_11 = 0.5         # capm spacing to met3 not over capm
+
+# Magic's rule for capm.11 measures from capm to any unrelated met3 and is the larger.
+CAPM_11_MAGIC = 1.34
+
+# SUBSTRATE TAP
+DIFFTAP_1 = 0.15      # tap width
+LICON_1 = 0.17        # exact contact size
+LICON_2 = 0.17        # spacing
+LICON_7 = 0.12        # tap enclosure of licon
+PSD_5A = 0.125        # psdm enclosure of tap
+LI_1 = 0.17
+LI_5 = 0.08           # li enclosure of licon
+CT_1 = 0.17           # exact mcon size
+CT_2 = 0.19           # spacing
+CT_4 = 0.06           # met1 enclosure of mcon on two adjacent edges

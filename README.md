@@ -1,0 +1,26 @@
+# abate-mosaic
+
+A readout for a MEMS gyroscope on SKY130. The rate signal, 100 Hz wide on an 80 kHz carrier, is digitised by a fourth-order bandpass switched-capacitor sigma-delta modulator clocked at 640 kHz with a one-bit quantizer, and a cross-coupled voltage doubler biases the proof mass. Every layout is drawn by `mosaic`, our Python library of layout primitives on `klayout.db`, which keeps capacitor ratios exact by building every capacitor from identical MIM units in common centroid. The design follows the thesis "A Fourth Order Sigma-Delta Bandpass Modulator" (Hsu, MIT, 2009).
+
+## Getting started
+
+On a fresh machine of the project's kind (sky130A under `$PDK_ROOT`, with ngspice, xschem, Magic, netgen and KLayout on the path):
+
+    make venv     # Python dependencies in .venv
+    make          # builds every layout and netlist, then runs the sign-off
+    make test     # the project's own tests, then the same build and sign-off
+
+The sign-off is the command `signoff`, a tool the project needs installed on the machine. It runs DRC, LVS, parasitic extraction and the benches on the extracted netlists at every corner. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. Items that are not met yet are listed in `signoff/pending`, which `make pending` prints.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| `mosaic/` | layout primitives: rule values, vias, taps, the common-centroid capacitor matrix |
+| `design/` | generators that write `build/gds/CELL.gds` |
+| `loop/` | the capacitor plan, read by the generators and the schematics |
+| `xschem/` | schematics and symbols, netlisted into `build/netlist/` |
+| `benches/` | ngspice benches and their post scripts |
+| `signoff/` | the locked specification, the sign-off configuration and the open items |
+| `tests/` | pytest, test decks in `tests/cases/`, planted faults in `tests/faults/` |
+| `doc/` | design notes |
