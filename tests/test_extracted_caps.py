@@ -90,3 +90,39 @@ def test_garbled_netlist_fails(tmp_path):
         read_extracted(path)
     with pytest.raises(FileNotFoundError):
         read_extracted(tmp_path / "absent.spice")
+
+
+# SECOND METHOD FOR THE CAPS BENCH
+
+FIGURE = re.compile(r"\bratio([12])_err_pct=([-+0-9.eE]+)")
+
+
+def bench_figures(*options):
+    result = subprocess.run(["signoff", "sim", "signoff/readout.toml", "caps", "--corner", "tt", *options],
+                            cwd=ROOT, capture_output=True, text=True, timeout=600)
+    assert result.returncode == 0, result.stdout + result.stderr
+    found = {int(number): float(value) for number, value in FIGURE.findall(result.stdout)}
+    assert set(found) == {1, 2}, result.stdout
+    return found
+
+
+def hand_error_pct(crf, ch1, cs2, ch2):
+    return 100 * ((crf / ch1) / ((2 - 2 ** 0.5) * ch2 / cs2) - 1)
+
+
+def test_bench_on_the_schematic_gives_the_drawn_ratio():
+    plan = read_plan()
+    found = bench_figures("--schematic")
+    for number in (1, 2):
+        caps = plan[f"capmat_res{number}"]
+        expected = hand_error_pct(caps["crf"], caps["ch1"], caps["cs2"], caps["ch2"])
+        assert found[number] == pytest.approx(expected, abs=1e-3)
+
+
+def test_bench_on_the_layout_agrees_with_the_extracted_netlist(extracted):
+    # The bench prints the half with the larger error, and so does this sum over the netlist
+    caps = read_plan()["capmat_res1"]
+    values = capacitances(extracted, caps)
+    errors = [hand_error_pct(values["crf", half], values["ch1", half], caps["cs2"], caps["ch2"])
+              for half in HALVES]
+    assert bench_figures()[1] == pytest.approx(max(errors, key=abs), abs=2e-3)
