@@ -25,7 +25,7 @@ TRACK = 0.4
 TRACK_PITCH = TRACK + rules.M3_2
 GAP_PLATE = 0.5                          # plate edge to the first bottom-plate track
 GAP_BANDS = 0.5                          # bottom-plate stub end to the first top-plate track
-GAP_NEXT = 1.25                          # keeps top-plate tracks 1.34 um from the next capm
+GAP_NEXT = rules.CAPM_11_MAGIC - rules.CAPM_3 + 0.05   # top-plate tracks to the next row's plate
 
 # BUSES
 BUS = 0.4

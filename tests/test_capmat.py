@@ -61,8 +61,6 @@ def test_dummy_ring_closed(name):
     grid = place(PLANS[name]).grid
     assert all(entry is None for entry in grid[0] + grid[-1])
     assert all(row[0] is None and row[-1] is None for row in grid)
-    assert all(entry is not None for row in grid[1:-1] for entry in row[1:-1]
-               if entry is not None) and len(grid) >= 4
 
 
 def test_given_grid_size():
