@@ -82,6 +82,15 @@ def test_plan_that_cannot_be_centred_fails():
         place({f"c{k}": 1 for k in range(12)})
 
 
+def test_centroid_limit_at_one_grid_step():
+    # Ten capacitors of five units put the farthest odd pair 0.9 steps off, eleven put it 1.1 off
+    inside = place({f"c{k}": 5 for k in range(10)})
+    worst = max(max(abs(d) for d in inside.centroid(f"c{k}", half)) for k in range(10) for half in HALVES)
+    assert worst == pytest.approx(0.9)
+    with pytest.raises(CapmatError, match="cannot centre.*1.10 columns"):
+        place({f"c{k}": 5 for k in range(11)})
+
+
 @pytest.mark.parametrize("rows, columns", [(3, 4), (4, 3), (2, 2), (0, 8), (4, None)])
 def test_bad_grid_size_fails(rows, columns):
     with pytest.raises(CapmatError):

@@ -107,6 +107,7 @@ def bench_figures(*options):
 
 
 def hand_error_pct(crf, ch1, cs2, ch2):
+    # Written out again on purpose: calling the post script's formula would check nothing
     return 100 * ((crf / ch1) / ((2 - 2 ** 0.5) * ch2 / cs2) - 1)
 
 

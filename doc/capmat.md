@@ -7,6 +7,8 @@ Each resonator keeps all its capacitors, both halves, in one matrix of identical
 | `capmat_res1` | 29 | 29 | 17 | 29 | 29 | 12 by 24 | 14 by 26 | 239.6 by 302.8 |
 | `capmat_res2` | 10 | 29 | 17 | 10 | 10 | 8 by 20 | 10 by 22 | 205.6 by 188.7 |
 
+Array and cell sizes are as printed by `design/capmats.py`.
+
 ## Placement
 
 Units are placed in quads of four positions that are symmetric about both axes of the array. The p half of a capacitor takes one diagonal of the quad and the n half the other, so both centroids fall exactly on the centre and the two halves are mirror images about the vertical axis. A capacitor with an odd count has one unit left in each half. These go in a mirrored pair next to the centre, which moves that centroid by less than a grid step. In the two plans above the largest offset is 0.09 steps (ch2 of resonator 1), and `place()` refuses a plan that would put any centroid more than one step off. Quads fill the array from the central rows outwards, and spare positions inside the array are dummies. A ring of dummy units surrounds the array. Dummies have both plates and the substrate tap on VSS.
@@ -15,7 +17,7 @@ Units are placed in quads of four positions that are symmetric about both axes o
 
 Every row of units has a channel below it. Each unit has a met3 stub from its bottom plate down to a met2 track and a met4 stub from its top-plate contact down to a met3 track further from the row. Bottom-plate and top-plate tracks sit in separate bands with a VSS track on each side of the boundary, and the tracks of the p half run to buses on the left edge, those of the n half to mirrored buses on the right edge. Top-plate buses are met4 and nearest the array, bottom-plate buses are met1 and outside the VSS bus. Pins are labelled at the lower end of each bus.
 
-Note that the extracted fringe between a capacitor's own plates is about 2.1 fF per unit, about 2% of a unit. Because every unit and its stubs are drawn alike, it scales with the unit count and moves crf/ch1 by only about -0.01%. Two couplings are not drawn alike. The n half of some capacitors carries 0.5 to 1.8 fF more than the p half, and the top plates of the two halves of one capacitor couple by 10 to 36 fF through adjacent top-plate tracks. These come from `signoff extract signoff/readout.toml capmat_res1 capmat_res2`.
+Note that the extracted fringe between a capacitor's own plates is about 2.1 fF per unit, about 2% of a unit. Because every unit and its stubs are drawn alike, it scales with the unit count and moves crf/ch1 by only about -0.01%. Two couplings are not drawn alike. The n half of some capacitors carries 0.5 to 1.8 fF more than the p half (the `caps` bench at tt, `signoff sim signoff/readout.toml caps --corner tt`), and the top plates of the two halves of one capacitor couple by 10 to 36 fF through adjacent top-plate tracks. The fringe and coupling figures are sums over the netlists written by `signoff extract signoff/readout.toml capmat_res1 capmat_res2`.
 
 ## Results
 
