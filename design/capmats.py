@@ -2,9 +2,9 @@ import argparse
 import sys
 from pathlib import Path
 
-from mosaic.capmat import capmat
+from mosaic.capmat import CapmatError, capmat
 from mosaic.geometry import new_layout
-from mosaic.plan import read_plan
+from mosaic.plan import PlanError, read_plan
 
 
 def main():
@@ -13,7 +13,10 @@ def main():
     parser.add_argument("--plan", default=None)
     parser.add_argument("cells", nargs="*")
     args = parser.parse_args()
-    plan = read_plan(args.plan) if args.plan else read_plan()
+    try:
+        plan = read_plan(args.plan) if args.plan else read_plan()
+    except PlanError as error:
+        sys.exit(f"capmats: {error}")
     cells = args.cells or [cell for cell in plan if cell.startswith("capmat_")]
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
@@ -21,11 +24,14 @@ def main():
         if name not in plan:
             sys.exit(f"{name}: not in the capacitor plan")
         layout = new_layout()
-        cell, placement = capmat(layout, name, plan[name])
+        try:
+            cell, placement = capmat(layout, name, plan[name])
+        except CapmatError as error:
+            sys.exit(f"capmats: {name}: {error}")
         cell.write(str(out / f"{name}.gds"))
         box = cell.dbbox()
         print(f"{name}: {placement.rows} by {placement.columns} active units, "
-              f"{box.width():.2f} by {box.height():.2f} um")
+              f"{box.width():.2f} by {box.height():.2f} um, {box.width() * box.height():.0f} um2")
 
 
 if __name__ == "__main__":

@@ -1,31 +1,40 @@
 import math
+import re
 from dataclasses import dataclass
 
 import klayout.db as kdb
 
 from mosaic import geometry, layers, rules
-from mosaic.geometry import box, centred, pin, via, via_stack
+from mosaic.geometry import box, pin, via, via_stack
 from mosaic.tap import substrate_tap
 from mosaic.plan import NAME
 
 HALVES = ("p", "n")
+SWAP = {"p": "n", "n": "p"}
+CELL_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+
+# LIMITS OF A PLAN
+MAX_UNITS = 1000                         # one half of one capacitor
+MAX_TOTAL = 2000                         # one half of the whole matrix
+MAX_SIDE = 100                           # active rows or columns
 
 # UNIT
 UNIT = 7.0
 PITCH_X = UNIT + 1.5                     # clears capm.2b and Magic's capm.11 between plates
+GAP_CENTRE = PITCH_X - UNIT              # the two centre rows face each other with no channel
 VIA_PITCH = 0.6
 VIAS = 6                                 # via3 cuts on a side of the top-plate contact
 PATCH = (VIAS - 1) * VIA_PITCH + rules.VIA3_1 + 2 * 0.1
 STUB = 0.4
-BOTTOM_STUB_X = 2.0                      # from the capm edge nearer the pins of its half
+BOTTOM_STUB_X = 2.0                      # from the capm edge nearer the buses of its half
 TOP_STUB_X = 5.0
 
 # CHANNEL
 TRACK = 0.4
 TRACK_PITCH = TRACK + rules.M3_2
 GAP_PLATE = 0.5                          # plate edge to the first bottom-plate track
-GAP_BANDS = 0.5                          # bottom-plate stub end to the first top-plate track
-GAP_NEXT = rules.CAPM_11_MAGIC - rules.CAPM_3 + 0.05   # top-plate tracks to the next row's plate
+CLEAR_CAPM = rules.CAPM_11_MAGIC + 0.05  # capm edge to any met3 that is not a plate or stub
+FIRST_TRACK = rules.CAPM_3 + GAP_PLATE + TRACK / 2
 
 # BUSES
 BUS = 0.4
@@ -58,14 +67,30 @@ class Placement:
                 sum(j for _, j in units) / len(units) - centre_j)
 
 
+def whole_number(value):
+    return isinstance(value, int) and not isinstance(value, bool)
+
+
 def check_caps(caps):
     if not isinstance(caps, dict) or not caps:
         raise CapmatError("capacitor plan must be a non-empty dictionary of names to unit counts")
     for name, units in caps.items():
-        if not isinstance(name, str) or not NAME.match(name):
-            raise CapmatError(f"bad capacitor name {name!r}")
-        if isinstance(units, bool) or not isinstance(units, int) or units < 1:
-            raise CapmatError(f"{name}: unit count must be a positive integer, got {units!r}")
+        if not isinstance(name, str) or not NAME.fullmatch(name):
+            raise CapmatError(f"bad capacitor name {name!r}: lower-case letters, digits and '_', "
+                              f"starting with a letter")
+        if not whole_number(units) or not 1 <= units <= MAX_UNITS:
+            raise CapmatError(f"{name}: unit count must be a whole number from 1 to {MAX_UNITS}, got {units!r}")
+    total = sum(caps.values())
+    if total > MAX_TOTAL:
+        raise CapmatError(f"the plan holds {total} units in each half, more than {MAX_TOTAL}")
+
+
+def check_size(rows, columns):
+    for label, value in (("rows", rows), ("columns", columns)):
+        if not whole_number(value):
+            raise CapmatError(f"{label} must be a whole number, got {value!r}")
+        if not 2 <= value <= MAX_SIDE or value % 2:
+            raise CapmatError(f"{label} must be even and from 2 to {MAX_SIDE}, got {value}")
 
 
 def grid_size(slots, rows=None, columns=None):
@@ -73,16 +98,15 @@ def grid_size(slots, rows=None, columns=None):
     if rows is not None or columns is not None:
         if rows is None or columns is None:
             raise CapmatError("give both rows and columns, or neither")
-        if rows < 2 or columns < 2 or rows % 2 or columns % 2:
-            raise CapmatError(f"rows and columns must be even and at least 2, got {rows} by {columns}")
+        check_size(rows, columns)
         if rows * columns < 4 * slots:
             raise CapmatError(f"{rows} by {columns} holds {rows * columns} units, {4 * slots} needed")
         return rows, columns
     best = None
     for rows in range(2, 2 * slots + 1, 2):
         columns = 2 * math.ceil(slots / (rows // 2))
-        # rows are about twice as tall as columns are wide once the channels are added
-        side = max((columns + 2) * PITCH_X, (rows + 2) * 2 * PITCH_X)
+        # rows are about one and a half times as tall as columns are wide once the channels are added
+        side = max((columns + 2) * PITCH_X, (rows + 2) * 1.5 * PITCH_X)
         key = (side, rows * columns)
         if best is None or key < best[0]:
             best = (key, rows, columns)
@@ -95,7 +119,9 @@ def place(caps, rows=None, columns=None):
     Units go in quads of four positions symmetric about both axes: the p half takes one
     diagonal and the n half the other, so each centroid is exact and the halves mirror
     about the vertical axis. An odd count leaves one mirrored pair, placed next to the
-    centre, which moves that centroid by less than one grid step.
+    centre, which moves that centroid by less than one grid step. Every row above the
+    centre holds p units on its left and n units on its right, and every row below it
+    the reverse.
     """
     check_caps(caps)
     odd = sorted((name for name, units in caps.items() if units % 2), key=lambda name: caps[name])
@@ -143,6 +169,111 @@ def ports(caps):
     return [net(name, half, plate) for name in caps for half in HALVES for plate in "TB"] + ["VSS"]
 
 
+def left_half(row_index, n_rows):
+    """The half whose units stand in the left half of a grid row."""
+    return "p" if row_index < n_rows // 2 else "n"
+
+
+@dataclass(frozen=True)
+class Channel:
+    """Tracks of one row, as distances from the capm edge that faces them.
+
+    Bottom-plate tracks (met2) come first, then a VSS track on met2 and met3, then the
+    top-plate tracks (met3) in the same order, and a met3 VSS shield that faces the next
+    row's bottom plates. Dummies land on the VSS track between the bands.
+    """
+    nets: tuple
+
+    def bottom(self, t):
+        return FIRST_TRACK + t * TRACK_PITCH
+
+    @property
+    def boundary(self):
+        return max(FIRST_TRACK + len(self.nets) * TRACK_PITCH, CLEAR_CAPM + TRACK / 2)
+
+    def top(self, t):
+        return self.boundary + (t + 1) * TRACK_PITCH
+
+    @property
+    def shield(self):
+        return self.top(len(self.nets)) if self.nets else None
+
+    @property
+    def height(self):
+        last = self.shield if self.nets else self.boundary
+        return last + TRACK / 2 + CLEAR_CAPM
+
+
+class Frame:
+    """Positions of rows, channels, buses and joins, with x = 0 on the mirror axis."""
+
+    def __init__(self, placement, caps):
+        grid = placement.grid
+        self.n_rows, self.n_columns = len(grid), len(grid[0])
+        centre = self.n_rows // 2
+        self.channels = []
+        for i, row in enumerate(grid):
+            entries = {entry for entry in row[:self.n_columns // 2] if entry is not None}
+            half = left_half(i, self.n_rows)
+            if any(entry[1] != half for entry in entries):
+                raise CapmatError(f"row {i} mixes both halves on its left side")
+            self.channels.append(Channel(tuple(name for name in caps if (name, half) in entries)))
+        heights = [max(self.channels[i].height, self.channels[self.n_rows - 1 - i].height)
+                   for i in range(self.n_rows)]
+
+        # ROWS
+        # Upper rows have their channel above them and lower rows below, so the rows
+        # stand symmetric about y = 0 and every centroid holds in um as in grid steps.
+        self.bottom = [0.0] * self.n_rows
+        self.bottom[centre - 1] = GAP_CENTRE / 2
+        for i in range(centre - 2, -1, -1):
+            self.bottom[i] = self.bottom[i + 1] + UNIT + heights[i + 1]
+        for i in range(centre):
+            self.bottom[self.n_rows - 1 - i] = -self.bottom[i] - UNIT
+        width = (self.n_columns - 1) * PITCH_X + UNIT
+
+        # EDGE FIELD
+        # Left of the array, from the array outwards. The right edge is its mirror image
+        # with the halves exchanged. The half of the lower rows sits inside, so no top-plate
+        # track of either half crosses a top-plate bus of the other.
+        inner, outer = left_half(self.n_rows - 1, self.n_rows), left_half(0, self.n_rows)
+        self.field = ([("T", name, inner) for name in caps] + [("SHIELD",)]
+                      + [("T", name, outer) for name in caps] + [("VSS",)]
+                      + [("B", name, inner) for name in caps] + [("B", name, outer) for name in caps])
+        self.left_x = {key: -(width / 2 + rules.CAPM_3 + GAP_BUS + BUS / 2 + k * BUS_PITCH)
+                       for k, key in enumerate(self.field)}
+
+        # JOINS
+        # Below the lowest row's channel, each net's buses on the two edges are joined.
+        # Both groups of top-plate joins lie between identical VSS shields on met2 and met3.
+        joins = ([("T", name, inner) for name in caps] + [("VSS", 1)]
+                 + [("T", name, outer) for name in caps] + [("VSS", 2)]
+                 + [("B", name, inner) for name in caps] + [("B", name, outer) for name in caps])
+        base = self.track_y(self.n_rows - 1, self.channels[-1].boundary)
+        self.join_y = {key: base - (k + 1) * TRACK_PITCH for k, key in enumerate(joins)}
+        self.floor = min(self.join_y.values()) - TRACK / 2 - GAP_BUS - 2 * PIN_LENGTH
+
+    def right_x(self, key):
+        """Bus of a net on the right edge, which mirrors the other half's bus on the left."""
+        if key[0] in ("T", "B"):
+            key = (key[0], key[1], SWAP[key[2]])
+        return -self.left_x[key]
+
+    def sign(self, i):
+        return 1 if i < self.n_rows // 2 else -1
+
+    def edge(self, i):
+        """The capm edge of row i that faces its channel."""
+        return self.bottom[i] + UNIT if self.sign(i) > 0 else self.bottom[i]
+
+    def track_y(self, i, offset):
+        return self.edge(i) + self.sign(i) * offset
+
+    def column_x(self, j):
+        """Left capm edge of grid column j."""
+        return (j - (self.n_columns - 1) / 2) * PITCH_X - UNIT / 2
+
+
 def unit_cell(layout):
     existing = layout.cell(f"capmat_unit{UNIT:g}")
     if existing is not None:
@@ -153,119 +284,132 @@ def unit_cell(layout):
     first = UNIT / 2 - (VIAS - 1) * VIA_PITCH / 2
     for a in range(VIAS):
         for b in range(VIAS):
-            centred(cell, layers.VIA3, first + a * VIA_PITCH, first + b * VIA_PITCH,
-                    rules.VIA3_1, rules.VIA3_1)
-    centred(cell, layers.MET4, UNIT / 2, UNIT / 2, PATCH, PATCH)
+            geometry.centred(cell, layers.VIA3, first + a * VIA_PITCH, first + b * VIA_PITCH,
+                             rules.VIA3_1, rules.VIA3_1)
+    geometry.centred(cell, layers.MET4, UNIT / 2, UNIT / 2, PATCH, PATCH)
     return cell
+
+
+def check_cell_name(layout, name):
+    if not isinstance(name, str) or not CELL_NAME.fullmatch(name):
+        raise CapmatError(f"bad cell name {name!r}: letters, digits and '_', not starting with a digit")
+    if name == f"capmat_unit{UNIT:g}":
+        raise CapmatError(f"{name} is the name of the unit cell")
+    if layout.cell(name) is not None:
+        raise CapmatError(f"the layout already holds a cell named {name}")
 
 
 def capmat(layout, name, caps, rows=None, columns=None):
     """Draw the matrix as cell `name` of `layout`; returns the cell and its placement."""
+    check_cell_name(layout, name)
     placement = place(caps, rows, columns)
-    grid = placement.grid
-    n_rows, n_columns = len(grid), len(grid[0])
+    frame = Frame(placement, caps)
     cell = layout.create_cell(name)
     unit = unit_cell(layout)
 
-    row_nets = [[(c, h) for c in caps for h in HALVES if (c, h) in row] for row in grid]
-    tracks = max(len(nets) for nets in row_nets) + 1
-    band = (tracks - 1) * TRACK_PITCH + TRACK
-    plate = UNIT + 2 * rules.CAPM_3
-    pitch_y = plate + GAP_PLATE + band + GAP_BANDS + band + GAP_NEXT
-    width = (n_columns - 1) * PITCH_X + UNIT
+    def mirrored(layer, x0, y0, x1, y1):
+        box(cell, layer, x0, y0, x1, y1)
+        box(cell, layer, -x1, y0, -x0, y1)
 
-    def row_y(i):
-        return (n_rows - 1 - i) * pitch_y
+    def mirrored_via(lower, upper, x, y):
+        via(cell, lower, upper, x, y)
+        via(cell, lower, upper, -x, y)
 
-    def bottom_track_y(i, t):
-        return row_y(i) - rules.CAPM_3 - GAP_PLATE - TRACK / 2 - t * TRACK_PITCH
-
-    def top_track_y(i, t):
-        return row_y(i) - rules.CAPM_3 - GAP_PLATE - band - GAP_BANDS - TRACK / 2 - t * TRACK_PITCH
-
-    # BUS POSITIONS
-    # Nearest the array: top-plate buses on met4; then VSS and the bottom-plate buses on met1.
-    # The p half is routed to the left edge and the n half to its mirror image on the right.
-    bus_order = [("T", c) for c in caps] + [("VSS", None)] + [("B", c) for c in caps]
-    left = {key: -rules.CAPM_3 - GAP_BUS - BUS / 2 - k * BUS_PITCH for k, key in enumerate(bus_order)}
-
-    def bus_x(key, half):
-        return left[key] if half == "p" else width - left[key]
+    def vertical(layer, x, y0, y1, width):
+        mirrored(layer, x - width / 2, min(y0, y1), x + width / 2, max(y0, y1))
 
     # UNITS AND STUBS
-    spans = {}
-    for i, row in enumerate(grid):
-        y = row_y(i)
-        bottom_slot = {entry: t for t, entry in enumerate(row_nets[i])}
-        for j, entry in enumerate(row):
-            x = j * PITCH_X
-            mirrored = j >= n_columns // 2
-            if mirrored:
+    # Only the left half is walked; every shape is drawn again mirrored about x = 0.
+    reach = {}
+    for i, row in enumerate(placement.grid):
+        channel, sign, edge = frame.channels[i], frame.sign(i), frame.edge(i)
+        y = frame.bottom[i]
+        for j in range(frame.n_columns // 2):
+            x = frame.column_x(j)
+            for unit_x in (x, -x - UNIT):
                 cell.insert(kdb.CellInstArray(unit.cell_index(),
-                                              kdb.Trans(kdb.Trans.M90, geometry.snap(x + UNIT), geometry.snap(y))))
-                bottom_x, top_x = x + UNIT - BOTTOM_STUB_X, x + UNIT - TOP_STUB_X
-            else:
-                cell.insert(kdb.CellInstArray(unit.cell_index(), kdb.Trans(geometry.snap(x), geometry.snap(y))))
-                bottom_x, top_x = x + BOTTOM_STUB_X, x + TOP_STUB_X
+                                              kdb.Trans(geometry.snap(unit_x), geometry.snap(y))))
+            entry = row[j]
             if entry is None:
-                bottom_t, top_t, key = tracks - 1, 0, ("VSS",)
+                bottom_y = top_y = frame.track_y(i, channel.boundary)
             else:
-                bottom_t, top_t, key = bottom_slot[entry], bottom_slot[entry] + 1, entry
-            bottom_y, top_y = bottom_track_y(i, bottom_t), top_track_y(i, top_t)
-            box(cell, layers.MET3, bottom_x - STUB / 2, bottom_y - TRACK / 2, bottom_x + STUB / 2, y)
-            via(cell, layers.MET2, layers.MET3, bottom_x, bottom_y)
-            box(cell, layers.MET4, top_x - STUB / 2, top_y - TRACK / 2, top_x + STUB / 2, y + UNIT / 2)
-            via(cell, layers.MET3, layers.MET4, top_x, top_y)
-            for plate_kind, t, stub_x in (("B", bottom_t, bottom_x), ("T", top_t, top_x)):
-                span = spans.setdefault((i, plate_kind, t, key), [stub_x, stub_x])
-                span[0], span[1] = min(span[0], stub_x), max(span[1], stub_x)
+                t = channel.nets.index(entry[0])
+                bottom_y, top_y = frame.track_y(i, channel.bottom(t)), frame.track_y(i, channel.top(t))
+                for plate_kind, stub_x in (("B", x + BOTTOM_STUB_X), ("T", x + TOP_STUB_X)):
+                    key = (i, plate_kind, entry[0])
+                    reach[key] = max(reach.get(key, stub_x), stub_x)
+            bottom_x, top_x = x + BOTTOM_STUB_X, x + TOP_STUB_X
+            vertical(layers.MET3, bottom_x, edge, bottom_y + sign * TRACK / 2, STUB)
+            mirrored_via(layers.MET2, layers.MET3, bottom_x, bottom_y)
+            vertical(layers.MET4, top_x, y + UNIT / 2, top_y + sign * TRACK / 2, STUB)
+            mirrored_via(layers.MET3, layers.MET4, top_x, top_y)
 
-    # TRACKS
-    bus_reach = {}
-    for (i, plate_kind, t, key), (low, high) in spans.items():
-        if key == ("VSS",):
-            low, high = bus_x(("VSS", None), "p"), bus_x(("VSS", None), "n")
-        else:
-            name, half = key
-            end = bus_x((plate_kind, name), half)
-            low, high = (end, high) if half == "p" else (low, end)
-        if plate_kind == "B":
-            y, metal = bottom_track_y(i, t), layers.MET2
-        else:
-            y, metal = top_track_y(i, t), layers.MET3
-        box(cell, metal, low - TRACK / 2, y - TRACK / 2, high + TRACK / 2, y + TRACK / 2)
-        if key == ("VSS",):
-            for half in HALVES:
-                x = bus_x(("VSS", None), half)
+    # CHANNEL TRACKS
+    bus_ys = {}
+    vss_tracks = []
+    for i, channel in enumerate(frame.channels):
+        half = left_half(i, frame.n_rows)
+        for t, name in enumerate(channel.nets):
+            for plate_kind, offset, metal in (("B", channel.bottom(t), layers.MET2),
+                                              ("T", channel.top(t), layers.MET3)):
+                y = frame.track_y(i, offset)
+                bus = frame.left_x[(plate_kind, name, half)]
+                end = reach[(i, plate_kind, name)]
+                mirrored(metal, bus - TRACK / 2, y - TRACK / 2, end + TRACK / 2, y + TRACK / 2)
                 if plate_kind == "B":
-                    via(cell, layers.MET1, layers.MET2, x, y)
+                    mirrored_via(layers.MET1, layers.MET2, bus, y)
                 else:
-                    via_stack(cell, layers.MET1, layers.MET3, x, y)
-                bus_reach.setdefault(("VSS", half), []).append(y)
-        else:
-            x = bus_x((plate_kind, name), half)
-            if plate_kind == "B":
-                via(cell, layers.MET1, layers.MET2, x, y)
-            else:
-                via(cell, layers.MET3, layers.MET4, x, y)
-            bus_reach.setdefault((plate_kind, name, half), []).append(y)
+                    mirrored_via(layers.MET3, layers.MET4, bus, y)
+                bus_ys.setdefault((plate_kind, name, half, "left"), []).append(y)
+                bus_ys.setdefault((plate_kind, name, SWAP[half], "right"), []).append(y)
+        vss_tracks.append((frame.track_y(i, channel.boundary), (layers.MET2, layers.MET3)))
+        if channel.nets:
+            vss_tracks.append((frame.track_y(i, channel.shield), (layers.MET3,)))
+    for k in (1, 2):
+        vss_tracks.append((frame.join_y[("VSS", k)], (layers.MET2, layers.MET3)))
 
-    # BUSES AND PINS
-    floor = top_track_y(n_rows - 1, tracks - 1) - TRACK / 2 - GAP_BUS - PIN_LENGTH
-    for key, ys in bus_reach.items():
-        if key[0] == "VSS":
-            x, metal, label = bus_x(("VSS", None), key[1]), layers.MET1, "VSS"
-        else:
-            plate_kind, name, half = key
-            x = bus_x((plate_kind, name), half)
-            metal = layers.MET4 if plate_kind == "T" else layers.MET1
-            label = net(name, half, plate_kind)
-        box(cell, metal, x - BUS / 2, floor, x + BUS / 2, max(ys) + TRACK / 2)
-        pin(cell, metal, label, x - BUS / 2, floor, x + BUS / 2, floor + PIN_LENGTH)
-        if label == "VSS":
-            substrate_tap(cell, x, floor, floor + 2 * PIN_LENGTH)
-    missing = [f"{name}{half}" for name in caps for half in HALVES
-               for plate_kind in "TB" if (plate_kind, name, half) not in bus_reach]
-    if missing:
-        raise CapmatError(f"no track reaches the bus of {', '.join(missing)}")
+    # VSS
+    # Dummies, shields and the substrate tap join the VSS pin only.
+    vss_x, shield_x = frame.left_x[("VSS",)], frame.left_x[("SHIELD",)]
+    for y, metals in vss_tracks:
+        for metal in metals:
+            box(cell, metal, vss_x - TRACK / 2, y - TRACK / 2, -vss_x + TRACK / 2, y + TRACK / 2)
+        via_stack(cell, layers.MET1, layers.MET4, vss_x, y)
+        via_stack(cell, layers.MET1, layers.MET4, -vss_x, y)
+        mirrored_via(layers.MET3, layers.MET4, shield_x, y)
+    top_vss = max(y for y, _ in vss_tracks)
+    shield_bottom = frame.join_y[("VSS", 2)]
+    vertical(layers.MET1, vss_x, frame.floor, top_vss + TRACK / 2, BUS)
+    vertical(layers.MET4, vss_x, frame.floor, top_vss + TRACK / 2, BUS)
+    vertical(layers.MET4, shield_x, shield_bottom - TRACK / 2, top_vss + TRACK / 2, BUS)
+    pin(cell, layers.MET1, "VSS", vss_x - BUS / 2, frame.floor, vss_x + BUS / 2, frame.floor + PIN_LENGTH)
+    for x in (vss_x, -vss_x):
+        substrate_tap(cell, x, frame.floor, frame.floor + 2 * PIN_LENGTH)
+
+    # BUSES, JOINS AND PINS
+    for name in caps:
+        for half in HALVES:
+            for plate_kind in "TB":
+                key = (plate_kind, name, half)
+                join_y = frame.join_y[key]
+                bus_metal, join_metal = ((layers.MET4, layers.MET3) if plate_kind == "T"
+                                         else (layers.MET1, layers.MET2))
+                # Both halves' buses reach the lower of their two joins, so each half has
+                # the same bus length and crosses the same number of the other's joins.
+                lowest = min(frame.join_y[(plate_kind, name, other)] for other in HALVES)
+                ends = [-PIN_LENGTH / 2, PIN_LENGTH / 2]
+                for side, x in (("left", frame.left_x[key]), ("right", frame.right_x(key))):
+                    ys = bus_ys.get((plate_kind, name, half, side))
+                    if not ys:
+                        continue
+                    box(cell, bus_metal, x - BUS / 2, lowest - BUS / 2, x + BUS / 2, max(ys) + TRACK / 2)
+                    if plate_kind == "T":
+                        via(cell, layers.MET3, layers.MET4, x, join_y)
+                    else:
+                        via(cell, layers.MET1, layers.MET2, x, join_y)
+                    ends.append(x)
+                box(cell, join_metal, min(ends) - TRACK / 2, join_y - TRACK / 2,
+                    max(ends) + TRACK / 2, join_y + TRACK / 2)
+                pin(cell, join_metal, net(name, half, plate_kind),
+                    -PIN_LENGTH / 2, join_y - TRACK / 2, PIN_LENGTH / 2, join_y + TRACK / 2)
     return cell, placement

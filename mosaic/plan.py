@@ -2,7 +2,8 @@ import re
 from pathlib import Path
 
 PLAN = Path(__file__).resolve().parent.parent / "loop" / "capplan.txt"
-NAME = re.compile(r"[a-z][a-z0-9_]*$")
+NAME = re.compile(r"[a-z][a-z0-9_]*")
+COUNT = re.compile(r"[0-9]+")
 
 
 class PlanError(ValueError):
@@ -23,9 +24,9 @@ def read_plan(path=PLAN):
         if len(fields) != 3:
             raise PlanError(f"{path}:{number}: expected 'cell capacitor units', got {line!r}")
         cell, capacitor, units = fields
-        if not NAME.match(cell) or not NAME.match(capacitor):
+        if not NAME.fullmatch(cell) or not NAME.fullmatch(capacitor):
             raise PlanError(f"{path}:{number}: bad cell or capacitor name in {line!r}")
-        if not units.isdigit() or int(units) < 1:
+        if not COUNT.fullmatch(units) or int(units) < 1:
             raise PlanError(f"{path}:{number}: units must be a positive integer, got {units!r}")
         caps = plan.setdefault(cell, {})
         if capacitor in caps:

@@ -2,9 +2,11 @@ import subprocess
 import sys
 from pathlib import Path
 
+import klayout.db as kdb
 import pytest
 
-from mosaic.capmat import HALVES, CapmatError, capmat, place, ports
+from mosaic.capmat import (HALVES, MAX_SIDE, MAX_TOTAL, MAX_UNITS, TRACK, UNIT, CapmatError, Frame, capmat, place,
+                           ports)
 from mosaic.geometry import new_layout
 from mosaic.plan import read_plan
 
@@ -69,12 +71,21 @@ def test_given_grid_size():
 
 
 @pytest.mark.parametrize("caps", [
-    {}, [], None, {"a": 0}, {"a": -3}, {"a": 2.5}, {"a": True}, {"a": "4"},
-    {"": 4}, {"A": 4}, {"c s1": 4}, {3: 4},
+    {}, [], None, {"a": 0}, {"a": -3}, {"a": 2.5}, {"a": 4.0}, {"a": True}, {"a": "4"}, {"a": None},
+    {"": 4}, {"A": 4}, {"c s1": 4}, {3: 4}, {"cs1\n": 4}, {"cs1 ": 4}, {" cs1": 4}, {"cs-1": 4},
+    {"c\u00e9": 4}, {"cs\u0661": 4},
 ])
 def test_bad_plan_fails(caps):
     with pytest.raises(CapmatError):
         place(caps)
+
+
+def test_unit_count_bounds():
+    assert len(place({"a": MAX_UNITS, "b": MAX_TOTAL - MAX_UNITS}).units("a", "p")) == MAX_UNITS
+    with pytest.raises(CapmatError, match="from 1 to"):
+        place({"a": MAX_UNITS + 1})
+    with pytest.raises(CapmatError, match="more than"):
+        place({"a": MAX_UNITS, "b": MAX_TOTAL - MAX_UNITS - 1, "c": 2})
 
 
 def test_plan_that_cannot_be_centred_fails():
@@ -91,10 +102,34 @@ def test_centroid_limit_at_one_grid_step():
         place({f"c{k}": 5 for k in range(11)})
 
 
-@pytest.mark.parametrize("rows, columns", [(3, 4), (4, 3), (2, 2), (0, 8), (4, None)])
+@pytest.mark.parametrize("rows, columns", [
+    (3, 4), (4, 3), (2, 2), (0, 8), (4, None), (None, 4), (-4, 4), (4.0, 4), (4, "4"), (True, 4),
+    (MAX_SIDE + 2, 4), (4, MAX_SIDE + 2),
+])
 def test_bad_grid_size_fails(rows, columns):
     with pytest.raises(CapmatError):
         place({"a": 4, "b": 4}, rows=rows, columns=columns)
+
+
+def test_largest_grid_size():
+    placement = place({"a": 4, "b": 4}, rows=MAX_SIDE, columns=2)
+    assert (placement.rows, placement.columns) == (MAX_SIDE, 2)
+
+
+@pytest.mark.parametrize("name", ["", "2caps", "cap mat", "capmat\n", None, 7, f"capmat_unit{UNIT:g}"])
+def test_bad_cell_name_fails(name):
+    with pytest.raises(CapmatError):
+        capmat(new_layout(), name, {"a": 4})
+
+
+def test_cell_name_held_by_the_layout_fails():
+    layout = new_layout()
+    capmat(layout, "capmat_x", {"a": 4})
+    with pytest.raises(CapmatError, match="already holds"):
+        capmat(layout, "capmat_x", {"a": 4})
+    layout.create_cell("capmat_y")
+    with pytest.raises(CapmatError, match="already holds"):
+        capmat(layout, "capmat_y", {"a": 4})
 
 
 def test_layout_has_a_unit_at_every_position_and_every_pin():
@@ -116,3 +151,49 @@ def test_unknown_cell_fails(tmp_path):
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode != 0
     assert "not in the capacitor plan" in result.stderr
+
+
+def test_plan_that_cannot_be_drawn_fails_with_a_message(tmp_path):
+    plan = tmp_path / "plan.txt"
+    plan.write_text("".join(f"capmat_x c{k} 1\n" for k in range(12)))
+    result = subprocess.run([sys.executable, "design/capmats.py", "--plan", str(plan), "--out", str(tmp_path)],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "capmat_x: cannot centre" in result.stderr
+    assert "Traceback" not in result.stderr
+    assert not (tmp_path / "capmat_x.gds").exists()
+
+
+# DRAWN SYMMETRY
+
+@pytest.mark.parametrize("name", sorted(PLANS))
+def test_rows_stand_symmetric_about_the_centre(name):
+    caps = PLANS[name]
+    frame = Frame(place(caps), caps)
+    centres = [bottom + UNIT / 2 for bottom in frame.bottom]
+    assert centres == pytest.approx([-centre for centre in reversed(centres)], abs=1e-9)
+    for capacitor, units in caps.items():
+        for half in HALVES:
+            placed = place(caps).units(capacitor, half)
+            y = sum(centres[i] for i, _ in placed) / len(placed)
+            x = sum(frame.column_x(j) + UNIT / 2 for _, j in placed) / len(placed)
+            if units % 2 == 0:
+                assert (x, y) == pytest.approx((0, 0), abs=1e-9)
+
+
+@pytest.mark.parametrize("name", ["capmat_res1", "capmat_res2", "many_odd"])
+def test_layout_above_the_joins_mirrors_about_the_centre(name):
+    caps = PLANS[name]
+    layout = new_layout()
+    cell, placement = capmat(layout, name, caps)
+    frame = Frame(placement, caps)
+    cut = frame.track_y(frame.n_rows - 1, frame.channels[-1].boundary) - TRACK / 2
+    window = kdb.Region(kdb.Box(-10 ** 7, round(cut / layout.dbu), 10 ** 7, 10 ** 7))
+    compared = 0
+    for index in layout.layer_indexes():
+        if layout.get_info(index).datatype in (5, 16):
+            continue
+        drawn = kdb.Region(cell.begin_shapes_rec(index)) & window
+        compared += drawn.count()
+        assert (drawn ^ drawn.transformed(kdb.Trans.M90)).is_empty(), layout.get_info(index)
+    assert compared > 1000

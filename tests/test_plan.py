@@ -18,6 +18,8 @@ def test_project_plan():
     "capmat_x CS1 4\n",
     "capmat_x cs1 4 extra\n",
     "capmat_x cs1 4\ncapmat_x cs1 5\n",
+    "capmat_x cs1 \u0664\n",
+    "capmat_x c\u00e9 4\n",
     "# nothing but a comment\n",
 ])
 def test_garbled_plan_fails(tmp_path, text):
