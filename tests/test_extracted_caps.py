@@ -1,54 +1,34 @@
+import math
+import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
+from design.capmat_parasitics import UNIT_FF as REPORT_UNIT_FF, figures, read_netlist
+from mosaic import capmat, rules
 from mosaic.capmat import HALVES, net
 from mosaic.plan import read_plan
 
 ROOT = Path(__file__).resolve().parent.parent
 UNIT_FF = 2.0 * (7 + 0.15) ** 2          # kit model at nominal: 2 fF/um2 over the drawn side plus 0.15 um
-SUFFIX = {"": 1e15, "f": 1.0, "p": 1e3, "a": 1e-3, "n": 1e6}
-NUMBER = re.compile(r"^([-+0-9.eE]+)([a-zA-Z]?)$")
-
-
-def value_ff(text):
-    match = NUMBER.match(text)
-    if not match or match.group(2).lower() not in SUFFIX:
-        raise ValueError(f"unreadable capacitance {text!r}")
-    return float(match.group(1)) * SUFFIX[match.group(2).lower()]
-
-
-def read_extracted(path):
-    """MIM unit counts and parasitic capacitance for every unordered net pair of a flat netlist."""
-    units, wiring = {}, {}
-    for line in Path(path).read_text().splitlines():
-        fields = line.split()
-        if not fields or fields[0].startswith("*") or fields[0].startswith("."):
-            continue
-        if fields[0][0] in "Xx" and "sky130_fd_pr__cap_mim_m3_1" in fields:
-            size = dict(field.split("=") for field in fields if "=" in field)
-            if (float(size["w"]), float(size["l"])) != (7.0, 7.0):
-                raise ValueError(f"unexpected MIM size in {line!r}")
-            pair = frozenset(fields[1:3])
-            units[pair] = units.get(pair, 0) + int(size.get("m", 1))
-        elif fields[0][0] in "Cc":
-            pair = frozenset(fields[1:3])
-            wiring[pair] = wiring.get(pair, 0.0) + value_ff(fields[3])
-        else:
-            raise ValueError(f"unexpected line {line!r}")
-    if not units:
-        raise ValueError(f"{path}: no MIM devices")
-    return units, wiring
+CELLS = ("capmat_res1", "capmat_res2")
 
 
 @pytest.fixture(scope="module")
-def extracted():
-    result = subprocess.run(["signoff", "extract", "signoff/readout.toml", "capmat_res1"],
+def extraction():
+    result = subprocess.run(["signoff", "extract", "signoff/readout.toml", *CELLS],
                             cwd=ROOT, capture_output=True, text=True, timeout=600)
     assert result.returncode == 0, result.stdout + result.stderr
-    return read_extracted(ROOT / "build/extracted/capmat_res1.spice")
+    return {cell: ROOT / f"build/extracted/{cell}.spice" for cell in CELLS}
+
+
+@pytest.fixture(scope="module")
+def extracted(extraction):
+    netlist = read_netlist(extraction["capmat_res1"])
+    return netlist.units, netlist.wiring
 
 
 def capacitances(extracted, caps):
@@ -84,12 +64,98 @@ def test_garbled_netlist_fails(tmp_path):
     path = tmp_path / "bad.spice"
     path.write_text("X0 A B sky130_fd_pr__cap_mim_m3_1 l=7 w=7\nCw0 A B 1.2q\n")
     with pytest.raises(ValueError):
-        read_extracted(path)
+        read_netlist(path)
     path.write_text("* no devices\nCw0 A B 1e-15\n")
     with pytest.raises(ValueError):
-        read_extracted(path)
+        read_netlist(path)
     with pytest.raises(FileNotFoundError):
-        read_extracted(tmp_path / "absent.spice")
+        read_netlist(tmp_path / "absent.spice")
+
+
+# PARASITICS OF THE LIVE LAYOUT
+
+def test_parasitics_stay_within_the_resonator_bounds(extraction):
+    failed, printed = [], []
+    for cell, path in extraction.items():
+        result = subprocess.run([sys.executable, "design/capmat_parasitics.py", str(path),
+                                 "--max-asymmetry-pct", "2", "--max-bottom-into-top-ff", "1",
+                                 "--max-other-half-ff", "2"],
+                                cwd=ROOT, capture_output=True, text=True, timeout=60)
+        printed.append(result.stdout + result.stderr)
+        if result.returncode != 0:
+            failed.append(cell)
+    assert not failed, f"{', '.join(failed)} out of bounds\n" + "\n".join(printed)
+
+
+# HAND CALCULATION OF THE OWN-PLATE FRINGE
+
+def magic_coefficient(kind, *layers):
+    """An aF figure of the extract section of the kit's Magic technology file."""
+    text = (Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/magic/sky130A.tech").read_text()
+    pattern = r"^\s*" + kind + r"\s+" + r"\s+".join(layers) + r"\s+([0-9.]+)\s*$"
+    found = re.findall(pattern, text, re.M)
+    assert len(found) == 3, f"{kind} {' '.join(layers)}: {found}"
+    # The nominal variant comes first, before the high and low capacitance variants
+    return float(found[0])
+
+
+def test_own_fringe_against_a_hand_calculation(extracted):
+    # Each unit's met4 contact patch and the stub's run over the plate face the met3 bottom
+    # plate, with fringe from their edges and from the rim edge under the stub. The sum counts
+    # the full fringe of every edge, and the extraction reads about 7% below it.
+    overlap = magic_coefficient("defaultoverlap", "allm4", "metal4", "allm3", "metal3")
+    fringe_down = magic_coefficient("defaultsideoverlap", "allm4", "metal4", "allm3", "metal3")
+    fringe_up = magic_coefficient("defaultsideoverlap", "allm3", "metal3", "allm4", "metal4")
+    run = capmat.UNIT / 2 + rules.CAPM_3 - capmat.PATCH / 2
+    hand_af = (overlap * (capmat.PATCH ** 2 + capmat.STUB * run)
+               + fringe_down * (4 * capmat.PATCH - capmat.STUB + 2 * run)
+               + fringe_up * capmat.STUB)
+    assert hand_af == pytest.approx(2258, abs=5)
+    units, wiring = extracted
+    caps = read_plan()["capmat_res1"]
+    for name, count in caps.items():
+        for half in HALVES:
+            per_unit_af = 1000 * wiring[frozenset((net(name, half, "T"), net(name, half, "B")))] / count
+            assert 0.85 * hand_af <= per_unit_af <= hand_af, f"{name}{half}: {per_unit_af:.0f} aF a unit"
+
+
+# SECOND METHOD FOR THE PARASITIC REPORT
+
+def test_report_against_an_ac_simulation(extraction, tmp_path):
+    # ngspice drives one top plate of the extracted matrix and reads the charge that reaches
+    # VSS, the other half's top plate and the bottom plate that the report names.
+    path = extraction["capmat_res2"]
+    netlist = read_netlist(path)
+    found = figures(netlist, REPORT_UNIT_FF)["CH1", "p"]
+    bottom = found.largest_bottom_into_top[0]
+    targets = {"vss": "VSS", "other": "CH1N_T", "bottom": bottom}
+    sources = "\n".join(f"v{k} {port} 0 dc 0 ac 0" for k, port in enumerate(netlist.ports))
+    index = {port: k for k, port in enumerate(netlist.ports)}
+    lines = "\n".join(f"let c_{label} = imag(v{index[port]}#branch) / (2 * pi * real(frequency))\nprint c_{label}"
+                      for label, port in targets.items())
+    deck = tmp_path / "charge.spice"
+    deck.write_text(f"""AC charge from CH1P_T of the extracted capmat_res2
+.lib "{os.environ['PDK_ROOT']}/sky130A/libs.tech/ngspice/sky130.lib.spice" tt
+.include "{path}"
+x1 {' '.join(netlist.ports)} {netlist.cell}
+{sources}
+.control
+set num_threads=1
+alter v{index['CH1P_T']} acmag=1
+ac lin 1 1meg 1meg
+{lines}
+.endc
+.end
+""")
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stdout + result.stderr
+    printed = dict(re.findall(r"^c_(\w+)\s*=\s*(\S+)$", result.stdout, re.M))
+    assert set(printed) == set(targets), result.stdout
+    simulated = {label: 1e15 * abs(float(value)) for label, value in printed.items()}
+    assert simulated["vss"] == pytest.approx(found.top_vss_ff, rel=2e-3)
+    assert simulated["other"] == pytest.approx(found.top_other_half_ff, rel=2e-3)
+    assert simulated["bottom"] == pytest.approx(found.largest_bottom_into_top[1], rel=2e-3)
+    assert all(math.isfinite(value) and value > 0 for value in simulated.values())
 
 
 # SECOND METHOD FOR THE CAPS BENCH
