@@ -1,7 +1,7 @@
 SHELL := /bin/bash
 VENV := .venv
-PYTHON := $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
-export PATH := $(if $(wildcard $(VENV)/bin),$(CURDIR)/$(VENV)/bin:)$(PATH)
+PYTHON := $(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PYTHONPATH := $(CURDIR)
 CONFIG := signoff/readout.toml
 CAPMATS := capmat_res1 capmat_res2
@@ -9,17 +9,23 @@ GDS := $(CAPMATS:%=build/gds/%.gds)
 NETLISTS := $(CAPMATS:%=build/netlist/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-.PHONY: all venv views gds netlist signoff test pytest pending clean
+.PHONY: all venv views gds netlist signoff parasitics test pytest pending clean
 
 all: signoff
 
 # The venv holds the dependencies only, so every script imports mosaic from this tree,
 # including the copies that signoff plants faults in.
-venv: $(VENV)/bin/python
+venv: $(VENV)/installed
 
-$(VENV)/bin/python: pyproject.toml
+# The views need only a venv that exists. A copy of the tree for a fault therefore uses
+# the venv as it was copied and never reinstalls it.
+$(VENV)/bin/python:
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet $$(python3 design/requirements.py)
+	touch $(VENV)/installed
+
+$(VENV)/installed: pyproject.toml | $(VENV)/bin/python
 	$(VENV)/bin/pip install --quiet $$(python3 design/requirements.py)
 	touch $@
 
@@ -27,21 +33,25 @@ views: gds netlist
 
 gds: $(GDS)
 
-$(GDS) &: design/capmats.py $(wildcard mosaic/*.py) loop/capplan.txt
+$(GDS) &: design/capmats.py $(wildcard mosaic/*.py) loop/capplan.txt | $(VENV)/bin/python
 	$(PYTHON) design/capmats.py --out build/gds $(CAPMATS)
 
 netlist: $(NETLISTS)
 
 # xschem in batch needs a .xschem folder in HOME, so it gets one of its own.
-build/netlist/%.spice: xschem/%.sch xschem/xschemrc loop/capplan.txt
+build/netlist/%.spice: xschem/%.sch xschem/xschemrc loop/capplan.txt | $(VENV)/bin/python
 	mkdir -p build/netlist $(XSCHEM_HOME)/.xschem
 	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc -o build/netlist -N $*.spice $<
 	$(PYTHON) design/netlist_check.py $@ || { rm -f $@; exit 1; }
 
-signoff: views
+signoff: venv views
 	signoff run $(CONFIG)
 
-pytest: views
+parasitics: venv views
+	signoff extract $(CONFIG) $(CAPMATS)
+	for cell in $(CAPMATS); do $(PYTHON) design/capmat_parasitics.py build/extracted/$$cell.spice || exit 1; done
+
+pytest: venv views
 	$(PYTHON) -m pytest -q
 
 test: pytest signoff

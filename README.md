@@ -6,9 +6,10 @@ A readout for a MEMS gyroscope on SKY130. The rate signal, 100 Hz wide on an 80 
 
 On a fresh machine of the project's kind (sky130A under `$PDK_ROOT`, with ngspice, xschem, Magic, netgen and KLayout on the path):
 
-    make venv     # Python dependencies in .venv
     make          # builds every layout and netlist, then runs the sign-off
     make test     # the project's own tests, then the same build and sign-off
+
+Each of them first makes the Python environment in `.venv` when it is missing.
 
 The sign-off is the command `signoff`, a tool the project needs installed on the machine. It runs DRC, LVS, parasitic extraction and the benches on the extracted netlists at every corner. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. Items that are not met yet are listed in `signoff/pending`, which `make pending` prints.
 
@@ -17,7 +18,7 @@ The sign-off is the command `signoff`, a tool the project needs installed on the
 | folder | contents |
 |---|---|
 | `mosaic/` | layout primitives: rule values, vias, taps, the common-centroid capacitor matrix |
-| `design/` | generators that write `build/gds/CELL.gds` |
+| `design/` | generators that write `build/gds/CELL.gds`, and the parasitic report of an extracted matrix (`make parasitics`) |
 | `loop/` | the capacitor plan, read by the generators and the schematics |
 | `xschem/` | schematics and symbols, netlisted into `build/netlist/` |
 | `benches/` | ngspice benches and their post scripts |
