@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 from typing import NamedTuple
 
-from mosaic.capmat import HALVES, net
+from mosaic.capmat import HALVES, SWAP, net
 
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 MIM_SIZE = (7.0, 7.0)
@@ -179,14 +179,14 @@ def figures(netlist, unit_ff):
     bottoms = {net(name, half, "B") for name in names for half in HALVES}
     found = {}
     for name in names:
-        for half, other in zip(HALVES, reversed(HALVES)):
+        for half in HALVES:
             top, bottom = net(name, half, "T"), net(name, half, "B")
             coupled = couplings(netlist, top)
             found[name, half] = Half(
                 units=counts[name, half],
                 own_ff=counts[name, half] * unit_ff + coupled.get(bottom, 0.0),
                 top_vss_ff=coupled.get("VSS", 0.0),
-                top_other_half_ff=coupled.get(net(name, other, "T"), 0.0),
+                top_other_half_ff=coupled.get(net(name, SWAP[half], "T"), 0.0),
                 largest_into_top=largest(coupled, set(coupled) - {bottom, "VSS"}),
                 largest_bottom_into_top=largest(coupled, bottoms - {bottom}))
     return found
@@ -253,7 +253,7 @@ def broken_bounds(found, asymmetry, args):
     broken = []
     for (name, half), figure in found.items():
         label = f"{name.lower()} {half}"
-        other = found[name, "n" if half == "p" else "p"]
+        other = found[name, SWAP[half]]
         if (args.max_asymmetry_pct is not None and asymmetry[name] > args.max_asymmetry_pct
                 and figure.top_vss_ff > other.top_vss_ff):
             broken.append(f"{label}: top plate to VSS {figure.top_vss_ff:.3f} fF against {other.top_vss_ff:.3f} fF "

@@ -169,12 +169,13 @@ def test_plan_that_cannot_be_drawn_fails_with_a_message(tmp_path):
 @pytest.mark.parametrize("name", sorted(PLANS))
 def test_rows_stand_symmetric_about_the_centre(name):
     caps = PLANS[name]
-    frame = Frame(place(caps), caps)
+    placement = place(caps)
+    frame = Frame(placement, caps)
     centres = [bottom + UNIT / 2 for bottom in frame.bottom]
     assert centres == pytest.approx([-centre for centre in reversed(centres)], abs=1e-9)
     for capacitor, units in caps.items():
         for half in HALVES:
-            placed = place(caps).units(capacitor, half)
+            placed = placement.units(capacitor, half)
             y = sum(centres[i] for i, _ in placed) / len(placed)
             x = sum(frame.column_x(j) + UNIT / 2 for _, j in placed) / len(placed)
             if units % 2 == 0:
