@@ -6,12 +6,12 @@ import klayout.db as kdb
 
 from mosaic import geometry, layers, rules
 from mosaic.geometry import box, pin, via, via_stack
+from mosaic.inputs import cell_name_problem, whole_number
 from mosaic.tap import substrate_tap
 from mosaic.plan import NAME
 
 HALVES = ("p", "n")
 SWAP = {"p": "n", "n": "p"}
-CELL_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 
 # LIMITS OF A PLAN
 MAX_UNITS = 1000                         # one half of one capacitor
@@ -65,10 +65,6 @@ class Placement:
         centre_j = (len(self.grid[0]) - 1) / 2
         return (sum(i for i, _ in units) / len(units) - centre_i,
                 sum(j for _, j in units) / len(units) - centre_j)
-
-
-def whole_number(value):
-    return isinstance(value, int) and not isinstance(value, bool)
 
 
 def check_caps(caps):
@@ -291,12 +287,11 @@ def unit_cell(layout):
 
 
 def check_cell_name(layout, name):
-    if not isinstance(name, str) or not CELL_NAME.fullmatch(name):
-        raise CapmatError(f"bad cell name {name!r}: letters, digits and '_', not starting with a digit")
+    problem = cell_name_problem(layout, name)
+    if problem:
+        raise CapmatError(problem)
     if name == f"capmat_unit{UNIT:g}":
         raise CapmatError(f"{name} is the name of the unit cell")
-    if layout.cell(name) is not None:
-        raise CapmatError(f"the layout already holds a cell named {name}")
 
 
 def capmat(layout, name, caps, rows=None, columns=None):

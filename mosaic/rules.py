@@ -58,8 +58,31 @@ LICON_1 = 0.17        # exact contact size
 LICON_2 = 0.17        # spacing
 LICON_7 = 0.12        # tap enclosure of licon
 PSD_5A = 0.125        # psdm enclosure of tap
-LI_1 = 0.17
+LI_1 = 0.17           # width
+LI_3 = 0.17           # spacing
 LI_5 = 0.08           # li enclosure of licon
 CT_1 = 0.17           # exact mcon size
 CT_2 = 0.19           # spacing
 CT_4 = 0.06           # met1 enclosure of mcon on two adjacent edges
+
+# DIFFUSION AND WELL
+DIFFTAP_2 = 0.42      # transistor width
+DIFFTAP_8 = 0.18      # nwell enclosure of p diff
+DIFFTAP_10 = 0.18     # nwell enclosure of n tap
+NSD_5A = 0.125        # nsdm enclosure of n diff and n tap
+
+# POLY
+POLY_1A = 0.15        # width, and the shortest gate
+POLY_2 = 0.21
+POLY_7 = 0.25         # diff extension past a gate
+POLY_8 = 0.13         # poly extension past diff
+
+# CONTACTS ON DIFFUSION AND POLY
+LICON_5C = 0.06       # diff enclosure of licon in one direction
+LICON_8 = 0.05        # poly enclosure of licon
+LICON_8A = 0.08       # poly enclosure of licon in one direction
+LICON_9 = 0.11        # poly licon to psdm; adds psd.5a towards p diff
+LICON_11 = 0.055      # diff licon to gate
+LICON_14 = 0.19       # poly licon to diff
+LICON_15 = 0.1        # npc enclosure of poly licon
+M1_4 = 0.03           # met1 enclosure of mcon

@@ -1,0 +1,334 @@
+import math
+from dataclasses import dataclass
+
+from mosaic import layers, rules
+from mosaic.geometry import box, centred, pin, via
+from mosaic.inputs import cell_name_problem, whole_number
+
+DEVICES = {"nfet_01v8": "n", "pfet_01v8": "p"}
+
+# LIMITS
+SIZE_GRID = 0.01                         # W and L, so every finger is symmetric on the kit grid
+MAX_W = 100.0                            # widest and longest bin of the kit's models
+MAX_L = 100.0
+MAX_FINGERS = 400
+MAX_DUMMIES = 4
+
+# FINGER PITCH
+STRIP = max(rules.LICON_1 + 2 * rules.LICON_11, rules.POLY_7)   # narrowest contacted strip
+PAD = 0.32                                   # met1 and met2 pad of a via1
+GATE_PITCH = max(rules.LICON_1 + 2 * rules.LICON_8 + rules.POLY_2, PAD + rules.M1_2)
+
+# VERTICAL STACK
+LICON_PITCH = rules.LICON_1 + rules.LICON_2
+MCON_PITCH = rules.CT_1 + rules.CT_2
+STRIP_METAL = rules.CT_1 + 2 * rules.CT_4
+GATE_LI = (rules.LICON_1 + 0.08, rules.LICON_1 + 2 * rules.LI_5)   # li.5 holds in y
+GATE_POLY_Y = rules.LICON_1 + 2 * rules.LICON_8A
+TRACK = 0.5
+TRACK_GAP = 0.3
+RAIL = 0.4
+TAP = rules.LICON_1 + 2 * rules.LICON_7
+STRAP_GAP = 0.6                              # diff edge to the body strap
+TRACK_END = 0.2                              # track past the diff edge
+
+
+class MosError(ValueError):
+    pass
+
+
+def on_grid(value, grid):
+    return abs(value / grid - round(value / grid)) < 1e-6
+
+
+def snap_up(value, grid=rules.GRID):
+    return math.ceil(round(value / grid, 6)) * grid
+
+
+def check_device(device, w, l):
+    if device not in DEVICES:
+        raise MosError(f"unknown device {device!r}: one of {', '.join(DEVICES)}")
+    for label, value, least, most, rule in (("W", w, rules.DIFFTAP_2, MAX_W, "difftap.2"),
+                                            ("L", l, rules.POLY_1A, MAX_L, "poly.1a")):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise MosError(f"{label} must be a number of um, got {value!r}")
+        if value < least - 1e-9:
+            raise MosError(f"{label} = {value} um is below the kit's minimum of {least} um ({rule})")
+        if value > most + 1e-9:
+            raise MosError(f"{label} = {value} um is above the {most} um that the kit's models cover")
+        if not on_grid(value, SIZE_GRID):
+            raise MosError(f"{label} = {value} um is not a multiple of {SIZE_GRID} um")
+
+
+def check_count(label, value, least=1, most=MAX_FINGERS):
+    if not whole_number(value):
+        raise MosError(f"{label} must be a whole number, got {value!r}")
+    if not least <= value <= most:
+        raise MosError(f"{label} must be from {least} to {most}, got {value}")
+
+
+def check_cell_name(layout, name):
+    problem = cell_name_problem(layout, name)
+    if problem:
+        raise MosError(problem)
+
+
+# FINGER ORDER
+
+def interleave(counts):
+    """Unit order, the same read from either end, and the branch split over the two ends.
+
+    A branch with an odd count keeps one unit at the centre. A second odd branch has its odd
+    unit split in two halves, one at each end of the row. More odd branches than two can have
+    no order in one row with every centroid at the centre.
+    """
+    odd = sorted((i for i, count in enumerate(counts) if count % 2), key=lambda i: (counts[i], i))
+    if len(odd) > 2:
+        raise MosError(f"{len(odd)} branches have odd unit counts; one row can centre at most two, "
+                       f"so double the counts and halve the unit")
+    half = [count // 2 for count in counts]
+    total = sum(half)
+    placed = [0] * len(counts)
+    left = []
+    for position in range(total):
+        lag = [half[i] * (position + 1) / total - placed[i] for i in range(len(counts))]
+        best = max(range(len(counts)), key=lambda i: (lag[i], -i))
+        placed[best] += 1
+        left.append(best)
+    centre = [odd[0]] if odd else []
+    ends = odd[1] if len(odd) == 2 else None
+    return tuple(left + centre + left[::-1]), ends
+
+
+def finger_order(labels, counts, fingers, dummies):
+    """Label of every finger left to right, None for a dummy."""
+    units, ends = interleave(counts)
+    order = [labels[i] for i in units for _ in range(fingers)]
+    if ends is not None:
+        order = [labels[ends]] * (fingers // 2) + order + [labels[ends]] * (fingers // 2)
+    return tuple([None] * dummies + order + [None] * dummies)
+
+
+def connect(order, source, drains, gates, body):
+    """Net of every diffusion strip and every gate of a row.
+
+    Strips alternate between source and drain, so a drain strip between two fingers must belong
+    to one device. Dummy strips take the net of the nearest strip of a device.
+    """
+    real = [i for i, label in enumerate(order) if label is not None]
+    if not real:
+        raise MosError("the row holds no device")
+    first, last = real[0], real[-1]
+    if any(order[i] is None for i in range(first, last + 1)):
+        raise MosError("dummies may stand only at the ends of the row")
+    for offset in (0, 1):
+        strips = [None] * (len(order) + 1)
+        fits = True
+        for k in range(first, last + 2):
+            if (k + offset) % 2 == 0:
+                strips[k] = source
+                continue
+            owners = {order[i] for i in (k - 1, k) if first <= i <= last}
+            if len(owners) != 1:
+                fits = False
+                break
+            strips[k] = drains[owners.pop()]
+        if fits:
+            break
+    else:
+        raise MosError("no source and drain assignment puts one device on every drain strip")
+    for k in range(first):
+        strips[k] = strips[first]
+    for k in range(last + 2, len(strips)):
+        strips[k] = strips[last + 1]
+    gate_nets = tuple(body if label is None else gates[label] for label in order)
+    return tuple(strips), gate_nets
+
+
+@dataclass(frozen=True)
+class Row:
+    device: str
+    w: float
+    l: float
+    pitch: float
+    order: tuple                             # label of every finger, None for a dummy
+    strips: tuple                            # net of every diffusion strip, left to right
+    gates: tuple                             # net of every gate
+    source: str
+    body: str
+
+    def fingers(self, label):
+        return [i for i, entry in enumerate(self.order) if entry == label]
+
+    def centroid(self, label):
+        """Offset of a device's centroid from the row centre, in fingers."""
+        fingers = self.fingers(label)
+        if not fingers:
+            raise MosError(f"no finger of {label!r} in the row")
+        return sum(fingers) / len(fingers) - (len(self.order) - 1) / 2
+
+
+def pitch_for(l):
+    return round(max(l + snap_up(STRIP, SIZE_GRID), snap_up(GATE_PITCH, SIZE_GRID)), 6)
+
+
+# DRAWING
+
+def cuts(cell, layer, start, end, across, size, pitch, enclosure, vertical):
+    """Cuts of one size from start to end along one axis, each at least enclosure inside the span.
+
+    Returns the centres of the first and the last cut.
+    """
+    count = math.floor(round((end - start - 2 * enclosure - size) / pitch, 6)) + 1
+    if count < 1:
+        raise MosError(f"{end - start:.3f} um holds no {layer} cut")
+    first = snap_up((start + end) / 2 - (count - 1) * pitch / 2)
+    for k in range(count):
+        position = first + k * pitch
+        if vertical:
+            centred(cell, layer, across, position, size, size)
+        else:
+            centred(cell, layer, position, across, size, size)
+    return first, first + (count - 1) * pitch
+
+
+def body_tap(cell, kind, x0, x1, y):
+    """A horizontal tap of the body's type from x0 to x1 centred on y, with a met1 rail."""
+    implant = layers.NSDM if kind == "p" else layers.PSDM
+    box(cell, layers.TAP, x0, y - TAP / 2, x1, y + TAP / 2)
+    box(cell, implant, x0 - rules.NSD_5A, y - TAP / 2 - rules.NSD_5A,
+        x1 + rules.NSD_5A, y + TAP / 2 + rules.NSD_5A)
+    cuts(cell, layers.LICON, x0, x1, y, rules.LICON_1, LICON_PITCH, rules.LICON_7, vertical=False)
+    box(cell, layers.LI, x0 + rules.LICON_7 - rules.LI_5, y - rules.LI_1 / 2,
+        x1 - rules.LICON_7 + rules.LI_5, y + rules.LI_1 / 2)
+    cuts(cell, layers.MCON, x0, x1, y, rules.CT_1, MCON_PITCH, rules.LICON_7, vertical=False)
+    box(cell, layers.MET1, x0, y - RAIL / 2, x1, y + RAIL / 2)
+
+
+def draw_row(layout, name, row, top_tracks, bottom_tracks):
+    """Draw a row of fingers with its source and drain tracks above and its gate tracks below."""
+    kind = DEVICES[row.device]
+    cell = layout.create_cell(name)
+    w, l, p = row.w, row.l, row.pitch
+    strip = round(p - l, 6)
+    n = len(row.order)
+    x_left, x_right = -strip / 2, n * p + strip / 2
+
+    # DIFFUSION AND GATES
+    box(cell, layers.DIFF, x_left, 0, x_right, w)
+    implant = layers.PSDM if kind == "p" else layers.NSDM
+    box(cell, implant, x_left - rules.NSD_5A, -rules.NSD_5A, x_right + rules.NSD_5A, w + rules.NSD_5A)
+    li_half = GATE_LI[1] / 2
+    strip_li_bottom = rules.LICON_5C - rules.LI_5
+    gate_y = -snap_up(max(rules.LICON_14 + rules.LICON_1 / 2,
+                          rules.LICON_9 + rules.PSD_5A + rules.LICON_1 / 2,
+                          rules.LI_3 + li_half - strip_li_bottom,
+                          rules.M1_2 + PAD / 2))
+    pad_x = max(l, rules.LICON_1 + 2 * rules.LICON_8)
+    for i in range(n):
+        x = (i + 0.5) * p
+        box(cell, layers.POLY, x - l / 2, gate_y - GATE_POLY_Y / 2, x + l / 2, w + rules.POLY_8)
+        centred(cell, layers.POLY, x, gate_y, pad_x, GATE_POLY_Y)
+        centred(cell, layers.LICON, x, gate_y, rules.LICON_1, rules.LICON_1)
+        centred(cell, layers.LI, x, gate_y, *GATE_LI)
+        centred(cell, layers.MCON, x, gate_y, rules.CT_1, rules.CT_1)
+    npc_half = rules.LICON_1 / 2 + rules.LICON_15
+    box(cell, layers.NPC, 0.5 * p - npc_half, gate_y - npc_half, (n - 0.5) * p + npc_half, gate_y + npc_half)
+
+    # TRACKS
+    def track_y(k, top):
+        step = k * (TRACK + TRACK_GAP) + TRACK_GAP + TRACK / 2
+        return w + step if top else gate_y - PAD / 2 - step
+    top_y = {net: track_y(k, True) for k, net in enumerate(top_tracks)}
+    bottom_y = {net: track_y(k, False) for k, net in enumerate(bottom_tracks)}
+    rail_top = track_y(len(top_tracks) - 1, True) + TRACK / 2 + TRACK_GAP + RAIL / 2
+    rail_bottom = (track_y(len(bottom_tracks) - 1, False) if bottom_tracks else gate_y - PAD / 2) \
+        - TRACK / 2 - TRACK_GAP - RAIL / 2
+    for net, y in list(top_y.items()) + list(bottom_y.items()):
+        pin(cell, layers.MET2, net, x_left - TRACK_END, y - TRACK / 2, x_right + TRACK_END, y + TRACK / 2)
+
+    # SOURCE AND DRAIN STRIPS
+    for k, net in enumerate(row.strips):
+        x = k * p
+        cuts(cell, layers.LICON, 0, w, x, rules.LICON_1, LICON_PITCH, rules.LICON_5C, vertical=True)
+        box(cell, layers.LI, x - rules.LI_1 / 2, strip_li_bottom, x + rules.LI_1 / 2, w - strip_li_bottom)
+        first, _ = cuts(cell, layers.MCON, 0, w, x, rules.CT_1, MCON_PITCH, rules.LICON_5C, vertical=True)
+        y = top_y[net]
+        box(cell, layers.MET1, x - STRIP_METAL / 2, first - rules.CT_1 / 2 - rules.CT_4,
+            x + STRIP_METAL / 2, y)
+        via(cell, layers.MET1, layers.MET2, x, y, PAD)
+
+    # GATE STUBS
+    for i, net in enumerate(row.gates):
+        x = (i + 0.5) * p
+        if net == row.body:
+            box(cell, layers.MET1, x - PAD / 2, rail_bottom, x + PAD / 2, gate_y + PAD / 2)
+            continue
+        y = bottom_y[net]
+        box(cell, layers.MET1, x - PAD / 2, y, x + PAD / 2, gate_y + PAD / 2)
+        via(cell, layers.MET1, layers.MET2, x, y, PAD)
+
+    # BODY
+    strap_x = x_left - STRAP_GAP - RAIL / 2
+    tap_x0, tap_x1 = strap_x - RAIL / 2, x_right + STRAP_GAP + RAIL
+    body_tap(cell, kind, tap_x0, tap_x1, rail_bottom)
+    body_tap(cell, kind, tap_x0, tap_x1, rail_top)
+    for x in (strap_x, x_right + STRAP_GAP + RAIL / 2):
+        box(cell, layers.MET1, x - RAIL / 2, rail_bottom, x + RAIL / 2, rail_top)
+    pin(cell, layers.MET1, row.body, tap_x0, rail_bottom - RAIL / 2, tap_x1, rail_bottom + RAIL / 2)
+    if kind == "p":
+        enclosure = max(rules.DIFFTAP_8, rules.DIFFTAP_10)
+        box(cell, layers.NWELL, tap_x0 - enclosure, rail_bottom - TAP / 2 - enclosure,
+            tap_x1 + enclosure, rail_top + TAP / 2 + enclosure)
+    return cell
+
+
+def build(layout, name, device, w, l, order, source, drains, gates, body):
+    strips, gate_nets = connect(order, source, drains, gates, body)
+    row = Row(device, w, l, pitch_for(l), order, strips, gate_nets, source, body)
+    top = [source] + [net for net in drains.values() if net in strips]
+    bottom = list(dict.fromkeys(net for net in gate_nets if net != body))
+    return draw_row(layout, name, row, top, bottom), row
+
+
+# PRIMITIVES
+
+def inpair(layout, name, device, w, l, fingers, dummies=1):
+    """Two devices A and B of the same fingers, interleaved about the centre with end dummies.
+
+    w is the width of one finger and fingers the count of each device. Fingers go in pairs that
+    share a drain, so the count must be even.
+    """
+    check_cell_name(layout, name)
+    check_device(device, w, l)
+    check_count("fingers", fingers, 2, MAX_FINGERS // 2)
+    if fingers % 2:
+        raise MosError(f"fingers must be even, because two fingers share each drain, got {fingers}")
+    check_count("dummies", dummies, 1, MAX_DUMMIES)
+    order = finger_order(("A", "B"), (fingers // 2, fingers // 2), 2, dummies)
+    return build(layout, name, device, w, l, order, "S", {"A": "DA", "B": "DB"},
+                 {"A": "GA", "B": "GB"}, "B")
+
+
+def mirror(layout, name, device, w, l, counts, fingers=2, dummies=1):
+    """Branches of one unit device on a common gate, interleaved so every centroid is central.
+
+    counts holds the unit count of each branch, and a unit is fingers fingers of width w.
+    Branch k (from 1) drains into Dk.
+    """
+    check_cell_name(layout, name)
+    check_device(device, w, l)
+    if not isinstance(counts, (list, tuple)) or len(counts) < 2:
+        raise MosError(f"counts must list at least two branches, got {counts!r}")
+    for k, count in enumerate(counts, 1):
+        check_count(f"unit count of branch {k}", count, 1, MAX_FINGERS)
+    check_count("fingers", fingers, 2, MAX_FINGERS)
+    if fingers % 2:
+        raise MosError(f"fingers of a unit must be even, because two fingers share each drain, got {fingers}")
+    check_count("dummies", dummies, 1, MAX_DUMMIES)
+    if sum(counts) * fingers > MAX_FINGERS:
+        raise MosError(f"{sum(counts) * fingers} fingers, more than {MAX_FINGERS}")
+    labels = tuple(str(k) for k in range(1, len(counts) + 1))
+    order = finger_order(labels, tuple(counts), fingers, dummies)
+    drains = {label: f"D{label}" for label in labels}
+    return build(layout, name, device, w, l, order, "S", drains, {label: "G" for label in labels}, "B")
