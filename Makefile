@@ -5,8 +5,10 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PYTHONPATH := $(CURDIR)
 CONFIG := signoff/readout.toml
 CAPMATS := capmat_res1 capmat_res2
-GDS := $(CAPMATS:%=build/gds/%.gds)
-NETLISTS := $(CAPMATS:%=build/netlist/%.spice)
+PRIMITIVES := inpair mirror
+CELLS := $(CAPMATS) $(PRIMITIVES)
+GDS := $(CELLS:%=build/gds/%.gds)
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
 .PHONY: all venv views gds netlist signoff parasitics test pytest pending clean
@@ -33,8 +35,11 @@ views: gds netlist
 
 gds: $(GDS)
 
-$(GDS) &: design/capmats.py $(wildcard mosaic/*.py) loop/capplan.txt | $(VENV)/bin/python
+$(CAPMATS:%=build/gds/%.gds) &: design/capmats.py $(wildcard mosaic/*.py) loop/capplan.txt | $(VENV)/bin/python
 	$(PYTHON) design/capmats.py --out build/gds $(CAPMATS)
+
+$(PRIMITIVES:%=build/gds/%.gds) &: design/primitives.py $(wildcard mosaic/*.py) | $(VENV)/bin/python
+	$(PYTHON) design/primitives.py --out build/gds $(PRIMITIVES)
 
 netlist: $(NETLISTS)
 

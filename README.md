@@ -17,8 +17,8 @@ The sign-off is the command `signoff`, a tool the project needs installed on the
 
 | folder | contents |
 |---|---|
-| `mosaic/` | layout primitives: rule values, vias, taps, the common-centroid capacitor matrix |
-| `design/` | generators that write `build/gds/CELL.gds`, and the parasitic report of an extracted matrix (`make parasitics`) |
+| `mosaic/` | layout primitives: rule values, vias, taps, the common-centroid capacitor matrix, and the MOS row with its interdigitated pair and ratioed mirror |
+| `design/` | generators that write `build/gds/CELL.gds` (`capmats.py`, `primitives.py`), and the parasitic report of an extracted matrix (`make parasitics`) |
 | `loop/` | the capacitor plan, read by the generators and the schematics |
 | `xschem/` | schematics and symbols, netlisted into `build/netlist/` |
 | `benches/` | ngspice benches and their post scripts |
