@@ -259,13 +259,15 @@ def draw_row(layout, name, row, top_tracks, bottom_tracks):
         via(cell, layers.MET1, layers.MET2, x, y, PAD)
 
     # GATE STUBS
+    # Every stub runs down to the farthest gate track, so each gate's stubs cross the other gates' tracks alike.
+    gate_reach = min(bottom_y.values())
     for i, net in enumerate(row.gates):
         x = (i + 0.5) * p
         if net == row.body:
             box(cell, layers.MET1, x - PAD / 2, rail_bottom, x + PAD / 2, gate_y + PAD / 2)
             continue
         y = bottom_y[net]
-        box(cell, layers.MET1, x - PAD / 2, y, x + PAD / 2, gate_y + PAD / 2)
+        box(cell, layers.MET1, x - PAD / 2, gate_reach, x + PAD / 2, gate_y + PAD / 2)
         via(cell, layers.MET1, layers.MET2, x, y, PAD)
 
     # BODY

@@ -199,9 +199,19 @@ def test_refuses_a_device_not_in_the_kit_list():
         pair(4, device="nfet_nokit")
 
 
+def test_largest_sizes_and_counts_are_drawn():
+    assert pair(2, w=100.0, l=0.5).w == 100.0
+    assert pair(2, w=5.0, l=100.0).l == 100.0
+    assert len(pair(200).order) == 402
+    assert len(pair(4, 4).order) == 16
+    assert len(ratioed((100, 100), 2).order) == 402
+
+
 def test_refuses_too_many_fingers():
     with pytest.raises(MosError, match="more than"):
         ratioed((100, 101), 2)
+    with pytest.raises(MosError, match="fingers must be from 2 to 200"):
+        pair(202)
 
 
 def test_refuses_a_bad_or_taken_cell_name():

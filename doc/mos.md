@@ -18,7 +18,7 @@ The diode connection of a mirror's reference branch is left to the level above, 
 
 ## The row
 
-A row is one diffusion crossed by vertical poly fingers at a fixed pitch. The strips of diffusion between fingers alternate between source and drain, so every drain strip is shared by two fingers of one device, and every source strip by any two. The pitch is the gate length plus the narrowest contacted strip (licon.11 on both sides), and at least 0.48 um so that the gate contact pads clear poly.2. Each strip has a column of licons and mcons and a met1 strip that rises to its met2 track above the row. Every gate has a poly contact below the row, inside one npc band, and a met1 stub down to its met2 gate track. Dummy gates run down to the body rail. A body tap runs along the bottom and the top of the row, and met1 straps at both ends join the two rails. A PMOS row sits in one n-well that also holds the taps.
+A row is one diffusion crossed by vertical poly fingers at a fixed pitch. The strips of diffusion between fingers alternate between source and drain, so every drain strip is shared by two fingers of one device, and every source strip by any two. The pitch is the gate length plus the narrowest contacted strip (licon.11 on both sides), and at least 0.48 um so that the gate contact pads clear poly.2. Each strip has a column of licons and mcons and a met1 strip that rises to its met2 track above the row. Every gate has a poly contact below the row, inside one npc band, and a met1 stub down to its met2 gate track. Every stub runs on to the farthest gate track, so the stubs of each gate cross the other gate's track alike. Dummy gates run down to the body rail. A body tap runs along the bottom and the top of the row, and met1 straps at both ends join the two rails. A PMOS row sits in one n-well that also holds the taps.
 
 Sizes are checked before anything is drawn. W must be at least 0.42 um (difftap.2), L at least 0.15 um (poly.1a), both at most the 100 um that the kit's models cover, and both multiples of 0.01 um, so that every finger is symmetric about its own centre line on the 5 nm grid. Counts must be whole numbers, and a finger count of zero or less, an odd finger count, a non-integer unit count or an unknown device raises `MosError` with the reason.
 
@@ -35,7 +35,7 @@ With two units a side this gives ABBA for the pair. A pair with an odd number of
 
 ## Verification
 
-`signoff run signoff/readout.toml` passes drc, lvs and pex for both cells. The extracted wiring is 34.32 fF in `inpair` and 52.78 fF in `mirror` (`wiring_fF`).
+`signoff run signoff/readout.toml` passes drc, lvs and pex for both cells. The extracted wiring is 34.62 fF in `inpair` and 52.78 fF in `mirror` (`wiring_fF`).
 
 `tests/test_mos_variants.py` draws seven more rows, at the kit's minimum W and L, with odd and even unit counts, split branches, units of four and six fingers and two dummies at each end, and runs drc and lvs on them against netlists written from the sizes alone. All seven pass.
 
@@ -50,7 +50,7 @@ The `primitives` bench (`benches/primitives.spice`) runs on the extracted netlis
 | pair Vsg (V) | 1.116 | 1.034 | 1.210 |
 | pair gm per side (uA/V), AC | 180.03 | 157.38 | 218.80 |
 | pair gm per side (uA/V), DC sweep | 180.03 | 157.38 | 218.80 |
-| pair input capacitance per side at 80 kHz (fF) | 54.0 | 51.8 | 57.4 |
+| pair input capacitance per side at 80 kHz (fF) | 54.6 | 52.4 | 57.9 |
 
 With 300 mismatch samples at tt (`--samples 300`) the pair's input offset has a sigma of 2.57 mV and each output ratio of the mirror a sigma of 0.065 (1.6%). The outputs at 0.35 V lose 2.9% of their current at tt, so a fold source that needs its ratio must be cascoded or held at the diode's drain voltage.
 
@@ -58,12 +58,12 @@ Each kind of figure was checked against a second method in `tests/test_primitive
 
 - The mirror ratio at equal drain voltages equals the unit count ratio, 4, to 1e-4. Magic's extraction gives every finger the same size, so at DC only a wiring error could move it.
 - gm from the AC run agrees with gm from a DC sweep of one gate by 1 mV to the five digits printed.
-- The input capacitance is 56.5 fF by hand (two thirds of the oxide capacitance of 20 by 0.5 um with the kit's 4.23 nm oxide, plus the gate-drain and gate-source overlap), 5% above the 54.0 fF simulated.
+- The input capacitance is 56.5 fF by hand (two thirds of the oxide capacitance of 20 by 0.5 um with the kit's 4.23 nm oxide, plus the gate-drain and gate-source overlap), 3% above the 54.6 fF simulated.
 - The noise reading (the drain current into a noiseless 10 kohm load) gives the thermal noise of a 10 Mohm resistor, 0.0407 pA/sqrt(Hz), to 0.1%.
 - The offset sigma is 2.62 mV by hand from the kit's threshold mismatch slope for `pfet_01v8` (5.856 mV um over the root of each finger's area, four fingers a side, two sides), against 2.57 mV from the 300 samples.
 
 ## Limitations
 
-- The pair's A and B stand at different places in the row, so their wiring differs a little. Summing the `Cw` lines of `build/extracted/inpair.spice` (written by `signoff extract signoff/readout.toml inpair`) gives 4.27 fF on GA and 4.56 fF on GB, because the B stubs are longer and cross the GA track, and 5.23 fF on DA against 5.08 fF on DB. The 0.29 fF gate difference is below the 0.455 fF mismatch sigma of the input capacitance in the 300 samples.
+- The pair's A and B stand at different places in the row, so their wiring differs a little. Summing the `Cw` lines of `build/extracted/inpair.spice` (written by `signoff extract signoff/readout.toml inpair`) gives 4.64 fF on GA and 4.71 fF on GB, and 5.23 fF on DA against 5.08 fF on DB. DA has 3.02 fF to S against 2.29 fF on DB, because the S track lies next to DA's. The 0.07 fF gate difference is well below the 0.455 fF mismatch sigma of the input capacitance in the 300 samples. Before the gate stubs were run on to the farthest track the gates differed by 0.29 fF.
 - In the mirror, D3's track lies next to the top body rail, so D3 has 4.80 fF to B against 1.61 fF on D2 (same netlist sum on `build/extracted/mirror.spice`).
 - A row has at most two branches with odd unit counts, and every cell is one row. Long rows (the 1:4:4 mirror is 48 um long) keep linear gradients out of the ratios but not gradients across the row.
