@@ -1,6 +1,7 @@
 MOS primitives at the OTA's bias: mirror ratios, pair balance, gm, input capacitance and mirror noise
 .param vdd=1.8
 .param iunit=5u itail=24u vicm=0.3 vfold=0.35
+.csparam vicm={vicm}
 
 * MIRROR WITH ITS OUTPUTS AT THE DIODE'S VOLTAGE
 xmatch gm 0 0 gm dm2 dm3 mirror
@@ -35,7 +36,9 @@ let pair_gm_ua_v = 2 * abs(i(vda)) * 1e6
 let pair_cin_ff = abs(imag(i(vga))) / (2 * pi * 80e3 * 0.5) * 1e15
 print pair_gm_ua_v pair_cin_ff
 set pair_gm = "$&pair_gm_ua_v"
-dc vga 0.2995 0.3005 0.001
+let gate_low = vicm - 0.5m
+let gate_high = vicm + 0.5m
+dc vga $&gate_low $&gate_high 1m
 let pair_gm_dc_ua_v = 2 * abs(i(vda)[1] - i(vda)[0]) / 1m * 1e6
 print pair_gm_dc_ua_v
 

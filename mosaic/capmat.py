@@ -1,5 +1,4 @@
 import math
-import re
 from dataclasses import dataclass
 
 import klayout.db as kdb
