@@ -194,10 +194,9 @@ def cuts(cell, layer, start, end, across, size, pitch, enclosure, vertical):
 
 def body_tap(cell, kind, x0, x1, y):
     """A horizontal tap of the body's type from x0 to x1 centred on y, with a met1 rail."""
-    implant = layers.NSDM if kind == "p" else layers.PSDM
+    implant, enclosure = (layers.NSDM, rules.NSD_5A) if kind == "p" else (layers.PSDM, rules.PSD_5A)
     box(cell, layers.TAP, x0, y - TAP / 2, x1, y + TAP / 2)
-    box(cell, implant, x0 - rules.NSD_5A, y - TAP / 2 - rules.NSD_5A,
-        x1 + rules.NSD_5A, y + TAP / 2 + rules.NSD_5A)
+    box(cell, implant, x0 - enclosure, y - TAP / 2 - enclosure, x1 + enclosure, y + TAP / 2 + enclosure)
     cuts(cell, layers.LICON, x0, x1, y, rules.LICON_1, LICON_PITCH, rules.LICON_7, vertical=False)
     box(cell, layers.LI, x0 + rules.LICON_7 - rules.LI_5, y - rules.LI_1 / 2,
         x1 - rules.LICON_7 + rules.LI_5, y + rules.LI_1 / 2)
@@ -216,8 +215,8 @@ def draw_row(layout, name, row, top_tracks, bottom_tracks):
 
     # DIFFUSION AND GATES
     box(cell, layers.DIFF, x_left, 0, x_right, w)
-    implant = layers.PSDM if kind == "p" else layers.NSDM
-    box(cell, implant, x_left - rules.NSD_5A, -rules.NSD_5A, x_right + rules.NSD_5A, w + rules.NSD_5A)
+    implant, enclosure = (layers.PSDM, rules.PSD_5A) if kind == "p" else (layers.NSDM, rules.NSD_5A)
+    box(cell, implant, x_left - enclosure, -enclosure, x_right + enclosure, w + enclosure)
     li_half = GATE_LI[1] / 2
     strip_li_bottom = rules.LICON_5C - rules.LI_5
     gate_y = -snap_up(max(rules.LICON_14 + rules.LICON_1 / 2,

@@ -57,7 +57,7 @@ DIFFTAP_1 = 0.15      # tap width
 LICON_1 = 0.17        # exact contact size
 LICON_2 = 0.17        # spacing
 LICON_7 = 0.12        # tap enclosure of licon
-PSD_5A = 0.125        # psdm enclosure of tap
+PSD_5A = 0.125        # psdm enclosure of diff and tap
 LI_1 = 0.17           # width
 LI_3 = 0.17           # spacing
 LI_5 = 0.08           # li enclosure of licon
@@ -69,7 +69,7 @@ CT_4 = 0.06           # met1 enclosure of mcon on two adjacent edges
 DIFFTAP_2 = 0.42      # transistor width
 DIFFTAP_8 = 0.18      # nwell enclosure of p diff
 DIFFTAP_10 = 0.18     # nwell enclosure of n tap
-NSD_5A = 0.125        # nsdm enclosure of n diff and n tap
+NSD_5A = 0.125        # nsdm enclosure of diff and tap
 
 # POLY
 POLY_1A = 0.15        # width, and the shortest gate

@@ -66,4 +66,4 @@ Each kind of figure was checked against a second method in `tests/test_primitive
 
 - The pair's A and B stand at different places in the row, so their wiring differs a little. Summing the `Cw` lines of `build/extracted/inpair.spice` (written by `signoff extract signoff/readout.toml inpair`) gives 4.64 fF on GA and 4.71 fF on GB, and 5.23 fF on DA against 5.08 fF on DB. DA has 3.02 fF to S against 2.29 fF on DB, because the S track lies next to DA's. The 0.07 fF gate difference is well below the 0.455 fF mismatch sigma of the input capacitance in the 300 samples. Before the gate stubs were run on to the farthest track the gates differed by 0.29 fF.
 - In the mirror, D3's track lies next to the top body rail, so D3 has 4.80 fF to B against 1.61 fF on D2 (same netlist sum on `build/extracted/mirror.spice`).
-- A row has at most two branches with odd unit counts, and every cell is one row. Long rows (the 1:4:4 mirror is 48 um long) keep linear gradients out of the ratios but not gradients across the row.
+- A row has at most two branches with odd unit counts, and every cell is one row. The order cancels a linear gradient along the row, but not its curvature, which weighs more in a long row (the 1:4:4 mirror is 48 um long).
