@@ -67,6 +67,12 @@ def check_count(label, value, least=1, most=MAX_FINGERS):
         raise MosError(f"{label} must be from {least} to {most}, got {value}")
 
 
+def check_fingers(label, value, most):
+    check_count(label, value, 2, most)
+    if value % 2:
+        raise MosError(f"{label} must be even, because two fingers share each drain, got {value}")
+
+
 def check_cell_name(layout, name):
     problem = cell_name_problem(layout, name)
     if problem:
@@ -302,9 +308,7 @@ def inpair(layout, name, device, w, l, fingers, dummies=1):
     """
     check_cell_name(layout, name)
     check_device(device, w, l)
-    check_count("fingers", fingers, 2, MAX_FINGERS // 2)
-    if fingers % 2:
-        raise MosError(f"fingers must be even, because two fingers share each drain, got {fingers}")
+    check_fingers("fingers", fingers, MAX_FINGERS // 2)
     check_count("dummies", dummies, 1, MAX_DUMMIES)
     order = finger_order(("A", "B"), (fingers // 2, fingers // 2), 2, dummies)
     return build(layout, name, device, w, l, order, "S", {"A": "DA", "B": "DB"},
@@ -323,9 +327,7 @@ def mirror(layout, name, device, w, l, counts, fingers=2, dummies=1):
         raise MosError(f"counts must list at least two branches, got {counts!r}")
     for k, count in enumerate(counts, 1):
         check_count(f"unit count of branch {k}", count, 1, MAX_FINGERS)
-    check_count("fingers", fingers, 2, MAX_FINGERS)
-    if fingers % 2:
-        raise MosError(f"fingers of a unit must be even, because two fingers share each drain, got {fingers}")
+    check_fingers("fingers of a unit", fingers, MAX_FINGERS)
     check_count("dummies", dummies, 1, MAX_DUMMIES)
     if sum(counts) * fingers > MAX_FINGERS:
         raise MosError(f"{sum(counts) * fingers} fingers, more than {MAX_FINGERS}")
