@@ -5,13 +5,13 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PYTHONPATH := $(CURDIR)
 CONFIG := signoff/readout.toml
 CAPMATS := capmat_res1 capmat_res2
-PRIMITIVES := inpair mirror
+PRIMITIVES := inpair mirror tgate guardring
 CELLS := $(CAPMATS) $(PRIMITIVES)
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-.PHONY: all venv views gds netlist signoff parasitics test pytest pending clean
+.PHONY: all venv views gds netlist signoff parasitics check-rings test pytest pending clean
 
 all: signoff
 
@@ -52,6 +52,10 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc loop/capplan.txt | $(VENV)/b
 signoff: venv views
 	signoff run $(CONFIG)
 
+# R-C extraction and LVS cannot see a missing dummy ring or guard ring, so the ring rule script is the check.
+check-rings: gds
+	$(PYTHON) rules/rings.py $(GDS)
+
 parasitics: venv views
 	signoff extract $(CONFIG) $(CAPMATS)
 	for cell in $(CAPMATS); do $(PYTHON) design/capmat_parasitics.py build/extracted/$$cell.spice || exit 1; done
@@ -59,7 +63,7 @@ parasitics: venv views
 pytest: venv views
 	$(PYTHON) -m pytest -q
 
-test: pytest signoff
+test: pytest check-rings signoff
 
 pending:
 	@grep -v '^#' signoff/pending | grep -v '^$$'

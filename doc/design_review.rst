@@ -20,6 +20,11 @@ First review
      - blocker
      - Every capacitor of N units is one kit instance with ``m`` N, written by xschem from MF. The netlist check in ``design/netlist_check.py`` rejects an ``m`` that xschem could not evaluate.
      - ``tests/test_mim_mult.py`` on the deck ``tests/cases/mim_mult.spice``, and LVS of ``capmat_res1`` and ``capmat_res2``.
+   * - 9
+     - Mid-rail transmission gates open up at slow and cold. A gate of 2 and 4 um reads 176 kohm at 0.95 V at ss, -40 C and 1.71 V.
+     - serious
+     - ``tgate`` is drawn with low-threshold devices, ``nfet_01v8_lvt`` 8/0.15 um and ``pfet_01v8_lvt`` 16/0.35 um. At that crossing its peak on-resistance is 1.09 kohm, 3.2 ns with ``cs1``, where standard-threshold devices of the same widths read 42.2 kohm. The generator takes any width that the settling budget asks for.
+     - The ``switches`` bench on the extracted ``tgate`` at that crossing (``signoff sim signoff/readout.toml switches --corner ss --at temp=-40``), and ``tests/test_switches_bench.py`` at tt. ``ota_settle`` at the crossing comes with the OTA.
    * - 10
      - A fault entry whose target row is still open can't be listed.
      - minor

@@ -1,3 +1,5 @@
+import math
+
 import klayout.db as kdb
 
 from mosaic import layers, rules
@@ -69,3 +71,25 @@ def via_stack(cell, bottom, top, x, y, pad=0.4, inner=0.5):
         via(cell, lower, upper, x, y, pad)
     for metal in STACK[low + 1:high]:
         centred(cell, metal, x, y, inner, inner)
+
+
+def snap_up(value, grid=rules.GRID):
+    return math.ceil(round(value / grid, 6)) * grid
+
+
+def cuts(cell, layer, start, end, across, size, pitch, enclosure, vertical):
+    """Cuts of one size from start to end along one axis, each at least enclosure inside the span.
+
+    Returns the centres of the first and the last cut.
+    """
+    count = math.floor(round((end - start - 2 * enclosure - size) / pitch, 6)) + 1
+    if count < 1:
+        raise ValueError(f"{end - start:.3f} um holds no {layer} cut")
+    first = snap_up((start + end) / 2 - (count - 1) * pitch / 2)
+    for k in range(count):
+        position = first + k * pitch
+        if vertical:
+            centred(cell, layer, across, position, size, size)
+        else:
+            centred(cell, layer, position, across, size, size)
+    return first, first + (count - 1) * pitch

@@ -2,10 +2,13 @@ import math
 from dataclasses import dataclass
 
 from mosaic import layers, rules
-from mosaic.geometry import box, centred, pin, via
+from mosaic.geometry import box, centred, cuts, pin, snap_up, via
+from mosaic.guardring import guard_ring
 from mosaic.inputs import cell_name_problem, whole_number
 
-DEVICES = {"nfet_01v8": "n", "pfet_01v8": "p"}
+DEVICES = {"nfet_01v8": "n", "pfet_01v8": "p", "nfet_01v8_lvt": "n", "pfet_01v8_lvt": "p"}
+LOW_THRESHOLD = {"nfet_01v8_lvt", "pfet_01v8_lvt"}
+SHORTEST = {"pfet_01v8_lvt": (rules.POLY_1B, "poly.1b")}     # others: rules.POLY_1A
 
 # LIMITS
 SIZE_GRID = 0.01                         # W and L, so every finger is symmetric on the kit grid
@@ -41,15 +44,12 @@ def on_grid(value, grid):
     return abs(value / grid - round(value / grid)) < 1e-6
 
 
-def snap_up(value, grid=rules.GRID):
-    return math.ceil(round(value / grid, 6)) * grid
-
-
 def check_device(device, w, l):
     if device not in DEVICES:
         raise MosError(f"unknown device {device!r}: one of {', '.join(DEVICES)}")
+    shortest, length_rule = SHORTEST.get(device, (rules.POLY_1A, "poly.1a"))
     for label, value, least, most, rule in (("W", w, rules.DIFFTAP_2, MAX_W, "difftap.2"),
-                                            ("L", l, rules.POLY_1A, MAX_L, "poly.1a")):
+                                            ("L", l, shortest, MAX_L, length_rule)):
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise MosError(f"{label} must be a number of um, got {value!r}")
         if value < least - 1e-9:
@@ -71,6 +71,12 @@ def check_fingers(label, value, most):
     check_count(label, value, 2, most)
     if value % 2:
         raise MosError(f"{label} must be even, because two fingers share each drain, got {value}")
+
+
+def check_ring(ring):
+    if not isinstance(ring, bool):
+        raise MosError(f"ring must be True or False, got {ring!r}")
+    return ring
 
 
 def check_cell_name(layout, name):
@@ -180,24 +186,6 @@ def pitch_for(l):
 
 # DRAWING
 
-def cuts(cell, layer, start, end, across, size, pitch, enclosure, vertical):
-    """Cuts of one size from start to end along one axis, each at least enclosure inside the span.
-
-    Returns the centres of the first and the last cut.
-    """
-    count = math.floor(round((end - start - 2 * enclosure - size) / pitch, 6)) + 1
-    if count < 1:
-        raise MosError(f"{end - start:.3f} um holds no {layer} cut")
-    first = snap_up((start + end) / 2 - (count - 1) * pitch / 2)
-    for k in range(count):
-        position = first + k * pitch
-        if vertical:
-            centred(cell, layer, across, position, size, size)
-        else:
-            centred(cell, layer, position, across, size, size)
-    return first, first + (count - 1) * pitch
-
-
 def body_tap(cell, kind, x0, x1, y):
     """A horizontal tap of the body's type from x0 to x1 centred on y, with a met1 rail."""
     implant, enclosure = (layers.NSDM, rules.NSD_5A) if kind == "p" else (layers.PSDM, rules.PSD_5A)
@@ -210,8 +198,11 @@ def body_tap(cell, kind, x0, x1, y):
     box(cell, layers.MET1, x0, y - RAIL / 2, x1, y + RAIL / 2)
 
 
-def draw_row(layout, name, row, top_tracks, bottom_tracks):
-    """Draw a row of fingers with its source and drain tracks above and its gate tracks below."""
+def draw_row(layout, name, row, top_tracks, bottom_tracks, ring=False):
+    """Draw a row of fingers with its source and drain tracks above and its gate tracks below.
+
+    The body is tied by taps above and below the row, which the ring option closes into a guard ring.
+    """
     kind = DEVICES[row.device]
     cell = layout.create_cell(name)
     w, l, p = row.w, row.l, row.pitch
@@ -223,6 +214,9 @@ def draw_row(layout, name, row, top_tracks, bottom_tracks):
     box(cell, layers.DIFF, x_left, 0, x_right, w)
     implant, enclosure = (layers.PSDM, rules.PSD_5A) if kind == "p" else (layers.NSDM, rules.NSD_5A)
     box(cell, implant, x_left - enclosure, -enclosure, x_right + enclosure, w + enclosure)
+    if row.device in LOW_THRESHOLD:
+        e = rules.LVTN_4B
+        box(cell, layers.LVTN, x_left - e, -e, x_right + e, w + e)
     li_half = GATE_LI[1] / 2
     strip_li_bottom = rules.LICON_5C - rules.LI_5
     gate_y = -snap_up(max(rules.LICON_14 + rules.LICON_1 / 2,
@@ -276,6 +270,11 @@ def draw_row(layout, name, row, top_tracks, bottom_tracks):
         via(cell, layers.MET1, layers.MET2, x, y, PAD)
 
     # BODY
+    body_kind = "p" if kind == "n" else "n"
+    if ring:
+        guard_ring(cell, body_kind, x_left - STRAP_GAP, rail_bottom + TAP / 2,
+                   x_right + STRAP_GAP, rail_top - TAP / 2, row.body)
+        return cell
     strap_x = x_left - STRAP_GAP - RAIL / 2
     tap_x0, tap_x1 = strap_x - RAIL / 2, x_right + STRAP_GAP + RAIL
     body_tap(cell, kind, tap_x0, tap_x1, rail_bottom)
@@ -290,21 +289,21 @@ def draw_row(layout, name, row, top_tracks, bottom_tracks):
     return cell
 
 
-def build(layout, name, device, w, l, order, source, drains, gates, body):
+def build(layout, name, device, w, l, order, source, drains, gates, body, ring=False):
     strips, gate_nets = connect(order, source, drains, gates, body)
     row = Row(device, w, l, pitch_for(l), order, strips, gate_nets, source, body)
     top = [source] + [net for net in drains.values() if net in strips]
     bottom = list(dict.fromkeys(net for net in gate_nets if net != body))
-    return draw_row(layout, name, row, top, bottom), row
+    return draw_row(layout, name, row, top, bottom, ring), row
 
 
 # PRIMITIVES
 
-def inpair(layout, name, device, w, l, fingers, dummies=1):
+def inpair(layout, name, device, w, l, fingers, dummies=1, ring=False):
     """Two devices A and B of the same fingers, interleaved about the centre with end dummies.
 
     w is the width of one finger and fingers the count of each device. Fingers go in pairs that
-    share a drain, so the count must be even.
+    share a drain, so the count must be even. With ring the body taps close into a guard ring.
     """
     check_cell_name(layout, name)
     check_device(device, w, l)
@@ -312,14 +311,14 @@ def inpair(layout, name, device, w, l, fingers, dummies=1):
     check_count("dummies", dummies, 1, MAX_DUMMIES)
     order = finger_order(("A", "B"), (fingers // 2, fingers // 2), 2, dummies)
     return build(layout, name, device, w, l, order, "S", {"A": "DA", "B": "DB"},
-                 {"A": "GA", "B": "GB"}, "B")
+                 {"A": "GA", "B": "GB"}, "B", check_ring(ring))
 
 
-def mirror(layout, name, device, w, l, counts, fingers=2, dummies=1):
+def mirror(layout, name, device, w, l, counts, fingers=2, dummies=1, ring=False):
     """Branches of one unit device on a common gate, interleaved so every centroid is central.
 
     counts holds the unit count of each branch, and a unit is fingers fingers of width w.
-    Branch k (from 1) drains into Dk.
+    Branch k (from 1) drains into Dk. With ring the body taps close into a guard ring.
     """
     check_cell_name(layout, name)
     check_device(device, w, l)
@@ -334,4 +333,5 @@ def mirror(layout, name, device, w, l, counts, fingers=2, dummies=1):
     labels = tuple(str(k) for k in range(1, len(counts) + 1))
     order = finger_order(labels, tuple(counts), fingers, dummies)
     drains = {label: f"D{label}" for label in labels}
-    return build(layout, name, device, w, l, order, "S", drains, {label: "G" for label in labels}, "B")
+    return build(layout, name, device, w, l, order, "S", drains, {label: "G" for label in labels}, "B",
+                 check_ring(ring))

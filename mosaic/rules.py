@@ -67,13 +67,26 @@ CT_4 = 0.06           # met1 enclosure of mcon on two adjacent edges
 
 # DIFFUSION AND WELL
 DIFFTAP_2 = 0.42      # transistor width
+DIFFTAP_3 = 0.27      # diff and tap spacing
 DIFFTAP_8 = 0.18      # nwell enclosure of p diff
+DIFFTAP_9 = 0.34      # n diff to nwell
 DIFFTAP_10 = 0.18     # nwell enclosure of n tap
+DIFFTAP_11 = 0.13     # p tap to nwell
+NSD_2 = 0.38          # nsdm spacing
+PSD_2 = 0.38          # psdm spacing
 NSD_5A = 0.125        # nsdm enclosure of diff and tap
+
+# LOW THRESHOLD IMPLANT
+LVTN_1A = 0.38        # width
+LVTN_2 = 0.38         # spacing
+LVTN_4B = 0.18        # lvtn enclosure of gate
 
 # POLY
 POLY_1A = 0.15        # width, and the shortest gate
+POLY_1B = 0.35        # shortest gate of the low-threshold pfet
 POLY_2 = 0.21
+POLY_4 = 0.075        # field poly to diff
+POLY_5 = 0.055        # field poly to tap
 POLY_7 = 0.25         # diff extension past a gate
 POLY_8 = 0.13         # poly extension past diff
 

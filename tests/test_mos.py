@@ -1,7 +1,7 @@
 import klayout.db as kdb
 import pytest
 
-from mosaic import layers
+from mosaic import layers, rules
 from mosaic.geometry import new_layout
 from mosaic.mos import MosError, connect, finger_order, inpair, interleave, mirror
 
@@ -269,3 +269,54 @@ def test_only_the_pmos_row_sits_in_an_nwell():
     assert shapes(nmos, layers.NWELL).is_empty()
     assert (shapes(nmos, layers.DIFF) - shapes(nmos, layers.NSDM)).is_empty()
     assert (shapes(pmos, layers.DIFF) - shapes(pmos, layers.PSDM)).is_empty()
+
+
+# LOW-THRESHOLD DEVICES
+
+@pytest.mark.parametrize("device,shortest", [("nfet_01v8_lvt", 0.15), ("pfet_01v8_lvt", 0.35)])
+def test_low_threshold_device_at_its_shortest_length_is_drawn_and_just_below_is_refused(device, shortest):
+    assert pair(2, device=device, w=1.0, l=shortest).l == shortest
+    with pytest.raises(MosError, match="below"):
+        pair(2, device=device, w=1.0, l=round(shortest - 0.01, 2))
+
+
+def test_only_a_low_threshold_row_has_the_implant_and_it_covers_every_gate():
+    layout = new_layout()
+    low, _ = mirror(layout, "low", "nfet_01v8_lvt", 1.0, 0.15, (1, 2))
+    standard, _ = mirror(layout, "standard", "nfet_01v8", 1.0, 0.15, (1, 2))
+    assert shapes(standard, layers.LVTN).is_empty()
+    grown = gates_of(low).sized(round(rules.LVTN_4B / layout.dbu))
+    assert (grown - shapes(low, layers.LVTN)).is_empty()
+
+
+# GUARD RING OPTION
+
+@pytest.mark.parametrize("device,implant", [("nfet_01v8", layers.PSDM), ("pfet_01v8", layers.NSDM)])
+def test_ring_option_closes_the_body_taps_around_every_diffusion(device, implant):
+    layout = new_layout()
+    ringed, _ = inpair(layout, "ringed", device, 2.0, 0.5, 4, ring=True)
+    open_taps, _ = inpair(layout, "open", device, 2.0, 0.5, 4)
+    taps = list(shapes(ringed, layers.TAP).each())
+    assert len(taps) == 1 and taps[0].holes() == 1
+    assert (shapes(ringed, layers.TAP) - shapes(ringed, implant)).is_empty()
+    hole = kdb.Region(taps[0].bbox()) - shapes(ringed, layers.TAP)
+    assert (shapes(ringed, layers.DIFF) - hole).is_empty()
+    assert [polygon.holes() for polygon in shapes(open_taps, layers.TAP).each()] == [0, 0]
+
+
+def test_ring_option_keeps_the_ports_and_the_pmos_well():
+    layout = new_layout()
+    cell, _ = inpair(layout, "ringed", "pfet_01v8", 5.0, 0.5, 4, ring=True)
+    found = set()
+    for label in layers.LABEL.values():
+        found |= {shape.text.string for shape in cell.shapes(layout.layer(*label)).each() if shape.is_text()}
+    assert found == {"DA", "DB", "GA", "GB", "S", "B"}
+    assert (shapes(cell, layers.TAP) - shapes(cell, layers.NWELL)).is_empty()
+
+
+@pytest.mark.parametrize("ring", [1, "yes", None])
+def test_ring_option_must_be_true_or_false(ring):
+    with pytest.raises(MosError, match="ring"):
+        inpair(new_layout(), "pair", "pfet_01v8", 5.0, 0.5, 4, ring=ring)
+    with pytest.raises(MosError, match="ring"):
+        mirror(new_layout(), "ratioed", "nfet_01v8", 4.0, 2.0, (1, 4), ring=ring)

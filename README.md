@@ -7,7 +7,7 @@ A readout for a MEMS gyroscope on SKY130. The rate signal, 100 Hz wide on an 80 
 On a fresh machine of the project's kind (sky130A under `$PDK_ROOT`, with ngspice, xschem, Magic, netgen and KLayout on the path):
 
     make          # builds every layout and netlist, then runs the sign-off
-    make test     # the project's own tests, then the same build and sign-off
+    make test     # the project's own tests, the ring rule script, then the same build and sign-off
 
 Each of them first makes the Python environment in `.venv` when it is missing.
 
@@ -17,9 +17,10 @@ The sign-off is the command `signoff`, a tool the project needs installed on the
 
 | folder | contents |
 |---|---|
-| `mosaic/` | layout primitives: rule values, vias, taps, the common-centroid capacitor matrix, and the MOS row with its interdigitated pair and ratioed mirror |
+| `mosaic/` | layout primitives: rule values, vias, taps, the common-centroid capacitor matrix, the MOS row with its interdigitated pair and ratioed mirror, the transmission gate and guard rings |
 | `design/` | generators that write `build/gds/CELL.gds` (`capmats.py`, `primitives.py`), and the parasitic report of an extracted matrix (`make parasitics`) |
 | `loop/` | the capacitor plan, read by the generators and the schematics |
+| `rules/` | the layout rule script for dummy rings and guard rings (`make check-rings`) |
 | `xschem/` | schematics and symbols, netlisted into `build/netlist/` |
 | `benches/` | ngspice benches and their post scripts |
 | `signoff/` | the locked specification, the sign-off configuration and the open items |
