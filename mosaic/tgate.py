@@ -1,7 +1,7 @@
 import klayout.db as kdb
 
 from mosaic import layers, rules
-from mosaic.geometry import box, pin, snap, via
+from mosaic.geometry import pin, snap, via
 from mosaic.mos import DEVICES, MAX_FINGERS, SIZE_GRID, MosError, build, check_cell_name, check_device, on_grid
 
 WIDEST = 4.0                                      # default widest finger, um

@@ -19,19 +19,15 @@ PAIRS = {
     "pair_p_min_1": dict(device="pfet_01v8", w=0.42, l=0.15, fingers=2, dummies=1),
     "pair_n_min_3": dict(device="nfet_01v8", w=0.42, l=0.15, fingers=6, dummies=2),
     "pair_p_4": dict(device="pfet_01v8", w=1.0, l=0.27, fingers=8, dummies=1),
+    # guard rings closed from the body taps, on both wells and on the low-threshold devices
+    "pair_p_ring": dict(device="pfet_01v8", w=0.42, l=0.15, fingers=2, dummies=1, ring=True),
+    "pair_n_lvt_ring": dict(device="nfet_01v8_lvt", w=2.0, l=0.15, fingers=4, dummies=2, ring=True),
 }
 MIRRORS = {
     "mirror_n_236": dict(device="nfet_01v8", w=0.5, l=0.2, counts=(2, 3, 6), fingers=4, dummies=2),
     "mirror_p_35": dict(device="pfet_01v8", w=2.0, l=1.0, counts=(3, 5), fingers=2, dummies=1),
     "mirror_n_11": dict(device="nfet_01v8", w=0.42, l=0.15, counts=(1, 1), fingers=2, dummies=1),
     "mirror_n_14": dict(device="nfet_01v8", w=3.3, l=0.5, counts=(1, 4), fingers=6, dummies=1),
-}
-# Guard rings closed from the body taps, on both wells and on the low-threshold devices
-RINGED_PAIRS = {
-    "pair_p_ring": dict(device="pfet_01v8", w=0.42, l=0.15, fingers=2, dummies=1, ring=True),
-    "pair_n_lvt_ring": dict(device="nfet_01v8_lvt", w=2.0, l=0.15, fingers=4, dummies=2, ring=True),
-}
-RINGED_MIRRORS = {
     "mirror_p_lvt_ring": dict(device="pfet_01v8_lvt", w=1.0, l=0.35, counts=(1, 2), fingers=2, dummies=1, ring=True),
     "mirror_n_ring": dict(device="nfet_01v8", w=0.42, l=1.0, counts=(2, 3, 6), fingers=2, dummies=1, ring=True),
 }
@@ -56,8 +52,9 @@ def devices(device, w, l, entries):
     return lines
 
 
-def pair_netlist(name, device, w, l, fingers, dummies):
-    """Expected devices, written from the sizes alone: B is split over the ends when each side has an odd unit count."""
+def pair_netlist(name, device, w, l, fingers, dummies, ring=False):
+    """Expected devices, written from the sizes alone: B is split over the ends when each side has an odd unit count.
+    A guard ring adds no device."""
     dummy_drain = "DB" if (fingers // 2) % 2 else "S"
     lines = [f".subckt {name} DA DB GA GB S B"]
     lines += devices(device, w, l, [("DA", "GA", fingers), ("DB", "GB", fingers)])
@@ -65,9 +62,9 @@ def pair_netlist(name, device, w, l, fingers, dummies):
     return "\n".join(lines + [".ends"]) + "\n"
 
 
-def mirror_netlist(name, device, w, l, counts, fingers, dummies):
+def mirror_netlist(name, device, w, l, counts, fingers, dummies, ring=False):
     """Expected devices: with two odd counts the larger one is split over the ends, and a half unit of an
-    odd number of fingers ends on its drain."""
+    odd number of fingers ends on its drain. A guard ring adds no device."""
     odd = sorted((count, k) for k, count in enumerate(counts, 1) if count % 2)
     dummy_drain = f"D{odd[1][1]}" if len(odd) == 2 and (fingers // 2) % 2 else "S"
     drains = " ".join(f"D{k}" for k in range(1, len(counts) + 1))
@@ -100,18 +97,6 @@ def report():
         cell, _ = mirror(layout, name, **sizes)
         cell.write(str(OUT / "gds" / f"{name}.gds"))
         (OUT / "spice" / f"{name}.spice").write_text(mirror_netlist(name, **sizes))
-    for name, sizes in RINGED_PAIRS.items():
-        layout = new_layout()
-        cell, _ = inpair(layout, name, **sizes)
-        cell.write(str(OUT / "gds" / f"{name}.gds"))
-        sizes = {key: value for key, value in sizes.items() if key != "ring"}
-        (OUT / "spice" / f"{name}.spice").write_text(pair_netlist(name, **sizes))
-    for name, sizes in RINGED_MIRRORS.items():
-        layout = new_layout()
-        cell, _ = mirror(layout, name, **sizes)
-        cell.write(str(OUT / "gds" / f"{name}.gds"))
-        sizes = {key: value for key, value in sizes.items() if key != "ring"}
-        (OUT / "spice" / f"{name}.spice").write_text(mirror_netlist(name, **sizes))
     for name, sizes in TGATES.items():
         layout = new_layout()
         cell, _, _ = tgate(layout, name, **sizes)
@@ -129,7 +114,7 @@ def report():
         cell = enclose(layout, name, content, entry["kind"], entry["net"])
         cell.write(str(OUT / "gds" / f"{name}.gds"))
         (OUT / "spice" / f"{name}.spice").write_text(netlist)
-    cells = ", ".join(f'"{name}"' for name in [*PAIRS, *MIRRORS, *RINGED_PAIRS, *RINGED_MIRRORS, *TGATES, *ENCLOSED])
+    cells = ", ".join(f'"{name}"' for name in [*PAIRS, *MIRRORS, *TGATES, *ENCLOSED])
     CONFIG.write_text(f'include = "signoff/readout.limits.toml"\n\n[library]\ncells = [{cells}]\n'
                       f'layout = "build/mos_variants/gds/{{cell}}.gds"\n'
                       f'schematic = "build/mos_variants/spice/{{cell}}.spice"\n')
@@ -141,7 +126,7 @@ def report():
 
 
 @pytest.mark.parametrize("check", ["drc", "lvs"])
-@pytest.mark.parametrize("name", [*PAIRS, *MIRRORS, *RINGED_PAIRS, *RINGED_MIRRORS, *TGATES, *ENCLOSED])
+@pytest.mark.parametrize("name", [*PAIRS, *MIRRORS, *TGATES, *ENCLOSED])
 def test_variant_is_clean(report, check, name):
     items = {item["name"]: item for item in report["checks"][check]["items"]}
     assert items[name]["status"] == "pass", items[name]["text"]

@@ -5,9 +5,9 @@ from pathlib import Path
 
 import pytest
 
+from tests.benchlog import figures, simulate
+
 ROOT = Path(__file__).resolve().parent.parent
-RUN_LOG = ROOT / "build" / "signoff" / "readout.sim.primitives" / "spec" / "primitives" / "tt" / "run.log"
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 NAMES = {"mirror_ratio2", "mirror_ratio3", "mirror_vgs", "mirror_fold_ratio2", "mirror_fold_ratio3",
          "pair_id_a_ua", "pair_id_b_ua", "pair_offset_mv", "pair_vsg", "pair_gm_ua_v", "pair_cin_ff",
          "pair_gm_dc_ua_v", "mirror_noise_pa"}
@@ -19,35 +19,19 @@ CGDO = 5.248925e-11
 W_SIDE, L_PAIR = 20e-6, 0.5e-6
 
 
-def figures(text):
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line.strip())
-        if match and match.group(1) in NAMES:
-            found[match.group(1)] = float(match.group(2))
-    missing = NAMES - set(found)
-    if missing:
-        raise ValueError(f"the run printed no {', '.join(sorted(missing))}")
-    return found
-
-
 @pytest.fixture(scope="module")
 def tt():
-    RUN_LOG.unlink(missing_ok=True)
-    result = subprocess.run(["signoff", "sim", "signoff/readout.toml", "primitives", "--corner", "tt"],
-                            cwd=ROOT, capture_output=True, text=True, timeout=600)
-    assert result.returncode == 0 and RUN_LOG.is_file(), result.stdout + result.stderr
-    return figures(RUN_LOG.read_text())
+    return simulate("primitives", "tt", NAMES)
 
 
 def test_reader_refuses_a_log_without_every_figure():
     with pytest.raises(ValueError, match="pair_gm_ua_v"):
-        figures("\n".join(f"{name} = 1.0" for name in NAMES - {"pair_gm_ua_v"}))
+        figures("\n".join(f"{name} = 1.0" for name in NAMES - {"pair_gm_ua_v"}), NAMES)
 
 
 def test_reader_refuses_a_garbled_value():
     with pytest.raises(ValueError):
-        figures("\n".join(f"{name} = {'x1' if name == 'mirror_vgs' else '1.0'}" for name in NAMES))
+        figures("\n".join(f"{name} = {'x1' if name == 'mirror_vgs' else '1.0'}" for name in NAMES), NAMES)
 
 
 def test_mirror_ratio_at_equal_drain_voltage_is_the_unit_count_ratio(tt):

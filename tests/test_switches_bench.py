@@ -1,45 +1,24 @@
-import re
-import subprocess
-from pathlib import Path
-
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-RUN_LOG = ROOT / "build" / "signoff" / "readout.sim.switches" / "spec" / "switches" / "tt" / "run.log"
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
+from tests.benchlog import figures, simulate
+
 NAMES = {"ron_peak_kohm", "ron_peak_v", "ron_std_peak_kohm", "ron_mid_kohm", "ron_low_kohm", "ron_mid_ac_kohm",
          "ioff_pa"}
 
 
-def figures(text):
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line.strip())
-        if match and match.group(1) in NAMES:
-            found[match.group(1)] = float(match.group(2))
-    missing = NAMES - set(found)
-    if missing:
-        raise ValueError(f"the run printed no {', '.join(sorted(missing))}")
-    return found
-
-
 @pytest.fixture(scope="module")
 def tt():
-    RUN_LOG.unlink(missing_ok=True)
-    result = subprocess.run(["signoff", "sim", "signoff/readout.toml", "switches", "--corner", "tt"],
-                            cwd=ROOT, capture_output=True, text=True, timeout=600)
-    assert result.returncode == 0 and RUN_LOG.is_file(), result.stdout + result.stderr
-    return figures(RUN_LOG.read_text())
+    return simulate("switches", "tt", NAMES)
 
 
 def test_reader_refuses_a_log_without_every_figure():
     with pytest.raises(ValueError, match="ron_peak_kohm"):
-        figures("\n".join(f"{name} = 1.0" for name in NAMES - {"ron_peak_kohm"}))
+        figures("\n".join(f"{name} = 1.0" for name in NAMES - {"ron_peak_kohm"}), NAMES)
 
 
 def test_reader_refuses_a_garbled_value():
     with pytest.raises(ValueError):
-        figures("\n".join(f"{name} = {'1,0' if name == 'ioff_pa' else '1.0'}" for name in NAMES))
+        figures("\n".join(f"{name} = {'1,0' if name == 'ioff_pa' else '1.0'}" for name in NAMES), NAMES)
 
 
 def test_on_resistance_from_the_dc_difference_agrees_with_the_ac_test_source(tt):
@@ -63,3 +42,8 @@ def test_switch_off_leaks_far_less_than_it_conducts(tt):
 def test_standard_switch_agrees_with_the_review_figure_scaled_to_four_times_its_widths(tt):
     # Design review of the readout plan, finding 9: a 2 and 4 um gate reads 5.5 kohm at tt.
     assert tt["ron_std_peak_kohm"] == pytest.approx(5.5 / 4, rel=0.05)
+
+
+def test_a_bench_that_cannot_run_fails():
+    with pytest.raises(RuntimeError):
+        simulate("no_such_bench", "tt", NAMES)
