@@ -3,7 +3,7 @@ from dataclasses import dataclass
 
 from mosaic import layers, rules
 from mosaic.geometry import box, centred, cuts, pin, snap_up, via
-from mosaic.guardring import guard_ring
+from mosaic.guardring import guard_ring, implant_of
 from mosaic.inputs import cell_name_problem, whole_number
 
 DEVICES = {"nfet_01v8": "n", "pfet_01v8": "p", "nfet_01v8_lvt": "n", "pfet_01v8_lvt": "p"}
@@ -188,7 +188,7 @@ def pitch_for(l):
 
 def body_tap(cell, kind, x0, x1, y):
     """A horizontal tap of the body's type from x0 to x1 centred on y, with a met1 rail."""
-    implant, enclosure = (layers.NSDM, rules.NSD_5A) if kind == "p" else (layers.PSDM, rules.PSD_5A)
+    implant, enclosure = implant_of("n" if kind == "p" else "p")
     box(cell, layers.TAP, x0, y - TAP / 2, x1, y + TAP / 2)
     box(cell, implant, x0 - enclosure, y - TAP / 2 - enclosure, x1 + enclosure, y + TAP / 2 + enclosure)
     cuts(cell, layers.LICON, x0, x1, y, rules.LICON_1, LICON_PITCH, rules.LICON_7, vertical=False)
@@ -212,7 +212,7 @@ def draw_row(layout, name, row, top_tracks, bottom_tracks, ring=False):
 
     # DIFFUSION AND GATES
     box(cell, layers.DIFF, x_left, 0, x_right, w)
-    implant, enclosure = (layers.PSDM, rules.PSD_5A) if kind == "p" else (layers.NSDM, rules.NSD_5A)
+    implant, enclosure = implant_of(kind)
     box(cell, implant, x_left - enclosure, -enclosure, x_right + enclosure, w + enclosure)
     if row.device in LOW_THRESHOLD:
         e = rules.LVTN_4B
