@@ -18,6 +18,8 @@ def main():
     except PlanError as error:
         sys.exit(f"capmats: {error}")
     cells = args.cells or [cell for cell in plan if cell.startswith("capmat_")]
+    if not cells:
+        sys.exit("capmats: the plan names no matrix cell (capmat_...), so there is nothing to draw")
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     for name in cells:

@@ -269,11 +269,7 @@ class Frame:
         return (j - (self.n_columns - 1) / 2) * PITCH_X - UNIT / 2
 
 
-def unit_cell(layout):
-    existing = layout.cell(f"capmat_unit{UNIT:g}")
-    if existing is not None:
-        return existing
-    cell = layout.create_cell(f"capmat_unit{UNIT:g}")
+def draw_unit(cell):
     box(cell, layers.CAPM, 0, 0, UNIT, UNIT)
     box(cell, layers.MET3, -rules.CAPM_3, -rules.CAPM_3, UNIT + rules.CAPM_3, UNIT + rules.CAPM_3)
     first = UNIT / 2 - (VIAS - 1) * VIA_PITCH / 2
@@ -283,6 +279,33 @@ def unit_cell(layout):
                              rules.VIA3_1, rules.VIA3_1)
     geometry.centred(cell, layers.MET4, UNIT / 2, UNIT / 2, PATCH, PATCH)
     return cell
+
+
+def same_unit(cell):
+    """Whether a cell holds exactly the shapes of the unit, and nothing else."""
+    reference = geometry.new_layout()
+    expected = draw_unit(reference.create_cell(cell.name))
+    layout = cell.layout()
+    if layout.dbu != reference.dbu or cell.child_cells():
+        return False
+    drawn = {(info.layer, info.datatype) for info in map(layout.get_info, layout.layer_indexes())
+             if not cell.shapes(layout.layer(info)).is_empty()}
+    wanted = {(info.layer, info.datatype) for info in map(reference.get_info, reference.layer_indexes())
+              if not expected.shapes(reference.layer(info)).is_empty()}
+    if drawn != wanted:
+        return False
+    return all((kdb.Region(cell.shapes(layout.layer(*key))) ^ kdb.Region(expected.shapes(reference.layer(*key))))
+               .is_empty() for key in wanted)
+
+
+def unit_cell(layout):
+    name = f"capmat_unit{UNIT:g}"
+    existing = layout.cell(name)
+    if existing is not None:
+        if not same_unit(existing):
+            raise CapmatError(f"the layout already holds a cell named {name} that is not the {UNIT:g} um unit")
+        return existing
+    return draw_unit(layout.create_cell(name))
 
 
 def check_cell_name(layout, name):
@@ -298,8 +321,8 @@ def capmat(layout, name, caps, rows=None, columns=None):
     check_cell_name(layout, name)
     placement = place(caps, rows, columns)
     frame = Frame(placement, caps)
-    cell = layout.create_cell(name)
     unit = unit_cell(layout)
+    cell = layout.create_cell(name)
 
     def mirrored(layer, x0, y0, x1, y1):
         box(cell, layer, x0, y0, x1, y1)

@@ -15,8 +15,12 @@ def read_plan(path=PLAN):
     path = Path(path)
     if not path.is_file():
         raise PlanError(f"{path}: capacitor plan not found")
+    try:
+        text = path.read_text(encoding="utf-8")
+    except UnicodeDecodeError as error:
+        raise PlanError(f"{path}: not UTF-8 text (byte {error.start})") from None
     plan = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
+    for number, line in enumerate(text.splitlines(), 1):
         text = line.split("#", 1)[0].strip()
         if not text:
             continue
