@@ -9,6 +9,9 @@ import klayout.db as kdb
 NWELL = (64, 20)
 DIFF = (65, 20)
 TAP = (65, 44)
+LICON = (66, 44)
+LI = (67, 20)
+MCON = (67, 44)
 MET1 = (68, 20)
 VIA1 = (68, 44)
 MET2 = (69, 20)
@@ -144,47 +147,141 @@ def check_matrix(cell):
 
 # GUARD RINGS
 
+def tap_pieces(joined):
+    """The pieces of one merged tap polygon when shapes that touch only at a corner point stay apart."""
+    pieces = kdb.Region(joined)
+    pieces.min_coherence = True
+    return list(pieces.merged().each())
+
+
+def ring_kind(ring, nwell, implants):
+    """p for a tap under psdm alone outside every n-well, n for one under nsdm alone inside an n-well."""
+    for kind, other in (("p", "n"), ("n", "p")):
+        if not (ring - implants[kind]).is_empty() or not (ring & implants[other]).is_empty():
+            continue
+        if (ring & nwell).is_empty() if kind == "p" else (ring - nwell).is_empty():
+            return kind
+    return None
+
+
+def sides(polygon):
+    """The four sides of a ring beside its opening, each without the corners."""
+    outer = polygon.bbox()
+    inner = kdb.Polygon(list(polygon.each_point_hole(0))).bbox()
+    return {"bottom": kdb.Box(inner.left, outer.bottom, inner.right, inner.bottom),
+            "top": kdb.Box(inner.left, inner.top, inner.right, outer.top),
+            "left": kdb.Box(outer.left, inner.bottom, inner.left, inner.top),
+            "right": kdb.Box(inner.right, inner.bottom, outer.right, inner.top)}
+
+
+def contact_problems(polygon, wiring):
+    """What keeps a closed ring from being contacted, one entry for each side that lacks a stack.
+
+    A side is contacted when a licon in its tap lies under li, and that li holds an mcon under met1.
+    The met1 over the four sides' mcons must also be one piece.
+    """
+    ring = kdb.Region(polygon)
+    problems, landed = [], {}
+    for side, strip in sides(polygon).items():
+        area = kdb.Region(strip)
+        licons = wiring["licon"].overlapping(ring & area)
+        covered = licons.inside(wiring["li"])
+        mcons = wiring["mcon"].overlapping(area).inside((wiring["li"] & area).interacting(covered))
+        under_met1 = mcons.inside(wiring["met1"])
+        if licons.is_empty():
+            problems.append(f"its {side} side has no licon in the tap")
+        elif covered.is_empty():
+            problems.append(f"its {side} side has no li over its licons")
+        elif mcons.is_empty():
+            problems.append(f"its {side} side has no mcon on the li over its licons")
+        elif under_met1.is_empty():
+            problems.append(f"its {side} side has no met1 over its mcons")
+        else:
+            landed[side] = under_met1
+    if not problems:
+        joined = wiring["met1"]
+        for mcons in landed.values():
+            joined = joined.interacting(mcons)
+        if joined.is_empty():
+            problems.append("its met1 does not join the four sides")
+    return problems
+
+
+def diffusion_kind(diffusion, implants):
+    """n or p from the implant over a diffusion, with the reason when there is no single one."""
+    under = [kind for kind in ("n", "p") if not (diffusion & implants[kind]).is_empty()]
+    if not under:
+        return None, "has no nsdm or psdm implant"
+    if len(under) == 2:
+        return None, "is under both nsdm and psdm"
+    kind = under[0]
+    if not (diffusion - implants[kind]).is_empty():
+        return kind, f"is only partly under {'nsdm' if kind == 'n' else 'psdm'}"
+    return kind, None
+
+
 def check_rings(cell, need_ring):
     findings = []
     tap, nwell = cell.region(TAP), cell.region(NWELL)
     implants = {"p": cell.region(PSDM), "n": cell.region(NSDM)}
+    wiring = {"licon": cell.region(LICON), "li": cell.region(LI), "mcon": cell.region(MCON),
+              "met1": cell.region(MET1)}
     holes = {"p": [], "n": []}
-    for polygon in tap.each():
-        if polygon.holes() == 0 and polygon.is_box():
-            continue
-        if polygon.holes() != 1:
-            findings.append(f"open guard ring at {cell.box(polygon.bbox())}, the tap is neither a rectangle "
-                            f"nor a closed ring ({plural(polygon.holes(), 'hole')})")
-            continue
-        ring = kdb.Region(polygon)
-        if (ring - implants["p"]).is_empty() and (ring & nwell).is_empty():
-            kind = "p"
-        elif (ring - implants["n"]).is_empty() and (ring - nwell).is_empty():
-            kind = "n"
-        else:
-            findings.append(f"bad guard ring at {cell.box(polygon.bbox())}, its tap is neither p+ outside "
-                            f"an n-well nor n+ inside one")
-            continue
-        holes[kind].append(kdb.Region(kdb.Polygon(list(polygon.each_point_hull()))) - ring)
+    for joined in tap.each():
+        # Merging joins shapes that touch only at a corner point, so each merged tap is split again
+        # with such points kept apart.
+        pieces = tap_pieces(joined)
+        kissing = sum(piece.holes() for piece in pieces) < joined.holes()
+        for polygon in pieces:
+            where = cell.box(polygon.bbox())
+            if polygon.holes() == 0 and polygon.is_box():
+                continue
+            if polygon.holes() != 1:
+                if kissing:
+                    findings.append(f"open guard ring at {where}, two parts of the tap touch only at a "
+                                    f"corner point")
+                else:
+                    findings.append(f"open guard ring at {where}, the tap is neither a rectangle nor a "
+                                    f"closed ring ({plural(polygon.holes(), 'hole')})")
+                continue
+            ring = kdb.Region(polygon)
+            kind = ring_kind(ring, nwell, implants)
+            if kind is None:
+                findings.append(f"bad guard ring at {where}, its tap is neither p+ outside an n-well nor n+ "
+                                f"inside one")
+                continue
+            for problem in contact_problems(polygon, wiring):
+                findings.append(f"uncontacted guard ring at {where}, {problem}")
+            holes[kind].append(kdb.Region(kdb.Polygon(list(polygon.each_point_hull()))) - ring)
 
     # DIFFUSIONS
-    # n diffusion (outside the n-well) belongs in a p ring, p diffusion (in the n-well) in an n ring.
+    # The implant gives a diffusion its type. n diffusion belongs outside the n-well in a p ring,
+    # p diffusion inside the n-well in an n ring.
     diffusions = list(cell.region(DIFF).each())
     for polygon in diffusions:
         diffusion = kdb.Region(polygon)
         where = cell.box(polygon.bbox())
-        if (diffusion & nwell).is_empty():
-            label, kind, other = "n diffusion", "p", "n"
-        elif (diffusion - nwell).is_empty():
-            label, kind, other = "p diffusion", "n", "p"
-        else:
-            findings.append(f"diffusion at {where} crosses the edge of an n-well")
+        kind, problem = diffusion_kind(diffusion, implants)
+        if kind is None:
+            findings.append(f"diffusion at {where} {problem}")
+            continue
+        label = f"{kind} diffusion"
+        if problem:
+            findings.append(f"{label} at {where} {problem}")
+        if not (diffusion & nwell).is_empty() and not (diffusion - nwell).is_empty():
+            findings.append(f"{label} at {where} crosses the edge of an n-well")
+            continue
+        if kind == "n" and not (diffusion & nwell).is_empty():
+            findings.append(f"{label} at {where} lies in an n-well, where n+ does not belong")
+        elif kind == "p" and (diffusion & nwell).is_empty():
+            findings.append(f"{label} at {where} lies outside every n-well, where p+ does not belong")
+        wanted = "p" if kind == "n" else "n"
+        if any((diffusion - hole).is_empty() for hole in holes[wanted]):
             continue
         if any((diffusion - hole).is_empty() for hole in holes[kind]):
-            continue
-        if any((diffusion - hole).is_empty() for hole in holes[other]):
-            findings.append(f"{label} at {where} lies in a {other} ring only and is outside every guard ring "
-                            f"of kind {kind}")
+            article = "an" if kind == "n" else "a"
+            findings.append(f"{label} at {where} lies in {article} {kind} ring only and is outside every "
+                            f"guard ring of kind {wanted}")
         else:
             findings.append(f"{label} at {where} is outside every guard ring")
 

@@ -9,7 +9,7 @@ import pytest
 from mosaic import layers
 from mosaic.capmat import capmat
 from mosaic.geometry import box, new_layout
-from mosaic.guardring import double_ring, enclose, guard_ring
+from mosaic.guardring import MIN_OPENING, double_ring, enclose, guard_ring
 from mosaic.mos import inpair, mirror
 from mosaic.plan import read_plan
 from mosaic.tgate import tgate
@@ -218,6 +218,401 @@ def test_plain_tap_strip_alone_fails(tmp_path, layout):
     box(cell, layers.TAP, 0.0, 0.0, 5.0, 0.41)
     box(cell, layers.PSDM, -0.125, -0.125, 5.125, 0.535)
     assert_fail(write(cell, tmp_path / "strip.gds"), "holds no closed guard ring")
+
+
+# RING SHAPES
+
+GRID = 5                  # one grid step in database units
+CORNERS = ["bottom left", "bottom right", "top left", "top right"]
+SIDES = ["bottom", "top", "left", "right"]
+
+
+def tap_rings(cell):
+    """The merged tap polygons of a flat cell, smallest first."""
+    tap = cell.layout().layer(*layers.TAP)
+    return sorted(kdb.Region(cell.shapes(tap)).merged().each(), key=lambda polygon: polygon.bbox().area())
+
+
+def opening_of(ring):
+    return kdb.Polygon(list(ring.each_point_hole(0))).bbox()
+
+
+def where(b):
+    return (f"({b.left * 0.001:.3f}, {b.bottom * 0.001:.3f}) to "
+            f"({b.right * 0.001:.3f}, {b.top * 0.001:.3f}) um")
+
+
+def cut_away(cell, layer, region):
+    index = cell.layout().layer(*layer)
+    remaining = kdb.Region(cell.shapes(index)) - region
+    cell.shapes(index).clear()
+    cell.shapes(index).insert(remaining)
+
+
+def single_ring(layout, kind):
+    cell = layout.create_cell(f"ring_{kind}")
+    guard_ring(cell, kind, 0.0, 0.0, 5.0, 5.0, "B")
+    return cell
+
+
+def corner_square(ring, corner):
+    """The corner square of a ring and the corner point of its opening."""
+    outer, inner = ring.bbox(), opening_of(ring)
+    right, top = corner.endswith("right"), corner.startswith("top")
+    x0, x1 = (inner.right, outer.right) if right else (outer.left, inner.left)
+    y0, y1 = (inner.top, outer.top) if top else (outer.bottom, inner.bottom)
+    return kdb.Box(x0, y0, x1, y1), (inner.right if right else inner.left, inner.top if top else inner.bottom)
+
+
+def break_corner(cell, ring, corner, variant):
+    """Remove a corner square of the tap, so that its two sides kiss, stand a grid step apart or join
+    through one grid square."""
+    square, (x, y) = corner_square(ring, corner)
+    removed = kdb.Region(square)
+    step_x = GRID if corner.endswith("right") else -GRID
+    step_y = GRID if corner.startswith("top") else -GRID
+    if variant == "gap":
+        removed += kdb.Region(kdb.Box(min(x, x - step_x), square.bottom, max(x, x - step_x), square.top))
+    elif variant == "joined":
+        removed -= kdb.Region(kdb.Box(min(x, x + step_x), min(y, y + step_y), max(x, x + step_x),
+                                      max(y, y + step_y)))
+    cut_away(cell, layers.TAP, removed)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_ring_corner_removed_fails(tmp_path, layout, corner):
+    cell = single_ring(layout, "p")
+    ring = tap_rings(cell)[0]
+    break_corner(cell, ring, corner, "kissing")
+    output = assert_fail(write(cell, tmp_path / "kiss.gds"),
+                         f"open guard ring at {where(ring.bbox())}, two parts of the tap touch only at a "
+                         f"corner point",
+                         "holds no closed guard ring")
+    assert len(failures(output)) == 3, output
+
+
+@pytest.mark.parametrize("kind", ["p", "n"])
+@pytest.mark.parametrize("variant", ["kissing", "gap", "joined"])
+def test_double_ring_corner(tmp_path, layout, kind, variant):
+    cell = double_ring(layout, "gr", 10.0, 10.0)
+    rings = tap_rings(cell)
+    ring, other = (rings[1], rings[0]) if kind == "p" else (rings[0], rings[1])
+    break_corner(cell, ring, "bottom left", variant)
+    path = write(cell, tmp_path / f"{variant}_{kind}.gds")
+    if variant == "joined":
+        code, output = run(path)
+        assert code == 0, output
+        assert "PASS gr: 1 p ring and 1 n ring with no diffusion" in output
+        return
+    output = assert_fail(path, f"open guard ring at {where(ring.bbox())}")
+    opened = [line for line in failures(output) if "open guard ring" in line]
+    assert len(opened) == 1, output
+    assert where(other.bbox()) not in output, output
+    if variant == "kissing":
+        assert "touch only at a corner point" in opened[0], output
+    else:
+        assert "neither a rectangle nor a closed ring (0 holes)" in opened[0], output
+
+
+@pytest.mark.parametrize("notch", ["one step deep", "all but one step"])
+def test_narrow_side_stays_closed(tmp_path, layout, notch):
+    # A notch from the outer edge of the bottom side. The ring stays closed as long as one grid step
+    # of tap is left.
+    cell = single_ring(layout, "p")
+    ring = tap_rings(cell)[0]
+    outer, inner = ring.bbox(), opening_of(ring)
+    x = (outer.left + outer.right) // 2
+    depth = GRID if notch == "one step deep" else inner.bottom - outer.bottom - GRID
+    cut_away(cell, layers.TAP, kdb.Region(kdb.Box(x - 500, outer.bottom, x + 500, outer.bottom + depth)))
+    assert len(tap_rings(cell)) == 1 and tap_rings(cell)[0].holes() == 1
+    assert_pass(write(cell, tmp_path / "narrow.gds"))
+
+
+def test_taps_touching_at_a_corner_are_no_open_ring(tmp_path, layout):
+    cell = layout.create_cell("taps")
+    for x, y in ((0.0, 0.0), (5.0, 0.41)):
+        box(cell, layers.TAP, x, y, x + 5.0, y + 0.41)
+        box(cell, layers.PSDM, x - 0.125, y - 0.125, x + 5.125, y + 0.535)
+    code, output = run(write(cell, tmp_path / "taps.gds"))
+    assert code != 0, output
+    assert "open guard ring" not in output and "holds no closed guard ring" in output, output
+
+
+# DIFFUSION TYPES
+
+def converted(cell, source, target):
+    """Move every shape of one implant layer of a flat cell onto the other."""
+    layout = cell.layout()
+    shapes = cell.shapes(layout.layer(*source))
+    cell.shapes(layout.layer(*target)).insert(shapes)
+    shapes.clear()
+    return cell
+
+
+def nmos_in_n_ring(layout, name):
+    """A ringed NMOS row whose ring is n+ and whose n-well covers the whole cell."""
+    cell, _ = mirror(layout, name, "nfet_01v8", 4.0, 2.0, (1, 4, 4), ring=True)
+    converted(cell, layers.PSDM, layers.NSDM)
+    b = cell.bbox()
+    cell.shapes(layout.layer(*layers.NWELL)).insert(b.enlarged(1000, 1000))
+    return cell
+
+
+def diffusion_box(cell):
+    return kdb.Region(cell.begin_shapes_rec(cell.layout().layer(*layers.DIFF))).merged().bbox()
+
+
+def test_nmos_row_in_n_ring_and_n_well_fails(tmp_path, layout):
+    cell = nmos_in_n_ring(layout, "wet")
+    diffusion = where(diffusion_box(cell))
+    output = assert_fail(write(cell, tmp_path / "wet.gds"),
+                         f"n diffusion at {diffusion} lies in an n-well, where n+ does not belong",
+                         f"n diffusion at {diffusion} lies in an n ring only")
+    assert len(failures(output)) == 3, output
+
+
+def test_pmos_row_in_p_ring_without_n_well_fails(tmp_path, layout):
+    cell, _ = inpair(layout, "dry", "pfet_01v8", 5.0, 0.5, 4, ring=True)
+    converted(cell, layers.NSDM, layers.PSDM)
+    cell.shapes(layout.layer(*layers.NWELL)).clear()
+    diffusion = where(diffusion_box(cell))
+    output = assert_fail(write(cell, tmp_path / "dry.gds"),
+                         f"p diffusion at {diffusion} lies outside every n-well, where p+ does not belong",
+                         f"p diffusion at {diffusion} lies in a p ring only")
+    assert len(failures(output)) == 3, output
+
+
+@pytest.mark.parametrize("order", ["good bad", "bad good"])
+def test_n_ringed_nmos_beside_good_row_fails(tmp_path, layout, order):
+    rows = {"good": mirror(layout, "good", "nfet_01v8", 4.0, 2.0, (1, 4, 4), ring=True)[0],
+            "bad": nmos_in_n_ring(layout, "bad")}
+    cell = layout.create_cell("both")
+    x = 0
+    placed = {}
+    for name in order.split():
+        row = rows[name]
+        trans = kdb.Trans(x - row.bbox().left, 0)
+        cell.insert(kdb.CellInstArray(row.cell_index(), trans))
+        placed[name] = diffusion_box(row).transformed(trans)
+        x += row.bbox().width() + 5000
+    output = assert_fail(write(cell, tmp_path / "both.gds"), "lies in an n-well")
+    findings = failures(output)[:-1]
+    assert len(findings) == 2, output
+    assert all(f"n diffusion at {where(placed['bad'])}" in line for line in findings), output
+    assert where(placed["good"]) not in output, output
+
+
+def row_of(layout, device):
+    if device == "nfet_01v8":
+        return mirror(layout, "row", device, 4.0, 2.0, (1, 4, 4), ring=True)[0]
+    return inpair(layout, "row", device, 5.0, 0.5, 4, ring=True)[0]
+
+
+IMPLANTS = {"nfet_01v8": (layers.NSDM, layers.PSDM, "n", "nsdm"),
+            "pfet_01v8": (layers.PSDM, layers.NSDM, "p", "psdm")}
+
+
+@pytest.mark.parametrize("device", IMPLANTS)
+def test_diffusion_without_implant_fails(tmp_path, layout, device):
+    cell = row_of(layout, device)
+    own = IMPLANTS[device][0]
+    d = diffusion_box(cell)
+    cut_away(cell, own, kdb.Region(d.enlarged(500, 500)))
+    output = assert_fail(write(cell, tmp_path / "bare.gds"),
+                         f"diffusion at {where(d)} has no nsdm or psdm implant")
+    assert len(failures(output)) == 2, output
+
+
+@pytest.mark.parametrize("device", IMPLANTS)
+def test_diffusion_one_step_under_other_implant_fails(tmp_path, layout, device):
+    cell = row_of(layout, device)
+    other = IMPLANTS[device][1]
+    d = diffusion_box(cell)
+    cell.shapes(layout.layer(*other)).insert(kdb.Box(d.left - 500, d.bottom, d.left + GRID, d.top))
+    output = assert_fail(write(cell, tmp_path / "both.gds"),
+                         f"diffusion at {where(d)} is under both nsdm and psdm")
+    assert len(failures(output)) == 2, output
+
+
+@pytest.mark.parametrize("device", IMPLANTS)
+def test_diffusion_one_step_outside_its_implant_fails(tmp_path, layout, device):
+    cell = row_of(layout, device)
+    own, _, kind, name = IMPLANTS[device]
+    d = diffusion_box(cell)
+    cut_away(cell, own, kdb.Region(kdb.Box(d.right - GRID, d.bottom - 500, d.right + 500, d.top + 500)))
+    output = assert_fail(write(cell, tmp_path / "short.gds"),
+                         f"{kind} diffusion at {where(d)} is only partly under {name}")
+    assert len(failures(output)) == 2, output
+
+
+@pytest.mark.parametrize("device", IMPLANTS)
+def test_diffusion_one_step_across_n_well_edge_fails(tmp_path, layout, device):
+    cell = row_of(layout, device)
+    d = diffusion_box(cell)
+    edge = kdb.Box(d.right - GRID, d.bottom - 500, d.right + 500, d.top + 500)
+    if device == "nfet_01v8":
+        cell.shapes(layout.layer(*layers.NWELL)).insert(edge)
+    else:
+        cut_away(cell, layers.NWELL, kdb.Region(edge))
+    kind = IMPLANTS[device][2]
+    output = assert_fail(write(cell, tmp_path / "edge.gds"),
+                         f"{kind} diffusion at {where(d)} crosses the edge of an n-well")
+    assert len(failures(output)) == 2, output
+
+
+# RING CONTACTS
+
+WIRING = {"licon": layers.LICON, "li": layers.LI, "mcon": layers.MCON, "met1": layers.MET1}
+MISSING = {"licon": "has no licon in the tap", "li": "has no li over its licons",
+           "mcon": "has no mcon on the li over its licons", "met1": "has no met1 over its mcons"}
+
+
+def side_box(ring, side):
+    outer, inner = ring.bbox(), opening_of(ring)
+    return {"bottom": kdb.Box(inner.left, outer.bottom, inner.right, inner.bottom),
+            "top": kdb.Box(inner.left, inner.top, inner.right, outer.top),
+            "left": kdb.Box(outer.left, inner.bottom, inner.left, inner.top),
+            "right": kdb.Box(inner.right, inner.bottom, outer.right, inner.top)}[side]
+
+
+def strip_ring(cell, ring):
+    """Remove every contact, li and met1 over a ring's tap."""
+    area = kdb.Region(ring.bbox()) - kdb.Region(opening_of(ring))
+    for layer in WIRING.values():
+        cut_away(cell, layer, area)
+
+
+def uncontacted(output):
+    return [line for line in failures(output) if "uncontacted guard ring" in line]
+
+
+@pytest.mark.parametrize("side", SIDES)
+@pytest.mark.parametrize("name", WIRING)
+def test_ring_side_without_wiring_fails(tmp_path, layout, name, side):
+    cell = single_ring(layout, "p")
+    ring = tap_rings(cell)[0]
+    cut_away(cell, WIRING[name], kdb.Region(side_box(ring, side)))
+    output = assert_fail(write(cell, tmp_path / "side.gds"),
+                         f"uncontacted guard ring at {where(ring.bbox())}, its {side} side {MISSING[name]}")
+    assert len(uncontacted(output)) == 1, output
+
+
+@pytest.mark.parametrize("make", ["p ring", "n ring", "mirror", "inpair"])
+def test_ring_without_any_wiring_fails(tmp_path, layout, make):
+    if make == "mirror":
+        cell = row_of(layout, "nfet_01v8")
+    elif make == "inpair":
+        cell = row_of(layout, "pfet_01v8")
+    else:
+        cell = single_ring(layout, make[0])
+    ring = tap_rings(cell)[-1]
+    strip_ring(cell, ring)
+    output = assert_fail(write(cell, tmp_path / "stripped.gds"))
+    assert uncontacted(output) == [f"FAIL {cell.name}: uncontacted guard ring at {where(ring.bbox())}, "
+                                   f"its {side} side has no licon in the tap" for side in SIDES], output
+
+
+@pytest.mark.parametrize("kind", ["p", "n"])
+def test_tgate_with_one_ring_stripped_fails(tmp_path, layout, kind):
+    cell, _, _ = tgate(layout, "tg", 8.0, 16.0)
+    lower, upper = sorted(tap_rings(cell), key=lambda polygon: polygon.bbox().bottom)
+    ring, other = (lower, upper) if kind == "p" else (upper, lower)
+    strip_ring(cell, ring)
+    output = assert_fail(write(cell, tmp_path / "tg.gds"))
+    lines = uncontacted(output)
+    assert len(lines) == 4 and all(where(ring.bbox()) in line for line in lines), output
+    assert where(other.bbox()) not in output, output
+    assert len(failures(output)) == 5, output
+
+
+def cuts_in(cell, layer, area):
+    index = cell.layout().layer(*layer)
+    return [shape for shape in cell.shapes(index).each() if area.contains(shape.bbox().center())]
+
+
+def one_stack_left(cell, ring, side):
+    """Delete all but the middle licon and mcon of one side and return the boxes of the two kept."""
+    kept = []
+    for layer in (layers.LICON, layers.MCON):
+        shapes = cuts_in(cell, layer, side_box(ring, side))
+        middle = shapes[len(shapes) // 2]
+        kept.append(middle.bbox())
+        for shape in shapes:
+            if shape != middle:
+                shape.delete()
+    return kept
+
+
+@pytest.mark.parametrize("side", ["bottom", "left"])
+def test_side_with_one_stack_passes(tmp_path, layout, side):
+    cell = single_ring(layout, "p")
+    ring = tap_rings(cell)[0]
+    one_stack_left(cell, ring, side)
+    assert_pass(write(cell, tmp_path / "one.gds"))
+
+
+@pytest.mark.parametrize("layer", ["li", "met1"])
+def test_last_cut_one_step_uncovered_fails(tmp_path, layout, layer):
+    cell = single_ring(layout, "p")
+    ring = tap_rings(cell)[0]
+    licon, mcon = one_stack_left(cell, ring, "left")
+    cut = licon if layer == "li" else mcon
+    cut_away(cell, WIRING[layer], kdb.Region(kdb.Box(cut.left, cut.bottom, cut.left + GRID, cut.top)))
+    missing = MISSING["li"] if layer == "li" else MISSING["met1"]
+    output = assert_fail(write(cell, tmp_path / "short.gds"), f"its left side {missing}")
+    assert len(uncontacted(output)) == 1, output
+
+
+@pytest.mark.parametrize("sides", [("bottom",), ("bottom", "top")])
+def test_met1_slit(tmp_path, layout, sides):
+    # A one-step slit across the met1 between two mcons. One slit leaves the met1 in one piece, two split it.
+    cell = single_ring(layout, "p")
+    ring = tap_rings(cell)[0]
+    for side in sides:
+        area = side_box(ring, side)
+        lefts = sorted(shape.bbox().left for shape in cuts_in(cell, layers.MCON, area))
+        x = lefts[len(lefts) // 2] - 2 * GRID
+        cut_away(cell, layers.MET1, kdb.Region(kdb.Box(x, area.bottom, x + GRID, area.top)))
+    path = write(cell, tmp_path / "slit.gds")
+    if len(sides) == 1:
+        assert_pass(path)
+    else:
+        output = assert_fail(path, f"uncontacted guard ring at {where(ring.bbox())}, "
+                                   f"its met1 does not join the four sides")
+        assert len(uncontacted(output)) == 1, output
+
+
+# Every kind of ring the generators draw, at the sizes of the MOS variants and at the smallest opening.
+DRAWN = {
+    "pair_p_ring": lambda layout: inpair(layout, "pair_p_ring", "pfet_01v8", 0.42, 0.15, 2, 1, ring=True)[0],
+    "pair_n_lvt_ring": lambda layout: inpair(layout, "pair_n_lvt_ring", "nfet_01v8_lvt", 2.0, 0.15, 4, 2,
+                                             ring=True)[0],
+    "mirror_p_lvt_ring": lambda layout: mirror(layout, "mirror_p_lvt_ring", "pfet_01v8_lvt", 1.0, 0.35,
+                                               (1, 2), 2, 1, ring=True)[0],
+    "mirror_n_ring": lambda layout: mirror(layout, "mirror_n_ring", "nfet_01v8", 0.42, 1.0, (2, 3, 6), 2, 1,
+                                           ring=True)[0],
+    "tgate_min": lambda layout: tgate(layout, "tgate_min", 0.42, 0.42)[0],
+    "tgate_odd": lambda layout: tgate(layout, "tgate_odd", 12.0, 6.0, 0.18, 0.5)[0],
+    "tgate_wide": lambda layout: tgate(layout, "tgate_wide", 40.0, 80.0)[0],
+    "tgate_std": lambda layout: tgate(layout, "tgate_std", 2.0, 4.0, 0.15, 0.15, "nfet_01v8", "pfet_01v8")[0],
+    "enclosed_p_mirror": lambda layout: enclose(
+        layout, "enclosed_p_mirror", mirror(layout, "mirror_n_14", "nfet_01v8", 3.3, 0.5, (1, 4), 6, 1)[0],
+        "p", "B"),
+    "enclosed_n_pair": lambda layout: enclose(
+        layout, "enclosed_n_pair", inpair(layout, "pair_p_4", "pfet_01v8", 1.0, 0.27, 8, 1)[0], "n", "B"),
+}
+
+
+def test_every_drawn_ring_passes(tmp_path, layout):
+    paths = [write(make(layout), tmp_path / f"{name}.gds") for name, make in DRAWN.items()]
+    for kind in ("p", "n"):
+        cell = layout.create_cell(f"smallest_{kind}")
+        guard_ring(cell, kind, 0.0, 0.0, MIN_OPENING, MIN_OPENING, "B")
+        paths.append(write(cell, tmp_path / f"smallest_{kind}.gds"))
+    code, output = run(*paths)
+    assert code == 0, output
+    assert output.splitlines()[-1] == f"rings: {len(paths)} of {len(paths)} cells pass", output
+    assert "0 p rings and 0 n rings" not in output, output
 
 
 # SEVERAL FILES
