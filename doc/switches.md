@@ -67,10 +67,12 @@ The MOS rows take `ring=True`, which closes the top and bottom body taps and the
 `make check-rings` runs `rules/rings.py` on every cell in `build/gds`. For each file it flattens the one top cell and checks:
 
 - A capacitor matrix (a cell with capm). Each capm polygon is one unit. The units' distinct left edges give the columns and their bottom edges the rows. A unit is a dummy when a KLayout netlist extraction (met1 to met4, via3 over capm joining capm to met4, and capm never to met3) puts its two plates on one net. Every position in the outer two rows and columns must hold a dummy, and every active unit must be inside.
-- A cell with diffusion. A ring is a tap polygon with one hole, of kind p (under psdm, outside the n-well) or n (under nsdm, inside it). A tap polygon that is neither a plain rectangle nor a closed ring is an open ring. Every n diffusion must lie in the opening of a p ring and every p diffusion in that of an n ring.
+- A cell with diffusion. The tap is merged with shapes that touch only at a corner point kept apart (KLayout's `min_coherence`), so two sides that meet at one point do not close a ring. A ring is a tap polygon with one hole, of kind p (under psdm alone, outside every n-well) or n (under nsdm alone, inside one). A tap polygon that is neither a plain rectangle nor a closed ring is an open ring.
+- Every ring must be contacted. Each of its four sides, taken beside the opening and without the corners, must hold a licon in the tap under li, and that li must hold an mcon under met1. The met1 over the four sides must be one piece.
+- A diffusion takes its type from its implant, n under nsdm and p under psdm. A diffusion with no implant, with both, or only partly under its own is a finding, and so is n diffusion in an n-well, p diffusion outside one, or diffusion across a well edge. Every n diffusion must lie in the opening of a p ring and every p diffusion in that of an n ring.
 - A cell with neither must hold a closed ring, and a cell with nothing to check fails.
 
-It prints one line for each finding and one summary line for each cell, and it exits non-zero on any finding, a missing or unreadable file, or a file with other than one top cell. Findings use the phrases `dummy ring broken`, `outside every guard ring` and `open guard ring`. `make check-rings` on the cells built from this tree prints:
+It prints one line for each finding and one summary line for each cell, and it exits non-zero on any finding, a missing or unreadable file, or a file with other than one top cell. Findings use the phrases `dummy ring broken`, `outside every guard ring`, `open guard ring` and `uncontacted guard ring`. `make check-rings` on the cells built from this tree prints:
 
     PASS capmat_res1: capacitor matrix of 352 units on a 16 by 22 grid (86 dummies, 266 active) in build/gds/capmat_res1.gds
     PASS capmat_res2: capacitor matrix of 216 units on a 12 by 18 grid (64 dummies, 152 active) in build/gds/capmat_res2.gds
@@ -82,7 +84,7 @@ It prints one line for each finding and one summary line for each cell, and it e
 
 Two planted faults prove that it fails when a ring goes. `ring_deleted` (`tests/faults/ring_deleted.patch`) stops the capacitor-matrix generator from drawing the units of the outer ring, and `tgate_ring_deleted` (`tests/faults/tgate_ring_deleted.patch`) draws the transmission gate's PMOS with open body taps. With either patch the layouts still pass drc, lvs and pex, and `make check-rings` fails with `dummy ring broken` or `outside every guard ring`. Both are `[[fault]]` entries of `signoff/readout.toml`, run by the faults check.
 
-`tests/test_rings.py` runs the script on layouts drawn by the generators and edited in the test: a matrix with one dummy removed from each side and from a corner, a matrix without its ring, p and n rings with a one-grid (5 nm) gap, a mirror with one more device outside its ring, a p diffusion in a p ring only, good and bad files in both orders, and a missing, empty, random, truncated or two-top-cell file.
+`tests/test_rings.py` runs the script on layouts drawn by the generators and edited in the test: a matrix with one dummy removed from each side and from a corner, a matrix without its ring, p and n rings with a one-grid (5 nm) gap, a mirror with one more device outside its ring, a p diffusion in a p ring only, good and bad files in both orders, and a missing, empty, random, truncated or two-top-cell file. Further cases cover the ring shapes (a corner square removed at each corner and a corner gap of one grid step, which fail, and a corner joined by one grid square or a side notched down to one grid step of tap, which pass), the diffusion types (an NMOS row in an n+ ring under an n-well, a PMOS row in a p+ ring without one, and a diffusion with no implant, with both, or one grid step outside its implant or across a well edge), and the contacts (licon, li, mcon or met1 removed from each side in turn or from a whole ring, a side left with one licon and one mcon, which passes, and that last cut uncovered by one grid step). Every ringed row, switch and enclosed cell of `tests/test_mos_variants.py` passes, and so does a ring of each kind at the smallest opening.
 
 ## Verification
 
@@ -94,3 +96,4 @@ Two planted faults prove that it fails when a ring goes. `ring_deleted` (`tests/
 - A and Y run on neighbouring met2 tracks in both rows, so the open switch has 5.03 fF of wiring between them (the `Cw` line of `build/extracted/tgate.spice`, from `signoff extract signoff/readout.toml tgate`). Beside a 2.96 pF `cs1` that is 0.17%, and the switch's place in the resonator decides whether it matters.
 - Charge injection, clock feedthrough and the mismatch of the low-threshold devices are not characterised yet. The settling bench of the OTA takes the switch with it.
 - The ring script finds dummies by connectivity, so a matrix whose dummies float would read them as active.
+- The ring script asks for one contact stack on each side of a ring, not for the number or the pitch of the contacts along it, and it leaves the widths and enclosures of the ring to DRC.
