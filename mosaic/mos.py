@@ -113,46 +113,74 @@ def interleave(counts):
 
 
 def finger_order(labels, counts, fingers, dummies):
-    """Label of every finger left to right, None for a dummy."""
+    """Label of every finger left to right, None for a dummy.
+
+    A split branch puts half a unit at each end. A half of an odd number of fingers ends on a drain
+    strip that none of its own fingers shares, so then the centre branch is split too: its halves go
+    inside the outer ones, behind one more dummy, and each odd branch has one such strip at each end.
+    """
     units, ends = interleave(counts)
-    order = [labels[i] for i in units for _ in range(fingers)]
-    if ends is not None:
-        order = [labels[ends]] * (fingers // 2) + order + [labels[ends]] * (fingers // 2)
+    half = fingers // 2
+    if ends is not None and half % 2:
+        middle = len(units) // 2
+        outer, units = units[middle], units[:middle] + units[middle + 1:]
+        pieces = [labels[outer]] * half + [None] + [labels[ends]] * half
+    elif ends is not None:
+        pieces = [labels[ends]] * half
+    else:
+        pieces = []
+    order = pieces + [labels[i] for i in units for _ in range(fingers)] + pieces[::-1]
     return tuple([None] * dummies + order + [None] * dummies)
 
 
-def connect(order, source, drains, gates, body):
+def runs(order):
+    """First and last finger of every run of device fingers between dummies."""
+    found = []
+    for i, label in enumerate(order):
+        if label is None:
+            continue
+        if found and found[-1][1] == i - 1:
+            found[-1][1] = i
+        else:
+            found.append([i, i])
+    return [tuple(run) for run in found]
+
+
+def connect(order, source, drains, gates, body, outer="source"):
     """Net of every diffusion strip and every gate of a row.
 
-    Strips alternate between source and drain, so a drain strip between two fingers must belong
-    to one device. Dummy strips take the net of the nearest strip of a device.
+    Strips alternate between source and drain along each run of device fingers, so a drain strip
+    must touch fingers of one device only. A run that fits either way puts outer ("source" or
+    "drain") on its end farther from the centre of the row, or on its first strip when both ends
+    are equally far. Strips that no device finger touches go to the source.
     """
-    real = [i for i, label in enumerate(order) if label is not None]
-    if not real:
+    if outer not in ("source", "drain"):
+        raise MosError(f"outer must be 'source' or 'drain', got {outer!r}")
+    found = runs(order)
+    if not found:
         raise MosError("the row holds no device")
-    first, last = real[0], real[-1]
-    if any(order[i] is None for i in range(first, last + 1)):
-        raise MosError("dummies may stand only at the ends of the row")
-    for offset in (0, 1):
-        strips = [None] * (len(order) + 1)
-        fits = True
-        for k in range(first, last + 2):
-            if (k + offset) % 2 == 0:
-                strips[k] = source
-                continue
-            owners = {order[i] for i in (k - 1, k) if first <= i <= last}
-            if len(owners) != 1:
-                fits = False
-                break
-            strips[k] = drains[owners.pop()]
-        if fits:
-            break
-    else:
-        raise MosError("no source and drain assignment puts one device on every drain strip")
-    for k in range(first):
-        strips[k] = strips[first]
-    for k in range(last + 2, len(strips)):
-        strips[k] = strips[last + 1]
+    strips = [source] * (len(order) + 1)
+    centre = len(order) / 2
+    for first, last in found:
+        fitting = []
+        for drain_first in (False, True):
+            nets = {}
+            for k in range(first, last + 2):
+                if ((k - first) % 2 == 0) != drain_first:
+                    continue
+                owners = {order[i] for i in (k - 1, k) if first <= i <= last}
+                if len(owners) != 1:
+                    break
+                nets[k] = drains[owners.pop()]
+            else:
+                fitting.append(nets)
+        if not fitting:
+            raise MosError("no source and drain assignment puts one device on every drain strip")
+        if len(fitting) == 2:
+            end = last + 1 if last + 1 - centre > centre - first else first
+            fitting = [nets for nets in fitting if (end in nets) == (outer == "drain")]
+        for k, net in fitting[0].items():
+            strips[k] = net
     gate_nets = tuple(body if label is None else gates[label] for label in order)
     return tuple(strips), gate_nets
 
@@ -289,8 +317,8 @@ def draw_row(layout, name, row, top_tracks, bottom_tracks, ring=False):
     return cell
 
 
-def build(layout, name, device, w, l, order, source, drains, gates, body, ring=False):
-    strips, gate_nets = connect(order, source, drains, gates, body)
+def build(layout, name, device, w, l, order, source, drains, gates, body, ring=False, outer="source"):
+    strips, gate_nets = connect(order, source, drains, gates, body, outer)
     row = Row(device, w, l, pitch_for(l), order, strips, gate_nets, source, body)
     top = [source] + [net for net in drains.values() if net in strips]
     bottom = list(dict.fromkeys(net for net in gate_nets if net != body))
@@ -311,7 +339,7 @@ def inpair(layout, name, device, w, l, fingers, dummies=1, ring=False):
     check_count("dummies", dummies, 1, MAX_DUMMIES)
     order = finger_order(("A", "B"), (fingers // 2, fingers // 2), 2, dummies)
     return build(layout, name, device, w, l, order, "S", {"A": "DA", "B": "DB"},
-                 {"A": "GA", "B": "GB"}, "B", check_ring(ring))
+                 {"A": "GA", "B": "GB"}, "B", check_ring(ring), outer="drain")
 
 
 def mirror(layout, name, device, w, l, counts, fingers=2, dummies=1, ring=False):
@@ -334,4 +362,4 @@ def mirror(layout, name, device, w, l, counts, fingers=2, dummies=1, ring=False)
     order = finger_order(labels, tuple(counts), fingers, dummies)
     drains = {label: f"D{label}" for label in labels}
     return build(layout, name, device, w, l, order, "S", drains, {label: "G" for label in labels}, "B",
-                 check_ring(ring))
+                 check_ring(ring), outer="drain")

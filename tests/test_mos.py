@@ -3,7 +3,7 @@ import pytest
 
 from mosaic import layers, rules
 from mosaic.geometry import new_layout
-from mosaic.mos import MosError, connect, finger_order, inpair, interleave, mirror
+from mosaic.mos import MosError, build, connect, finger_order, inpair, interleave, mirror
 
 
 def order_text(row):
@@ -28,8 +28,12 @@ def test_pair_of_two_units_is_abba():
     assert order_text(pair(4)) == "dAABBBBAAd"
 
 
-def test_pair_of_one_unit_splits_b_over_the_ends():
-    assert order_text(pair(2)) == "dBAABd"
+def test_pair_of_one_unit_splits_both_sides_over_the_ends():
+    assert order_text(pair(2)) == "dAdBBdAd"
+
+
+def test_pair_of_three_units_puts_a_dummy_between_the_split_halves():
+    assert order_text(pair(6)) == "dAdBAABBBBAABdAd"
 
 
 @pytest.mark.parametrize("fingers", [2, 4, 6, 8, 10, 12])
@@ -84,10 +88,23 @@ def test_three_odd_branches_have_no_central_order():
         interleave((1, 3, 5))
 
 
-def test_split_branch_takes_the_outermost_fingers():
+def test_two_odd_branches_of_one_finger_halves_are_both_split_with_a_dummy_between():
     row = ratioed((3, 5))
-    assert row.order[1] == row.order[-2] == "2"
-    assert row.order[2] == row.order[3] == "2"
+    assert row.order[1] == row.order[-2] == "1"
+    assert row.order[2] is None and row.order[-3] is None
+    assert row.order[3] == row.order[-4] == "2"
+    assert order_text(ratioed((2, 3, 3))) == "d2d31122333322113d2d"
+
+
+def test_two_odd_branches_of_even_halves_keep_one_at_the_centre():
+    row = ratioed((3, 5), 4)
+    assert None not in row.order[1:-1]
+    assert row.order[1:3] == row.order[-3:-1] == ("2", "2")
+    assert row.centroid("1") == row.centroid("2") == 0
+
+
+def test_one_odd_branch_needs_no_inner_dummy():
+    assert order_text(ratioed((1, 4, 4))) == "d223322331133223322d"
 
 
 # DUMMIES
@@ -106,10 +123,22 @@ def test_dummy_gates_go_to_the_body_and_their_strips_to_the_nearest_device_strip
     assert row.strips[:3] == row.strips[-3:] == ("S", "S", "S")
 
 
-def test_dummies_next_to_a_split_branch_are_shorted_to_its_drain():
+def test_strips_that_no_device_finger_touches_go_to_the_source():
+    row = ratioed((3, 5), 2, 2)
+    assert row.strips[:2] == row.strips[-2:] == ("S", "S")
+    assert row.strips[2] == row.strips[-3] == "D1"
+
+
+def test_an_inner_dummy_spans_the_source_and_the_inner_half_drain():
     row = ratioed((3, 5))
-    assert row.strips[0] == row.strips[1] == "D2"
-    assert row.strips[-1] == row.strips[-2] == "D2"
+    assert (row.strips[2], row.strips[3]) == ("S", "D2")
+    assert (row.strips[-3], row.strips[-4]) == ("S", "D2")
+
+
+@pytest.mark.parametrize("row", [pair(2), pair(6, 2), ratioed((3, 5)), ratioed((2, 3, 3), 6, 2), ratioed((1, 1))],
+                         ids=["pair2", "pair6", "mirror35", "mirror233x6", "mirror11"])
+def test_strips_read_the_same_from_either_end(row):
+    assert row.strips == row.strips[::-1]
 
 
 # CONNECTIONS
@@ -130,9 +159,29 @@ def test_an_order_with_two_devices_on_one_drain_fails():
         connect(("A", "B", "A"), "S", {"A": "DA", "B": "DB"}, {"A": "GA", "B": "GB"}, "B")
 
 
-def test_a_dummy_inside_the_row_fails():
-    with pytest.raises(MosError, match="ends"):
-        connect(("A", "A", None, "B", "B"), "S", {"A": "DA", "B": "DB"}, {"A": "GA", "B": "GB"}, "B")
+def test_a_dummy_inside_the_row_parts_two_runs():
+    strips, gates = connect(("A", "A", None, "B", "B"), "S", {"A": "DA", "B": "DB"}, {"A": "GA", "B": "GB"}, "B")
+    assert strips == ("S", "DA", "S", "S", "DB", "S")
+    assert gates == ("GA", "GA", "B", "GB", "GB")
+
+
+@pytest.mark.parametrize("outer,strips", [("source", ("S", "DA", "DB", "S", "S")),
+                                          ("drain", ("DA", "S", "S", "DB", "S"))])
+def test_a_run_of_one_finger_puts_outer_on_its_end_farther_from_the_centre(outer, strips):
+    found, _ = connect(("A", None, "B", None), "S", {"A": "DA", "B": "DB"}, {"A": "GA", "B": "GB"}, "B", outer)
+    assert found == strips
+
+
+def test_a_centred_run_puts_outer_on_its_first_strip():
+    nets = ("S", {"N": "D"}, {"N": "G"}, "B")
+    assert connect(("N", "N", "N"), *nets)[0] == ("S", "D", "S", "D")
+    assert connect(("N", "N"), *nets, "drain")[0] == ("D", "S", "D")
+
+
+@pytest.mark.parametrize("outer", ["gate", None, ""])
+def test_connect_refuses_an_unknown_outer_end(outer):
+    with pytest.raises(MosError, match="outer"):
+        connect(("A", "A"), "S", {"A": "DA"}, {"A": "GA"}, "B", outer)
 
 
 def test_finger_order_of_an_even_unit_keeps_sources_at_the_ends():
@@ -320,3 +369,89 @@ def test_ring_option_must_be_true_or_false(ring):
         inpair(new_layout(), "pair", "pfet_01v8", 5.0, 0.5, 4, ring=ring)
     with pytest.raises(MosError, match="ring"):
         mirror(new_layout(), "ratioed", "nfet_01v8", 4.0, 2.0, (1, 4), ring=ring)
+
+
+# DRAIN JUNCTIONS
+# Measured on the drawn layout: diffusion outside poly, joined to the labelled met2 tracks through the contacts.
+
+def drain_areas(cell, nets):
+    """Diffusion area in um2 joined to each of the named met2 labels."""
+    layout = cell.layout()
+    extractor = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell, []))
+    strips = extractor.make_layer(layout.layer(*layers.DIFF), "diff") - \
+        extractor.make_layer(layout.layer(*layers.POLY), "poly")
+    extractor.register(strips, "strips")
+    chain = [strips] + [extractor.make_layer(layout.layer(*layer), name) for layer, name in
+                        ((layers.LICON, "licon"), (layers.LI, "li"), (layers.MCON, "mcon"),
+                         (layers.MET1, "met1"), (layers.VIA1, "via1"), (layers.MET2, "met2"))]
+    for layer in chain:
+        extractor.connect(layer)
+    for lower, upper in zip(chain, chain[1:]):
+        extractor.connect(lower, upper)
+    extractor.connect(chain[-1], extractor.make_text_layer(layout.layer(*layers.MET2_LABEL), "labels"))
+    extractor.extract_netlist()
+    areas = {}
+    for net in extractor.netlist().circuit_by_name(cell.name).each_net():
+        area = extractor.shapes_of_net(net, strips, True).area() * layout.dbu ** 2
+        if net.name in nets:
+            areas[net.name] = areas.get(net.name, 0.0) + area
+    missing = [net for net in nets if not areas.get(net)]
+    if missing:
+        raise ValueError(f"{cell.name}: no diffusion joined to {', '.join(missing)}")
+    return areas
+
+
+def drawn_pair(layout, fingers, dummies=1):
+    return inpair(layout, "pair", "nfet_01v8", 10.0, 4.0, fingers, dummies)[0]
+
+
+def drawn_mirror(layout, counts, fingers, dummies=1):
+    return mirror(layout, "ratioed", "nfet_01v8", 10.0, 4.0, counts, fingers, dummies)[0]
+
+
+@pytest.mark.parametrize("fingers", [2, 4, 6, 8, 10])
+@pytest.mark.parametrize("dummies", [1, 2])
+def test_pair_sides_have_equal_drain_junctions(fingers, dummies):
+    layout = new_layout()
+    areas = drain_areas(drawn_pair(layout, fingers, dummies), ("DA", "DB"))
+    assert areas["DA"] == pytest.approx(areas["DB"], abs=1e-6)
+
+
+@pytest.mark.parametrize("counts,matched", [((2, 3, 3), ("D2", "D3")), ((1, 4, 4), ("D2", "D3")),
+                                            ((3, 3), ("D1", "D2")), ((1, 1), ("D1", "D2"))])
+@pytest.mark.parametrize("fingers", [2, 4, 6])
+def test_matched_mirror_branches_have_equal_drain_junctions(counts, matched, fingers):
+    layout = new_layout()
+    areas = drain_areas(drawn_mirror(layout, counts, fingers), matched)
+    assert areas[matched[0]] == pytest.approx(areas[matched[1]], abs=1e-6)
+
+
+def test_two_three_three_mirror_drains_are_four_strips_each():
+    layout = new_layout()
+    areas = drain_areas(drawn_mirror(layout, (2, 3, 3), 2), ("D1", "D2", "D3"))
+    assert areas == pytest.approx({"D1": 5.6, "D2": 11.2, "D3": 11.2})
+
+
+@pytest.mark.parametrize("text,expected", [("dBAABd", {"DA": 1, "DB": 2}), ("dABBAd", {"DA": 2, "DB": 1})])
+def test_junction_measure_sees_an_unbalanced_order_either_way_round(text, expected):
+    layout = new_layout()
+    order = tuple(None if c == "d" else c for c in text)
+    cell, row = build(layout, "odd", "nfet_01v8", 10.0, 4.0, order, "S", {"A": "DA", "B": "DB"},
+                      {"A": "GA", "B": "GB"}, "B")
+    strip = (row.pitch - 4.0) * 10.0
+    areas = drain_areas(cell, ("DA", "DB"))
+    assert areas == pytest.approx({net: count * strip for net, count in expected.items()})
+
+
+def test_junction_measure_fails_on_a_net_with_no_label():
+    layout = new_layout()
+    cell = drawn_pair(layout, 4)
+    layout.clear_layer(layout.layer(*layers.MET2_LABEL))
+    with pytest.raises(ValueError, match="no diffusion joined to DA, DB"):
+        drain_areas(cell, ("DA", "DB"))
+
+
+def test_junction_measure_fails_on_a_net_not_in_the_cell():
+    layout = new_layout()
+    with pytest.raises(ValueError, match="D4"):
+        drain_areas(drawn_mirror(layout, (1, 4, 4), 2), ("D2", "D4"))

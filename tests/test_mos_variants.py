@@ -30,6 +30,9 @@ MIRRORS = {
     "mirror_n_14": dict(device="nfet_01v8", w=3.3, l=0.5, counts=(1, 4), fingers=6, dummies=1),
     "mirror_p_lvt_ring": dict(device="pfet_01v8_lvt", w=1.0, l=0.35, counts=(1, 2), fingers=2, dummies=1, ring=True),
     "mirror_n_ring": dict(device="nfet_01v8", w=0.42, l=1.0, counts=(2, 3, 6), fingers=2, dummies=1, ring=True),
+    # two odd branches, both split with a dummy between the halves
+    "mirror_n_233": dict(device="nfet_01v8", w=1.0, l=0.5, counts=(2, 3, 3), fingers=2, dummies=1),
+    "mirror_p_233_ring": dict(device="pfet_01v8", w=0.42, l=0.15, counts=(2, 3, 3), fingers=6, dummies=2, ring=True),
 }
 # One finger, an odd finger count, a wide switch, and standard-threshold devices
 TGATES = {
@@ -52,25 +55,34 @@ def devices(device, w, l, entries):
     return lines
 
 
+def dummy_lines(device, w, l, dummies, split=None):
+    """End dummies on the source, and with two split branches (outer and inner drain) the end dummy
+    beside each outer half on its drain and the inner dummy beside each inner half on its drain."""
+    nets = [("S", "S")] * (2 * dummies)
+    if split:
+        outer, inner = split
+        nets = [(outer, "S")] * 2 + [("S", "S")] * (2 * dummies - 2) + [(inner, "S")] * 2
+    return [f"XD{i} {drain} B {source} B sky130_fd_pr__{device} L={l} W={w}" for i, (drain, source) in enumerate(nets)]
+
+
 def pair_netlist(name, device, w, l, fingers, dummies, ring=False):
-    """Expected devices, written from the sizes alone: B is split over the ends when each side has an odd unit count.
-    A guard ring adds no device."""
-    dummy_drain = "DB" if (fingers // 2) % 2 else "S"
+    """Expected devices, written from the sizes alone: with an odd unit count a side both sides are split
+    over the ends, A outside B. A guard ring adds no device."""
     lines = [f".subckt {name} DA DB GA GB S B"]
     lines += devices(device, w, l, [("DA", "GA", fingers), ("DB", "GB", fingers)])
-    lines += [f"XD{i} {dummy_drain} B {dummy_drain} B sky130_fd_pr__{device} L={l} W={w}" for i in range(2 * dummies)]
+    lines += dummy_lines(device, w, l, dummies, ("DA", "DB") if (fingers // 2) % 2 else None)
     return "\n".join(lines + [".ends"]) + "\n"
 
 
 def mirror_netlist(name, device, w, l, counts, fingers, dummies, ring=False):
-    """Expected devices: with two odd counts the larger one is split over the ends, and a half unit of an
-    odd number of fingers ends on its drain. A guard ring adds no device."""
+    """Expected devices: with two odd counts and halves of an odd number of fingers both odd branches are
+    split, the smaller outside. A guard ring adds no device."""
     odd = sorted((count, k) for k, count in enumerate(counts, 1) if count % 2)
-    dummy_drain = f"D{odd[1][1]}" if len(odd) == 2 and (fingers // 2) % 2 else "S"
+    split = (f"D{odd[0][1]}", f"D{odd[1][1]}") if len(odd) == 2 and (fingers // 2) % 2 else None
     drains = " ".join(f"D{k}" for k in range(1, len(counts) + 1))
     lines = [f".subckt {name} G S B {drains}"]
     lines += devices(device, w, l, [(f"D{k}", "G", count * fingers) for k, count in enumerate(counts, 1)])
-    lines += [f"XD{i} {dummy_drain} B {dummy_drain} B sky130_fd_pr__{device} L={l} W={w}" for i in range(2 * dummies)]
+    lines += dummy_lines(device, w, l, dummies, split)
     return "\n".join(lines + [".ends"]) + "\n"
 
 
