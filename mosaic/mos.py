@@ -267,12 +267,15 @@ def draw_row(layout, name, row, top_tracks, bottom_tracks, ring=False):
         step = k * (TRACK + TRACK_GAP) + TRACK_GAP + TRACK / 2
         return w + step if top else gate_y - PAD / 2 - step
     top_y = {net: track_y(k, True) for k, net in enumerate(top_tracks)}
-    bottom_y = {net: track_y(k, False) for k, net in enumerate(bottom_tracks)}
+    bottom_y = {net: track_y(k, False) for k, net in enumerate(bottom_tracks) if net != row.body}
+    shield_y = [track_y(k, False) for k, net in enumerate(bottom_tracks) if net == row.body]
     rail_top = track_y(len(top_tracks) - 1, True) + TRACK / 2 + TRACK_GAP + RAIL / 2
     rail_bottom = (track_y(len(bottom_tracks) - 1, False) if bottom_tracks else gate_y - PAD / 2) \
         - TRACK / 2 - TRACK_GAP - RAIL / 2
     for net, y in list(top_y.items()) + list(bottom_y.items()):
         pin(cell, layers.MET2, net, x_left - TRACK_END, y - TRACK / 2, x_right + TRACK_END, y + TRACK / 2)
+    for y in shield_y:
+        box(cell, layers.MET2, x_left - TRACK_END, y - TRACK / 2, x_right + TRACK_END, y + TRACK / 2)
 
     # SOURCE AND DRAIN STRIPS
     for k, net in enumerate(row.strips):
@@ -287,11 +290,14 @@ def draw_row(layout, name, row, top_tracks, bottom_tracks, ring=False):
 
     # GATE STUBS
     # Every stub runs down to the farthest gate track, so each gate's stubs cross the other gates' tracks alike.
-    gate_reach = min(bottom_y.values())
+    # With two gates it crosses that track wholly, so the far track has stubs under it as the near one has.
+    gate_reach = min(bottom_y.values()) - (TRACK / 2 if len(bottom_y) > 1 else 0)
     for i, net in enumerate(row.gates):
         x = (i + 0.5) * p
         if net == row.body:
             box(cell, layers.MET1, x - PAD / 2, rail_bottom, x + PAD / 2, gate_y + PAD / 2)
+            for y in shield_y:
+                via(cell, layers.MET1, layers.MET2, x, y, PAD)
             continue
         y = bottom_y[net]
         box(cell, layers.MET1, x - PAD / 2, gate_reach, x + PAD / 2, gate_y + PAD / 2)
@@ -322,13 +328,19 @@ def build(layout, name, device, w, l, order, source, drains, gates, body, ring=F
     row = Row(device, w, l, pitch_for(l), order, strips, gate_nets, source, body)
     top = [source] + [net for net in drains.values() if net in strips]
     bottom = list(dict.fromkeys(net for net in gate_nets if net != body))
+    if len(bottom) > 1:
+        # Body tracks on both sides of the gate tracks give every gate track one body neighbour,
+        # and the dummies' stubs tie them to the body.
+        if body not in gate_nets:
+            raise MosError("a row of two or more gates needs a dummy to tie the shields beside its gate tracks")
+        bottom = [body] + bottom + [body]
     return draw_row(layout, name, row, top, bottom, ring), row
 
 
 # PRIMITIVES
 
 def inpair(layout, name, device, w, l, fingers, dummies=1, ring=False):
-    """Two devices A and B of the same fingers, interleaved about the centre with end dummies.
+    """Two devices A and B of the same fingers, interleaved about the centre, with dummies at the ends and centre.
 
     w is the width of one finger and fingers the count of each device. Fingers go in pairs that
     share a drain, so the count must be even. With ring the body taps close into a guard ring.
@@ -338,6 +350,10 @@ def inpair(layout, name, device, w, l, fingers, dummies=1, ring=False):
     check_fingers("fingers", fingers, MAX_FINGERS // 2)
     check_count("dummies", dummies, 1, MAX_DUMMIES)
     order = finger_order(("A", "B"), (fingers // 2, fingers // 2), 2, dummies)
+    # A dummy at the centre gives B as many fingers beside a dummy as A has at the ends,
+    # so the two gates' stubs see the body alike.
+    middle = len(order) // 2
+    order = order[:middle] + (None,) + order[middle:]
     return build(layout, name, device, w, l, order, "S", {"A": "DA", "B": "DB"},
                  {"A": "GA", "B": "GB"}, "B", check_ring(ring), outer="drain")
 

@@ -24,16 +24,16 @@ def ratioed(counts, fingers=2, dummies=1, device="nfet_01v8", w=4.0, l=2.0):
 
 # FINGER ORDER
 
-def test_pair_of_two_units_is_abba():
-    assert order_text(pair(4)) == "dAABBBBAAd"
+def test_pair_of_two_units_is_abba_with_a_dummy_at_the_centre():
+    assert order_text(pair(4)) == "dAABBdBBAAd"
 
 
 def test_pair_of_one_unit_splits_both_sides_over_the_ends():
-    assert order_text(pair(2)) == "dAdBBdAd"
+    assert order_text(pair(2)) == "dAdBdBdAd"
 
 
 def test_pair_of_three_units_puts_a_dummy_between_the_split_halves():
-    assert order_text(pair(6)) == "dAdBAABBBBAABdAd"
+    assert order_text(pair(6)) == "dAdBAABBdBBAABdAd"
 
 
 @pytest.mark.parametrize("fingers", [2, 4, 6, 8, 10, 12])
@@ -114,7 +114,19 @@ def test_dummies_at_both_ends(dummies):
     for row in (pair(4, dummies), ratioed((2, 3, 6), 2, dummies)):
         assert row.order[:dummies] == (None,) * dummies
         assert row.order[-dummies:] == (None,) * dummies
-        assert None not in row.order[dummies:-dummies]
+    inside = pair(4, dummies).order[dummies:-dummies]
+    assert [i for i, label in enumerate(inside) if label is None] == [len(inside) // 2]
+    assert None not in ratioed((2, 3, 6), 2, dummies).order[dummies:-dummies]
+
+
+@pytest.mark.parametrize("fingers", [2, 4, 6, 8, 10, 12])
+def test_pair_sides_have_equally_many_fingers_beside_a_dummy(fingers):
+    row = pair(fingers)
+    beside = {"A": 0, "B": 0}
+    for i, label in enumerate(row.order):
+        if label is not None:
+            beside[label] += sum(row.order[j] is None for j in (i - 1, i + 1) if 0 <= j < len(row.order))
+    assert beside["A"] == beside["B"]
 
 
 def test_dummy_gates_go_to_the_body_and_their_strips_to_the_nearest_device_strip():
@@ -251,8 +263,8 @@ def test_refuses_a_device_not_in_the_kit_list():
 def test_largest_sizes_and_counts_are_drawn():
     assert pair(2, w=100.0, l=0.5).w == 100.0
     assert pair(2, w=5.0, l=100.0).l == 100.0
-    assert len(pair(200).order) == 402
-    assert len(pair(4, 4).order) == 16
+    assert len(pair(200).order) == 403
+    assert len(pair(4, 4).order) == 17
     assert len(ratioed((100, 100), 2).order) == 402
 
 
@@ -455,3 +467,59 @@ def test_junction_measure_fails_on_a_net_not_in_the_cell():
     layout = new_layout()
     with pytest.raises(ValueError, match="D4"):
         drain_areas(drawn_mirror(layout, (1, 4, 4), 2), ("D2", "D4"))
+
+
+# GATE TRACKS
+
+def bottom_track_nets(cell):
+    """Net of every met2 track below the row, nearest the row first, read through met1 and via1."""
+    layout = cell.layout()
+    extractor = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell, []))
+    met1, via1, met2 = (extractor.make_layer(layout.layer(*layer), name) for layer, name in
+                        ((layers.MET1, "met1"), (layers.VIA1, "via1"), (layers.MET2, "met2")))
+    for layer in (met1, via1, met2):
+        extractor.connect(layer)
+    extractor.connect(met1, via1)
+    extractor.connect(via1, met2)
+    extractor.connect(met1, extractor.make_text_layer(layout.layer(*layers.MET1_LABEL), "labels1"))
+    extractor.connect(met2, extractor.make_text_layer(layout.layer(*layers.MET2_LABEL), "labels2"))
+    extractor.extract_netlist()
+    tracks = [polygon.bbox() for polygon in shapes(cell, layers.MET2).each()
+              if polygon.bbox().top < 0 and polygon.bbox().width() > polygon.bbox().height()]
+    nets = []
+    for track in sorted(tracks, key=lambda b: -b.top):
+        net = extractor.probe_net(met2, kdb.Point(track.left + 1, track.center().y))
+        nets.append(net.name if net is not None else None)
+    return nets
+
+
+@pytest.mark.parametrize("ring", [False, True])
+def test_pair_gate_tracks_lie_between_two_body_shields(ring):
+    layout = new_layout()
+    cell, _ = inpair(layout, "pair", "pfet_01v8", 5.0, 0.5, 8, ring=ring)
+    assert bottom_track_nets(cell) == ["B", "GA", "GB", "B"]
+
+
+def test_mirror_has_one_gate_track_and_no_shield():
+    layout = new_layout()
+    cell, _ = mirror(layout, "ratioed", "nfet_01v8", 4.0, 2.0, (1, 4, 4), ring=True)
+    assert bottom_track_nets(cell) == ["G"]
+
+
+def test_pair_gate_stubs_cross_both_gate_tracks_wholly():
+    layout = new_layout()
+    cell, row = inpair(layout, "pair", "pfet_01v8", 5.0, 0.5, 4)
+    tracks = sorted((polygon.bbox() for polygon in shapes(cell, layers.MET2).each() if polygon.bbox().top < 0),
+                    key=lambda b: -b.top)
+    near, far = tracks[1], tracks[2]
+    met1 = shapes(cell, layers.MET1)
+    for i in range(len(row.order)):
+        x = round((i + 0.5) * row.pitch / layout.dbu)
+        span = kdb.Region(kdb.Box(x - 1, far.bottom, x + 1, near.top))
+        assert (span - met1).is_empty(), i
+
+
+def test_a_row_of_two_gates_without_a_dummy_fails():
+    with pytest.raises(MosError, match="needs a dummy"):
+        build(new_layout(), "bare", "pfet_01v8", 5.0, 0.5, ("A", "A", "B", "B", "B", "B", "A", "A"), "S",
+              {"A": "DA", "B": "DB"}, {"A": "GA", "B": "GB"}, "B")

@@ -1,4 +1,5 @@
 import json
+import math
 import subprocess
 from pathlib import Path
 
@@ -13,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "mos_variants"
 CONFIG = OUT / "mos_variants.toml"
 REPORT = ROOT / "build" / "signoff" / "mos_variants" / "report.json"
+CASES = ROOT / "tests" / "cases" / "gate_coupling"
 
 # Sizes at the kit's minimum, odd and even unit counts, split branches, and more than one dummy.
 PAIRS = {
@@ -55,22 +57,22 @@ def devices(device, w, l, entries):
     return lines
 
 
-def dummy_lines(device, w, l, dummies, split=None):
-    """End dummies on the source, and with two split branches (outer and inner drain) the end dummy
-    beside each outer half on its drain and the inner dummy beside each inner half on its drain."""
-    nets = [("S", "S")] * (2 * dummies)
+def dummy_lines(device, w, l, dummies, split=None, centre=0):
+    """End and centre dummies on the source, and with two split branches (outer and inner drain) the end
+    dummy beside each outer half on its drain and the inner dummy beside each inner half on its drain."""
+    nets = [("S", "S")] * (2 * dummies + centre)
     if split:
         outer, inner = split
-        nets = [(outer, "S")] * 2 + [("S", "S")] * (2 * dummies - 2) + [(inner, "S")] * 2
+        nets = [(outer, "S")] * 2 + [("S", "S")] * (2 * dummies - 2 + centre) + [(inner, "S")] * 2
     return [f"XD{i} {drain} B {source} B sky130_fd_pr__{device} L={l} W={w}" for i, (drain, source) in enumerate(nets)]
 
 
 def pair_netlist(name, device, w, l, fingers, dummies, ring=False):
-    """Expected devices, written from the sizes alone: with an odd unit count a side both sides are split
-    over the ends, A outside B. A guard ring adds no device."""
+    """Expected devices, written from the sizes alone: a dummy at the centre, and with an odd unit count
+    a side both sides split over the ends, A outside B. A guard ring adds no device."""
     lines = [f".subckt {name} DA DB GA GB S B"]
     lines += devices(device, w, l, [("DA", "GA", fingers), ("DB", "GB", fingers)])
-    lines += dummy_lines(device, w, l, dummies, ("DA", "DB") if (fingers // 2) % 2 else None)
+    lines += dummy_lines(device, w, l, dummies, ("DA", "DB") if (fingers // 2) % 2 else None, centre=1)
     return "\n".join(lines + [".ends"]) + "\n"
 
 
@@ -142,3 +144,117 @@ def report():
 def test_variant_is_clean(report, check, name):
     items = {item["name"]: item for item in report["checks"][check]["items"]}
     assert items[name]["status"] == "pass", items[name]["text"]
+
+
+# GATE WIRING OF THE PAIR
+# The pair of inpair at 8 and 12 fingers a side, extracted by signoff, with the Cw lines summed for each gate.
+
+BALANCED = {f"pair_gates_{fingers}": dict(device="pfet_01v8", w=5.0, l=0.5, fingers=fingers, dummies=1, ring=True)
+            for fingers in (8, 12)}
+LIMIT = 0.01
+
+
+def coupling(path):
+    """Wiring capacitance in fF between each net and each of its neighbours, summed over the Cw lines."""
+    table = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields or not fields[0].startswith("Cw"):
+            continue
+        if len(fields) != 4:
+            raise ValueError(f"{path}:{number}: a wiring capacitor needs two nets and a value: {line!r}")
+        try:
+            value = float(fields[3]) * 1e15
+        except ValueError:
+            raise ValueError(f"{path}:{number}: {fields[3]!r} is not a capacitance") from None
+        if not math.isfinite(value) or value < 0:
+            raise ValueError(f"{path}:{number}: {fields[3]!r} is not a capacitance")
+        a, b = fields[1], fields[2]
+        for one, other in ((a, b), (b, a)):
+            neighbours = table.setdefault(one, {})
+            neighbours[other] = neighbours.get(other, 0.0) + value
+    return table
+
+
+def gate_totals(path, gates):
+    table = coupling(path)
+    missing = [gate for gate in gates if not table.get(gate)]
+    if missing:
+        raise ValueError(f"{path}: no wiring capacitance on {', '.join(missing)}")
+    return {gate: sum(table[gate].values()) for gate in gates}
+
+
+def imbalance(totals):
+    """Spread of the totals over the least of them."""
+    values = list(totals.values())
+    if len(values) < 2 or min(values) <= 0:
+        raise ValueError(f"need two or more positive totals, got {totals!r}")
+    return (max(values) - min(values)) / min(values)
+
+
+@pytest.fixture(scope="module")
+def balanced():
+    folder = ROOT / "build" / "mos_balance"
+    for sub in ("gds", "spice"):
+        (folder / sub).mkdir(parents=True, exist_ok=True)
+    for name, sizes in BALANCED.items():
+        layout = new_layout()
+        cell, _ = inpair(layout, name, **sizes)
+        cell.write(str(folder / "gds" / f"{name}.gds"))
+        (folder / "spice" / f"{name}.spice").write_text(pair_netlist(name, **sizes))
+        (ROOT / "build" / "extracted" / f"{name}.spice").unlink(missing_ok=True)
+    config = folder / "mos_balance.toml"
+    cells = ", ".join(f'"{name}"' for name in BALANCED)
+    config.write_text(f'include = "signoff/readout.limits.toml"\n\n[library]\ncells = [{cells}]\n'
+                      f'layout = "build/mos_balance/gds/{{cell}}.gds"\n'
+                      f'schematic = "build/mos_balance/spice/{{cell}}.spice"\n')
+    result = subprocess.run(["signoff", "extract", str(config.relative_to(ROOT)), *BALANCED],
+                            cwd=ROOT, capture_output=True, text=True, timeout=600)
+    return result.stdout + result.stderr
+
+
+@pytest.mark.parametrize("name", list(BALANCED))
+def test_pair_gates_carry_equal_wiring_within_one_percent(balanced, name):
+    netlist = ROOT / "build" / "extracted" / f"{name}.spice"
+    assert netlist.is_file(), balanced
+    totals = gate_totals(netlist, ("GA", "GB"))
+    assert imbalance(totals) <= LIMIT, totals
+
+
+def test_coupling_sums_each_neighbour_both_ways_round():
+    table = coupling(CASES / "known.spice")
+    assert table["GA"] == pytest.approx({"B": 2.5, "GB": 1.0, "S": 0.5})
+    assert table["GB"] == pytest.approx({"B": 2.5, "GA": 1.0, "S": 0.25})
+    assert gate_totals(CASES / "known.spice", ("GA", "GB")) == pytest.approx({"GA": 4.0, "GB": 3.75})
+
+
+@pytest.mark.parametrize("case", ["garbled_value", "garbled_line", "negative"])
+def test_coupling_refuses_a_garbled_capacitor(case):
+    with pytest.raises(ValueError, match="capacit"):
+        coupling(CASES / f"{case}.spice")
+
+
+def test_coupling_fails_on_a_missing_netlist():
+    with pytest.raises(OSError):
+        coupling(CASES / "absent.spice")
+
+
+def test_gate_totals_fail_on_a_gate_with_no_wiring():
+    with pytest.raises(ValueError, match="no wiring capacitance on GB"):
+        gate_totals(CASES / "no_gb.spice", ("GA", "GB"))
+
+
+@pytest.mark.parametrize("first,second", [(10.0, 10.099), (10.099, 10.0)])
+def test_imbalance_just_inside_one_percent_either_way_round(first, second):
+    assert imbalance({"GA": first, "GB": second}) <= LIMIT
+
+
+@pytest.mark.parametrize("first,second", [(10.0, 10.101), (10.101, 10.0)])
+def test_imbalance_just_past_one_percent_either_way_round(first, second):
+    assert imbalance({"GA": first, "GB": second}) > LIMIT
+
+
+@pytest.mark.parametrize("totals", [{"GA": 1.0}, {}, {"GA": 0.0, "GB": 1.0}, {"GA": -1.0, "GB": 1.0}])
+def test_imbalance_refuses_fewer_than_two_positive_totals(totals):
+    with pytest.raises(ValueError):
+        imbalance(totals)

@@ -38,7 +38,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MDUMMY
 W=5
 L=0.5
 nf=1
-mult=2
+mult=3
 model=pfet_01v8
 spiceprefix=X
 }
