@@ -3,7 +3,7 @@ from dataclasses import dataclass
 
 from mosaic import layers, rules
 from mosaic.geometry import box, centred, cuts, pin, snap_up, via
-from mosaic.guardring import guard_ring, implant_of
+from mosaic.guardring import MAX_SIDE, guard_ring, implant_of
 from mosaic.inputs import cell_name_problem, whole_number
 
 DEVICES = {"nfet_01v8": "n", "pfet_01v8": "p", "nfet_01v8_lvt": "n", "pfet_01v8_lvt": "p"}
@@ -16,6 +16,7 @@ MAX_W = 100.0                            # widest and longest bin of the kit's m
 MAX_L = 100.0
 MAX_FINGERS = 400
 MAX_DUMMIES = 4
+MAX_LENGTH = MAX_SIDE / 2                # diffusion, so a ring around the row, its own or enclose()'s, always fits
 
 # FINGER PITCH
 STRIP = max(rules.LICON_1 + 2 * rules.LICON_11, rules.POLY_7)   # narrowest contacted strip
@@ -71,6 +72,18 @@ def check_fingers(label, value, most):
     check_count(label, value, 2, most)
     if value % 2:
         raise MosError(f"{label} must be even, because two fingers share each drain, got {value}")
+
+
+def row_length(fingers, l):
+    pitch = pitch_for(l)
+    return fingers * pitch + round(pitch - l, 6)
+
+
+def check_length(fingers, l):
+    length = row_length(fingers, l)
+    if length > MAX_LENGTH + 1e-9:
+        raise MosError(f"a row of {fingers} fingers of L = {l} um is {length:.2f} um long, "
+                       f"above the {MAX_LENGTH:.0f} um that a row may take")
 
 
 def check_ring(ring):
@@ -324,6 +337,7 @@ def draw_row(layout, name, row, top_tracks, bottom_tracks, ring=False):
 
 
 def build(layout, name, device, w, l, order, source, drains, gates, body, ring=False, outer="source"):
+    check_length(len(order), l)
     strips, gate_nets = connect(order, source, drains, gates, body, outer)
     row = Row(device, w, l, pitch_for(l), order, strips, gate_nets, source, body)
     top = [source] + [net for net in drains.values() if net in strips]

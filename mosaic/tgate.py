@@ -2,7 +2,8 @@ import klayout.db as kdb
 
 from mosaic import layers, rules
 from mosaic.geometry import pin, snap, via
-from mosaic.mos import DEVICES, MAX_FINGERS, SIZE_GRID, MosError, build, check_cell_name, check_device, on_grid
+from mosaic.mos import (DEVICES, MAX_FINGERS, SIZE_GRID, MosError, build, check_cell_name, check_device,
+                         check_length, on_grid)
 
 WIDEST = 4.0                                      # default widest finger, um
 STRAP = 0.4                                       # met3 strap joining the two rows' A and Y tracks
@@ -46,6 +47,8 @@ def tgate(layout, name, wn, wp, ln=0.15, lp=0.35, nmos="nfet_01v8_lvt", pmos="pf
     fingers_p, finger_p = split("wp", wp, widest)
     check_device(nmos, finger_n, ln)
     check_device(pmos, finger_p, lp)
+    check_length(fingers_n, ln)
+    check_length(fingers_p, lp)
 
     n_cell, n_row = build(layout, f"{name}_n", nmos, finger_n, ln, ("N",) * fingers_n, "A", {"N": "Y"},
                           {"N": "CLK"}, "VSS", ring=True)

@@ -1,9 +1,12 @@
+import time
+
 import klayout.db as kdb
 import pytest
 
 from mosaic import layers, rules
 from mosaic.geometry import new_layout
-from mosaic.mos import MosError, build, connect, finger_order, inpair, interleave, mirror
+from mosaic.guardring import enclose
+from mosaic.mos import MAX_LENGTH, MosError, build, connect, finger_order, inpair, interleave, mirror, row_length
 
 
 def order_text(row):
@@ -523,3 +526,45 @@ def test_a_row_of_two_gates_without_a_dummy_fails():
     with pytest.raises(MosError, match="needs a dummy"):
         build(new_layout(), "bare", "pfet_01v8", 5.0, 0.5, ("A", "A", "B", "B", "B", "B", "A", "A"), "S",
               {"A": "DA", "B": "DB"}, {"A": "GA", "B": "GB"}, "B")
+
+
+# ROW LENGTH
+
+def test_length_bound_is_half_the_largest_ring_side():
+    assert MAX_LENGTH == 1000.0
+
+
+@pytest.mark.parametrize("ring", [False, True])
+def test_pair_just_inside_the_length_bound_is_drawn(ring):
+    layout = new_layout()
+    cell, row = inpair(layout, "long", "pfet_01v8", 0.42, 2.33, 188, dummies=3, ring=ring)
+    assert len(row.order) == 383 and row_length(383, 2.33) == pytest.approx(999.91)
+    diffusion = shapes(cell, layers.DIFF).bbox()
+    assert diffusion.width() * layout.dbu == pytest.approx(999.91)
+
+
+def test_ring_from_enclose_fits_around_a_row_just_inside_the_length_bound():
+    layout = new_layout()
+    cell, _ = inpair(layout, "long", "pfet_01v8", 0.42, 2.33, 188, dummies=3)
+    ringed = enclose(layout, "ringed", cell, "p", "VSS")
+    assert ringed.dbbox().width() < 2000.0
+
+
+def test_mirror_just_inside_the_length_bound_is_drawn():
+    layout = new_layout()
+    _, row = mirror(layout, "long", "nfet_01v8", 0.42, 2.56, (1, 174))
+    assert len(row.order) == 352 and row_length(352, 2.56) == pytest.approx(999.96)
+
+
+@pytest.mark.parametrize("make", [
+    lambda layout: inpair(layout, "long", "pfet_01v8", 0.42, 2.29, 192, dummies=2, ring=True),
+    lambda layout: mirror(layout, "long", "nfet_01v8", 0.42, 2.31, (2, 190), ring=True),
+    lambda layout: inpair(layout, "long", "pfet_01v8", 100.0, 100.0, 200, ring=True),
+], ids=["pair_by_0.01um", "mirror_by_0.02um", "pair_40mm"])
+def test_row_past_the_length_bound_is_refused_at_once_and_draws_nothing(make):
+    layout = new_layout()
+    start = time.perf_counter()
+    with pytest.raises(MosError, match="above the 1000 um"):
+        make(layout)
+    assert time.perf_counter() - start < 0.5
+    assert layout.cells() == 0

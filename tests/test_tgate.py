@@ -1,3 +1,5 @@
+import time
+
 import klayout.db as kdb
 import pytest
 
@@ -68,6 +70,24 @@ def test_refuses_a_taken_name_or_row_name():
     layout.create_cell("tg_p")
     with pytest.raises(MosError, match="already holds"):
         tgate(layout, "tg", 1.0, 1.0)
+
+
+# ROW LENGTH
+
+def test_switch_with_a_row_just_inside_the_length_bound_is_drawn():
+    _, _, pmos = tgate(new_layout(), "tg", 1.0, 1532.0, lp=2.33)
+    assert len(pmos.order) == 383
+
+
+@pytest.mark.parametrize("sizes", [dict(wn=1.0, wp=1536.0, lp=2.33), dict(wn=1536.0, wp=1.0, ln=2.33)],
+                         ids=["pmos", "nmos"])
+def test_switch_with_a_row_past_the_length_bound_is_refused_at_once_and_draws_nothing(sizes):
+    layout = new_layout()
+    start = time.perf_counter()
+    with pytest.raises(MosError, match="above the 1000 um"):
+        tgate(layout, "tg", **sizes)
+    assert time.perf_counter() - start < 0.5
+    assert layout.cells() == 0
 
 
 # DRAWN CELL
