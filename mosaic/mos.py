@@ -3,7 +3,7 @@ from dataclasses import dataclass
 
 from mosaic import layers, rules
 from mosaic.geometry import box, centred, cuts, pin, snap_up, via
-from mosaic.guardring import guard_ring, implant_of
+from mosaic.guardring import MAX_SIDE, guard_ring, implant_of
 from mosaic.inputs import cell_name_problem, whole_number
 
 DEVICES = {"nfet_01v8": "n", "pfet_01v8": "p", "nfet_01v8_lvt": "n", "pfet_01v8_lvt": "p"}
@@ -16,6 +16,7 @@ MAX_W = 100.0                            # widest and longest bin of the kit's m
 MAX_L = 100.0
 MAX_FINGERS = 400
 MAX_DUMMIES = 4
+MAX_LENGTH = MAX_SIDE / 2                # diffusion, so a ring around the row, its own or enclose()'s, always fits
 
 # FINGER PITCH
 STRIP = max(rules.LICON_1 + 2 * rules.LICON_11, rules.POLY_7)   # narrowest contacted strip
@@ -73,6 +74,18 @@ def check_fingers(label, value, most):
         raise MosError(f"{label} must be even, because two fingers share each drain, got {value}")
 
 
+def row_length(fingers, l):
+    pitch = pitch_for(l)
+    return fingers * pitch + round(pitch - l, 6)
+
+
+def check_length(fingers, l):
+    length = row_length(fingers, l)
+    if length > MAX_LENGTH + 1e-9:
+        raise MosError(f"a row of {fingers} fingers of L = {l} um is {length:.2f} um long, "
+                       f"above the {MAX_LENGTH:.0f} um that a row may take")
+
+
 def check_ring(ring):
     if not isinstance(ring, bool):
         raise MosError(f"ring must be True or False, got {ring!r}")
@@ -113,46 +126,74 @@ def interleave(counts):
 
 
 def finger_order(labels, counts, fingers, dummies):
-    """Label of every finger left to right, None for a dummy."""
+    """Label of every finger left to right, None for a dummy.
+
+    A split branch puts half a unit at each end. A half of an odd number of fingers ends on a drain
+    strip that none of its own fingers shares, so then the centre branch is split too: its halves go
+    inside the outer ones, behind one more dummy, and each odd branch has one such strip at each end.
+    """
     units, ends = interleave(counts)
-    order = [labels[i] for i in units for _ in range(fingers)]
-    if ends is not None:
-        order = [labels[ends]] * (fingers // 2) + order + [labels[ends]] * (fingers // 2)
+    half = fingers // 2
+    if ends is not None and half % 2:
+        middle = len(units) // 2
+        outer, units = units[middle], units[:middle] + units[middle + 1:]
+        pieces = [labels[outer]] * half + [None] + [labels[ends]] * half
+    elif ends is not None:
+        pieces = [labels[ends]] * half
+    else:
+        pieces = []
+    order = pieces + [labels[i] for i in units for _ in range(fingers)] + pieces[::-1]
     return tuple([None] * dummies + order + [None] * dummies)
 
 
-def connect(order, source, drains, gates, body):
+def runs(order):
+    """First and last finger of every run of device fingers between dummies."""
+    found = []
+    for i, label in enumerate(order):
+        if label is None:
+            continue
+        if found and found[-1][1] == i - 1:
+            found[-1][1] = i
+        else:
+            found.append([i, i])
+    return [tuple(run) for run in found]
+
+
+def connect(order, source, drains, gates, body, outer="source"):
     """Net of every diffusion strip and every gate of a row.
 
-    Strips alternate between source and drain, so a drain strip between two fingers must belong
-    to one device. Dummy strips take the net of the nearest strip of a device.
+    Strips alternate between source and drain along each run of device fingers, so a drain strip
+    must touch fingers of one device only. A run that fits either way puts outer ("source" or
+    "drain") on its end farther from the centre of the row, or on its first strip when both ends
+    are equally far. Strips that no device finger touches go to the source.
     """
-    real = [i for i, label in enumerate(order) if label is not None]
-    if not real:
+    if outer not in ("source", "drain"):
+        raise MosError(f"outer must be 'source' or 'drain', got {outer!r}")
+    found = runs(order)
+    if not found:
         raise MosError("the row holds no device")
-    first, last = real[0], real[-1]
-    if any(order[i] is None for i in range(first, last + 1)):
-        raise MosError("dummies may stand only at the ends of the row")
-    for offset in (0, 1):
-        strips = [None] * (len(order) + 1)
-        fits = True
-        for k in range(first, last + 2):
-            if (k + offset) % 2 == 0:
-                strips[k] = source
-                continue
-            owners = {order[i] for i in (k - 1, k) if first <= i <= last}
-            if len(owners) != 1:
-                fits = False
-                break
-            strips[k] = drains[owners.pop()]
-        if fits:
-            break
-    else:
-        raise MosError("no source and drain assignment puts one device on every drain strip")
-    for k in range(first):
-        strips[k] = strips[first]
-    for k in range(last + 2, len(strips)):
-        strips[k] = strips[last + 1]
+    strips = [source] * (len(order) + 1)
+    centre = len(order) / 2
+    for first, last in found:
+        fitting = []
+        for drain_first in (False, True):
+            nets = {}
+            for k in range(first, last + 2):
+                if ((k - first) % 2 == 0) != drain_first:
+                    continue
+                owners = {order[i] for i in (k - 1, k) if first <= i <= last}
+                if len(owners) != 1:
+                    break
+                nets[k] = drains[owners.pop()]
+            else:
+                fitting.append(nets)
+        if not fitting:
+            raise MosError("no source and drain assignment puts one device on every drain strip")
+        if len(fitting) == 2:
+            end = last + 1 if last + 1 - centre > centre - first else first
+            fitting = [nets for nets in fitting if (end in nets) == (outer == "drain")]
+        for k, net in fitting[0].items():
+            strips[k] = net
     gate_nets = tuple(body if label is None else gates[label] for label in order)
     return tuple(strips), gate_nets
 
@@ -239,12 +280,15 @@ def draw_row(layout, name, row, top_tracks, bottom_tracks, ring=False):
         step = k * (TRACK + TRACK_GAP) + TRACK_GAP + TRACK / 2
         return w + step if top else gate_y - PAD / 2 - step
     top_y = {net: track_y(k, True) for k, net in enumerate(top_tracks)}
-    bottom_y = {net: track_y(k, False) for k, net in enumerate(bottom_tracks)}
+    bottom_y = {net: track_y(k, False) for k, net in enumerate(bottom_tracks) if net != row.body}
+    shield_y = [track_y(k, False) for k, net in enumerate(bottom_tracks) if net == row.body]
     rail_top = track_y(len(top_tracks) - 1, True) + TRACK / 2 + TRACK_GAP + RAIL / 2
     rail_bottom = (track_y(len(bottom_tracks) - 1, False) if bottom_tracks else gate_y - PAD / 2) \
         - TRACK / 2 - TRACK_GAP - RAIL / 2
     for net, y in list(top_y.items()) + list(bottom_y.items()):
         pin(cell, layers.MET2, net, x_left - TRACK_END, y - TRACK / 2, x_right + TRACK_END, y + TRACK / 2)
+    for y in shield_y:
+        box(cell, layers.MET2, x_left - TRACK_END, y - TRACK / 2, x_right + TRACK_END, y + TRACK / 2)
 
     # SOURCE AND DRAIN STRIPS
     for k, net in enumerate(row.strips):
@@ -259,11 +303,14 @@ def draw_row(layout, name, row, top_tracks, bottom_tracks, ring=False):
 
     # GATE STUBS
     # Every stub runs down to the farthest gate track, so each gate's stubs cross the other gates' tracks alike.
-    gate_reach = min(bottom_y.values())
+    # With two gates it crosses that track wholly, so the far track has stubs under it as the near one has.
+    gate_reach = min(bottom_y.values()) - (TRACK / 2 if len(bottom_y) > 1 else 0)
     for i, net in enumerate(row.gates):
         x = (i + 0.5) * p
         if net == row.body:
             box(cell, layers.MET1, x - PAD / 2, rail_bottom, x + PAD / 2, gate_y + PAD / 2)
+            for y in shield_y:
+                via(cell, layers.MET1, layers.MET2, x, y, PAD)
             continue
         y = bottom_y[net]
         box(cell, layers.MET1, x - PAD / 2, gate_reach, x + PAD / 2, gate_y + PAD / 2)
@@ -289,18 +336,25 @@ def draw_row(layout, name, row, top_tracks, bottom_tracks, ring=False):
     return cell
 
 
-def build(layout, name, device, w, l, order, source, drains, gates, body, ring=False):
-    strips, gate_nets = connect(order, source, drains, gates, body)
+def build(layout, name, device, w, l, order, source, drains, gates, body, ring=False, outer="source"):
+    check_length(len(order), l)
+    strips, gate_nets = connect(order, source, drains, gates, body, outer)
     row = Row(device, w, l, pitch_for(l), order, strips, gate_nets, source, body)
     top = [source] + [net for net in drains.values() if net in strips]
     bottom = list(dict.fromkeys(net for net in gate_nets if net != body))
+    if len(bottom) > 1:
+        # Body tracks on both sides of the gate tracks give every gate track one body neighbour,
+        # and the dummies' stubs tie them to the body.
+        if body not in gate_nets:
+            raise MosError("a row of two or more gates needs a dummy to tie the shields beside its gate tracks")
+        bottom = [body] + bottom + [body]
     return draw_row(layout, name, row, top, bottom, ring), row
 
 
 # PRIMITIVES
 
 def inpair(layout, name, device, w, l, fingers, dummies=1, ring=False):
-    """Two devices A and B of the same fingers, interleaved about the centre with end dummies.
+    """Two devices A and B of the same fingers, interleaved about the centre, with dummies at the ends and centre.
 
     w is the width of one finger and fingers the count of each device. Fingers go in pairs that
     share a drain, so the count must be even. With ring the body taps close into a guard ring.
@@ -310,8 +364,12 @@ def inpair(layout, name, device, w, l, fingers, dummies=1, ring=False):
     check_fingers("fingers", fingers, MAX_FINGERS // 2)
     check_count("dummies", dummies, 1, MAX_DUMMIES)
     order = finger_order(("A", "B"), (fingers // 2, fingers // 2), 2, dummies)
+    # A dummy at the centre gives B as many fingers beside a dummy as A has at the ends,
+    # so the two gates' stubs see the body alike.
+    middle = len(order) // 2
+    order = order[:middle] + (None,) + order[middle:]
     return build(layout, name, device, w, l, order, "S", {"A": "DA", "B": "DB"},
-                 {"A": "GA", "B": "GB"}, "B", check_ring(ring))
+                 {"A": "GA", "B": "GB"}, "B", check_ring(ring), outer="drain")
 
 
 def mirror(layout, name, device, w, l, counts, fingers=2, dummies=1, ring=False):
@@ -334,4 +392,4 @@ def mirror(layout, name, device, w, l, counts, fingers=2, dummies=1, ring=False)
     order = finger_order(labels, tuple(counts), fingers, dummies)
     drains = {label: f"D{label}" for label in labels}
     return build(layout, name, device, w, l, order, "S", drains, {label: "G" for label in labels}, "B",
-                 check_ring(ring))
+                 check_ring(ring), outer="drain")
