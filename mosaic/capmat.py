@@ -41,6 +41,10 @@ BUS_PITCH = 0.8
 GAP_BUS = 1.5
 PIN_LENGTH = 1.0
 
+# EXTRACTION
+HALO = 8.0                               # sidehalo and fringeshieldhalo of the kit's Magic extraction
+BUS_TAIL = HALO + 0.5                    # bottom-plate buses past the lowest bottom join
+
 
 class CapmatError(ValueError):
     pass
@@ -241,12 +245,20 @@ class Frame:
         # JOINS
         # Below the lowest row's channel, each net's buses on the two edges are joined.
         # Both groups of top-plate joins lie between identical VSS shields on met2 and met3.
+        # The bottom-plate joins read the same from either end with p and n exchanged, so
+        # each join and its other half have like neighbours, and VSS parts the two halves.
         joins = ([("T", name, inner) for name in caps] + [("VSS", 1)]
                  + [("T", name, outer) for name in caps] + [("VSS", 2)]
-                 + [("B", name, inner) for name in caps] + [("B", name, outer) for name in caps])
+                 + [("B", name, "p") for name in caps] + [("VSS", 3)]
+                 + [("B", name, "n") for name in reversed(caps)] + [("VSS", 4)])
         base = self.track_y(self.n_rows - 1, self.channels[-1].boundary)
         self.join_y = {key: base - (k + 1) * TRACK_PITCH for k, key in enumerate(joins)}
-        self.floor = min(self.join_y.values()) - TRACK / 2 - GAP_BUS - 2 * PIN_LENGTH
+        # Magic sees fringe to a bus within its halo of a join's edge. The bottom-plate
+        # buses therefore run a halo past the lowest bottom join, so that the lowest join
+        # sees the same bus below it as the highest join sees above it.
+        lowest_bottom = self.join_y[("B", next(iter(caps)), "n")] - TRACK / 2
+        self.bottom_bus_end = lowest_bottom - BUS_TAIL
+        self.floor = min(self.bottom_bus_end, self.join_y[("VSS", 4)] - TRACK / 2 - GAP_BUS - 2 * PIN_LENGTH)
 
     def right_x(self, key):
         """Bus of a net on the right edge, which mirrors the other half's bus on the left."""
@@ -359,8 +371,9 @@ def capmat(layout, name, caps, rows=None, columns=None):
         vss_tracks.append((frame.track_y(i, channel.boundary), (layers.MET2, layers.MET3)))
         if channel.nets:
             vss_tracks.append((frame.track_y(i, channel.shield), (layers.MET3,)))
-    for k in (1, 2):
-        vss_tracks.append((frame.join_y[("VSS", k)], (layers.MET2, layers.MET3)))
+    for key, y in frame.join_y.items():
+        if key[0] == "VSS":
+            vss_tracks.append((y, (layers.MET2, layers.MET3)))
 
     # VSS
     # Dummies, shields and the substrate tap join the VSS pin only.
@@ -388,15 +401,20 @@ def capmat(layout, name, caps, rows=None, columns=None):
                 join_y = frame.join_y[key]
                 bus_metal, join_metal = ((layers.MET4, layers.MET3) if plate_kind == "T"
                                          else (layers.MET1, layers.MET2))
-                # Both halves' buses reach the lower of their two joins, so each half has
-                # the same bus length and crosses the same number of the other's joins.
-                lowest = min(frame.join_y[(plate_kind, name, other)] for other in HALVES)
+                # Both halves' top-plate buses reach the lower of their two joins, so each
+                # half has the same bus length and crosses the same number of the other's
+                # joins. Every bottom-plate bus runs through the whole block of bottom joins,
+                # so every bottom join is crossed by the same buses.
+                if plate_kind == "T":
+                    lowest = min(frame.join_y[(plate_kind, name, other)] for other in HALVES) - BUS / 2
+                else:
+                    lowest = frame.bottom_bus_end
                 ends = [-PIN_LENGTH / 2, PIN_LENGTH / 2]
                 for side, x in (("left", frame.left_x[key]), ("right", frame.right_x(key))):
                     ys = bus_ys.get((plate_kind, name, half, side))
                     if not ys:
                         continue
-                    box(cell, bus_metal, x - BUS / 2, lowest - BUS / 2, x + BUS / 2, max(ys) + TRACK / 2)
+                    box(cell, bus_metal, x - BUS / 2, lowest, x + BUS / 2, max(ys) + TRACK / 2)
                     if plate_kind == "T":
                         via(cell, layers.MET3, layers.MET4, x, join_y)
                     else:
