@@ -378,14 +378,15 @@ def capmat(layout, name, caps, rows=None, columns=None):
     # VSS
     # Dummies, shields and the substrate tap join the VSS pin only.
     vss_x, shield_x = frame.left_x[("VSS",)], frame.left_x[("SHIELD",)]
+    shield_bottom = frame.join_y[("VSS", 2)]
     for y, metals in vss_tracks:
         for metal in metals:
             box(cell, metal, vss_x - TRACK / 2, y - TRACK / 2, -vss_x + TRACK / 2, y + TRACK / 2)
         via_stack(cell, layers.MET1, layers.MET4, vss_x, y)
         via_stack(cell, layers.MET1, layers.MET4, -vss_x, y)
-        mirrored_via(layers.MET3, layers.MET4, shield_x, y)
+        if y >= shield_bottom:
+            mirrored_via(layers.MET3, layers.MET4, shield_x, y)
     top_vss = max(y for y, _ in vss_tracks)
-    shield_bottom = frame.join_y[("VSS", 2)]
     vertical(layers.MET1, vss_x, frame.floor, top_vss + TRACK / 2, BUS)
     vertical(layers.MET4, vss_x, frame.floor, top_vss + TRACK / 2, BUS)
     vertical(layers.MET4, shield_x, shield_bottom - TRACK / 2, top_vss + TRACK / 2, BUS)
