@@ -22,6 +22,14 @@ class Netlist(NamedTuple):
     wiring: dict
 
 
+class Mirror(NamedTuple):
+    pair: tuple
+    ff: float
+    mirror: tuple
+    mirror_ff: float
+    pct: float
+
+
 class Half(NamedTuple):
     units: int
     own_ff: float
@@ -96,7 +104,10 @@ def read_netlist(path):
                 if len(fields) != 4 or fields[1] == fields[2]:
                     raise ValueError("not a capacitance between two nets")
                 pair = frozenset(fields[1:3])
-                wiring[pair] = wiring.get(pair, 0.0) + value_ff(fields[3])
+                value = value_ff(fields[3])
+                if value < 0:
+                    raise ValueError("a negative capacitance")
+                wiring[pair] = wiring.get(pair, 0.0) + value
             else:
                 raise ValueError("neither a comment, .subckt, .ends, a MIM nor a capacitance")
         except ValueError as error:
@@ -205,6 +216,56 @@ def asymmetries(netlist, found):
     return result
 
 
+def percent_of_mean(a, b):
+    return 100 * abs(a - b) / ((a + b) / 2)
+
+
+def bottom_loads(netlist, names):
+    """Bottom-plate load to VSS of both halves, by NAME."""
+    loads = {}
+    for name in names:
+        loads[name] = tuple(couplings(netlist, net(name, half, "B")).get("VSS", 0.0) for half in HALVES)
+        if sum(loads[name]) <= 0:
+            raise ValueError(f"{netlist.cell}: {name.lower()} has no bottom-plate coupling to VSS, "
+                             "so its asymmetry is undefined")
+    return loads
+
+
+def mirror_net(port):
+    match = PORT.match(port)
+    return net(match[1], SWAP[match[2].lower()], match[3])
+
+
+def bottom_mirrors(netlist, names):
+    """Every coupling between bottom plates beside its mirror image, the same pair with p and n exchanged.
+
+    A coupling whose mirror is absent counts as 0 fF against it, 200% of their mean.
+    """
+    order = {net(name, half, "B"): k for k, (name, half) in enumerate((n, h) for n in names for h in HALVES)}
+
+    def ordered(pair):
+        return tuple(sorted(pair, key=order.get))
+
+    def place(pair):
+        return tuple(order[port] for port in ordered(pair))
+
+    seen, found = set(), []
+    for pair, value in netlist.wiring.items():
+        if not pair <= order.keys() or pair in seen:
+            continue
+        mirror = frozenset(mirror_net(port) for port in pair)
+        seen |= {pair, mirror}
+        mirror_value = netlist.wiring.get(mirror, 0.0)
+        if max(value, mirror_value) <= 0:
+            continue
+        # larger first, and in port order when equal
+        if (-mirror_value, place(mirror)) < (-value, place(pair)):
+            pair, mirror, value, mirror_value = mirror, pair, mirror_value, value
+        found.append(Mirror(ordered(pair), value, ordered(mirror), mirror_value,
+                            percent_of_mean(value, mirror_value)))
+    return sorted(found, key=lambda item: min(place(item.pair), place(item.mirror)))
+
+
 # REPORT
 
 COLUMNS = ("capacitor", "half", "units", "own_fF", "top_vss_fF", "top_vss_asymmetry_pct", "top_other_half_fF",
@@ -221,13 +282,35 @@ def table(found, asymmetry):
         rows.append((name.lower(), half, str(figure.units), f"{figure.own_ff:.3f}", f"{figure.top_vss_ff:.3f}",
                      f"{asymmetry[name]:.3f}", f"{figure.top_other_half_ff:.3f}",
                      *coupling_cells(figure.largest_into_top), *coupling_cells(figure.largest_bottom_into_top)))
-    widths = [max(len(row[column]) for row in rows) for column in range(len(COLUMNS))]
-    text_columns = (0, 1, 7, 9)
+    return aligned(rows, text_columns=(0, 1, 7, 9))
+
+
+def bottom_table(loads, asymmetry):
+    rows = [("bottom_plate", "p_vss_fF", "n_vss_fF", "asymmetry_pct")]
+    for name, (p_ff, n_ff) in loads.items():
+        rows.append((name.lower(), f"{p_ff:.3f}", f"{n_ff:.3f}", f"{asymmetry[name]:.3f}"))
+    return aligned(rows, text_columns=(0,))
+
+
+def pair_name(pair):
+    return "-".join(pair)
+
+
+def mirror_table(mirrors):
+    rows = [("bottom_coupling", "fF", "mirror", "mirror_fF", "asymmetry_pct")]
+    for item in mirrors:
+        mirror_ff = f"{item.mirror_ff:.3f}" if item.mirror_ff > 0 else "absent"
+        rows.append((pair_name(item.pair), f"{item.ff:.3f}", pair_name(item.mirror), mirror_ff, f"{item.pct:.3f}"))
+    return aligned(rows, text_columns=(0, 2))
+
+
+def aligned(rows, text_columns):
+    widths = [max(len(row[column]) for row in rows) for column in range(len(rows[0]))]
     return ["  ".join(cell.ljust(width) if column in text_columns else cell.rjust(width)
                       for column, (cell, width) in enumerate(zip(row, widths))).rstrip() for row in rows]
 
 
-def summary(found, asymmetry):
+def summary(found, asymmetry, bottom_asymmetry, mirrors):
     lines = []
     worst = max(asymmetry, key=asymmetry.get)
     lines += [f"# worst_top_vss_asymmetry_pct at {worst.lower()}",
@@ -244,12 +327,24 @@ def summary(found, asymmetry):
     name, half = max(found, key=lambda key: found[key].top_other_half_ff)
     lines += [f"# worst_top_other_half_fF at {name.lower()}",
               f"worst_top_other_half_fF = {found[name, half].top_other_half_ff:.4f}"]
+    worst = max(bottom_asymmetry, key=bottom_asymmetry.get)
+    lines += [f"# worst_bottom_vss_asymmetry_pct at {worst.lower()}",
+              f"worst_bottom_vss_asymmetry_pct = {bottom_asymmetry[worst]:.4f}"]
+    if mirrors:
+        item = max(mirrors, key=lambda item: item.pct)
+        lines.append(f"# worst_bottom_mirror_pct at {pair_name(item.pair)} against {pair_name(item.mirror)}")
+        value = item.pct
+    else:
+        value = 0.0
+        lines.append("# worst_bottom_mirror_pct at none, no bottom plate couples to another")
+    lines.append(f"worst_bottom_mirror_pct = {value:.4f}")
     return lines
 
 
 # BOUNDS
 
-def broken_bounds(found, asymmetry, args):
+def broken_bounds(found, asymmetry, bottom, args):
+    loads, bottom_asymmetry, mirrors = bottom
     broken = []
     for (name, half), figure in found.items():
         label = f"{name.lower()} {half}"
@@ -265,6 +360,20 @@ def broken_bounds(found, asymmetry, args):
         if args.max_other_half_ff is not None and figure.top_other_half_ff > args.max_other_half_ff:
             broken.append(f"{label}: top plate to the other half's top plate {figure.top_other_half_ff:.3f} fF "
                           f"above --max-other-half-ff {args.max_other_half_ff:g}")
+    if args.max_bottom_asymmetry_pct is not None:
+        for name, pct in bottom_asymmetry.items():
+            if pct > args.max_bottom_asymmetry_pct:
+                (larger, larger_ff), (_, smaller_ff) = sorted(zip(HALVES, loads[name]), key=lambda item: -item[1])
+                broken.append(f"{name.lower()} {larger}: bottom plate to VSS {larger_ff:.3f} fF against "
+                              f"{smaller_ff:.3f} fF on the other half, {pct:.3f}% "
+                              f"above --max-bottom-asymmetry-pct {args.max_bottom_asymmetry_pct:g}")
+    if args.max_bottom_mirror_pct is not None:
+        for item in mirrors:
+            if item.pct > args.max_bottom_mirror_pct:
+                against = (f"{item.mirror_ff:.3f} fF on its mirror {pair_name(item.mirror)}" if item.mirror_ff > 0
+                           else f"no coupling on its mirror {pair_name(item.mirror)}")
+                broken.append(f"{pair_name(item.pair)}: bottom plates couple by {item.ff:.3f} fF against {against}, "
+                              f"{item.pct:.3f}% above --max-bottom-mirror-pct {args.max_bottom_mirror_pct:g}")
     return broken
 
 
@@ -292,6 +401,11 @@ def main():
                         help="fail if any other bottom plate couples more into a top plate")
     parser.add_argument("--max-other-half-ff", type=number(zero_allowed=True),
                         help="fail if a top plate couples more into the other half's top plate")
+    parser.add_argument("--max-bottom-asymmetry-pct", type=number(zero_allowed=True),
+                        help="fail if the two halves' bottom-plate loads to VSS differ by more, in percent of their mean")
+    parser.add_argument("--max-bottom-mirror-pct", type=number(zero_allowed=True),
+                        help="fail if a coupling between bottom plates and its mirror image differ by more, "
+                             "in percent of their mean (an absent mirror is 200%%)")
     args = parser.parse_args()
     try:
         netlist = read_netlist(args.netlist)
@@ -304,12 +418,21 @@ def main():
     try:
         found = figures(netlist, args.unit_ff)
         asymmetry = asymmetries(netlist, found)
+        names = list(dict.fromkeys(name for name, _ in found))
+        loads = bottom_loads(netlist, names)
+        bottom_asymmetry = {name: percent_of_mean(*load) for name, load in loads.items()}
+        mirrors = bottom_mirrors(netlist, names)
     except ValueError as error:
         sys.exit(f"capmat_parasitics: {args.netlist}: {error}")
     print(f"{netlist.cell}, {args.netlist}, {args.unit_ff:g} fF a unit")
     print("\n".join(table(found, asymmetry)))
-    print("\n".join(summary(found, asymmetry)))
-    broken = broken_bounds(found, asymmetry, args)
+    print()
+    print("\n".join(bottom_table(loads, bottom_asymmetry)))
+    print()
+    print("\n".join(mirror_table(mirrors)))
+    print()
+    print("\n".join(summary(found, asymmetry, bottom_asymmetry, mirrors)))
+    broken = broken_bounds(found, asymmetry, (loads, bottom_asymmetry, mirrors), args)
     for line in broken:
         print(f"capmat_parasitics: {netlist.cell} {line}", file=sys.stderr)
     if broken:

@@ -16,6 +16,10 @@ def run(path, *options):
                           cwd=ROOT, capture_output=True, text=True, timeout=60)
 
 
+FIGURES = {"worst_top_vss_asymmetry_pct", "worst_bottom_into_top_fF", "worst_top_other_half_fF",
+           "worst_bottom_vss_asymmetry_pct", "worst_bottom_mirror_pct"}
+
+
 def report(path, *options):
     result = run(path, *options)
     assert result.returncode == 0, result.stdout + result.stderr
@@ -25,9 +29,30 @@ def report(path, *options):
         if len(fields) == 11 and fields[1] in ("p", "n"):
             rows[fields[0], fields[1]] = fields[2:]
     figures = {name: float(value) for name, value in FIGURE.findall(result.stdout)}
-    assert set(figures) == {"worst_top_vss_asymmetry_pct", "worst_bottom_into_top_fF",
-                            "worst_top_other_half_fF"}, result.stdout
+    assert set(figures) == FIGURES, result.stdout
     return rows, figures, dict(WHERE.findall(result.stdout))
+
+
+def section(stdout, heading):
+    """Rows of the table whose first column is headed `heading`, keyed by that column."""
+    lines = stdout.splitlines()
+    starts = [k for k, line in enumerate(lines) if line.split()[:1] == [heading]]
+    assert len(starts) == 1, stdout
+    rows = {}
+    for line in lines[starts[0] + 1:]:
+        if not line.strip():
+            break
+        fields = line.split()
+        rows[fields[0]] = fields[1:]
+    return rows
+
+
+def bottom_report(path, *options):
+    result = run(path, *options)
+    assert result.returncode == 0, result.stdout + result.stderr
+    figures = {name: float(value) for name, value in FIGURE.findall(result.stdout)}
+    return (section(result.stdout, "bottom_plate"), section(result.stdout, "bottom_coupling"),
+            figures, dict(WHERE.findall(result.stdout)))
 
 
 def with_lines(tmp_path, lines):
@@ -51,7 +76,8 @@ def test_known_couplings_give_the_known_figures():
     # Top plates to VSS are 10 and 9.5 fF, so ch1 is 100 x 0.5 / 9.75 = 5.1282% asymmetric, crf 4 and 4 fF 0%.
     # Into CH1P_T come CH1N_T 1.5, CRFP_T 1.6, a_10_20# 0.9 and the bottom plates CRFP_B 0.8, CH1N_B 0.5,
     # CRFN_B 0.3 fF. Into CH1N_T come CH1P_T 1.5 and CRFN_B 1.2 fF, into CRFP_T CH1P_T 1.6 and CH1N_B 0.2 fF,
-    # and CRFN_T sees VSS alone. The 30 fF from bottom plates to VSS and 5 fF between bottom plates count nowhere.
+    # and CRFN_T sees VSS alone. Couplings from bottom plates to VSS and between bottom plates count only in the
+    # bottom-plate figures of test_known_bottom_plate_figures.
     # Every suffix appears, 0.0015p is 1.5 fF, 300a 0.3 fF, 1.2e-6n 1.2 fF, 1.1e-9u 1.1 fF and 2.4e-15 2.4 fF.
     rows, figures, where = report(CASES / "known.spice")
     assert rows == {
@@ -62,9 +88,24 @@ def test_known_couplings_give_the_known_figures():
     }
     assert figures == {"worst_top_vss_asymmetry_pct": pytest.approx(5.1282, abs=1e-4),
                        "worst_bottom_into_top_fF": pytest.approx(1.2, abs=1e-4),
-                       "worst_top_other_half_fF": pytest.approx(1.5, abs=1e-4)}
+                       "worst_top_other_half_fF": pytest.approx(1.5, abs=1e-4),
+                       "worst_bottom_vss_asymmetry_pct": pytest.approx(2.4691, abs=1e-4),
+                       "worst_bottom_mirror_pct": pytest.approx(2.0202, abs=1e-4)}
     assert where == {"worst_top_vss_asymmetry_pct": "ch1", "worst_bottom_into_top_fF": "CRFN_B into CH1N_T",
-                     "worst_top_other_half_fF": "ch1"}
+                     "worst_top_other_half_fF": "ch1", "worst_bottom_vss_asymmetry_pct": "crf",
+                     "worst_bottom_mirror_pct": "CH1P_B-CRFP_B against CH1N_B-CRFN_B"}
+
+
+def test_known_bottom_plate_figures():
+    # Bottom plates to VSS: ch1 30 and 30 fF, 0%. crf 20 and 20.5 fF, 100 x 0.5 / 20.25 = 2.4691%.
+    # CH1P_B-CRFP_B 5 fF against its mirror CH1N_B-CRFN_B 4.9 fF, 100 x 0.1 / 4.95 = 2.0202%.
+    # CH1P_B-CRFN_B 0.3 fF against CH1N_B-CRFP_B 0.2996 fF, 100 x 0.0004 / 0.2998 = 0.1334%.
+    # CH1P_B-CH1N_B 0.7 fF is its own mirror. Bottom plates into top plates count nowhere here.
+    loads, mirrors, _, _ = bottom_report(CASES / "known.spice")
+    assert loads == {"ch1": ["30.000", "30.000", "0.000"], "crf": ["20.000", "20.500", "2.469"]}
+    assert mirrors == {"CH1P_B-CH1N_B": ["0.700", "CH1P_B-CH1N_B", "0.700", "0.000"],
+                       "CH1P_B-CRFP_B": ["5.000", "CH1N_B-CRFN_B", "4.900", "2.020"],
+                       "CH1P_B-CRFN_B": ["0.300", "CH1N_B-CRFP_B", "0.300", "0.133"]}
 
 
 def test_unit_capacitance_is_an_option():
@@ -143,12 +184,117 @@ def test_the_worse_capacitor_and_half_give_the_worst_asymmetry(tmp_path, worse, 
     assert any(f" {better} {halves[1]}: " in line for line in broken), result.stderr
 
 
+# ch1 has 30 fF from each bottom plate to VSS and crf 20 fF, so 3 fF more on one half of ch1 gives
+# 100 x 3 / 31.5 = 9.5238% and 0.4 fF on crf 100 x 0.4 / 20.2 = 1.9802%, and the other way round
+# 0.6 fF on ch1 gives 1.9802% and 2 fF on crf 9.5238%.
+BOTTOM_LOADS = {"ch1": ("3f", "0.6f"), "crf": ("2f", "0.4f")}
+
+
+@pytest.mark.parametrize("worse, better", [("ch1", "crf"), ("crf", "ch1")])
+@pytest.mark.parametrize("halves", [("p", "n"), ("n", "p")])
+@pytest.mark.parametrize("order", [0, 1])
+def test_the_worse_capacitor_and_half_give_the_worst_bottom_asymmetry(tmp_path, worse, better, halves, order):
+    lines = both_orders(f"{worse.upper()}{halves[0].upper()}_B VSS {BOTTOM_LOADS[worse][0]}",
+                        f"VSS {better.upper()}{halves[1].upper()}_B {BOTTOM_LOADS[better][1]}")[order]
+    path = with_lines(tmp_path, lines)
+    loads, _, figures, where = bottom_report(path)
+    assert where["worst_bottom_vss_asymmetry_pct"] == worse
+    assert figures["worst_bottom_vss_asymmetry_pct"] == pytest.approx(9.5238, abs=1e-4)
+    assert loads[better][2] == "1.980"
+    result = run(path, "--max-bottom-asymmetry-pct", "2")
+    assert result.returncode != 0
+    broken = [line for line in result.stderr.splitlines() if "--max-bottom-asymmetry-pct" in line]
+    assert len(broken) == 1, result.stderr
+    assert f" {worse} {halves[0]}: " in broken[0], result.stderr
+
+
+# The worse couple has 11 against 10 fF, 100 x 1 / 10.5 = 9.5238%, and the better one 10.2 against 10 fF,
+# 100 x 0.2 / 10.1 = 1.9802%.
+COUPLES = {"rf": (("CH1P_B", "CRFP_B"), ("CH1N_B", "CRFN_B")),
+           "cross": (("CH1P_B", "CRFN_B"), ("CH1N_B", "CRFP_B"))}
+
+
+@pytest.mark.parametrize("worse, better", [("rf", "cross"), ("cross", "rf")])
+@pytest.mark.parametrize("larger_side", [0, 1])
+@pytest.mark.parametrize("order", [0, 1])
+def test_the_worse_mirror_is_named_with_its_larger_side_first(tmp_path, worse, better, larger_side, order):
+    larger, smaller = COUPLES[worse][larger_side], COUPLES[worse][1 - larger_side]
+    lines = [f"{' '.join(larger)} 11f", f"{' '.join(smaller)} 10f",
+             f"{' '.join(COUPLES[better][0])} 10f", f"{' '.join(COUPLES[better][1])} 10.2f"]
+    if order:
+        lines.reverse()
+    _, mirrors, figures, where = bottom_report(with_lines(tmp_path, lines))
+    assert where["worst_bottom_mirror_pct"] == f"{'-'.join(larger)} against {'-'.join(smaller)}"
+    assert figures["worst_bottom_mirror_pct"] == pytest.approx(9.5238, abs=1e-4)
+    assert mirrors["-".join(larger)] == ["11.000", "-".join(smaller), "10.000", "9.524"]
+    assert mirrors["-".join(COUPLES[better][1])] == ["10.200", "-".join(COUPLES[better][0]), "10.000", "1.980"]
+
+
+def test_an_absent_mirror_is_a_broken_mirror():
+    # CH1P_B-CRFN_B 0.6 fF against nothing is 100 x 0.6 / 0.3 = 200% of the mean
+    _, mirrors, figures, where = bottom_report(CASES / "bottom_mirror_absent.spice")
+    assert mirrors == {"CH1P_B-CRFN_B": ["0.600", "CH1N_B-CRFP_B", "absent", "200.000"]}
+    assert where["worst_bottom_mirror_pct"] == "CH1P_B-CRFN_B against CH1N_B-CRFP_B"
+    assert figures["worst_bottom_mirror_pct"] == pytest.approx(200, abs=1e-4)
+    result = run(CASES / "bottom_mirror_absent.spice", "--max-bottom-mirror-pct", "2")
+    assert result.returncode != 0
+    assert "base CH1P_B-CRFN_B: bottom plates couple by 0.600 fF against no coupling on its mirror CH1N_B-CRFP_B" \
+        in result.stderr
+
+
+@pytest.mark.parametrize("mirror_line", ["", "CH1N_B CRFP_B 0.001f"])
+def test_a_tiny_coupling_has_no_floor(tmp_path, mirror_line):
+    # 1 aF against nothing is 200%, and 1.03 aF against 1 aF is 100 x 0.03 / 1.015 = 2.9557%. Both break 2%.
+    lines = ["CH1P_B CRFN_B 0.00103f"] + [mirror_line] * bool(mirror_line)
+    path = with_lines(tmp_path, lines)
+    _, _, figures, _ = bottom_report(path)
+    assert figures["worst_bottom_mirror_pct"] == pytest.approx(2.9557 if mirror_line else 200, abs=1e-4)
+    assert run(path, "--max-bottom-mirror-pct", "2").returncode != 0
+
+
+def test_without_bottom_couplings_the_worst_mirror_is_none():
+    _, mirrors, figures, where = bottom_report(CASES / "base.spice")
+    assert mirrors == {}
+    assert where["worst_bottom_mirror_pct"] == "none, no bottom plate couples to another"
+    assert figures["worst_bottom_mirror_pct"] == 0
+
+
+def test_a_bottom_half_without_load_to_vss_is_counted():
+    # crf n has no load to VSS, so the two halves differ by 200% of their mean
+    loads, _, figures, where = bottom_report(CASES / "bottom_half_no_vss.spice")
+    assert loads["crf"] == ["20.000", "0.000", "200.000"]
+    assert where["worst_bottom_vss_asymmetry_pct"] == "crf"
+    result = run(CASES / "bottom_half_no_vss.spice", "--max-bottom-asymmetry-pct", "2")
+    assert result.returncode != 0
+    assert "base crf p: bottom plate to VSS 20.000 fF against 0.000 fF" in result.stderr
+
+
+# THE RESONATOR BOUND OF 2%
+
+@pytest.mark.parametrize("extra, passes", [("0.6f", True), ("0.61f", False)])
+def test_bottom_asymmetry_at_two_percent(tmp_path, extra, passes):
+    # 30.6 against 30 fF is 100 x 0.6 / 30.3 = 1.9802%, 30.61 against 30 fF is 2.0129%
+    path = with_lines(tmp_path, [f"CH1P_B VSS {extra}"])
+    result = run(path, "--max-bottom-asymmetry-pct", "2")
+    assert (result.returncode == 0) == passes, result.stdout + result.stderr
+
+
+@pytest.mark.parametrize("larger, passes", [("10.2f", True), ("10.203f", False)])
+def test_bottom_mirror_at_two_percent(tmp_path, larger, passes):
+    # 10.2 against 10 fF is 100 x 0.2 / 10.1 = 1.9802%, 10.203 against 10 fF is 2.0096%
+    path = with_lines(tmp_path, ["CH1P_B CRFP_B 10f", f"CRFN_B CH1N_B {larger}"])
+    result = run(path, "--max-bottom-mirror-pct", "2")
+    assert (result.returncode == 0) == passes, result.stdout + result.stderr
+
+
 # BOUNDS
 
 BOUNDS = {
     "--max-asymmetry-pct": ("5.13", "5.12", ["ch1 p"]),
     "--max-bottom-into-top-ff": ("1.21", "1.19", ["ch1 n"]),
     "--max-other-half-ff": ("1.51", "1.49", ["ch1 p", "ch1 n"]),
+    "--max-bottom-asymmetry-pct": ("2.47", "2.46", ["crf n"]),
+    "--max-bottom-mirror-pct": ("2.03", "2.01", ["CH1P_B-CRFP_B"]),
 }
 
 
@@ -187,6 +333,15 @@ def test_the_bound_named_is_the_one_broken():
     assert "--max-other-half-ff" not in result.stderr
 
 
+@pytest.mark.parametrize("broken, kept", [("--max-bottom-asymmetry-pct", "--max-bottom-mirror-pct"),
+                                          ("--max-bottom-mirror-pct", "--max-bottom-asymmetry-pct")])
+def test_the_bottom_bound_named_is_the_one_broken(broken, kept):
+    result = run(CASES / "known.spice", broken, BOUNDS[broken][1], kept, BOUNDS[kept][0])
+    assert result.returncode != 0
+    assert broken in result.stderr
+    assert kept not in result.stderr
+
+
 # REFUSALS
 
 @pytest.mark.parametrize("case, words", [
@@ -198,6 +353,8 @@ def test_the_bound_named_is_the_one_broken():
     ("mim_between_capacitors.spice", "nets of two capacitors ch1 and crf"),
     ("wrong_size.spice", "w=8 l=7"),
     ("no_mim.spice", "no MIM devices"),
+    ("bottom_no_vss.spice", "crf has no bottom-plate coupling to VSS"),
+    ("negative_value.spice", "a negative capacitance"),
 ])
 def test_a_bad_netlist_fails(case, words):
     result = run(CASES / case)
@@ -214,6 +371,10 @@ def test_a_bad_netlist_fails(case, words):
     ("Cw2 CRFP_T VSS 5f", "Cw2 CRFP_T VSS 5.1.2f"),
     ("Cw2 CRFP_T VSS 5f", "Cw2 CRFP_T VSS 5m"),
     ("Cw2 CRFP_T VSS 5f", "Cw2 CRFP_T VSS 1e400"),
+    ("Cw4 CH1P_B VSS 30f", "Cw4 CH1P_B VSS 30q"),
+    ("Cw4 CH1P_B VSS 30f", "Cw4 CH1P_B VSS"),
+    ("Cw4 CH1P_B VSS 30f", "Cw4 CH1P_B VSS -30f"),
+    ("Cw4 CH1P_B VSS 30f", "Cw4 CH1P_B CH1P_B 30f"),
     ("Cw2 CRFP_T VSS 5f", "Xr CRFP_T VSS sky130_fd_pr__res_generic_m1 w=1 l=1"),
     ("l=7 w=7 m=2\nX1", "l=7 w=7 m=0\nX1"),
     ("l=7 w=7 m=2\nX1", "l=7 w=7 m=two\nX1"),
@@ -254,7 +415,9 @@ def test_a_capacitor_without_top_plate_load_fails(tmp_path):
 
 
 @pytest.mark.parametrize("option, value", [("--unit-ff", "0"), ("--unit-ff", "nan"),
-                                           ("--max-asymmetry-pct", "-1"), ("--max-other-half-ff", "two")])
+                                           ("--max-asymmetry-pct", "-1"), ("--max-other-half-ff", "two"),
+                                           ("--max-bottom-asymmetry-pct", "-0.1"), ("--max-bottom-mirror-pct", "two"),
+                                           ("--max-bottom-mirror-pct", "inf")])
 def test_a_bad_option_fails(option, value):
     result = run(CASES / "known.spice", option, value)
     assert result.returncode != 0

@@ -25,4 +25,10 @@ Cw15 CRFN_T VSS 4f
 Cw16 CH1P_B VSS 30f
 Cw17 CH1N_B VSS 30f
 Cw18 CH1P_B CRFP_B 5f
+Cw19 CRFP_B VSS 20f
+Cw20 VSS CRFN_B 20.5f
+Cw21 CRFN_B CH1N_B 4.9f
+Cw22 CH1P_B CH1N_B 0.7f
+Cw23 CH1P_B CRFN_B 0.3f
+Cw24 CH1N_B CRFP_B 0.2996f
 .ends
