@@ -198,3 +198,63 @@ def test_layout_above_the_joins_mirrors_about_the_centre(name):
         compared += drawn.count()
         assert (drawn ^ drawn.transformed(kdb.Trans.M90)).is_empty(), layout.get_info(index)
     assert compared > 1000
+
+
+# BOTTOM-PLATE JOINS
+
+from mosaic import layers  # noqa: E402
+from mosaic.capmat import HALO, SWAP  # noqa: E402
+
+
+@pytest.mark.parametrize("name", sorted(PLANS))
+def test_bottom_joins_read_alike_from_either_end(name):
+    caps = PLANS[name]
+    frame = Frame(place(caps), caps)
+    block = sorted((key for key in frame.join_y if key[0] == "B" or key in (("VSS", 2), ("VSS", 3), ("VSS", 4))),
+                   key=lambda key: -frame.join_y[key])
+    assert block == ([("VSS", 2)] + [("B", capacitor, "p") for capacitor in caps] + [("VSS", 3)]
+                     + [("B", capacitor, "n") for capacitor in reversed(caps)] + [("VSS", 4)])
+    labels = ["VSS" if key[0] == "VSS" else key[1:] for key in block]
+    exchanged = ["VSS" if label == "VSS" else (label[0], SWAP[label[1]]) for label in reversed(labels)]
+    assert exchanged == labels
+    for upper, lower in zip(labels, labels[1:]):
+        assert "VSS" in (upper, lower) or upper[1] == lower[1], (upper, lower)
+    top_joins = [y for key, y in frame.join_y.items() if key[0] == "T"]
+    assert min(top_joins) > frame.join_y[("VSS", 2)]
+
+
+@pytest.mark.parametrize("name", ["capmat_res1", "capmat_res2", "many_odd"])
+def test_bottom_join_block_turns_into_itself(name):
+    # Turned half a turn about the middle VSS join, the block of bottom joins with its buses, vias
+    # and VSS tracks lands on itself, so each join and its other half see the same wiring.
+    caps = PLANS[name]
+    layout = new_layout()
+    cell, placement = capmat(layout, name, caps)
+    frame = Frame(placement, caps)
+    middle = round(frame.join_y[("VSS", 3)] / layout.dbu)
+    top = round((frame.join_y[("VSS", 2)] + TRACK / 2) / layout.dbu)
+    window = kdb.Region(kdb.Box(-10 ** 7, 2 * middle - top, 10 ** 7, top))
+    turn = kdb.Trans(kdb.Trans.R180, 0, 2 * middle)
+    compared = 0
+    for layer in (layers.MET1, layers.VIA1, layers.MET2, layers.VIA2, layers.MET3):
+        drawn = kdb.Region(cell.begin_shapes_rec(layout.layer(*layer))) & window
+        compared += drawn.count()
+        assert (drawn ^ drawn.transformed(turn)).is_empty(), layer
+    assert compared > 10 * len(caps)
+
+
+@pytest.mark.parametrize("name", ["capmat_res1", "capmat_res2"])
+def test_bottom_buses_run_a_halo_past_the_lowest_bottom_join(name):
+    caps = PLANS[name]
+    layout = new_layout()
+    cell, placement = capmat(layout, name, caps)
+    frame = Frame(placement, caps)
+    lowest_edge = min(frame.join_y[("B", capacitor, half)] for capacitor in caps for half in HALVES) - TRACK / 2
+    met1 = kdb.Region(cell.begin_shapes_rec(layout.layer(*layers.MET1))).merged()
+    for capacitor in caps:
+        for half in HALVES:
+            key = ("B", capacitor, half)
+            for x in (frame.left_x[key], frame.right_x(key)):
+                probe = kdb.Region(kdb.Box(round((x - 0.1) / layout.dbu), round((lowest_edge - HALO) / layout.dbu),
+                                           round((x + 0.1) / layout.dbu), round((frame.join_y[key]) / layout.dbu)))
+                assert (probe - met1).is_empty(), (key, x)

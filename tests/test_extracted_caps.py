@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from design.capmat_parasitics import UNIT_FF as REPORT_UNIT_FF, figures, read_netlist
+from design.capmat_parasitics import UNIT_FF as REPORT_UNIT_FF, bottom_loads, bottom_mirrors, figures, read_netlist
 from mosaic import capmat, rules
 from mosaic.capmat import HALVES, net
 from mosaic.plan import read_plan
@@ -79,7 +79,8 @@ def test_parasitics_stay_within_the_resonator_bounds(extraction):
     for cell, path in extraction.items():
         result = subprocess.run([sys.executable, "design/capmat_parasitics.py", str(path),
                                  "--max-asymmetry-pct", "2", "--max-bottom-into-top-ff", "1",
-                                 "--max-other-half-ff", "2"],
+                                 "--max-other-half-ff", "2", "--max-bottom-asymmetry-pct", "2",
+                                 "--max-bottom-mirror-pct", "2"],
                                 cwd=ROOT, capture_output=True, text=True, timeout=60)
         printed.append(result.stdout + result.stderr)
         if result.returncode != 0:
@@ -121,41 +122,63 @@ def test_own_fringe_against_a_hand_calculation(extracted):
 
 # SECOND METHOD FOR THE PARASITIC REPORT
 
-def test_report_against_an_ac_simulation(extraction, tmp_path):
-    # ngspice drives one top plate of the extracted matrix and reads the charge that reaches
-    # VSS, the other half's top plate and the bottom plate that the report names.
-    path = extraction["capmat_res2"]
-    netlist = read_netlist(path)
-    found = figures(netlist, REPORT_UNIT_FF)["CH1", "p"]
-    bottom = found.largest_bottom_into_top[0]
-    targets = {"vss": "VSS", "other": "CH1N_T", "bottom": bottom}
+def ac_charges(path, netlist, driven, targets, folder):
+    """Charge in fF from the driven port into each target port, all ports held at AC ground."""
     sources = "\n".join(f"v{k} {port} 0 dc 0 ac 0" for k, port in enumerate(netlist.ports))
     index = {port: k for k, port in enumerate(netlist.ports)}
     lines = "\n".join(f"let c_{label} = imag(v{index[port]}#branch) / (2 * pi * real(frequency))\nprint c_{label}"
                       for label, port in targets.items())
-    deck = tmp_path / "charge.spice"
-    deck.write_text(f"""AC charge from CH1P_T of the extracted capmat_res2
+    deck = folder / f"charge_{driven}.spice"
+    deck.write_text(f"""AC charge from {driven} of the extracted {netlist.cell}
 .lib "{os.environ['PDK_ROOT']}/sky130A/libs.tech/ngspice/sky130.lib.spice" tt
 .include "{path}"
 x1 {' '.join(netlist.ports)} {netlist.cell}
 {sources}
 .control
 set num_threads=1
-alter v{index['CH1P_T']} acmag=1
+alter v{index[driven]} acmag=1
 ac lin 1 1meg 1meg
 {lines}
 .endc
 .end
 """)
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=300)
     assert result.returncode == 0, result.stdout + result.stderr
     printed = dict(re.findall(r"^c_(\w+)\s*=\s*(\S+)$", result.stdout, re.M))
     assert set(printed) == set(targets), result.stdout
-    simulated = {label: 1e15 * abs(float(value)) for label, value in printed.items()}
+    charges = {label: 1e15 * abs(float(value)) for label, value in printed.items()}
+    assert all(math.isfinite(value) and value > 0 for value in charges.values())
+    return charges
+
+
+def test_report_against_an_ac_simulation(extraction, tmp_path):
+    # ngspice drives one top plate of the extracted matrix and reads the charge that reaches
+    # VSS, the other half's top plate and the bottom plate that the report names.
+    path = extraction["capmat_res2"]
+    netlist = read_netlist(path)
+    found = figures(netlist, REPORT_UNIT_FF)["CH1", "p"]
+    targets = {"vss": "VSS", "other": "CH1N_T", "bottom": found.largest_bottom_into_top[0]}
+    simulated = ac_charges(path, netlist, "CH1P_T", targets, tmp_path)
     assert simulated["vss"] == pytest.approx(found.top_vss_ff, rel=2e-3)
     assert simulated["other"] == pytest.approx(found.top_other_half_ff, rel=2e-3)
     assert simulated["bottom"] == pytest.approx(found.largest_bottom_into_top[1], rel=2e-3)
-    assert all(math.isfinite(value) and value > 0 for value in simulated.values())
+
+
+def test_bottom_report_against_an_ac_simulation(extraction, tmp_path):
+    # ngspice drives each bottom plate of cs1 of the extracted capmat_res1 and reads the charge
+    # into VSS and into the bottom plate of ch2 of the other half, which the report pairs as mirrors.
+    path = extraction["capmat_res1"]
+    netlist = read_netlist(path)
+    names = ["CS1", "CH2"]
+    loads = bottom_loads(netlist, names)["CS1"]
+    mirror = next(item for item in bottom_mirrors(netlist, names) if set(item.pair) in ({"CS1P_B", "CH2N_B"},
+                                                                                         {"CS1N_B", "CH2P_B"}))
+    reported = {frozenset(mirror.pair): mirror.ff, frozenset(mirror.mirror): mirror.mirror_ff}
+    for half, load in zip(HALVES, loads):
+        driven, coupled = net("CS1", half, "B"), net("CH2", "n" if half == "p" else "p", "B")
+        simulated = ac_charges(path, netlist, driven, {"vss": "VSS", "coupled": coupled}, tmp_path)
+        assert simulated["vss"] == pytest.approx(load, rel=2e-3)
+        assert simulated["coupled"] == pytest.approx(reported[frozenset((driven, coupled))], rel=2e-3)
 
 
 # SECOND METHOD FOR THE CAPS BENCH
