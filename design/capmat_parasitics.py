@@ -331,7 +331,7 @@ def summary(found, asymmetry, bottom_asymmetry, mirrors):
     lines += [f"# worst_bottom_vss_asymmetry_pct at {worst.lower()}",
               f"worst_bottom_vss_asymmetry_pct = {bottom_asymmetry[worst]:.4f}"]
     if mirrors:
-        item = max(mirrors, key=lambda item: item.pct)
+        item = max(mirrors, key=lambda item: (item.pct, item.ff))  # the larger coupling among equals
         lines.append(f"# worst_bottom_mirror_pct at {pair_name(item.pair)} against {pair_name(item.mirror)}")
         value = item.pct
     else:

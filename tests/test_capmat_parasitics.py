@@ -230,6 +230,18 @@ def test_the_worse_mirror_is_named_with_its_larger_side_first(tmp_path, worse, b
     assert mirrors["-".join(COUPLES[better][1])] == ["10.200", "-".join(COUPLES[better][0]), "10.000", "1.980"]
 
 
+@pytest.mark.parametrize("larger, smaller", [("rf", "cross"), ("cross", "rf")])
+@pytest.mark.parametrize("order", [0, 1])
+def test_among_equal_mirrors_the_larger_coupling_is_named(tmp_path, larger, smaller, order):
+    lines = [f"{' '.join(pair)} {value}" for couple, value in ((larger, "3f"), (smaller, "1f"))
+             for pair in COUPLES[couple]]
+    if order:
+        lines.reverse()
+    _, _, figures, where = bottom_report(with_lines(tmp_path, lines))
+    assert where["worst_bottom_mirror_pct"] == " against ".join("-".join(pair) for pair in COUPLES[larger])
+    assert figures["worst_bottom_mirror_pct"] == 0
+
+
 def test_an_absent_mirror_is_a_broken_mirror():
     # CH1P_B-CRFN_B 0.6 fF against nothing is 100 x 0.6 / 0.3 = 200% of the mean
     _, mirrors, figures, where = bottom_report(CASES / "bottom_mirror_absent.spice")
