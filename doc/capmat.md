@@ -4,10 +4,10 @@ Each resonator keeps all its capacitors, both halves, in one matrix of identical
 
 | cell | cs1 | ch1 | crf | cs2 | ch2 | active array | with dummy ring | size (um) | area (um2) |
 |---|---|---|---|---|---|---|---|---|---|
-| `capmat_res1` | 29 | 29 | 17 | 29 | 29 | 14 by 20 | 16 by 22 | 223.2 by 219.5 | 48982 |
-| `capmat_res2` | 10 | 29 | 17 | 10 | 10 | 10 by 16 | 12 by 18 | 189.2 by 167.6 | 31698 |
+| `capmat_res1` | 29 | 29 | 17 | 29 | 29 | 14 by 20 | 16 by 22 | 223.2 by 225.2 | 50255 |
+| `capmat_res2` | 10 | 29 | 17 | 29 | 29 | 12 by 20 | 14 by 22 | 223.2 by 199.3 | 44483 |
 
-Array and cell sizes are as printed by `design/capmats.py`, and the areas are the `area_um2` figures of `signoff run signoff/readout.toml`. Active units cover 27% of `capmat_res1` and 23% of `capmat_res2`.
+Array and cell sizes are as printed by `design/capmats.py`, and the areas are the `area_um2` figures of `signoff run signoff/readout.toml`. Active units cover 26% of `capmat_res1` and 25% of `capmat_res2`. Resonator 2 takes 29 units for both `cs2` and `ch2`, so its `a` spreads with mismatch as resonator 1's does, and its `c2` is set by `cs1/ch1` alone.
 
 ## Placement
 
@@ -28,33 +28,55 @@ Each row has a channel on its outer side, above it in the upper half and below i
 
 Each channel is only as tall as its own tracks, and a channel and its mirror about the centre take the taller of the two. Each unit has a met3 stub from its bottom plate to its met2 track and a met4 stub from its top-plate contact to its met3 track. Every track runs to the nearer edge of the matrix, so the tracks of the two halves never run side by side in a channel.
 
-On each edge, from the array outwards, there are the met4 top-plate buses of the half that serves the lower rows, a met4 VSS shield, the met4 top-plate buses of the other half, a VSS bus on met1 and met4, and the met1 bottom-plate buses. Because the buses of the lower rows sit inside, no top-plate track crosses a top-plate bus of the other half. Below the array each net's buses on the two edges are joined by one track (met3 for top plates, met2 for bottom plates), and the pin is labelled on that track at the vertical axis. The two groups of top-plate joins lie between identical VSS shields. Both halves' buses of a capacitor run down to the lower of its two joins, so both halves have the same bus length and cross the same number of the other half's joins. The dummies, shields and substrate taps connect to the VSS pin only.
+On each edge, from the array outwards, there are the met4 top-plate buses of the half that serves the lower rows, a met4 VSS shield, the met4 top-plate buses of the other half, a VSS bus on met1 and met4, and the met1 bottom-plate buses. Because the buses of the lower rows sit inside, no top-plate track crosses a top-plate bus of the other half. Below the array each net's buses on the two edges are joined by one track (met3 for top plates, met2 for bottom plates), and the pin is labelled on that track at the vertical axis. The dummies, shields and substrate taps connect to the VSS pin only.
+
+The top-plate joins come first below the array, in two groups between identical VSS shields. Both halves' top-plate buses of a capacitor run down to the lower of its two joins, so both halves have the same bus length and cross the same number of the other half's joins.
+
+The bottom-plate joins follow as one block that reads the same from either end with p and n exchanged:
+
+    VSS, cs1 p, ch1 p, crf p, cs2 p, ch2 p, VSS, ch2 n, crf n, ch1 n, cs1 n, VSS
+
+The VSS joins are on met2 and met3, like the shields above. Each join therefore has the same neighbours as its other half, turned upside down, and no bottom join of one half lies next to one of the other half. Every bottom-plate bus runs down through the whole block, so every bottom join is crossed by the same buses whichever half it belongs to. Magic counts fringe to a shape within 8 um of an edge (the sidehalo of the kit's extraction style), so the buses run 8.5 um past the lowest bottom join. The block then looks the same from its lowest join as from its highest. In `capmat_res1` extracted by `signoff extract` with the buses stopped 1 um past the lowest VSS join instead, the bottom plates of cs1 p and ch1 n coupled by 0.145 fF against 0.142 fF for their mirror image, 2.02% apart. With 8.5 um every bottom-plate figure equals its mirror image to the digits that Magic prints, as the report below shows.
 
 ## Parasitics
 
 `make parasitics` extracts both matrices (`signoff extract`) and runs `design/capmat_parasitics.py` on each netlist. The two halves agree to within 0.3% in every figure, so one value is given for each capacitor, with the larger half.
 
-| cell | capacitor | own (fF) | top plate to VSS (fF) | asymmetry of that load (%) | top plate to the other half's top plate (fF) | largest coupling from another bottom plate (fF) |
-|---|---|---|---|---|---|---|
-| `capmat_res1` | cs1 | 3026.2 | 110.9 | 0.15 | 1.34 | 0.44 (ch1) |
-| | ch1 | 3026.1 | 103.0 | 0.05 | 0.68 | 0.35 (cs1) |
-| | crf | 1774.0 | 28.8 | 0.06 | 0.29 | 0.83 (ch1) |
-| | cs2 | 3026.1 | 114.7 | 0.01 | 0.66 | 0.20 (ch1) |
-| | ch2 | 3026.2 | 139.9 | 0.01 | 0.37 | 0.74 (cs2) |
-| `capmat_res2` | cs1 | 1043.5 | 56.5 | 0.23 | 0.68 | 0.32 (ch1) |
-| | ch1 | 3026.1 | 92.3 | 0.04 | 1.04 | 0.23 (cs1) |
-| | crf | 1773.8 | 60.3 | 0.02 | 0.57 | 0.46 (ch1) |
-| | cs2 | 1043.4 | 44.5 | 0.01 | 0.39 | 0.42 (crf) |
-| | ch2 | 1043.5 | 63.1 | 0.01 | 0.10 | 0.47 (cs2) |
+| cell | capacitor | own (fF) | top plate to VSS (fF) | asymmetry of that load (%) | top plate to the other half's top plate (fF) | largest coupling from another bottom plate (fF) | bottom plate to VSS (fF) | asymmetry of that load (%) |
+|---|---|---|---|---|---|---|---|---|
+| `capmat_res1` | cs1 | 3026.2 | 110.9 | 0.15 | 1.34 | 0.44 (ch1) | 106.59 | 0.000 |
+| | ch1 | 3026.1 | 103.0 | 0.05 | 0.68 | 0.35 (cs1) | 111.41 | 0.009 |
+| | crf | 1774.0 | 28.8 | 0.06 | 0.29 | 0.83 (ch1) | 48.39 | 0.004 |
+| | cs2 | 3026.1 | 114.7 | 0.01 | 0.66 | 0.20 (ch1) | 121.05 | 0.008 |
+| | ch2 | 3026.2 | 139.9 | 0.01 | 0.37 | 0.74 (cs2) | 144.61 | 0.000 |
+| `capmat_res2` | cs1 | 1043.5 | 65.5 | 0.25 | 0.68 | 0.30 (ch1) | 57.75 | 0.006 |
+| | ch1 | 3026.1 | 94.8 | 0.05 | 1.18 | 0.30 (cs1) | 100.00 | 0.010 |
+| | crf | 1774.0 | 28.5 | 0.06 | 0.29 | 0.81 (ch1) | 48.00 | 0.004 |
+| | cs2 | 3026.1 | 110.1 | 0.01 | 0.66 | 0.22 (crf) | 118.18 | 0.000 |
+| | ch2 | 3026.2 | 143.3 | 0.01 | 0.37 | 0.79 (cs2) | 145.21 | 0.000 |
 
-The own capacitance counts 102.24 fF a unit, the value that the `caps` bench reads on the schematic at tt, plus the extracted fringe between the capacitor's own plates. The couplings from other bottom plates come from the met4 top-plate stubs that cross the bottom-plate tracks of the same half row. `tests/test_extracted_caps.py` holds both matrices to 2% of asymmetry, 1 fF from another bottom plate and 2 fF between the halves' top plates.
+The own capacitance counts 102.24 fF a unit, the value that the `caps` bench reads on the schematic at tt, plus the extracted fringe between the capacitor's own plates. The couplings from other bottom plates come from the met4 top-plate stubs that cross the bottom-plate tracks of the same half row. The bottom-plate loads to VSS differ between the halves by at most 0.01 fF, which is the last digit that Magic prints.
 
-Two figures were checked against a second method:
+The report also lists every coupling between two bottom plates beside its mirror image, the same pair with p and n exchanged, and their difference in percent of their mean. A coupling whose mirror image is absent counts as 200%, and no coupling is left out for being small. In both matrices every such coupling equals its mirror image to the digits printed (0.000%), from the largest (64.8 fF between ch1 and crf of one half in `capmat_res1`) down to the smallest (0.130 fF in `capmat_res1`, 0.131 fF in `capmat_res2`). The largest coupling between the two halves' bottom plates is 7.08 fF (cs1 of one half to ch2 of the other in `capmat_res2`, 3.52 fF in `capmat_res1`), between the neighbouring bottom-plate buses of the two halves on each edge.
+
+`tests/test_extracted_caps.py` holds both matrices to 2% of top-plate asymmetry, 1 fF from another bottom plate, 2 fF between the halves' top plates, 2% of bottom-plate asymmetry to VSS and 2% between each bottom-to-bottom coupling and its mirror image.
+
+Before the bottom-plate joins were reordered, they came in two groups, all of one half and then all of the other, below a single VSS shield, and each capacitor's buses stopped at the lower of its two joins. `design/capmat_parasitics.py` on the `signoff extract` netlists of that layout (with resonator 2's earlier plan of 10 units for `cs2` and `ch2`) read:
+
+| cell | bottom plate to VSS, p and n (fF) | worst mirror asymmetry of a bottom-to-bottom coupling |
+|---|---|---|
+| `capmat_res1` | cs1 84.06 and 105.00 (22.2%), ch2 130.55 and 123.02 (5.9%) | 154% (cs1 p to ch2 n 20.35 fF, against 2.63 fF) |
+| `capmat_res2` | cs1 33.94 and 51.47 (41.0%), ch2 52.95 and 46.59 (12.8%) | 160% (cs1 p to ch2 n 16.73 fF, against 1.84 fF) |
+
+Three figures were checked against a second method:
 
 - The fringe between a unit's own plates is 2258 aF by hand from the coefficients in the extract section of the kit's Magic technology file (the met4 contact patch and stub over the met3 plate, with the fringe of their edges). The extraction gives 2110 aF a unit for every capacitor, 7% below the sum, which counts the full fringe of every edge.
-- An ngspice AC run on the extracted `capmat_res2` drives the p top plate of ch1 and reads the charge into VSS, into the n top plate and into the bottom plate that the report names. All three agree with the report to the six digits that ngspice prints (92.2743, 1.03557 and 0.23159 fF).
+- An ngspice AC run on the extracted `capmat_res2` drives the p top plate of ch1 and reads the charge into VSS, into the n top plate and into the bottom plate that the report names. All three agree with the report to the six digits that ngspice prints (94.7541, 1.18312 and 0.29924 fF).
+- An ngspice AC run on the extracted `capmat_res1` drives each bottom plate of cs1 in turn and reads the charge into VSS and into the bottom plate of ch2 of the other half. Both halves read 106.59 fF and 3.524 fF, as the report gives them.
 
-Note that the top plates of different capacitors of the same half still couple through adjacent tracks and buses. The largest such coupling is 71 fF (ch1 and crf of resonator 1). Summed over the resonator, the top plates of cs1, ch1 and crf couple to those of cs2 and ch2 by 67 fF in `capmat_res1` and 44 fF in `capmat_res2`, and each group's load to VSS is 108 to 255 fF. These sums come from the same netlists.
+Both AC runs are in `tests/test_extracted_caps.py`.
+
+Note that the top plates of different capacitors of the same half still couple through adjacent tracks and buses. The largest such coupling is 71 fF (ch1 and crf of resonator 1). Summed over the resonator, the top plates of cs1, ch1 and crf couple to those of cs2 and ch2 by 67 fF in `capmat_res1` and 65 fF in `capmat_res2`, and each group's load to VSS is 188 to 255 fF. These sums come from the same netlists.
 
 ## Results
 
@@ -63,6 +85,6 @@ Extracted with Magic by `signoff run signoff/readout.toml` (the `caps` bench, AC
 | row | tt | ss | ff | limit |
 |---|---|---|---|---|
 | `ratio1` (%) | 0.0761 | 0.0755 | 0.0767 | -0.3 to 0.3 |
-| `ratio2` (%) | 0.0657 | 0.0664 | 0.0648 | -0.3 to 0.3 |
+| `ratio2` (%) | 0.0756 | 0.0752 | 0.0762 | -0.3 to 0.3 |
 
 The drawn ratio 17/29 alone gives +0.0718%. Every unit and its stubs are drawn alike, so the fringe scales with the unit count and moves crf/ch1 by less than 0.01%. The figure printed is the half with the larger error.
