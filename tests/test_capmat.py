@@ -5,8 +5,9 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from mosaic.capmat import (HALVES, MAX_SIDE, MAX_TOTAL, MAX_UNITS, TRACK, UNIT, CapmatError, Frame, capmat, place,
-                           ports)
+from mosaic import layers
+from mosaic.capmat import (HALO, HALVES, MAX_SIDE, MAX_TOTAL, MAX_UNITS, SWAP, TRACK, UNIT, CapmatError, Frame, capmat,
+                           place, ports)
 from mosaic.geometry import new_layout
 from mosaic.plan import read_plan
 
@@ -201,10 +202,6 @@ def test_layout_above_the_joins_mirrors_about_the_centre(name):
 
 
 # BOTTOM-PLATE JOINS
-
-from mosaic import layers  # noqa: E402
-from mosaic.capmat import HALO, SWAP  # noqa: E402
-
 
 @pytest.mark.parametrize("name", sorted(PLANS))
 def test_bottom_joins_read_alike_from_either_end(name):
