@@ -88,3 +88,23 @@ Extracted with Magic by `signoff run signoff/readout.toml` (the `caps` bench, AC
 | `ratio2` (%) | 0.0756 | 0.0752 | 0.0762 | -0.3 to 0.3 |
 
 The drawn ratio 17/29 alone gives +0.0718%. Every unit and its stubs are drawn alike, so the fringe scales with the unit count and moves crf/ch1 by less than 0.01%. The figure printed is the half with the larger error.
+
+## Mismatch and the notch
+
+The notch of each resonator is set by `a = (cs2/ch2)(crf/ch1)`, so its spread comes from the mismatch of these four capacitors. The kit draws a MIM's mismatch in the `carea` line of `sky130_fd_pr__cap_mim_m3_1` as a gaussian of relative sigma `sw_mm_cmim / sqrt(wc lc mult)`, with `sw_mm_cmim` = 4.7e-3 um and `wc` and `lc` the drawn sides plus 0.15 um. One 7 by 7 um unit therefore spreads by 0.0657%, or 0.067 fF. The kit's other capacitor term, a gaussian of 2.7% on the capacitance per area (`sw_cap_mim_ca`), is process variation, which moves every unit of a die alike and cancels in every ratio. The figure of 2.8% um over the root of the area that the architecture plan (section "Switched-capacitor circuit") and the design review of the readout plan (finding 13) use for mismatch matches this process term, so their notch spreads of 204 Hz and 274 Hz (3-sigma) are about six times too wide.
+
+By hand, for capacitors of separate units, the relative sigma of `a` is 0.0657% times `sqrt(1/cs2 + 1/ch2 + 1/crf + 1/ch1)`, and the notch `fs acos(1 - a/2) / (2 pi)` moves by 72.0 kHz per unit of `a` at `a` = 0.586. The differential resonator takes the mean of its two halves, which divides the sigma by the root of 2.
+
+The `mim_match` bench (`benches/mim_match.spice`) reads `a` and the notch of one half from the four capacitors built as separate kit units for both plans, and of each half of the two drawn matrices, one capacitor at a time. No row reads it. The figures below are the sigmas printed by `signoff sim signoff/readout.toml mim_match --corner tt --samples 200` on the extracted matrices, with resonator 2 at 29 units. The row for the 10-unit matrix is the same command run on the layout before the plan changed.
+
+| four capacitors (cs2, ch2, crf, ch1) | hand, one half (Hz) | 200 samples, one half (Hz) | hand, differential (Hz) | 200 samples, differential (Hz) | hand 3-sigma, one half (Hz) |
+|---|---|---|---|---|---|
+| separate units, 29, 29, 17, 29 | 11.2 | 10.5 | 7.9 | | 33.5 |
+| separate units, 10, 10, 17, 29 | 15.0 | 13.2 | 10.6 | | 45.1 |
+| `capmat_res1`, extracted | 11.2 | 10.1 and 11.5 | 7.9 | 7.64 | 33.5 |
+| `capmat_res2` at 29 units, extracted | 11.2 | 11.1 and 11.7 | 7.9 | 7.87 | 33.5 |
+| `capmat_res2` at 10 units, extracted | 15.0 | 15.2 and 13.8 | 10.6 | 10.1 | 45.1 |
+
+The simulated sigmas lie within 12% of the hand figures. A sigma read from 200 samples has a standard error of about 5%. The single unit reads 0.066 fF of sigma against 0.067 fF by hand. Either plan of resonator 2 keeps the 3-sigma of the notch far inside the 300 Hz of the `notch2_mc` row. Resonator 2 keeps 29 units for `cs2` and `ch2` as the plan sets them, so both resonators spread alike. Without mismatch, every figure reads `a` = 0.5862 and a notch of 80030 Hz (`signoff sim signoff/readout.toml mim_match --corner tt`), as `fs acos(1 - a/2) / (2 pi)` gives for 17/29. `tests/test_mim_match.py` holds that run to the formula.
+
+Note that the schematic does not spread like separate units. xschem writes a capacitor of N units as one kit instance with `m` N and no `mult`, and the kit draws one gaussian for the instance and multiplies the whole capacitance by `m`, so every unit of that capacitor moves together. On the schematics (`--schematic`, same seeds) each half of each resonator reads a notch sigma of 52.7 to 59.9 Hz, and 40.8 Hz (resonator 1) and 38.3 Hz (resonator 2) differentially, against 55.5 Hz and 39.2 Hz by hand for four capacitors of one unit each. A Monte Carlo run on the schematics therefore reads about five times the spread of the layout, whatever the unit counts.
