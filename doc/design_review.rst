@@ -33,7 +33,7 @@ First review
    * - 13
      - Resonator 2's plan of 10 units for ``cs2`` and ``ch2`` was said to fail ``notch2_mc``, with a notch 3-sigma of 274 Hz from a MIM mismatch of 0.40% per unit.
      - serious
-     - Resonator 2 takes 29 units for ``cs2`` and ``ch2``, as resonator 1 does. The slope in the case (2.8% um over the root of the area) is the kit's process term, which cancels in a ratio. The kit's mismatch term gives 0.066% per unit, so the 3-sigma of one half's notch is 33.5 Hz with 29 units and 45 Hz with 10. A schematic capacitor, one kit instance with ``m`` N, spreads like a single unit, about five times the layout's spread.
+     - Resonator 2 takes 29 units for ``cs2`` and ``ch2``, as resonator 1 does. The slope in the case (2.8% um over the root of the area) is the size of the kit's process terms, which cancel in a ratio, not of its mismatch term. The kit's mismatch term gives 0.066% per unit, so the 3-sigma of one half's notch is 33.5 Hz with 29 units and 45 Hz with 10. A schematic capacitor, one kit instance with ``m`` N, spreads like a single unit, about five times the layout's spread.
      - The ``mim_match`` bench, 200 samples on the extracted matrices and on the schematics (``signoff sim signoff/readout.toml mim_match --corner tt --samples 200``, with and without ``--schematic``), against the hand figures in ``doc/capmat.md``. ``tests/test_mim_match.py`` holds its nominal run to the notch formula. ``notch1_mc`` and ``notch2_mc`` come with the resonators.
 
 The other findings concern the loop study, the OTA, the benches and the doubler, and are entered with them.

@@ -91,7 +91,7 @@ The drawn ratio 17/29 alone gives +0.0718%. Every unit and its stubs are drawn a
 
 ## Mismatch and the notch
 
-The notch of each resonator is set by `a = (cs2/ch2)(crf/ch1)`, so its spread comes from the mismatch of these four capacitors. The kit draws a MIM's mismatch in the `carea` line of `sky130_fd_pr__cap_mim_m3_1` as a gaussian of relative sigma `sw_mm_cmim / sqrt(wc lc mult)`, with `sw_mm_cmim` = 4.7e-3 um and `wc` and `lc` the drawn sides plus 0.15 um. One 7 by 7 um unit therefore spreads by 0.0657%, or 0.067 fF. The kit's other capacitor term, a gaussian of 2.7% on the capacitance per area (`sw_cap_mim_ca`), is process variation, which moves every unit of a die alike and cancels in every ratio. The figure of 2.8% um over the root of the area that the architecture plan (section "Switched-capacitor circuit") and the design review of the readout plan (finding 13) use for mismatch matches this process term, so their notch spreads of 204 Hz and 274 Hz (3-sigma) are about six times too wide.
+The notch of each resonator is set by `a = (cs2/ch2)(crf/ch1)`, so its spread comes from the mismatch of these four capacitors. The kit draws a MIM's mismatch in the `carea` line of `sky130_fd_pr__cap_mim_m3_1` as a gaussian of relative sigma `sw_mm_cmim / sqrt(wc lc mult)`, with `sw_mm_cmim` = 4.7e-3 um and `wc` and `lc` the drawn sides plus 0.15 um. One 7 by 7 um unit therefore spreads by 0.0657%, or 0.067 fF. The kit's other capacitor terms are process variation, which moves every unit of a die alike and cancels in every ratio: a gaussian of 2.7% on the capacitance per area (`sw_cap_mim_ca` in the combined models) and of 2.83% (`camimc` in the Monte Carlo parameters of the kit's `libs.tech/ngspice` models). The plan and its review take 0.40% per unit (2.8% um over the root of the area) as mismatch, which is the size of these process terms, not of the mismatch term. Their notch spreads of 204 Hz and 274 Hz (3-sigma, Gyroscope readout architecture, section "Switched-capacitor circuit", and Design review of the readout plan, finding 13) are therefore about six times too wide.
 
 By hand, for capacitors of separate units, the relative sigma of `a` is 0.0657% times `sqrt(1/cs2 + 1/ch2 + 1/crf + 1/ch1)`, and the notch `fs acos(1 - a/2) / (2 pi)` moves by 72.0 kHz per unit of `a` at `a` = 0.586. The differential resonator takes the mean of its two halves, which divides the sigma by the root of 2.
 
