@@ -75,7 +75,7 @@ The MOS rows take `ring=True`, which closes the top and bottom body taps and the
 It prints one line for each finding and one summary line for each cell, and it exits non-zero on any finding, a missing or unreadable file, or a file with other than one top cell. Findings use the phrases `dummy ring broken`, `outside every guard ring`, `open guard ring` and `uncontacted guard ring`. `make check-rings` on the cells built from this tree prints:
 
     PASS capmat_res1: capacitor matrix of 352 units on a 16 by 22 grid (86 dummies, 266 active) in build/gds/capmat_res1.gds
-    PASS capmat_res2: capacitor matrix of 216 units on a 12 by 18 grid (64 dummies, 152 active) in build/gds/capmat_res2.gds
+    PASS capmat_res2: capacitor matrix of 308 units on a 14 by 22 grid (80 dummies, 228 active) in build/gds/capmat_res2.gds
     PASS inpair: 1 diffusion checked in 0 p rings and 1 n ring in build/gds/inpair.gds
     PASS mirror: 1 diffusion checked in 1 p ring and 0 n rings in build/gds/mirror.gds
     PASS tgate: 2 diffusions checked in 1 p ring and 1 n ring in build/gds/tgate.gds
