@@ -97,15 +97,28 @@ def tgate_netlist(name, wn, wp, ln=0.15, lp=0.35, nmos="nfet_01v8_lvt", pmos="pf
     return "\n".join(lines + [".ends"]) + "\n"
 
 
+def write_pair(folder, name, sizes):
+    layout = new_layout()
+    cell, _ = inpair(layout, name, **sizes)
+    cell.write(str(folder / "gds" / f"{name}.gds"))
+    (folder / "spice" / f"{name}.spice").write_text(pair_netlist(name, **sizes))
+
+
+def write_library(folder, config, names):
+    """A sign-off configuration of the rows drawn into folder, under the project's limits."""
+    cells = ", ".join(f'"{name}"' for name in names)
+    where = folder.relative_to(ROOT)
+    config.write_text(f'include = "signoff/readout.limits.toml"\n\n[library]\ncells = [{cells}]\n'
+                      f'layout = "{where}/gds/{{cell}}.gds"\n'
+                      f'schematic = "{where}/spice/{{cell}}.spice"\n')
+
+
 @pytest.fixture(scope="module")
 def report():
     for folder in ("gds", "spice"):
         (OUT / folder).mkdir(parents=True, exist_ok=True)
     for name, sizes in PAIRS.items():
-        layout = new_layout()
-        cell, _ = inpair(layout, name, **sizes)
-        cell.write(str(OUT / "gds" / f"{name}.gds"))
-        (OUT / "spice" / f"{name}.spice").write_text(pair_netlist(name, **sizes))
+        write_pair(OUT, name, sizes)
     for name, sizes in MIRRORS.items():
         layout = new_layout()
         cell, _ = mirror(layout, name, **sizes)
@@ -128,10 +141,7 @@ def report():
         cell = enclose(layout, name, content, entry["kind"], entry["net"])
         cell.write(str(OUT / "gds" / f"{name}.gds"))
         (OUT / "spice" / f"{name}.spice").write_text(netlist)
-    cells = ", ".join(f'"{name}"' for name in [*PAIRS, *MIRRORS, *TGATES, *ENCLOSED])
-    CONFIG.write_text(f'include = "signoff/readout.limits.toml"\n\n[library]\ncells = [{cells}]\n'
-                      f'layout = "build/mos_variants/gds/{{cell}}.gds"\n'
-                      f'schematic = "build/mos_variants/spice/{{cell}}.spice"\n')
+    write_library(OUT, CONFIG, [*PAIRS, *MIRRORS, *TGATES, *ENCLOSED])
     REPORT.unlink(missing_ok=True)
     result = subprocess.run(["signoff", "run", str(CONFIG.relative_to(ROOT)), "--only", "drc,lvs"],
                             cwd=ROOT, capture_output=True, text=True, timeout=600)
@@ -198,16 +208,10 @@ def balanced():
     for sub in ("gds", "spice"):
         (folder / sub).mkdir(parents=True, exist_ok=True)
     for name, sizes in BALANCED.items():
-        layout = new_layout()
-        cell, _ = inpair(layout, name, **sizes)
-        cell.write(str(folder / "gds" / f"{name}.gds"))
-        (folder / "spice" / f"{name}.spice").write_text(pair_netlist(name, **sizes))
+        write_pair(folder, name, sizes)
         (ROOT / "build" / "extracted" / f"{name}.spice").unlink(missing_ok=True)
     config = folder / "mos_balance.toml"
-    cells = ", ".join(f'"{name}"' for name in BALANCED)
-    config.write_text(f'include = "signoff/readout.limits.toml"\n\n[library]\ncells = [{cells}]\n'
-                      f'layout = "build/mos_balance/gds/{{cell}}.gds"\n'
-                      f'schematic = "build/mos_balance/spice/{{cell}}.spice"\n')
+    write_library(folder, config, BALANCED)
     result = subprocess.run(["signoff", "extract", str(config.relative_to(ROOT)), *BALANCED],
                             cwd=ROOT, capture_output=True, text=True, timeout=600)
     return result.stdout + result.stderr
