@@ -1,10 +1,10 @@
 import json
-import math
 import subprocess
 from pathlib import Path
 
 import pytest
 
+from design.capmat_parasitics import value_ff
 from mosaic.geometry import new_layout
 from mosaic.guardring import enclose
 from mosaic.mos import inpair, mirror
@@ -174,10 +174,10 @@ def coupling(path):
         if len(fields) != 4:
             raise ValueError(f"{path}:{number}: a wiring capacitor needs two nets and a value: {line!r}")
         try:
-            value = float(fields[3]) * 1e15
+            value = value_ff(fields[3])
         except ValueError:
             raise ValueError(f"{path}:{number}: {fields[3]!r} is not a capacitance") from None
-        if not math.isfinite(value) or value < 0:
+        if value < 0:
             raise ValueError(f"{path}:{number}: {fields[3]!r} is not a capacitance")
         a, b = fields[1], fields[2]
         for one, other in ((a, b), (b, a)):
