@@ -6,8 +6,9 @@ from mosaic.plan import PlanError, read_plan
 def test_project_plan():
     plan = read_plan()
     assert plan["capmat_res1"] == {"cs1": 29, "ch1": 29, "crf": 17, "cs2": 29, "ch2": 29}
-    assert plan["capmat_res2"] == {"cs1": 10, "ch1": 29, "crf": 17, "cs2": 29, "ch2": 29}
+    assert plan["capmat_res2"] == {"cs1": 5, "ch1": 29, "crf": 17, "cs2": 29, "ch2": 29}
     assert list(plan["capmat_res2"]) == ["cs1", "ch1", "crf", "cs2", "ch2"]
+    assert plan["capmat_ff"] == {"cff": 7, "cr2": 5}
 
 
 @pytest.mark.parametrize("text", [
