@@ -11,7 +11,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-.PHONY: all venv views gds netlist signoff parasitics check-rings test pytest pending clean
+.PHONY: all venv views gds netlist signoff parasitics check-rings study test pytest pending clean
 
 all: signoff
 
@@ -59,6 +59,9 @@ check-rings: gds
 parasitics: venv views
 	signoff extract $(CONFIG) $(CAPMATS)
 	for cell in $(CAPMATS); do $(PYTHON) design/capmat_parasitics.py build/extracted/$$cell.spice || exit 1; done
+
+study: venv
+	for part in ntf coefficients plan ideal sweep noise; do $(PYTHON) -m loop.study $$part || exit 1; done
 
 pytest: venv views
 	$(PYTHON) -m pytest -q
