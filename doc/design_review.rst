@@ -1,7 +1,7 @@
 Design review
 =============
 
-The project's own record of the review findings on the plan, each with its case, the fix and the test or run that covers it. The findings of the first review (the design-review document that came with the locked specification) are entered here as the parts that they guard are built. Cases of the second review come from reading the plan and the specification. Nothing was simulated for them, because the parts that they concern are not built yet.
+The project's own record of the review findings on the plan, each with its case, the fix and the test or run that covers it. The findings of the first review (the design-review document that came with the locked specification, findings 1 to 15) each have a row, with the test or run that covers it or the issue that will add it. Cases of the second review come from reading the plan and the specification. Nothing was simulated for them, because the parts that they concern are not built yet.
 
 First review
 ------------
@@ -20,6 +20,41 @@ First review
      - blocker
      - Every capacitor of N units is one kit instance with ``m`` N, written by xschem from MF. The netlist check in ``design/netlist_check.py`` rejects an ``m`` that xschem could not evaluate.
      - ``tests/test_mim_mult.py`` on the deck ``tests/cases/mim_mult.spice``, and LVS of ``capmat_res1`` and ``capmat_res2``.
+   * - 2
+     - The noise budget counts only ``cs1``. With ``c1`` = 0.336 and 1 pF, ``crf`` and ``cs2`` raise the in-band kT/C power by ``F`` = 7.9 and a behavioural loop reads 70.5 dB at ss against 72 dB.
+     - blocker
+     - ``c1`` = 1, resonator 1 planned as 29, 29, 17, 29, 29 units, and the loop scaled by ``c2``, ``a1`` and ``a2`` instead (``doc/loop.md``, Scaling and capacitor plan). ``F`` is 2.17. The behavioural model puts kT/C on every switched capacitor.
+     - ``tests/test_loop_model.py``: noise on ``cs1`` alone against noise on every switched capacitor differs by ``10 log F`` within 0.5 dB, and the model's floor matches ``F 4kT/(Cs OSR)``. ``python -m loop.study noise --seeds 16`` predicts 80.0 dB at tt and 79.2 dB at ss with the OTA at its budget. The ``snr`` row at ss comes with the ``snr`` bench, which is not filed as an issue yet.
+   * - 3
+     - ``ota_loop`` in unity DC feedback puts the PMOS pair at VCM, where a healthy OTA reads 12 to 17 dB low.
+     - serious
+     - The bench closes each feedback path through a bench-side ``VICM - VCM`` shift and prints the input common mode and the tail current.
+     - Not built yet. The ``ota_loop`` bench comes with issue 10 (OTA sizing, schematic and benches).
+   * - 4
+     - VICM = 0.5 V starves the PMOS tail at ss, -40 C and 1.71 V, and the gain falls to 49.7 dB.
+     - serious
+     - VICM near 0.3 V with NMOS-only summing-node switches. In the timing of ``doc/loop.md`` every top-plate switch sits at VICM or on a summing node. The sizing script prints ``VICM + Vsg + Vdsat`` at every crossing.
+     - Not built yet. Issue 10 (sizing script and ``ota_loop``), and ``make crossings`` at the slow-cold crossing.
+   * - 5
+     - ``ntf_peak`` at unit quantizer gain moves from 1.39 to 1.68 when ``a1`` and ``a2`` are scaled by 0.8 and 1.2, which leaves the bit stream unchanged.
+     - serious
+     - ``loop/coefficients.py`` fits one common gain ``k`` so that ``(k p, k q)`` best matches the designed denominator, and reports the peak with ``k``. The plan's ratios give 1.4899 with ``k`` = 0.945. The peak at the effective gain of the one-bit loop (1.78 on the designed scale, 2.41) is a study figure. Every coefficient is mapped to named capacitors.
+     - ``tests/test_loop_ntf.py`` scales ``a1`` and ``a2`` by 0.8 and 1.2 and reads the same figure within 0.005. The ``ntf_peak`` row needs the ``snr`` bench and stays in ``signoff/pending``.
+   * - 6
+     - One 65536-point record holds 4 noise bins in 100 Hz, and a synthetic 78 dB stream reads 83.1 plus or minus 3.0 dB.
+     - serious
+     - ``loop/snr.py`` reads 2^19 samples, or equal segments of that total, under a Hann window, leaves three bins either side of the coherent tone out and scales the noise of the bins it reads to the whole band.
+     - ``tests/test_snr.py``: 50 synthetic streams at 72 dB read a mean error of -0.06 dB and a standard deviation of 0.60 dB (range 2.5 dB), against 0.5 and 1 dB, in one record and in four segments.
+   * - 7
+     - CI cannot end in 60 minutes: a 4096-clock transistor-level SNR run is 29 CPU-minutes, and with noise at 2 ns steps 4.2 hours.
+     - serious
+     - The CI transistor-level row reads only the tone level from about 1100 clocks, the long SNR run moves to ``make tran``, noise sources take one sample per phase and resonator kicks are 16 to 64 clocks. The behavioural model runs 2^19 clocks in about a second.
+     - The wall time of a clean CI run, reported by every issue. The long benches come with issue 19 and the modulator.
+   * - 8
+     - OTA flicker noise at 80 kHz is unbudgeted and no bench sees it, because ``.tran`` has no device noise. A plausible folded cascode adds 3.3 uV in band with ``c1`` = 0.336.
+     - serious
+     - ``c1`` = 1, and the model takes a folded input-referred density at each OTA. With kT/C on every capacitor at ss, a density of up to 183 nV/sqrt(Hz) at each OTA input leaves 75 dB (``doc/loop.md``, Noise referral and predicted SNR). The fold sources are sized for low gm and large area, and the ``snr`` bench feeds ``.noise`` of the extracted OTA into the model.
+     - ``tests/test_loop_model.py`` holds the model's OTA noise to its hand referral within 0.5 dB. The sizing comes with issue 10. The ``snr`` row at ss with the OTA term comes with the ``snr`` bench.
    * - 9
      - Mid-rail transmission gates open up at slow and cold. A gate of 2 and 4 um reads 176 kohm at 0.95 V at ss, -40 C and 1.71 V.
      - serious
@@ -30,13 +65,33 @@ First review
      - minor
      - Each fault lands with the bench that makes its target pass. ``crf_minus_two_ratio`` lands with the ``caps`` bench, and ``crf_minus_two_notch`` waits for the resonator bench.
      - ``signoff run`` with the faults check, in CI.
+   * - 11
+     - The settling bench's reference and margin were not written. A 110 ns time constant uses the whole 0.1%, and 60 dB of gain alone is 0.2% against an ideal transfer.
+     - minor
+     - Settling error is taken against the same circuit fully settled, and the design is for a time constant of 80 ns.
+     - Not built yet. ``ota_settle`` with the time constant printed beside the error comes with issue 10.
+   * - 12
+     - A doubler with 10 pF flying capacitors gives 3.25 V at 1.71 V and 85 C, against 3.3 V.
+     - minor
+     - About 18 pF per flying capacitor.
+     - Not built yet. The doubler is not filed as an issue yet, and ``cell:doubler`` and the ``doubler`` rows stay in ``signoff/pending``.
    * - 13
      - Resonator 2's plan of 10 units for ``cs2`` and ``ch2`` was said to fail ``notch2_mc``, with a notch 3-sigma of 274 Hz from a MIM mismatch of 0.40% per unit.
      - serious
      - Resonator 2 takes 29 units for ``cs2`` and ``ch2``, as resonator 1 does. The slope in the case (2.8% um over the root of the area) is the size of the kit's process terms, which cancel in a ratio, not of its mismatch term. The kit's mismatch term gives 0.066% per unit, so the 3-sigma of one half's notch is 33.5 Hz with 29 units and 45 Hz with 10. A schematic capacitor, one kit instance with ``m`` N, spreads like a single unit, about five times the layout's spread.
      - The ``mim_match`` bench, 200 samples on the extracted matrices and on the schematics (``signoff sim signoff/readout.toml mim_match --corner tt --samples 200``, with and without ``--schematic``), against the hand figures in ``doc/capmat.md``. ``tests/test_mim_match.py`` holds its nominal run to the notch formula. ``notch1_mc`` and ``notch2_mc`` come with the resonators.
+   * - 14
+     - A notch fit without a constant term is biased by an OTA offset: 1 mV of offset reads 78.62 kHz over 32 samples against 80030 Hz.
+     - serious
+     - The fit takes ``b0`` as well: ``x[n] = b1 x[n-1] - b2 x[n-2] + b0``.
+     - ``loop/model.py`` fits this way, and ``tests/test_loop_model.py`` reads rings at 79.7 and 80.3 kHz with a DC of half their amplitude within 1 Hz. The ``notch1`` and ``notch2`` benches' own fit comes with issue 19.
+   * - 15
+     - An early-phase lead read at half the supply cannot fail. At ss a lead of +0.3 ns at 50% opens the input gate 0.45 ns before the summing-node switch.
+     - serious
+     - Lead from the early phase's 10% fall to the late phase's 90% fall and its complement's 10% rise, failing when negative, and ``gap_ns`` between opposite phases only. The timing in ``doc/loop.md`` puts every top-plate switch on an early phase.
+     - Not built yet. The ``clkgen`` bench at every corner and crossing, with tests of a negative lead, comes with issue 18.
 
-The other findings concern the loop study, the OTA, the benches and the doubler, and are entered with them.
+Every finding has a row. Where the part that it guards is not built yet, the row names the issue or the row of ``signoff/pending`` that will cover it.
 
 Second review
 -------------

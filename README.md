@@ -9,7 +9,7 @@ On a fresh machine of the project's kind (sky130A under `$PDK_ROOT`, with ngspic
     make          # builds every layout and netlist, then runs the sign-off
     make test     # the project's own tests, the ring rule script, then the same build and sign-off
 
-Each of them first makes the Python environment in `.venv` when it is missing.
+Each of them first makes the Python environment in `.venv` when it is missing. It takes klayout, pytest, NumPy, SciPy and pydsm from PyPI, and pydsm builds against Debian's `libopenblas-dev`, which must be installed first.
 
 The sign-off is the command `signoff`, a tool the project needs installed on the machine. It runs DRC, LVS, parasitic extraction and the benches on the extracted netlists at every corner. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. Items that are not met yet are listed in `signoff/pending`, which `make pending` prints.
 
@@ -19,7 +19,7 @@ The sign-off is the command `signoff`, a tool the project needs installed on the
 |---|---|
 | `mosaic/` | layout primitives: rule values, vias, taps, the common-centroid capacitor matrix, the MOS row with its interdigitated pair and ratioed mirror, the transmission gate and guard rings |
 | `design/` | generators that write `build/gds/CELL.gds` (`capmats.py`, `primitives.py`), and the parasitic report of an extracted matrix (`make parasitics`) |
-| `loop/` | the capacitor plan, read by the generators and the schematics |
+| `loop/` | the capacitor plan, read by the generators and the schematics, and the loop study: NTF and coefficients, the behavioural model and the SNR estimator (`make study`, notes in `doc/loop.md`) |
 | `rules/` | the layout rule script for dummy rings and guard rings (`make check-rings`) |
 | `xschem/` | schematics and symbols, netlisted into `build/netlist/` |
 | `benches/` | ngspice benches and their post scripts |
