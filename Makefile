@@ -61,7 +61,7 @@ parasitics: venv views
 	for cell in $(CAPMATS); do $(PYTHON) design/capmat_parasitics.py build/extracted/$$cell.spice || exit 1; done
 
 study: venv
-	for part in ntf coefficients plan ideal sweep noise; do $(PYTHON) -m loop.study $$part || exit 1; done
+	for part in ntf coefficients plan ideal sweep noise sensitivity; do $(PYTHON) -m loop.study $$part || exit 1; done
 
 pytest: venv views
 	$(PYTHON) -m pytest -q

@@ -307,9 +307,46 @@ def show_noise(workers, seeds):
     print(table(["corner", "temperature, K", "OTA density, nV/sqrt(Hz)", "SNR 100 Hz, dB", "SNR 1 kHz, dB"], rows))
 
 
+# SENSITIVITY
+
+GAINS_DB = (40.0, 50.0, 60.0, 70.0, 80.0)
+CRF_ERRORS_PCT = (-1.0, -0.5, 0.5, 1.0)
+
+
+def sensitivity_run(args):
+    label, gain_db, crf_error_pct, noisy, seed = args
+    base = model.from_plan()
+    res1 = dict(base.res1, crf=base.res1["crf"] * (1 + crf_error_pct / 100))
+    gain = math.inf if gain_db is None else 10 ** (gain_db / 20)
+    density = ota_budget(replace(base, temperature=CORNERS["tt"])) if noisy else 0.0
+    loop = replace(base, res1=res1, gain=gain, temperature=CORNERS["tt"],
+                   noisy=model.every_switched() if noisy else (), ota_density=density)
+    u = model.tone(model.VREF * 10 ** (-6 / 20), snr.TONE_CYCLES, snr.RECORD)
+    bits = model.run(loop, u, seed=seed, keep_states=False)["bits"] * model.VREF
+    notch, _ = model.fit_notch(model.kick(res1, gain))
+    return label, gain_db, crf_error_pct, noisy, snr.snr(bits, bandwidth=100.0)[0], snr.snr(bits, bandwidth=1000.0)[0], notch
+
+
+def show_sensitivity(workers, seeds):
+    cases = [(f"gain {g:.0f} dB", g, 0.0) for g in GAINS_DB] + [("ideal gain", None, 0.0)]
+    cases += [(f"crf {e:+.1f}%", None, e) for e in CRF_ERRORS_PCT]
+    jobs = [(label, g, e, False, SEED) for label, g, e in cases]
+    jobs += [(label, g, e, True, seed) for label, g, e in cases for seed in range(1, seeds + 1)]
+    with ProcessPoolExecutor(workers) as pool:
+        results = list(pool.map(sensitivity_run, jobs))
+    rows = []
+    for label, g, e in cases:
+        clean = next(r for r in results if r[0] == label and not r[3])
+        noisy = [r[4] for r in results if r[0] == label and r[3]]
+        rows.append([label, f"{clean[6]:.1f}", f"{clean[4]:.1f}", f"{clean[5]:.1f}", f"{np.mean(noisy):.1f}"])
+    print(f"the gain is that of all four OTAs, crf errors are in resonator 1 only; -6 dBFS; the last column adds "
+          f"kT/C at tt and the OTA budget, mean of seeds 1 to {seeds}\n")
+    print(table(["case", "notch of resonator 1, Hz", "SQNR 100 Hz", "SQNR 1 kHz", "SNR 100 Hz, tt"], rows))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Loop study: NTF, coefficients, plan, SNR sweep and noise.")
-    parser.add_argument("part", choices=("ntf", "coefficients", "plan", "ideal", "sweep", "noise"))
+    parser.add_argument("part", choices=("ntf", "coefficients", "plan", "ideal", "sweep", "noise", "sensitivity"))
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     parser.add_argument("--seeds", type=int, default=4)
     args = parser.parse_args(argv)
@@ -324,8 +361,10 @@ def main(argv=None):
             show_ideal(args.jobs)
         elif args.part == "sweep":
             show_sweep(args.jobs)
-        else:
+        elif args.part == "noise":
             show_noise(args.jobs, args.seeds)
+        else:
+            show_sensitivity(args.jobs, args.seeds)
     except (co.LoopError, model.ModelError, snr.SnrError) as error:
         sys.exit(f"study: {error}")
 

@@ -227,6 +227,26 @@ The OTA is not designed yet, so the prediction takes the budget of the plan: the
 - The last row is the OTA density that leaves 75 dB at ss (the row with 3 dB of margin) by hand, run through the model. A folded density of up to 183 nV/sqrt(Hz) at each OTA input meets it. The OTA sizing takes this as its noise limit, after folding over every alias of 80 kHz.
 - The 1 kHz stretch row (80 dB) is out of reach with these capacitors, as the plan's budget expects.
 
+## Sensitivity to OTA gain and to crf
+
+From `python -m loop.study sensitivity` at -6 dBFS. The gain is that of all four OTAs, and the `crf` errors are in resonator 1 only. The notch column is resonator 1 rung alone and fitted as in the next section. The last column adds kT/C at tt and each OTA at the budget density, mean of seeds 1 to 4.
+
+| case | notch of resonator 1, Hz | SQNR 100 Hz | SQNR 1 kHz | SNR 100 Hz, tt |
+|---|---|---|---|---|
+| gain 40 dB | 78665.9 | 66.4 | 63.2 | 65.8 |
+| gain 50 dB | 79593.3 | 86.2 | 81.1 | 78.8 |
+| gain 60 dB | 79891.5 | 107.9 | 91.1 | 79.7 |
+| gain 70 dB | 79986.3 | 130.0 | 93.6 | 79.7 |
+| gain 80 dB | 80016.4 | 133.7 | 92.9 | 79.7 |
+| ideal gain | 80030.3 | 128.5 | 93.6 | 79.7 |
+| crf -1.0% | 79607.3 | 110.9 | 91.4 | 79.7 |
+| crf -0.5% | 79819.0 | 117.7 | 92.5 | 79.7 |
+| crf +0.5% | 80241.1 | 114.1 | 91.4 | 79.6 |
+| crf +1.0% | 80451.5 | 108.5 | 87.6 | 79.6 |
+
+- From 60 dB of gain upwards the SNR does not move, because kT/C and the OTA noise set it. At 50 dB the in-band quantization noise starts to show, and at 40 dB the SNR falls to 65.8 dB (the thesis's section 4.2 reports 59 dB at 40 dB from its own model).
+- A `crf` error of 1% moves the notch by about 420 Hz and costs no SNR. The notch rows, not the `snr` row, bind the capacitor matching and the OTA gain.
+
 ## Notch of the resonator equations
 
 `model.kick()` rings one resonator with the equations above and `model.fit_notch()` fits `x[n] = b1 x[n-1] - b2 x[n-2] + b0` to its output. With ideal parts the fit matches `fs acos(1 - a/2) / 2 pi` to 0.01 Hz (80030.3 Hz at 17:29, 74935.0 Hz with `crf` two units short, a shift of -5095 Hz). An OTA gain of 60 dB moves the notch by -138.7 Hz and 70 dB by -43.9 Hz. A ring with a DC offset of half its amplitude reads within 1 Hz. All of these are in `tests/test_loop_model.py`.
