@@ -1,5 +1,7 @@
+import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import klayout.db as kdb
@@ -133,10 +135,11 @@ def test_cell_name_held_by_the_layout_fails():
         capmat(layout, "capmat_y", {"a": 4})
 
 
-def test_layout_has_a_unit_at_every_position_and_every_pin():
+@pytest.mark.parametrize("name", list(PLAN))
+def test_layout_has_a_unit_at_every_position_and_every_pin(name):
     layout = new_layout()
-    caps = PLAN["capmat_res2"]
-    cell, placement = capmat(layout, "capmat_res2", caps)
+    caps = PLAN[name]
+    cell, placement = capmat(layout, name, caps)
     grid = placement.grid
     assert sum(1 for _ in cell.each_inst()) == len(grid) * len(grid[0])
     labels = set()
@@ -183,7 +186,7 @@ def test_rows_stand_symmetric_about_the_centre(name):
                 assert (x, y) == pytest.approx((0, 0), abs=1e-9)
 
 
-@pytest.mark.parametrize("name", ["capmat_res1", "capmat_res2", "many_odd"])
+@pytest.mark.parametrize("name", [*PLAN, "many_odd"])
 def test_layout_above_the_joins_mirrors_about_the_centre(name):
     caps = PLANS[name]
     layout = new_layout()
@@ -220,7 +223,7 @@ def test_bottom_joins_read_alike_from_either_end(name):
     assert min(top_joins) > frame.join_y[("VSS", 2)]
 
 
-@pytest.mark.parametrize("name", ["capmat_res1", "capmat_res2", "many_odd"])
+@pytest.mark.parametrize("name", [*PLAN, "many_odd"])
 def test_bottom_join_block_turns_into_itself(name):
     # Turned half a turn about the middle VSS join, the block of bottom joins with its buses, vias
     # and VSS tracks lands on itself, so each join and its other half see the same wiring.
@@ -240,7 +243,7 @@ def test_bottom_join_block_turns_into_itself(name):
     assert compared > 10 * len(caps)
 
 
-@pytest.mark.parametrize("name", ["capmat_res1", "capmat_res2"])
+@pytest.mark.parametrize("name", list(PLAN))
 def test_bottom_buses_run_a_halo_past_the_lowest_bottom_join(name):
     caps = PLANS[name]
     layout = new_layout()
@@ -255,3 +258,29 @@ def test_bottom_buses_run_a_halo_past_the_lowest_bottom_join(name):
                 probe = kdb.Region(kdb.Box(round((x - 0.1) / layout.dbu), round((lowest_edge - HALO) / layout.dbu),
                                            round((x + 0.1) / layout.dbu), round((frame.join_y[key]) / layout.dbu)))
                 assert (probe - met1).is_empty(), (key, x)
+
+
+# SCHEMATICS AND FLOW
+
+@pytest.mark.parametrize("name", list(PLAN))
+def test_schematic_netlist_follows_the_plan(name):
+    text = (ROOT / "build" / "netlist" / f"{name}.spice").read_text()
+    header = re.search(r"^\.subckt (\S+)((?:.*\n\+)*.*)$", text, re.M)
+    assert header and header[1] == name, text
+    assert header[2].replace("\n+", " ").split() == ports(PLAN[name])
+    counts = {}
+    for top, bottom, units in re.findall(r"^X\S+ (\S+) (\S+) sky130_fd_pr__cap_mim_m3_1 W=7 L=7 m=(\d+)$", text, re.M):
+        assert top.endswith("_T") and bottom == top[:-2] + "_B", (top, bottom)
+        counts[top[:-2]] = int(units)
+    assert counts == {f"{capacitor.upper()}{half.upper()}": units
+                      for capacitor, units in PLAN[name].items() for half in HALVES}
+
+
+def test_every_matrix_of_the_plan_is_built_and_signed_off():
+    capmats = re.search(r"^CAPMATS := (.*)$", (ROOT / "Makefile").read_text(), re.M)[1].split()
+    with open(ROOT / "signoff" / "readout.toml", "rb") as file:
+        cells = tomllib.load(file)["library"]["cells"]
+    assert capmats == list(PLAN)
+    assert set(PLAN) <= set(cells)
+    for name in PLAN:
+        assert (ROOT / "xschem" / f"{name}.sch").is_file() and (ROOT / "xschem" / f"{name}.sym").is_file()

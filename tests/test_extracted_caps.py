@@ -14,7 +14,7 @@ from mosaic.plan import read_plan
 
 ROOT = Path(__file__).resolve().parent.parent
 UNIT_FF = 2.0 * (7 + 0.15) ** 2          # kit model at nominal: 2 fF/um2 over the drawn side plus 0.15 um
-CELLS = ("capmat_res1", "capmat_res2")
+CELLS = ("capmat_res1", "capmat_res2", "capmat_ff")
 
 
 @pytest.fixture(scope="module")
@@ -26,13 +26,12 @@ def extraction():
 
 
 @pytest.fixture(scope="module")
-def extracted(extraction):
-    netlist = read_netlist(extraction["capmat_res1"])
-    return netlist.units, netlist.wiring
+def netlists(extraction):
+    return {cell: read_netlist(path) for cell, path in extraction.items()}
 
 
-def capacitances(extracted, caps):
-    units, wiring = extracted
+def capacitances(netlist, caps):
+    units, wiring = netlist.units, netlist.wiring
     values = {}
     for name, count in caps.items():
         for half in HALVES:
@@ -42,22 +41,25 @@ def capacitances(extracted, caps):
     return values
 
 
-def test_capacitances_match_the_hand_count(extracted):
+@pytest.mark.parametrize("cell", CELLS)
+def test_capacitances_match_the_hand_count(netlists, cell):
     # Between its own plates a capacitor gains only the fringe of each unit's top-plate patch
     # and stub over the bottom plate's rim, about 2% of a unit, so 0 to 3% above the count.
-    caps = read_plan()["capmat_res1"]
-    for (name, half), value in capacitances(extracted, caps).items():
+    caps = read_plan()[cell]
+    for (name, half), value in capacitances(netlists[cell], caps).items():
         ratio = value / (caps[name] * UNIT_FF)
         assert 1.0 <= ratio <= 1.03, f"{name}{half}: {value:.1f} fF against {caps[name]} units"
 
 
-def test_fringe_scales_with_the_unit_count(extracted):
-    # Every unit and its stubs are drawn alike, so crf/ch1 keeps the count ratio to 0.05%.
-    caps = read_plan()["capmat_res1"]
-    values = capacitances(extracted, caps)
+@pytest.mark.parametrize("cell, numerator, denominator", [("capmat_res1", "crf", "ch1"), ("capmat_res2", "crf", "ch1"),
+                                                       ("capmat_ff", "cr2", "cff")])
+def test_fringe_scales_with_the_unit_count(netlists, cell, numerator, denominator):
+    # Every unit and its stubs are drawn alike, so each ratio keeps the count ratio to 0.05%.
+    caps = read_plan()[cell]
+    values = capacitances(netlists[cell], caps)
     for half in HALVES:
-        ratio = values["crf", half] / values["ch1", half]
-        assert ratio == pytest.approx(caps["crf"] / caps["ch1"], rel=5e-4)
+        ratio = values[numerator, half] / values[denominator, half]
+        assert ratio == pytest.approx(caps[numerator] / caps[denominator], rel=5e-4)
 
 
 def test_garbled_netlist_fails(tmp_path):
@@ -74,7 +76,7 @@ def test_garbled_netlist_fails(tmp_path):
 
 # PARASITICS OF THE LIVE LAYOUT
 
-def test_parasitics_stay_within_the_resonator_bounds(extraction):
+def test_parasitics_stay_within_the_bounds(extraction):
     failed, printed = [], []
     for cell, path in extraction.items():
         result = subprocess.run([sys.executable, "design/capmat_parasitics.py", str(path),
@@ -100,7 +102,8 @@ def magic_coefficient(kind, *layers):
     return float(found[0])
 
 
-def test_own_fringe_against_a_hand_calculation(extracted):
+@pytest.mark.parametrize("cell", CELLS)
+def test_own_fringe_against_a_hand_calculation(netlists, cell):
     # Each unit's met4 contact patch and the stub's run over the plate face the met3 bottom
     # plate, with fringe from their edges and from the rim edge under the stub. The sum counts
     # the full fringe of every edge, and the extraction reads about 7% below it.
@@ -112,8 +115,8 @@ def test_own_fringe_against_a_hand_calculation(extracted):
                + fringe_down * (4 * capmat.PATCH - capmat.STUB + 2 * run)
                + fringe_up * capmat.STUB)
     assert hand_af == pytest.approx(2258, abs=5)
-    units, wiring = extracted
-    caps = read_plan()["capmat_res1"]
+    wiring = netlists[cell].wiring
+    caps = read_plan()[cell]
     for name, count in caps.items():
         for half in HALVES:
             per_unit_af = 1000 * wiring[frozenset((net(name, half, "T"), net(name, half, "B")))] / count
@@ -183,15 +186,16 @@ def test_bottom_report_against_an_ac_simulation(extraction, tmp_path):
 
 # SECOND METHOD FOR THE CAPS BENCH
 
-FIGURE = re.compile(r"\bratio([12])_err_pct=([-+0-9.eE]+)")
+FIGURE = re.compile(r"\bratio(1|2|_ff)_err_pct=([-+0-9.eE]+)")
+FIGURES = {"1": "capmat_res1", "2": "capmat_res2", "_ff": "capmat_ff"}
 
 
-def bench_figures(*options):
-    result = subprocess.run(["signoff", "sim", "signoff/readout.toml", "caps", "--corner", "tt", *options],
+def bench_figures(*options, corner="tt"):
+    result = subprocess.run(["signoff", "sim", "signoff/readout.toml", "caps", "--corner", corner, *options],
                             cwd=ROOT, capture_output=True, text=True, timeout=600)
     assert result.returncode == 0, result.stdout + result.stderr
-    found = {int(number): float(value) for number, value in FIGURE.findall(result.stdout)}
-    assert set(found) == {1, 2}, result.stdout
+    found = {FIGURES[key]: float(value) for key, value in FIGURE.findall(result.stdout)}
+    assert set(found) == set(FIGURES.values()), result.stdout
     return found
 
 
@@ -200,19 +204,40 @@ def hand_error_pct(crf, ch1, cs2, ch2):
     return 100 * ((crf / ch1) / ((2 - 2 ** 0.5) * ch2 / cs2) - 1)
 
 
+def hand_summer_error_pct(cr2, cff, cr2_units, cff_units):
+    return 100 * ((cr2 / cff) * cff_units / cr2_units - 1)
+
+
 def test_bench_on_the_schematic_gives_the_drawn_ratio():
     plan = read_plan()
     found = bench_figures("--schematic")
-    for number in (1, 2):
-        caps = plan[f"capmat_res{number}"]
+    for cell in ("capmat_res1", "capmat_res2"):
+        caps = plan[cell]
         expected = hand_error_pct(caps["crf"], caps["ch1"], caps["cs2"], caps["ch2"])
-        assert found[number] == pytest.approx(expected, abs=1e-3)
+        assert found[cell] == pytest.approx(expected, abs=1e-3)
+    assert found["capmat_ff"] == pytest.approx(0, abs=1e-3)
 
 
-def test_bench_on_the_layout_agrees_with_the_extracted_netlist(extracted):
+def test_bench_on_the_layout_agrees_with_the_extracted_netlist(netlists):
     # The bench prints the half with the larger error, and so does this sum over the netlist
-    caps = read_plan()["capmat_res1"]
-    values = capacitances(extracted, caps)
+    plan = read_plan()
+    found = bench_figures()
+    caps = plan["capmat_res1"]
+    values = capacitances(netlists["capmat_res1"], caps)
     errors = [hand_error_pct(values["crf", half], values["ch1", half], caps["cs2"], caps["ch2"])
               for half in HALVES]
-    assert bench_figures()[1] == pytest.approx(max(errors, key=abs), abs=2e-3)
+    assert found["capmat_res1"] == pytest.approx(max(errors, key=abs), abs=2e-3)
+    caps = plan["capmat_ff"]
+    values = capacitances(netlists["capmat_ff"], caps)
+    errors = [hand_summer_error_pct(values["cr2", half], values["cff", half], caps["cr2"], caps["cff"])
+              for half in HALVES]
+    assert found["capmat_ff"] == pytest.approx(max(errors, key=abs), abs=2e-3)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_summer_ratio_on_the_layout(corner):
+    # cr2/cff is drawn as exactly 5/7, and every unit with its stubs is drawn alike, so only a
+    # difference in the fringe per unit moves it. The fringe is about 2% of a unit, and a
+    # difference of 2.5% of it between the two capacitors would move the ratio by 0.05%, the
+    # bound that crf/ch1 keeps above. The resonator rows allow 0.3%.
+    assert abs(bench_figures(corner=corner)["capmat_ff"]) <= 0.05

@@ -80,12 +80,13 @@ def test_small_matrix_passes(tmp_path, layout):
     assert "PASS small: capacitor matrix of 24 units on a 4 by 6 grid (16 dummies, 8 active)" in output
 
 
-def test_plan_matrix_passes(tmp_path, layout):
-    caps = read_plan()["capmat_res1"]
-    cell, placement = capmat(layout, "capmat_res1", caps)
+@pytest.mark.parametrize("name", list(read_plan()))
+def test_plan_matrix_passes(tmp_path, layout, name):
+    caps = read_plan()[name]
+    cell, placement = capmat(layout, name, caps)
     rows, columns = len(placement.grid), len(placement.grid[0])
     active = 2 * sum(caps.values())
-    code, output = run(write(cell, tmp_path / "capmat_res1.gds"))
+    code, output = run(write(cell, tmp_path / f"{name}.gds"))
     assert code == 0, output
     assert (f"{rows * columns} units on a {rows} by {columns} grid "
             f"({rows * columns - active} dummies, {active} active)") in output
