@@ -1,17 +1,17 @@
-# Resonator capacitor matrices
+# Capacitor matrices
 
-Each resonator keeps all its capacitors, both halves, in one matrix of identical `cap_mim_m3_1` units of 7 by 7 um (102.2 fF at tt). A capacitor of N units is drawn as N units in the layout and is one kit instance with `m` N in the schematic, so LVS compares unit counts and every ratio is a ratio of integers. The unit counts come from `loop/capplan.txt`, which `design/capmats.py` and the schematics under `xschem/` both read.
+Each resonator keeps all its capacitors, both halves, in one matrix of identical `cap_mim_m3_1` units of 7 by 7 um (102.2 fF at tt), and the passive summer at the comparator input has a third matrix, `capmat_ff`, of the same units (see Passive summer below). A capacitor of N units is drawn as N units in the layout and is one kit instance with `m` N in the schematic, so LVS compares unit counts and every ratio is a ratio of integers. The unit counts come from `loop/capplan.txt`, which `design/capmats.py` and the schematics under `xschem/` both read.
 
 | cell | cs1 | ch1 | crf | cs2 | ch2 | active array | with dummy ring | size (um) | area (um2) |
 |---|---|---|---|---|---|---|---|---|---|
 | `capmat_res1` | 29 | 29 | 17 | 29 | 29 | 14 by 20 | 16 by 22 | 223.2 by 225.2 | 50255 |
-| `capmat_res2` | 10 | 29 | 17 | 29 | 29 | 12 by 20 | 14 by 22 | 223.2 by 199.3 | 44483 |
+| `capmat_res2` | 5 | 29 | 17 | 29 | 29 | 12 by 20 | 14 by 22 | 223.2 by 199.2 | 44461 |
 
-Array and cell sizes are as printed by `design/capmats.py`, and the areas are the `area_um2` figures of `signoff run signoff/readout.toml`. Active units cover 26% of `capmat_res1` and 25% of `capmat_res2`. Resonator 2 takes 29 units for both `cs2` and `ch2`, so its `a` spreads with mismatch as resonator 1's does, and its `c2` is set by `cs1/ch1` alone.
+Array and cell sizes are as printed by `design/capmats.py`, and the areas are the `area_um2` figures of `signoff run signoff/readout.toml`. Active units cover 26% of `capmat_res1` and 24% of `capmat_res2`. Resonator 2 takes 29 units for both `cs2` and `ch2`, so its `a` spreads with mismatch as resonator 1's does, and its `c2` is set by `cs1/ch1` alone (5/29).
 
 ## Placement
 
-Units are placed in quads of four positions that are symmetric about both axes of the array. The p half of a capacitor takes one diagonal of the quad and the n half the other, so both centroids fall exactly on the centre and the two halves are mirror images about the vertical axis. A capacitor with an odd count has one unit left in each half. These go in a mirrored pair next to the centre, which moves that centroid by less than a grid step. In the two plans above the largest offset is 0.09 steps, or 0.73 um (ch2 of resonator 1), and `place()` refuses a plan that would put any centroid more than one step off. Quads fill the array from the central rows outwards, and spare positions inside the array are dummies. A ring of dummy units surrounds the array. Dummies have both plates and the substrate tap on VSS.
+Units are placed in quads of four positions that are symmetric about both axes of the array. The p half of a capacitor takes one diagonal of the quad and the n half the other, so both centroids fall exactly on the centre and the two halves are mirror images about the vertical axis. A capacitor with an odd count has one unit left in each half. These go in a mirrored pair next to the centre, which moves that centroid by less than a grid step. In the plans of the three matrices `Placement.centroid` gives the largest offset as 0.10 steps (cs1 of resonator 2 and cr2 of the summer), which the row and column positions of `Frame` make 0.85 um along each axis, and `place()` refuses a plan that would put any centroid more than one step off. Quads fill the array from the central rows outwards, and spare positions inside the array are dummies. A ring of dummy units surrounds the array. Dummies have both plates and the substrate tap on VSS.
 
 Note that every row above the centre holds p units in its left half and n units in its right half, and every row below the centre the reverse. The routing depends on this.
 
@@ -40,7 +40,7 @@ The VSS joins are on met2 and met3, like the shields above. Each join therefore 
 
 ## Parasitics
 
-`make parasitics` extracts both matrices (`signoff extract`) and runs `design/capmat_parasitics.py` on each netlist. The two halves agree to within 0.3% in every figure, so one value is given for each capacitor, with the larger half.
+`make parasitics` extracts the three matrices (`signoff extract`) and runs `design/capmat_parasitics.py` on each netlist. The two halves agree to within 0.3% in every figure, so one value is given for each capacitor, with the larger half.
 
 | cell | capacitor | own (fF) | top plate to VSS (fF) | asymmetry of that load (%) | top plate to the other half's top plate (fF) | largest coupling from another bottom plate (fF) | bottom plate to VSS (fF) | asymmetry of that load (%) |
 |---|---|---|---|---|---|---|---|---|
@@ -49,17 +49,19 @@ The VSS joins are on met2 and met3, like the shields above. Each join therefore 
 | | crf | 1774.0 | 28.8 | 0.06 | 0.29 | 0.83 (ch1) | 48.39 | 0.004 |
 | | cs2 | 3026.1 | 114.7 | 0.01 | 0.66 | 0.20 (ch1) | 121.05 | 0.008 |
 | | ch2 | 3026.2 | 139.9 | 0.01 | 0.37 | 0.74 (cs2) | 144.61 | 0.000 |
-| `capmat_res2` | cs1 | 1043.5 | 65.5 | 0.25 | 0.68 | 0.30 (ch1) | 57.75 | 0.006 |
-| | ch1 | 3026.1 | 94.8 | 0.05 | 1.18 | 0.30 (cs1) | 100.00 | 0.010 |
-| | crf | 1774.0 | 28.5 | 0.06 | 0.29 | 0.81 (ch1) | 48.00 | 0.004 |
-| | cs2 | 3026.1 | 110.1 | 0.01 | 0.66 | 0.22 (crf) | 118.18 | 0.000 |
-| | ch2 | 3026.2 | 143.3 | 0.01 | 0.37 | 0.79 (cs2) | 145.21 | 0.000 |
+| `capmat_res2` | cs1 | 521.6 | 64.2 | 0.26 | 0.50 | 0.16 (ch1) | 53.66 | 0.006 |
+| | ch1 | 3026.2 | 57.6 | 0.09 | 0.95 | 0.52 (cs1) | 72.25 | 0.004 |
+| | crf | 1773.8 | 54.5 | 0.03 | 0.58 | 0.19 (ch1) | 63.09 | 0.003 |
+| | cs2 | 3026.1 | 114.9 | 0.01 | 0.66 | 0.44 (crf) | 122.10 | 0.000 |
+| | ch2 | 3026.2 | 141.2 | 0.01 | 0.37 | 0.90 (cs2) | 148.31 | 0.007 |
+| `capmat_ff` | cff | 730.3 | 42.8 | 0.11 | 0.77 | 0.18 (cr2) | 39.60 | 0.010 |
+| | cr2 | 521.6 | 33.1 | 0.04 | 0.26 | 0.26 (cff) | 34.02 | 0.006 |
 
 The own capacitance counts 102.24 fF a unit, the value that the `caps` bench reads on the schematic at tt, plus the extracted fringe between the capacitor's own plates. The couplings from other bottom plates come from the met4 top-plate stubs that cross the bottom-plate tracks of the same half row. The bottom-plate loads to VSS differ between the halves by at most 0.01 fF, which is the last digit that Magic prints.
 
-The report also lists every coupling between two bottom plates beside its mirror image, the same pair with p and n exchanged, and their difference in percent of their mean. A coupling whose mirror image is absent counts as 200%, and no coupling is left out for being small. In both matrices every such coupling equals its mirror image to the digits printed (0.000%), from the largest (64.8 fF between ch1 and crf of one half in `capmat_res1`) down to the smallest (0.130 fF in `capmat_res1`, 0.131 fF in `capmat_res2`). The largest coupling between the two halves' bottom plates is 7.08 fF (cs1 of one half to ch2 of the other in `capmat_res2`, 3.52 fF in `capmat_res1`), between the neighbouring bottom-plate buses of the two halves on each edge.
+The report also lists every coupling between two bottom plates beside its mirror image, the same pair with p and n exchanged, and their difference in percent of their mean. A coupling whose mirror image is absent counts as 200%, and no coupling is left out for being small. In all three matrices every such coupling equals its mirror image to the digits printed (0.000%), from the largest (64.8 fF between ch1 and crf of one half in `capmat_res1`) down to the smallest (0.130 fF in `capmat_res1`, 0.131 fF in `capmat_res2` and 0.604 fF in `capmat_ff`). Between the two halves, the bottom plates of one capacitor couple most (5.83 fF for cs1 in `capmat_res1`, 4.12 fF for ch1 in `capmat_res2` and 3.32 fF for cff in `capmat_ff`). Between different capacitors of the two halves the largest coupling is 3.52 fF in both resonator matrices (cs1 of one half to ch2 of the other, whose bottom-plate buses are neighbours on each edge) and 2.50 fF in `capmat_ff` (cff to cr2).
 
-`tests/test_extracted_caps.py` holds both matrices to 2% of top-plate asymmetry, 1 fF from another bottom plate, 2 fF between the halves' top plates, 2% of bottom-plate asymmetry to VSS and 2% between each bottom-to-bottom coupling and its mirror image.
+`tests/test_extracted_caps.py` holds all three matrices to 2% of top-plate asymmetry, 1 fF from another bottom plate, 2 fF between the halves' top plates, 2% of bottom-plate asymmetry to VSS and 2% between each bottom-to-bottom coupling and its mirror image.
 
 Before the bottom-plate joins were reordered, they came in two groups, all of one half and then all of the other, below a single VSS shield, and each capacitor's buses stopped at the lower of its two joins. `design/capmat_parasitics.py` on the `signoff extract` netlists of that layout (with resonator 2's earlier plan of 10 units for `cs2` and `ch2`) read:
 
@@ -70,13 +72,13 @@ Before the bottom-plate joins were reordered, they came in two groups, all of on
 
 Three figures were checked against a second method:
 
-- The fringe between a unit's own plates is 2258 aF by hand from the coefficients in the extract section of the kit's Magic technology file (the met4 contact patch and stub over the met3 plate, with the fringe of their edges). The extraction gives 2110 aF a unit for every capacitor, 7% below the sum, which counts the full fringe of every edge.
-- An ngspice AC run on the extracted `capmat_res2` drives the p top plate of ch1 and reads the charge into VSS, into the n top plate and into the bottom plate that the report names. All three agree with the report to the six digits that ngspice prints (94.7541, 1.18312 and 0.29924 fF).
+- The fringe between a unit's own plates is 2258 aF by hand from the coefficients in the extract section of the kit's Magic technology file (the met4 contact patch and stub over the met3 plate, with the fringe of their edges). The extraction (`make parasitics`) gives 2103 to 2112 aF a unit for every capacitor of 17 or 29 units and 2084 to 2089 aF for those of 5 and 7 units, 6.5 to 7.7% below the sum, which counts the full fringe of every edge.
+- An ngspice AC run on the extracted `capmat_res2` drives the p top plate of ch1 and reads the charge into VSS, into the n top plate and into the bottom plate that the report names. All three agree with the report to the six digits that ngspice prints (57.5426, 0.95254 and 0.52021 fF).
 - An ngspice AC run on the extracted `capmat_res1` drives each bottom plate of cs1 in turn and reads the charge into VSS and into the bottom plate of ch2 of the other half. Both halves read 106.59 fF and 3.524 fF, as the report gives them.
 
 Both AC runs are in `tests/test_extracted_caps.py`.
 
-Note that the top plates of different capacitors of the same half still couple through adjacent tracks and buses. The largest such coupling is 71 fF (ch1 and crf of resonator 1). Summed over the resonator, the top plates of cs1, ch1 and crf couple to those of cs2 and ch2 by 67 fF in `capmat_res1` and 65 fF in `capmat_res2`, and each group's load to VSS is 188 to 255 fF. These sums come from the same netlists.
+Note that the top plates of different capacitors of the same half still couple through adjacent tracks and buses. The largest such coupling is 71 fF (ch1 and crf of resonator 1). Summed over one half of the resonator, the top plates of cs1, ch1 and crf couple to those of cs2 and ch2 by 67 to 68 fF in `capmat_res1` and 69 to 70 fF in `capmat_res2`, and each group's load to VSS is 176 to 256 fF. These sums come from the same netlists.
 
 ## Results
 
@@ -85,7 +87,7 @@ Extracted with Magic by `signoff run signoff/readout.toml` (the `caps` bench, AC
 | row | tt | ss | ff | limit |
 |---|---|---|---|---|
 | `ratio1` (%) | 0.0761 | 0.0755 | 0.0767 | -0.3 to 0.3 |
-| `ratio2` (%) | 0.0756 | 0.0752 | 0.0762 | -0.3 to 0.3 |
+| `ratio2` (%) | 0.0640 | 0.0650 | 0.0628 | -0.3 to 0.3 |
 
 The drawn ratio 17/29 alone gives +0.0718%. Every unit and its stubs are drawn alike, so the fringe scales with the unit count and moves crf/ch1 by less than 0.01%. The figure printed is the half with the larger error.
 
@@ -95,16 +97,42 @@ The notch of each resonator is set by `a = (cs2/ch2)(crf/ch1)`, so its spread co
 
 By hand, for capacitors of separate units, the relative sigma of `a` is 0.0657% times `sqrt(1/cs2 + 1/ch2 + 1/crf + 1/ch1)`, and the notch `fs acos(1 - a/2) / (2 pi)` moves by 72.0 kHz per unit of `a` at `a` = 0.586. The differential resonator takes the mean of its two halves, which divides the sigma by the root of 2.
 
-The `mim_match` bench (`benches/mim_match.spice`) reads `a` and the notch of one half from the four capacitors built as separate kit units for both plans, and of each half of the two drawn matrices, one capacitor at a time. No row reads it. The figures below are the sigmas printed by `signoff sim signoff/readout.toml mim_match --corner tt --samples 200` on the extracted matrices, with resonator 2 at 29 units. The row for the 10-unit matrix is the same command run on the layout before the plan changed.
+The `mim_match` bench (`benches/mim_match.spice`) reads `a` and the notch of one half from the four capacitors built as separate kit units for both plans, and of each half of the two drawn resonator matrices, one capacitor at a time. No row reads it. The figures below are the sigmas printed by `signoff sim signoff/readout.toml mim_match --corner tt --samples 200` on the extracted matrices, with resonator 2 at 5 units of `cs1` and 29 of `cs2` and `ch2`. The row for the 10-unit matrix (`cs1`, `cs2` and `ch2` at 10 units) is the same command run on the layout of that earlier plan.
 
 | four capacitors (cs2, ch2, crf, ch1) | hand, one half (Hz) | 200 samples, one half (Hz) | hand, differential (Hz) | 200 samples, differential (Hz) | hand 3-sigma, one half (Hz) |
 |---|---|---|---|---|---|
 | separate units, 29, 29, 17, 29 | 11.2 | 10.5 | 7.9 | | 33.5 |
 | separate units, 10, 10, 17, 29 | 15.0 | 13.2 | 10.6 | | 45.1 |
 | `capmat_res1`, extracted | 11.2 | 10.1 and 11.5 | 7.9 | 7.64 | 33.5 |
-| `capmat_res2` at 29 units, extracted | 11.2 | 11.1 and 11.7 | 7.9 | 7.87 | 33.5 |
+| `capmat_res2` at 29 units, extracted | 11.2 | 10.8 and 11.2 | 7.9 | 8.25 | 33.5 |
 | `capmat_res2` at 10 units, extracted | 15.0 | 15.2 and 13.8 | 10.6 | 10.1 | 45.1 |
 
-The simulated sigmas lie within 12% of the hand figures. A sigma read from 200 samples has a standard error of about 5%. The single unit reads 0.066 fF of sigma against 0.067 fF by hand. Either plan of resonator 2 keeps the 3-sigma of the notch far inside the 300 Hz of the `notch2_mc` row. Resonator 2 keeps 29 units for `cs2` and `ch2` as the plan sets them, so both resonators spread alike. Without mismatch, every figure reads `a` = 0.5862 and a notch of 80030 Hz (`signoff sim signoff/readout.toml mim_match --corner tt`), as `fs acos(1 - a/2) / (2 pi)` gives for 17/29. `tests/test_mim_match.py` holds that run to the formula.
+The simulated sigmas lie within 12% of the hand figures. A sigma read from 200 samples has a standard error of about 5%. The single unit reads 0.066 fF of sigma against 0.067 fF by hand. Either plan of resonator 2 keeps the 3-sigma of the notch far inside the 300 Hz of the `notch2_mc` row. Resonator 2 keeps 29 units for `cs2` and `ch2` as the plan sets them, so both resonators spread alike. Without mismatch (`signoff sim signoff/readout.toml mim_match --corner tt`), the separate units read `a` = 0.5862 and a notch of 80030 Hz, as `fs acos(1 - a/2) / (2 pi)` gives for 17/29, and the extracted matrices read 0.5862 and 80031 Hz (`capmat_res1`) and 0.5861 and 80026 Hz (`capmat_res2`), the drawn ratio moved by their fringe. `tests/test_mim_match.py` holds that run to the formula.
 
 Note that the schematic does not spread like separate units. xschem writes a capacitor of N units as one kit instance with `m` N and no `mult`, and the kit draws one gaussian for the instance and multiplies the whole capacitance by `m`, so every unit of that capacitor moves together. On the schematics (`--schematic`, same seeds) each half of each resonator reads a notch sigma of 52.7 to 59.9 Hz, and 40.8 Hz (resonator 1) and 38.3 Hz (resonator 2) differentially, against 55.5 Hz and 39.2 Hz by hand for four capacitors of one unit each. A Monte Carlo run on the schematics therefore reads about five times the spread of the layout, whatever the unit counts.
+
+## Passive summer
+
+`capmat_ff` holds the two capacitors that sum the resonator outputs at the comparator input, each as a p and an n half. `cff` (7 units) takes resonator 1's output x1 and stays connected, which gives the `(1 - z^-1)` feedforward term, and `cr2` (5 units) takes resonator 2's output x2 through switches. The top plates of `cff` and `cr2` of one half join at the comparator input, a floating node of high impedance, and the bottom plates face the driven OTA outputs. The top plates therefore face the summing node, as they do in the resonator matrices. The loop reads `a2/a1` as `cr2/cff`, or 5/7.
+
+The same generator draws it from `loop/capplan.txt`, with the same placement and routing as the resonator matrices.
+
+| cell | cff | cr2 | active array | with dummy ring | size (um) | area (um2) |
+|---|---|---|---|---|---|---|
+| `capmat_ff` | 7 | 5 | 4 by 6 | 6 by 8 | 85.0 by 87.2 | 7408 |
+
+The size is as printed by `design/capmats.py`, and the area is the `area_um2` figure of `signoff run signoff/readout.toml`. The 24 active units fill the array, so the 24 dummies are all in the ring, and active units cover 16% of the cell. Both counts are odd, so each capacitor has one mirrored pair next to the centre, which puts the centroid of `cff` 0.07 steps and that of `cr2` 0.10 steps off the centre. `signoff run signoff/readout.toml` passes drc, lvs and pex on the cell, and `make check-rings` passes it.
+
+The parasitic report of `make parasitics` is in the table of the Parasitics section, and every bound of `tests/test_extracted_caps.py` holds with a wide margin (at most 0.11% of top-plate asymmetry, 0.26 fF from another bottom plate, 0.77 fF between the halves' top plates and 0.010% of bottom-plate asymmetry). Three figures of that report bear on the summing node:
+
+- The top plates of `cff` and `cr2` of one half couple by 24.0 fF. The circuit joins these two nets, so this coupling has no effect.
+- Each half's summing node carries 75.9 fF to VSS from the two top plates (42.8 fF and 33.1 fF). This load divides both capacitors alike, so it scales `a1` and `a2` together, which the common gain `k` of the `ntf_peak` figure takes up.
+- Each bottom plate couples into the other capacitor's top plate (0.26 fF from `cff` into `cr2`, 0.18 fF from `cr2` into `cff`). With the top plates joined, these add to the capacitors. By hand from the report, the ratio at the joined node is (521.62 + 0.18) / (730.30 + 0.26), which is -0.0057% from 5/7 against -0.0043% for the capacitors alone.
+
+The `caps` bench drives each bottom plate of `capmat_ff` in turn and reads the charge into its own held top plate, as it does for the resonators. `benches/caps_post.py` prints `ratio_ff_err_pct`, the error of `cr2/cff` against the planned 5/7 for the half with the larger error. No row of the specification reads it, so it gates nothing in the sign-off. On the extracted matrix, `signoff run signoff/readout.toml` gives:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| `ratio_ff_err_pct` (%) | -0.0043 | -0.0037 | -0.0049 |
+
+On the schematic it reads 0 (`signoff sim signoff/readout.toml caps --corner tt --schematic`). The drawn ratio is exactly 5/7 and every unit with its stubs is drawn alike, so only a difference in fringe per unit can move it. The fringe is about 2% of a unit, and a difference of 2.5% of that fringe between the two capacitors would move the ratio by 0.05%. `tests/test_extracted_caps.py` therefore holds the figure to 0.05% at each corner, the bound that it also puts on `crf/ch1` against the unit counts, and checks it against the same ratio summed from the extracted netlist. `tests/test_caps_post.py` runs the post script on hand-written logs. It must read a hand value, values just past plus and minus 0.3% and the worse half in either order, and it must fail on a missing, garbled or negative capacitance and on a plan without `cr2`.

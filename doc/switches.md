@@ -75,12 +75,13 @@ The MOS rows take `ring=True`, which closes the top and bottom body taps and the
 It prints one line for each finding and one summary line for each cell, and it exits non-zero on any finding, a missing or unreadable file, or a file with other than one top cell. Findings use the phrases `dummy ring broken`, `outside every guard ring`, `open guard ring` and `uncontacted guard ring`. `make check-rings` on the cells built from this tree prints:
 
     PASS capmat_res1: capacitor matrix of 352 units on a 16 by 22 grid (86 dummies, 266 active) in build/gds/capmat_res1.gds
-    PASS capmat_res2: capacitor matrix of 308 units on a 14 by 22 grid (80 dummies, 228 active) in build/gds/capmat_res2.gds
+    PASS capmat_res2: capacitor matrix of 308 units on a 14 by 22 grid (90 dummies, 218 active) in build/gds/capmat_res2.gds
+    PASS capmat_ff: capacitor matrix of 48 units on a 6 by 8 grid (24 dummies, 24 active) in build/gds/capmat_ff.gds
     PASS inpair: 1 diffusion checked in 0 p rings and 1 n ring in build/gds/inpair.gds
     PASS mirror: 1 diffusion checked in 1 p ring and 0 n rings in build/gds/mirror.gds
     PASS tgate: 2 diffusions checked in 1 p ring and 1 n ring in build/gds/tgate.gds
     PASS guardring: 1 p ring and 1 n ring with no diffusion in build/gds/guardring.gds
-    rings: 6 of 6 cells pass
+    rings: 7 of 7 cells pass
 
 Two planted faults prove that it fails when a ring goes. `ring_deleted` (`tests/faults/ring_deleted.patch`) stops the capacitor-matrix generator from drawing the units of the outer ring, and `tgate_ring_deleted` (`tests/faults/tgate_ring_deleted.patch`) draws the transmission gate's PMOS with open body taps. With either patch the layouts still pass drc, lvs and pex, and `make check-rings` fails with `dummy ring broken` or `outside every guard ring`. Both are `[[fault]]` entries of `signoff/readout.toml`, run by the faults check.
 
