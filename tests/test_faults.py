@@ -13,7 +13,7 @@ def test_faults_are_there():
 
 @pytest.mark.parametrize("patch", PATCHES, ids=lambda path: path.stem)
 def test_fault_applies_to_this_tree(patch):
-    # A fault whose context has gone stale cannot be planted, so its target is never tried
+    # git apply takes no fuzz, so a single stale context line fails here
     result = subprocess.run(["git", "apply", "--check", str(patch)], cwd=ROOT, capture_output=True, text=True,
                             timeout=60)
     assert result.returncode == 0, result.stderr
