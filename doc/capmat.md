@@ -113,7 +113,7 @@ Note that the schematic does not spread like separate units. xschem writes a cap
 
 ## Passive summer
 
-`capmat_ff` holds the two capacitors that sum the resonator outputs at the comparator input, each as a p and an n half. `cff` (7 units) takes resonator 1's output x1 and stays connected, which gives the `(1 - z^-1)` feedforward term, and `cr2` (5 units) takes resonator 2's output x2 through switches. The top plates of `cff` and `cr2` of one half join at the comparator input, a floating node of high impedance, and the bottom plates face the driven OTA outputs. The top plates therefore face the summing node, as they do in the resonator matrices. The loop reads `a2/a1` as `cr2/cff`, or 5/7.
+`capmat_ff` holds the two capacitors that sum the resonator outputs at the comparator input, each as a p and an n half. `cff` (7 units) takes resonator 1's output x1 and stays connected, which gives the `(1 - z^-1)` feedforward term, and `cr2` (5 units) takes resonator 2's output x2 through switches. The top plates of `cff` and `cr2` of one half join at the comparator input, a floating node of high impedance, and the bottom plates face the driven OTA outputs. The top plates therefore face the summing node, as they do in the resonator matrices. The loop reads `|a2|/a1` as `cr2/cff`, or 5/7.
 
 The same generator draws it from `loop/capplan.txt`, with the same placement and routing as the resonator matrices.
 

@@ -94,6 +94,7 @@ The plan in `loop/capplan.txt` is, in units of 102 fF for each half:
 - Resonator 2's `cs1` went from 10 to 5 units. In closed loop the signal at `x2` is `u/|a2|` and the shaped noise there scales with `c2`. At 10 units (with the summer at 11 to 4 units, `|a2|` = 0.27) `x2` reached 0.66 V at 0 dBFS, and at 5 units (`|a2|` = 0.42) it peaks at 0.38 V up to the largest stable input (probe runs of the model, 2^19 samples, before the plan was changed). With 5 units the two resonator outputs are also about equal at -6 dBFS (0.21 and 0.18 V), which is what the thesis's scaling aimed for (section 3.4).
 - Resonator 2 keeps 29 units for `cs2` and `ch2`, so its notch spreads with mismatch as resonator 1's does.
 - 7 to 5 is 0.87% off the wanted ratio. In a probe computation with ideal `a`, summer ratios 0.9% either side of the wanted one both gave an NTF peak of 1.4902 after the gain fit, as the design does, so the small counts cost nothing. A larger summer would only load the OTA outputs more.
+- `capmat_ff` is drawn and signed off with the resonator matrices. Its extracted `cr2/cff` is within 0.005% of 5/7 at tt, ss and ff, and each half of the summer node carries 75.9 fF to VSS from its own top plates, which scales `a1` and `a2` alike (`doc/capmat.md`, Passive summer).
 - `k` is 0.945, so the drawn loop runs 6% hotter than the design at unit gain. A one-bit quantizer cannot see this, and the `ntf_peak` figure takes it out by the gain fit.
 
 ## Switched-capacitor timing
