@@ -27,7 +27,7 @@ class Loop:
     gain: float = math.inf  # OTA DC gain, V/V
     node_f: float = 0.0  # parasitic capacitance at each OTA summing node, each half
     summer_node_f: float = 0.0  # comparator input and wiring at the summer node, each half
-    temperature: float = 300.0
+    temperature: float = 300.15
     noisy: tuple = ()  # (resonator, capacitor) pairs that carry kT/C noise, ("summer", "node") for the summer reset
     ota_density: float = 0.0  # sampled input-referred OTA noise, V/sqrt(Hz) differential, one-sided over fs/2
     offset: float = 0.0  # comparator offset, V at the summer node
@@ -44,6 +44,8 @@ class Loop:
         missing = [c for c in SUMMER_CAPS if c not in self.summer]
         if missing:
             raise ModelError(f"summer lacks {', '.join(missing)}")
+        if any(not (isinstance(self.summer[c], (int, float)) and self.summer[c] > 0) for c in SUMMER_CAPS):
+            raise ModelError("summer: every capacitor must be a positive count")
         if not (self.gain > 1 and self.unit_f > 0 and self.temperature > 0 and self.vref > 0 and self.fs > 0):
             raise ModelError("gain, unit, temperature, vref and fs must be positive (gain above 1)")
         if self.node_f < 0 or self.summer_node_f < 0 or self.ota_density < 0:
@@ -63,7 +65,7 @@ def every_switched():
 
 
 def coefficients(loop):
-    """c1, c2, a (each resonator), a1 and a2 of the architecture's loop equations, from the counts."""
+    """c1, c2, a (each resonator), a1 and a2 of the loop equations, from the counts."""
     r1, r2, s = loop.res1, loop.res2, loop.summer
     total = s["cff"] + s["cr2"] + loop.summer_node_f / loop.unit_f
     return {
@@ -76,16 +78,16 @@ def coefficients(loop):
     }
 
 
-def referral_factor(caps, a=None):
+def referral_factor(caps):
     """F = 1 + a/c1 + (a/c1^2)(cs1/cs2): in-band kT/C power of resonator 1 over that of cs1 alone."""
     c1 = caps["cs1"] / caps["ch1"] * caps["cs2"] / caps["ch2"]
-    a = a if a is not None else caps["crf"] / caps["ch1"] * caps["cs2"] / caps["ch2"]
+    a = caps["crf"] / caps["ch1"] * caps["cs2"] / caps["ch2"]
     return 1 + a / c1 + a / c1 ** 2 * caps["cs1"] / caps["cs2"]
 
 
-def ktc_floor(loop, bandwidth=100.0, caps_f=None):
+def ktc_floor(loop, bandwidth=100.0):
     """Hand figure F 4kT/(Cs OSR) of resonator 1, V^2 differential in the band."""
-    cs = caps_f if caps_f is not None else loop.res1["cs1"] * loop.unit_f
+    cs = loop.res1["cs1"] * loop.unit_f
     osr = loop.fs / (2 * bandwidth)
     return referral_factor(loop.res1) * 4 * BOLTZMANN * loop.temperature / (cs * osr)
 

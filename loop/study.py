@@ -228,7 +228,7 @@ def show_sweep(workers):
         tt = "diverged" if real["diverged"] else f"{real['snr100']:.1f}"
         rows.append([f"{clean['dbfs']:+.1f}", f"{clean['snr100']:.1f}", f"{clean['snr1k']:.1f}", tt,
                      f"{s['w1']:.3f}", f"{s['x1']:.3f}", f"{s['w2']:.3f}", f"{s['x2']:.3f}", f"{clean['gain']:.3f}"])
-    print(table(["input, dBFS", "SQNR 100 Hz", "SQNR 1 kHz", "SNR 100 Hz, tt noise", "w1 peak, V", "x1 peak, V",
+    print(table(["input, dBFS", "SQNR 100 Hz", "SQNR 1 kHz", "SNR 100 Hz, tt", "w1 peak, V", "x1 peak, V",
                  "w2 peak, V", "x2 peak, V", "quantizer gain"], rows))
     print()
     below = [r for r in ideal if not r["diverged"] and r["dbfs"] <= msa]

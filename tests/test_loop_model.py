@@ -189,6 +189,12 @@ def test_zero_count_fails():
         model.from_plan(plan)
 
 
+def test_summer_without_a_positive_count_fails():
+    plan = dict(PLAN, capmat_ff=dict(PLAN["capmat_ff"], cr2=-5))
+    with pytest.raises(model.ModelError, match="summer"):
+        model.from_plan(plan)
+
+
 @pytest.mark.parametrize("u", [np.array([]), np.array([0.0, np.inf])])
 def test_garbled_input_fails(u):
     with pytest.raises(model.ModelError):
