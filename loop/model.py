@@ -190,6 +190,14 @@ def run(loop, u, seed=1, keep_states=True):
     return result
 
 
+def quantizer_gain(y, vref=VREF):
+    """Least-squares gain of the one-bit quantizer, Vref E|y| / E[y^2]."""
+    y = np.asarray(y, dtype=float)
+    if y.ndim != 1 or len(y) == 0 or not np.all(np.isfinite(y)) or not np.any(y):
+        raise ModelError("the quantizer input must be a nonempty finite vector, not all zero")
+    return vref * float(np.mean(np.abs(y)) / np.mean(y ** 2))
+
+
 def tone(amplitude, cycles, n, phase=0.0):
     """Coherent differential sine of the given peak amplitude, cycles whole periods in n samples."""
     if n <= 0 or cycles <= 0 or cycles >= n / 2:

@@ -172,7 +172,7 @@ def level_run(args):
         "dbfs": dbfs, "diverged": False,
         "snr100": snr.snr(bits, bandwidth=100.0)[0], "snr1k": snr.snr(bits, bandwidth=1000.0)[0],
         "swing": {name: float(np.max(np.abs(result[name]))) for name in ("w1", "x1", "w2", "x2")},
-        "gain": model.VREF * float(np.mean(np.abs(y)) / np.mean(y ** 2)),
+        "gain": model.quantizer_gain(y, model.VREF),
     }
 
 
@@ -296,15 +296,18 @@ def show_noise(workers, seeds):
     print(table(["band", "cs1 alone, hand, uV", "cs1 alone, model, uV", "every capacitor, hand, uV",
                  "every capacitor, model, uV", "every over cs1, dB", "OTA at its budget, model, uV"], rows))
     print()
+    signal = (model.VREF * 10 ** (-6 / 20)) ** 2 / 2
     rows = []
     for corner in ("tt", "ss"):
+        hand = 10 * math.log10(signal / (2 * model.ktc_floor(replace(base, temperature=CORNERS[corner]))))
         rows.append([corner, f"{CORNERS[corner]:.2f}", f"{density[corner] * 1e9:.1f}",
-                     f"{mean(corner, 0, 0):.1f}", f"{mean(corner, 1, 0):.1f}"])
+                     f"{hand:.1f}", f"{mean(corner, 0, 0):.1f}", f"{mean(corner, 1, 0):.1f}"])
     print(f"kT/C on every switched capacitor, each OTA at the budget density, OTA gain {BUDGET_GAIN_DB:.0f} dB, "
           f"-6 dBFS, mean SNR over seeds 1 to {seeds}\n")
     rows.append([f"ss, OTA for {MARGIN_DB:.0f} dB by hand", f"{CORNERS['ss']:.2f}", f"{allowed * 1e9:.1f}",
-                 f"{mean('allowed', 0, 0):.1f}", f"{mean('allowed', 1, 0):.1f}"])
-    print(table(["corner", "temperature, K", "OTA density, nV/sqrt(Hz)", "SNR 100 Hz, dB", "SNR 1 kHz, dB"], rows))
+                 f"{MARGIN_DB:.1f}", f"{mean('allowed', 0, 0):.1f}", f"{mean('allowed', 1, 0):.1f}"])
+    print(table(["corner", "temperature, K", "OTA density, nV/sqrt(Hz)", "SNR 100 Hz by hand, dB",
+                 "SNR 100 Hz, dB", "SNR 1 kHz, dB"], rows))
 
 
 # SENSITIVITY

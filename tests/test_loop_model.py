@@ -71,6 +71,18 @@ def test_finite_gain_against_the_first_order_formula():
     assert stage.leak == pytest.approx(1 - 1 / gain, abs=1e-5)
 
 
+def test_quantizer_gain_of_a_gaussian_input():
+    sigma = 0.02
+    y = np.random.default_rng(3).normal(0.0, sigma, 200000)
+    assert model.quantizer_gain(y, 0.075) == pytest.approx(0.075 * math.sqrt(2 / math.pi) / sigma, rel=0.01)
+
+
+@pytest.mark.parametrize("y", [np.array([]), np.zeros(8), np.array([0.1, np.nan])])
+def test_quantizer_gain_refuses_garbled_input(y):
+    with pytest.raises(model.ModelError):
+        model.quantizer_gain(y)
+
+
 # NOTCH
 
 @pytest.mark.parametrize("crf", [17, 15])

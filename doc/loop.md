@@ -201,7 +201,7 @@ The command prints every level of its list. Rows at -90, -70, -50, -30, -9, -4.5
 - The largest stable input is found by walking up from the level of the best 1 kHz SQNR while each run stays bounded and within 3 dB of that best. Above +1 dBFS resonator 2 swings past 1 V and at +2 dBFS the loop diverges.
 - Every OTA output stays below 0.5 V differential peak up to that input, and `tests/test_loop_model.py` holds the plan to it.
 - The thesis's Figure 3-10 shows 86 dB at -2 dBFS and about 83 dB at -6 dBFS from a model with 1 pF sampling capacitors. Our noise-limited column reads 83.0 and 79.0 dB there, because the kT/C and OTA budget below, not the loop, set the floor.
-- The quantizer gain is `Vref E|y| / E[y^2]` on the drawn scale. On the designed scale it is 1.78 at -6 dBFS, where the unit-gain NTF peak of 1.49 becomes 2.41. Stability is shown by the runs above, not by this figure.
+- The quantizer gain is `Vref E|y| / E[y^2]` on the drawn scale, which is `sqrt(2/pi) Vref / sigma` for a Gaussian `y`, as the tests check. On the designed scale it is 1.78 at -6 dBFS, where the unit-gain NTF peak of 1.49 becomes 2.41. Stability is shown by the runs above, not by this figure.
 
 ## Noise referral and predicted SNR
 
@@ -218,13 +218,13 @@ From `python -m loop.study noise --seeds 16`, at -6 dBFS, mean noise power over 
 
 The OTA is not designed yet, so the prediction takes the budget of the plan: the folded OTA term equals the kT/C term of every capacitor at each corner. That sets each OTA's folded input density to 84.7 nV/sqrt(Hz) at tt and 92.5 nV/sqrt(Hz) at ss. The OTA gain is the 60 dB that the specification allows.
 
-| corner | temperature, K | OTA density, nV/sqrt(Hz) | SNR 100 Hz, dB | SNR 1 kHz, dB |
-|---|---|---|---|---|
-| tt | 300.15 | 84.7 | 80.0 | 69.6 |
-| ss | 358.15 | 92.5 | 79.2 | 68.8 |
-| ss, OTA for 75 dB by hand | 358.15 | 183.2 | 75.3 | 65.0 |
+| corner | temperature, K | OTA density, nV/sqrt(Hz) | SNR 100 Hz by hand, dB | SNR 100 Hz, dB | SNR 1 kHz, dB |
+|---|---|---|---|---|---|
+| tt | 300.15 | 84.7 | 79.7 | 80.0 | 69.6 |
+| ss | 358.15 | 92.5 | 78.9 | 79.2 | 68.8 |
+| ss, OTA for 75 dB by hand | 358.15 | 183.2 | 75.0 | 75.3 | 65.0 |
 
-- The predicted SNR at -6 dBFS over 100 Hz is 80.0 dB at tt and 79.2 dB at ss (mean of 16 seeds), against the 72 dB of the `snr` row.
+- The predicted SNR at -6 dBFS over 100 Hz is 80.0 dB at tt and 79.2 dB at ss (mean of 16 seeds), against the 72 dB of the `snr` row. By hand, the signal over twice `F 4kT/(Cs OSR)` gives 79.7 and 78.9 dB.
 - The last row is the OTA density that leaves 75 dB at ss (the row with 3 dB of margin) by hand, run through the model. A folded density of up to 183 nV/sqrt(Hz) at each OTA input meets it. The OTA sizing takes this as its noise limit, after folding over every alias of 80 kHz.
 - The 1 kHz stretch row (80 dB) is out of reach with these capacitors, as the plan's budget expects.
 
