@@ -16,6 +16,7 @@ SWING_LIMIT = 0.5  # V differential peak at every OTA output
 OVERLOAD_DB = 3.0  # an input is stable while its 1 kHz SQNR stays within this of the sweep's best
 BUDGET_GAIN_DB = 60.0  # least OTA gain that the specification allows
 SEED = 1
+SIX_DBFS = model.VREF * 10 ** (-6 / 20)  # peak of the -6 dBFS input, V differential
 MARGIN_DB = 75.0  # the snr row's 72 dB with 3 dB of margin at ss
 AGREEMENT_PHASES = 8
 
@@ -32,9 +33,12 @@ def design_pq():
 
 
 def implemented(loop):
+    """Coefficients, p and q of the drawn loop, with its NTF peak at unit gain and the fitted common gain k."""
     c = model.coefficients(loop)
     p, q = co.loop_weights(c["c1"], c["c2"], c["a1"], c["a2"])
-    return c, p, q
+    dp, dq = design_pq()
+    peak, k = co.ntf_peak(p, q, dp, dq, c["a_res1"], c["a_res2"])
+    return c, p, q, peak, k
 
 
 # NTF
@@ -91,9 +95,8 @@ def show_coefficients():
 
 def show_plan():
     loop = model.from_plan()
-    c, p, q = implemented(loop)
+    c, p, q, peak, k = implemented(loop)
     dp, dq = design_pq()
-    peak, k = co.ntf_peak(p, q, dp, dq, c["a_res1"], c["a_res2"])
     ratio = loop.summer["cff"] / loop.summer["cr2"]
     wanted = dp * c["c2"] / abs(dq)
     print(table(["coefficient", "capacitors", "value"], [
@@ -124,9 +127,7 @@ def agreement_run(args):
     from pydsm.delsig import simulateDSM
 
     loop = model.ideal(model.from_plan())
-    c, p, q = implemented(loop)
-    dp, dq = design_pq()
-    _, k = co.ntf_peak(p, q, dp, dq, c["a_res1"], c["a_res2"])
+    c, p, q, _, k = implemented(loop)
     num = co.numerator(c["a_res1"], c["a_res2"])
     den = co.denominator(k * p, k * q, c["a_res1"], c["a_res2"])
     u = model.tone(10 ** (dbfs / 20), snr.TONE_CYCLES, snr.RECORD, phase)
@@ -197,9 +198,10 @@ def ota_budget(loop):
     return math.sqrt(model.ktc_floor(loop) / (model.ota_referral(loop) * 100.0))
 
 
-def ota_allowed(loop, target_db, dbfs=-6.0):
-    """Folded OTA density at which kT/C of every capacitor and the OTAs together leave target_db in 100 Hz, by hand."""
-    signal = (model.VREF * 10 ** (dbfs / 20)) ** 2 / 2
+def ota_allowed(loop, target_db):
+    """Folded OTA density at which kT/C of every capacitor and the OTAs together leave target_db at -6 dBFS in 100 Hz,
+    by hand."""
+    signal = SIX_DBFS ** 2 / 2
     room = signal / 10 ** (target_db / 10) - model.ktc_floor(loop)
     if room <= 0:
         raise model.ModelError(f"kT/C alone leaves less than {target_db} dB")
@@ -234,9 +236,7 @@ def show_sweep(workers):
     below = [r for r in ideal if not r["diverged"] and r["dbfs"] <= msa]
     worst = {name: max(r["swing"][name] for r in below) for name in ("w1", "x1", "w2", "x2")}
     at_six = next(r for r in ideal if r["dbfs"] == -6)
-    c, p, q = implemented(base)
-    dp, dq = design_pq()
-    _, k = co.ntf_peak(p, q, dp, dq, c["a_res1"], c["a_res2"])
+    c, p, q, _, k = implemented(base)
     effective = at_six["gain"]
     print(table(["figure", "value"], [
         ["largest stable input (ideal loop)", f"{msa:+.1f} dBFS (best 1 kHz SQNR {best:.1f} dB)"],
@@ -254,7 +254,7 @@ def show_sweep(workers):
 def noise_run(args):
     name, noisy, temperature, ota_density, gain, seed = args
     loop = replace(model.from_plan(), temperature=temperature, noisy=noisy, ota_density=ota_density, gain=gain)
-    u = model.tone(model.VREF * 10 ** (-6 / 20), snr.TONE_CYCLES, snr.RECORD)
+    u = model.tone(SIX_DBFS, snr.TONE_CYCLES, snr.RECORD)
     bits = model.run(loop, u, seed=seed, keep_states=False)["bits"] * model.VREF
     return name, seed, [snr.snr(bits, bandwidth=b) for b in (100.0, 1000.0)]
 
@@ -296,7 +296,7 @@ def show_noise(workers, seeds):
     print(table(["band", "cs1 alone, hand, uV", "cs1 alone, model, uV", "every capacitor, hand, uV",
                  "every capacitor, model, uV", "every over cs1, dB", "OTA at its budget, model, uV"], rows))
     print()
-    signal = (model.VREF * 10 ** (-6 / 20)) ** 2 / 2
+    signal = SIX_DBFS ** 2 / 2
     rows = []
     for corner in ("tt", "ss"):
         hand = 10 * math.log10(signal / (2 * model.ktc_floor(replace(base, temperature=CORNERS[corner]))))
@@ -324,7 +324,7 @@ def sensitivity_run(args):
     density = ota_budget(replace(base, temperature=CORNERS["tt"])) if noisy else 0.0
     loop = replace(base, res1=res1, gain=gain, temperature=CORNERS["tt"],
                    noisy=model.every_switched() if noisy else (), ota_density=density)
-    u = model.tone(model.VREF * 10 ** (-6 / 20), snr.TONE_CYCLES, snr.RECORD)
+    u = model.tone(SIX_DBFS, snr.TONE_CYCLES, snr.RECORD)
     bits = model.run(loop, u, seed=seed, keep_states=False)["bits"] * model.VREF
     notch, _ = model.fit_notch(model.kick(res1, gain))
     return label, gain_db, crf_error_pct, noisy, snr.snr(bits, bandwidth=100.0)[0], snr.snr(bits, bandwidth=1000.0)[0], notch

@@ -211,3 +211,11 @@ def test_summer_without_a_positive_count_fails():
 def test_garbled_input_fails(u):
     with pytest.raises(model.ModelError):
         model.run(model.from_plan(), u)
+
+
+def test_ota_allowance_ends_where_ktc_alone_meets_the_target():
+    loop = replace(model.from_plan(), temperature=study.CORNERS["ss"])
+    ktc_only = 10 * math.log10(study.SIX_DBFS ** 2 / 2 / model.ktc_floor(loop))
+    assert study.ota_allowed(loop, ktc_only - 0.01) > 0
+    with pytest.raises(model.ModelError, match="kT/C alone"):
+        study.ota_allowed(loop, ktc_only + 0.01)
