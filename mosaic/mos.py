@@ -159,40 +159,61 @@ def runs(order):
     return [tuple(run) for run in found]
 
 
-def connect(order, source, drains, gates, body, outer="source"):
+def source_nets(order, sources):
+    """Source net of every device in the order, from one net for all or a dict with each device's own."""
+    labels = [label for label in dict.fromkeys(order) if label is not None]
+    if not isinstance(sources, dict):
+        return dict.fromkeys(labels, sources)
+    missing = [str(label) for label in labels if label not in sources]
+    if missing:
+        raise MosError(f"no source net for {', '.join(missing)}")
+    return {label: sources[label] for label in labels}
+
+
+def connect(order, sources, drains, gates, body, outer="source"):
     """Net of every diffusion strip and every gate of a row.
 
-    Strips alternate between source and drain along each run of device fingers, so a drain strip
-    must touch fingers of one device only. A run that fits either way puts outer ("source" or
-    "drain") on its end farther from the centre of the row, or on its first strip when both ends
-    are equally far. Strips that no device finger touches go to the source.
+    sources is one net for every device or a dict with each device's own. Strips alternate between
+    source and drain along each run of device fingers, so a drain strip must touch fingers of one
+    device only and a source strip fingers of one source net only. A run that fits either way puts
+    outer ("source" or "drain") on its end farther from the centre of the row, or on its first strip
+    when both ends are equally far. Strips that no device finger touches go to the source when every
+    device has the same one, and to the body when the sources differ.
     """
     if outer not in ("source", "drain"):
         raise MosError(f"outer must be 'source' or 'drain', got {outer!r}")
     found = runs(order)
     if not found:
         raise MosError("the row holds no device")
-    strips = [source] * (len(order) + 1)
+    sources = source_nets(order, sources)
+    nets = set(sources.values())
+    strips = [nets.pop() if len(nets) == 1 else body] * (len(order) + 1)
     centre = len(order) / 2
     for first, last in found:
         fitting = []
         for drain_first in (False, True):
-            nets = {}
+            assigned, drain_strips = {}, set()
             for k in range(first, last + 2):
-                if ((k - first) % 2 == 0) != drain_first:
-                    continue
                 owners = {order[i] for i in (k - 1, k) if first <= i <= last}
-                if len(owners) != 1:
-                    break
-                nets[k] = drains[owners.pop()]
+                if ((k - first) % 2 == 0) == drain_first:
+                    if len(owners) != 1:
+                        break
+                    assigned[k] = drains[owners.pop()]
+                    drain_strips.add(k)
+                else:
+                    names = {sources[owner] for owner in owners}
+                    if len(names) != 1:
+                        break
+                    assigned[k] = names.pop()
             else:
-                fitting.append(nets)
+                fitting.append((assigned, drain_strips))
         if not fitting:
-            raise MosError("no source and drain assignment puts one device on every drain strip")
+            raise MosError("no source and drain assignment puts one device on every drain strip "
+                           "and one source net on every source strip")
         if len(fitting) == 2:
             end = last + 1 if last + 1 - centre > centre - first else first
-            fitting = [nets for nets in fitting if (end in nets) == (outer == "drain")]
-        for k, net in fitting[0].items():
+            fitting = [entry for entry in fitting if (end in entry[1]) == (outer == "drain")]
+        for k, net in fitting[0][0].items():
             strips[k] = net
     gate_nets = tuple(body if label is None else gates[label] for label in order)
     return tuple(strips), gate_nets
@@ -207,7 +228,7 @@ class Row:
     order: tuple                             # label of every finger, None for a dummy
     strips: tuple                            # net of every diffusion strip, left to right
     gates: tuple                             # net of every gate
-    source: str
+    sources: dict                            # source net of every device
     body: str
 
     def fingers(self, label):
@@ -296,10 +317,12 @@ def draw_row(layout, name, row, top_tracks, bottom_tracks, ring=False):
         cuts(cell, layers.LICON, 0, w, x, rules.LICON_1, LICON_PITCH, rules.LICON_5C, vertical=True)
         box(cell, layers.LI, x - rules.LI_1 / 2, strip_li_bottom, x + rules.LI_1 / 2, w - strip_li_bottom)
         first, _ = cuts(cell, layers.MCON, 0, w, x, rules.CT_1, MCON_PITCH, rules.LICON_5C, vertical=True)
-        y = top_y[net]
+        # A strip on the body rises to the top rail and crosses every track below it.
+        y = rail_top if net == row.body else top_y[net]
         box(cell, layers.MET1, x - STRIP_METAL / 2, first - rules.CT_1 / 2 - rules.CT_4,
             x + STRIP_METAL / 2, y)
-        via(cell, layers.MET1, layers.MET2, x, y, PAD)
+        if net != row.body:
+            via(cell, layers.MET1, layers.MET2, x, y, PAD)
 
     # GATE STUBS
     # Every stub runs down to the farthest gate track, so each gate's stubs cross the other gates' tracks alike.
@@ -336,11 +359,13 @@ def draw_row(layout, name, row, top_tracks, bottom_tracks, ring=False):
     return cell
 
 
-def build(layout, name, device, w, l, order, source, drains, gates, body, ring=False, outer="source"):
+def build(layout, name, device, w, l, order, sources, drains, gates, body, ring=False, outer="source"):
+    """Draw a row of the given finger order. sources is one net for every device or a dict with each device's own."""
     check_length(len(order), l)
-    strips, gate_nets = connect(order, source, drains, gates, body, outer)
-    row = Row(device, w, l, pitch_for(l), order, strips, gate_nets, source, body)
-    top = [source] + [net for net in drains.values() if net in strips]
+    strips, gate_nets = connect(order, sources, drains, gates, body, outer)
+    sources = source_nets(order, sources)
+    row = Row(device, w, l, pitch_for(l), order, strips, gate_nets, sources, body)
+    top = list(dict.fromkeys(sources.values())) + [net for net in drains.values() if net in strips]
     bottom = list(dict.fromkeys(net for net in gate_nets if net != body))
     if len(bottom) > 1:
         # Body tracks on both sides of the gate tracks give every gate track one body neighbour,
@@ -363,13 +388,27 @@ def inpair(layout, name, device, w, l, fingers, dummies=1, ring=False):
     check_device(device, w, l)
     check_fingers("fingers", fingers, MAX_FINGERS // 2)
     check_count("dummies", dummies, 1, MAX_DUMMIES)
+    return build(layout, name, device, w, l, pair_order(fingers, dummies), "S", {"A": "DA", "B": "DB"},
+                 {"A": "GA", "B": "GB"}, "B", check_ring(ring), outer="drain")
+
+
+def pair_order(fingers, dummies):
+    """Finger order of two devices of the same fingers, with dummies at the ends and at the centre."""
     order = finger_order(("A", "B"), (fingers // 2, fingers // 2), 2, dummies)
     # A dummy at the centre gives B as many fingers beside a dummy as A has at the ends,
     # so the two gates' stubs see the body alike.
     middle = len(order) // 2
-    order = order[:middle] + (None,) + order[middle:]
-    return build(layout, name, device, w, l, order, "S", {"A": "DA", "B": "DB"},
-                 {"A": "GA", "B": "GB"}, "B", check_ring(ring), outer="drain")
+    return order[:middle] + (None,) + order[middle:]
+
+
+def parted(order):
+    """The order with a dummy between every two neighbouring fingers of different devices."""
+    found = []
+    for label in order:
+        if label is not None and found and found[-1] is not None and found[-1] != label:
+            found.append(None)
+        found.append(label)
+    return tuple(found)
 
 
 def mirror(layout, name, device, w, l, counts, fingers=2, dummies=1, ring=False):
@@ -393,3 +432,19 @@ def mirror(layout, name, device, w, l, counts, fingers=2, dummies=1, ring=False)
     drains = {label: f"D{label}" for label in labels}
     return build(layout, name, device, w, l, order, "S", drains, {label: "G" for label in labels}, "B",
                  check_ring(ring), outer="drain")
+
+
+def cgpair(layout, name, device, w, l, fingers, dummies=1, ring=False):
+    """Two devices A and B of the same fingers on one gate, each with its own source and drain.
+
+    The order is that of inpair with a dummy wherever a finger of A would share a strip with one of B.
+    w is the width of one finger and fingers the count of each device, which must be even because
+    fingers go in pairs that share a drain. With ring the body taps close into a guard ring.
+    """
+    check_cell_name(layout, name)
+    check_device(device, w, l)
+    check_fingers("fingers", fingers, MAX_FINGERS // 2)
+    check_count("dummies", dummies, 1, MAX_DUMMIES)
+    # Every unit is then a run of its own with the drain between its two source strips.
+    return build(layout, name, device, w, l, parted(pair_order(fingers, dummies)), {"A": "SA", "B": "SB"},
+                 {"A": "DA", "B": "DB"}, {"A": "G", "B": "G"}, "B", check_ring(ring), outer="source")

@@ -6,7 +6,8 @@ import pytest
 from mosaic import layers, rules
 from mosaic.geometry import new_layout
 from mosaic.guardring import enclose
-from mosaic.mos import MAX_LENGTH, MosError, build, connect, finger_order, inpair, interleave, mirror, row_length
+from mosaic.mos import (MAX_LENGTH, MosError, build, cgpair, connect, finger_order, inpair, interleave, mirror,
+                         row_length)
 
 
 def order_text(row):
@@ -23,6 +24,10 @@ def pair(fingers, dummies=1, device="pfet_01v8", w=5.0, l=0.5):
 
 def ratioed(counts, fingers=2, dummies=1, device="nfet_01v8", w=4.0, l=2.0):
     return mirror(new_layout(), "ratioed", device, w, l, counts, fingers, dummies)[1]
+
+
+def cascodes(fingers, dummies=1, device="nfet_01v8", w=5.0, l=1.0):
+    return cgpair(new_layout(), "cascodes", device, w, l, fingers, dummies)[1]
 
 
 # FINGER ORDER
@@ -199,6 +204,30 @@ def test_connect_refuses_an_unknown_outer_end(outer):
         connect(("A", "A"), "S", {"A": "DA"}, {"A": "GA"}, "B", outer)
 
 
+def test_one_source_given_for_each_device_connects_as_one_source():
+    order = (None, "A", "A", "B", "B", None, "B", "B", "A", "A", None)
+    nets = ({"A": "DA", "B": "DB"}, {"A": "GA", "B": "GB"}, "B")
+    assert connect(order, {"A": "S", "B": "S"}, *nets, "drain") == connect(order, "S", *nets, "drain")
+
+
+def test_a_source_strip_between_two_source_nets_fails():
+    nets = ({"A": "DA", "B": "DB"}, {"A": "G", "B": "G"}, "B")
+    assert connect(("A", "B"), "S", *nets)[0] == ("DA", "S", "DB")
+    with pytest.raises(MosError, match="one source net on every source strip"):
+        connect(("A", "B"), {"A": "SA", "B": "SB"}, *nets)
+
+
+def test_a_device_without_a_source_net_fails():
+    with pytest.raises(MosError, match="no source net for B"):
+        connect(("A", None, "B"), {"A": "SA"}, {"A": "DA", "B": "DB"}, {"A": "G", "B": "G"}, "B")
+
+
+def test_strips_that_no_device_finger_touches_go_to_the_body_when_the_sources_differ():
+    strips, _ = connect((None, "A", "A", None, None, "B", "B", None), {"A": "SA", "B": "SB"},
+                        {"A": "DA", "B": "DB"}, {"A": "G", "B": "G"}, "B")
+    assert strips == ("B", "SA", "DA", "SA", "B", "SB", "DB", "SB", "B")
+
+
 def test_finger_order_of_an_even_unit_keeps_sources_at_the_ends():
     order = finger_order(("A", "B"), (2, 2), 2, 1)
     strips, _ = connect(order, "S", {"A": "DA", "B": "DB"}, {"A": "GA", "B": "GB"}, "B")
@@ -276,6 +305,137 @@ def test_refuses_too_many_fingers():
         ratioed((100, 101), 2)
     with pytest.raises(MosError, match="fingers must be from 2 to 200"):
         pair(202)
+
+
+# COMMON-GATE PAIR
+
+@pytest.mark.parametrize("fingers,text", [(2, "dAdBdBdAd"), (4, "dAAdBBdBBdAAd"), (6, "dAdBdAAdBBdBBdAAdBdAd"),
+                                          (8, "dAAdBBdAAdBBdBBdAAdBBdAAd")])
+def test_cgpair_is_the_pair_order_with_a_dummy_between_the_devices(fingers, text):
+    assert order_text(cascodes(fingers)) == text
+
+
+@pytest.mark.parametrize("fingers", [2, 4, 6, 8, 10, 12])
+@pytest.mark.parametrize("dummies", [1, 2])
+def test_cgpair_centroids_coincide_at_the_centre(fingers, dummies):
+    row = cascodes(fingers, dummies)
+    assert len(row.fingers("A")) == len(row.fingers("B")) == fingers
+    assert row.centroid("A") == pytest.approx(0)
+    assert row.centroid("B") == pytest.approx(0)
+    assert row.order == row.order[::-1]
+    assert row.order[:dummies] == row.order[-dummies:] == (None,) * dummies
+
+
+@pytest.mark.parametrize("fingers", [2, 4, 6, 8])
+def test_cgpair_never_puts_a_and_b_side_by_side(fingers):
+    order = cascodes(fingers).order
+    assert all({first, second} != {"A", "B"} for first, second in zip(order, order[1:]))
+
+
+@pytest.mark.parametrize("fingers,dummies,strips", [
+    (4, 1, "B SA DA SA SB DB SB SB DB SB SA DA SA B"),
+    (2, 2, "B B SA DA SB DB DB SB DA SA B B"),
+    (6, 1, "B SA DA SB DB SA DA SA SB DB SB SB DB SB SA DA SA DB SB DA SA B"),
+])
+def test_cgpair_nets_of_every_strip(fingers, dummies, strips):
+    row = cascodes(fingers, dummies)
+    assert row.strips == tuple(strips.split())
+    assert row.gates == tuple("B" if label is None else "G" for label in row.order)
+    assert row.sources == {"A": "SA", "B": "SB"}
+
+
+@pytest.mark.parametrize("fingers", [2, 4, 6, 8])
+def test_cgpair_finger_has_its_own_source_on_one_side_and_its_own_drain_on_the_other(fingers):
+    row = cascodes(fingers, 2)
+    for i, label in enumerate(row.order):
+        if label is not None:
+            assert {row.strips[i], row.strips[i + 1]} == {f"S{label}", f"D{label}"}, (i, label)
+
+
+def drawn_cascodes(layout, fingers, dummies=1, ring=False):
+    return cgpair(layout, "cascodes", "nfet_01v8", 10.0, 4.0, fingers, dummies, ring)[0]
+
+
+@pytest.mark.parametrize("fingers", [2, 4, 6, 8, 10])
+@pytest.mark.parametrize("dummies", [1, 2])
+def test_cgpair_sides_have_equal_drain_and_source_junctions(fingers, dummies):
+    layout = new_layout()
+    areas = drain_areas(drawn_cascodes(layout, fingers, dummies), ("DA", "DB", "SA", "SB"))
+    assert areas["DA"] == pytest.approx(areas["DB"], abs=1e-6)
+    assert areas["SA"] == pytest.approx(areas["SB"], abs=1e-6)
+
+
+@pytest.mark.parametrize("dummies", [1, 2])
+@pytest.mark.parametrize("ring", [False, True])
+def test_cgpair_end_strips_are_joined_to_the_body(dummies, ring):
+    layout = new_layout()
+    cell, row = cgpair(layout, "cascodes", "nfet_01v8", 10.0, 4.0, 4, dummies, ring)
+    strip = (row.pitch - 4.0) * 10.0
+    assert drain_areas(cell, ("B",)) == pytest.approx({"B": 2 * dummies * strip})
+
+
+def test_cgpair_has_one_gate_track_and_its_ports_labelled():
+    layout = new_layout()
+    cell = drawn_cascodes(layout, 4, ring=True)
+    assert bottom_track_nets(cell) == ["G"]
+    found = set()
+    for label in layers.LABEL.values():
+        found |= {shape.text.string for shape in cell.shapes(layout.layer(*label)).each() if shape.is_text()}
+    assert found == {"G", "SA", "SB", "DA", "DB", "B"}
+
+
+@pytest.mark.parametrize("fingers", [0, -2, 3, 2.5, "4", True, None, 202])
+def test_cgpair_refuses_bad_fingers(fingers):
+    with pytest.raises(MosError, match="fingers"):
+        cascodes(fingers)
+
+
+@pytest.mark.parametrize("dummies", [0, 5, 1.0])
+def test_cgpair_refuses_bad_dummy_counts(dummies):
+    with pytest.raises(MosError, match="dummies"):
+        cascodes(4, dummies)
+
+
+@pytest.mark.parametrize("device,l", [("nfet_01v8", 0.14), ("pfet_01v8", 0.14), ("pfet_01v8_lvt", 0.34)])
+def test_cgpair_refuses_a_length_just_below_the_kit(device, l):
+    with pytest.raises(MosError, match=f"L = {l} um is below"):
+        cascodes(4, device=device, l=l)
+
+
+def test_cgpair_refuses_a_device_not_in_the_kit_list():
+    with pytest.raises(MosError, match="unknown device"):
+        cascodes(4, device="nfet_nokit")
+
+
+def test_cgpair_just_inside_the_length_bound_is_drawn():
+    layout = new_layout()
+    cell, row = cgpair(layout, "long", "nfet_01v8", 0.42, 76.62, 4, ring=True)
+    assert len(row.order) == 13 and row_length(13, 76.62) == pytest.approx(999.98)
+    assert shapes(cell, layers.DIFF).bbox().width() * layout.dbu == pytest.approx(999.98)
+
+
+def test_cgpair_past_the_length_bound_is_refused_at_once_and_draws_nothing():
+    layout = new_layout()
+    start = time.perf_counter()
+    with pytest.raises(MosError, match="1000.01 um long, above the 1000 um"):
+        cgpair(layout, "long", "nfet_01v8", 0.42, 2.29, 128, dummies=3, ring=True)
+    assert time.perf_counter() - start < 0.5
+    assert layout.cells() == 0
+
+
+def test_cgpair_refuses_a_bad_or_taken_cell_name():
+    layout = new_layout()
+    with pytest.raises(MosError, match="bad cell name"):
+        cgpair(layout, "2cascodes", "nfet_01v8", 5.0, 1.0, 4)
+    inpair(layout, "pair", "pfet_01v8", 5.0, 0.5, 4)
+    with pytest.raises(MosError, match="already holds a cell named pair"):
+        cgpair(layout, "pair", "nfet_01v8", 5.0, 1.0, 4)
+
+
+@pytest.mark.parametrize("ring", [1, "yes", None])
+def test_cgpair_ring_option_must_be_true_or_false(ring):
+    with pytest.raises(MosError, match="ring"):
+        cgpair(new_layout(), "cascodes", "nfet_01v8", 5.0, 1.0, 4, ring=ring)
 
 
 def test_refuses_a_bad_or_taken_cell_name():
@@ -390,7 +550,7 @@ def test_ring_option_must_be_true_or_false(ring):
 # Measured on the drawn layout: diffusion outside poly, joined to the labelled met2 tracks through the contacts.
 
 def drain_areas(cell, nets):
-    """Diffusion area in um2 joined to each of the named met2 labels."""
+    """Diffusion area in um2 joined to each of the named met1 and met2 labels."""
     layout = cell.layout()
     extractor = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell, []))
     strips = extractor.make_layer(layout.layer(*layers.DIFF), "diff") - \
@@ -404,6 +564,7 @@ def drain_areas(cell, nets):
     for lower, upper in zip(chain, chain[1:]):
         extractor.connect(lower, upper)
     extractor.connect(chain[-1], extractor.make_text_layer(layout.layer(*layers.MET2_LABEL), "labels"))
+    extractor.connect(chain[-3], extractor.make_text_layer(layout.layer(*layers.MET1_LABEL), "labels1"))
     extractor.extract_netlist()
     areas = {}
     for net in extractor.netlist().circuit_by_name(cell.name).each_net():
