@@ -4,7 +4,7 @@ from pathlib import Path
 
 from mosaic.geometry import new_layout
 from mosaic.guardring import RingError, double_ring
-from mosaic.mos import MosError, inpair, mirror
+from mosaic.mos import MosError, cgpair, inpair, mirror
 from mosaic.tgate import tgate
 
 # Sizes near the OTA's and the resonators' switches. The schematics under xschem/ carry the same
@@ -26,6 +26,11 @@ def draw_mirror(layout):
     return cell, describe_row(row)
 
 
+def draw_cgpair(layout):
+    cell, row = cgpair(layout, "cgpair", "nfet_01v8", w=5.0, l=1.0, fingers=4, ring=True)
+    return cell, describe_row(row)
+
+
 def draw_tgate(layout):
     cell, nmos, pmos = tgate(layout, "tgate", wn=8.0, wp=16.0, ln=0.15, lp=0.35)
     return cell, f"{describe_row(nmos)}; {describe_row(pmos)}"
@@ -35,7 +40,8 @@ def draw_guardring(layout):
     return double_ring(layout, "guardring", 10.0, 10.0), "n+ ring in an n-well inside a p+ ring, 10 by 10 um opening"
 
 
-CELLS = {"inpair": draw_inpair, "mirror": draw_mirror, "tgate": draw_tgate, "guardring": draw_guardring}
+CELLS = {"inpair": draw_inpair, "mirror": draw_mirror, "cgpair": draw_cgpair, "tgate": draw_tgate,
+         "guardring": draw_guardring}
 
 
 def main():
