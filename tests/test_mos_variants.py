@@ -7,7 +7,7 @@ import pytest
 from design.capmat_parasitics import value_ff
 from mosaic.geometry import new_layout
 from mosaic.guardring import enclose
-from mosaic.mos import inpair, mirror
+from mosaic.mos import cgpair, inpair, mirror
 from mosaic.tgate import split, tgate
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -35,6 +35,15 @@ MIRRORS = {
     # two odd branches, both split with a dummy between the halves
     "mirror_n_233": dict(device="nfet_01v8", w=1.0, l=0.5, counts=(2, 3, 3), fingers=2, dummies=1),
     "mirror_p_233_ring": dict(device="pfet_01v8", w=0.42, l=0.15, counts=(2, 3, 3), fingers=6, dummies=2, ring=True),
+}
+# One and three units a side, both wells, two dummies, with and without the guard ring
+CGPAIRS = {
+    "cgpair_n_2": dict(device="nfet_01v8", w=0.42, l=0.15, fingers=2, dummies=1),
+    "cgpair_n_6": dict(device="nfet_01v8", w=2.0, l=1.0, fingers=6, dummies=2),
+    "cgpair_p_2_ring": dict(device="pfet_01v8", w=0.42, l=0.15, fingers=2, dummies=2, ring=True),
+    "cgpair_p_6_ring": dict(device="pfet_01v8", w=1.0, l=0.5, fingers=6, dummies=2, ring=True),
+    "cgpair_p_8": dict(device="pfet_01v8", w=5.0, l=1.0, fingers=8, dummies=1),
+    "cgpair_n_lvt_ring": dict(device="nfet_01v8_lvt", w=1.0, l=0.15, fingers=4, dummies=1, ring=True),
 }
 # One finger, an odd finger count, a wide switch, and standard-threshold devices
 TGATES = {
@@ -88,6 +97,28 @@ def mirror_netlist(name, device, w, l, counts, fingers, dummies, ring=False):
     return "\n".join(lines + [".ends"]) + "\n"
 
 
+def cgpair_netlist(name, device, w, l, fingers, dummies, ring=False):
+    """Expected devices, written from the sizes alone. At each end one dummy spans SA and the body and the others
+    the body alone. Between units a dummy spans SA and SB, and the centre dummy lies between two units of B.
+    With an odd unit count a side both sides are split over the ends, A outside B, with the drain of each
+    split finger on its inner side. The dummies beside those fingers then span DA and SB or DB and SA, and
+    with one unit a side the centre dummy lies between B's two drains. A guard ring adds no device."""
+    units = fingers // 2
+    nets = [("SA", "B")] * 2 + [("B", "B")] * (2 * dummies - 2)
+    if units % 2 == 0:
+        nets += [("SA", "SB")] * (2 * units - 2) + [("SB", "SB")]
+    elif units == 1:
+        nets += [("DA", "SB")] * 2 + [("DB", "DB")]
+    else:
+        nets += [("DA", "SB")] * 2 + [("DB", "SA")] * 2 + [("SA", "SB")] * (2 * units - 4) + [("SB", "SB")]
+    lines = [f".subckt {name} G SA SB B DA DB"]
+    lines += [f"XM{side}{i} D{side} G S{side} B sky130_fd_pr__{device} L={l} W={w}"
+              for side in "AB" for i in range(fingers)]
+    lines += [f"XD{i} {drain} B {source} B sky130_fd_pr__{device} L={l} W={w}"
+              for i, (drain, source) in enumerate(nets)]
+    return "\n".join(lines + [".ends"]) + "\n"
+
+
 def tgate_netlist(name, wn, wp, ln=0.15, lp=0.35, nmos="nfet_01v8_lvt", pmos="pfet_01v8_lvt"):
     fingers_n, finger_n = split("wn", wn, 4.0)
     fingers_p, finger_p = split("wp", wp, 4.0)
@@ -124,6 +155,11 @@ def report():
         cell, _ = mirror(layout, name, **sizes)
         cell.write(str(OUT / "gds" / f"{name}.gds"))
         (OUT / "spice" / f"{name}.spice").write_text(mirror_netlist(name, **sizes))
+    for name, sizes in CGPAIRS.items():
+        layout = new_layout()
+        cell, _ = cgpair(layout, name, **sizes)
+        cell.write(str(OUT / "gds" / f"{name}.gds"))
+        (OUT / "spice" / f"{name}.spice").write_text(cgpair_netlist(name, **sizes))
     for name, sizes in TGATES.items():
         layout = new_layout()
         cell, _, _ = tgate(layout, name, **sizes)
@@ -141,7 +177,7 @@ def report():
         cell = enclose(layout, name, content, entry["kind"], entry["net"])
         cell.write(str(OUT / "gds" / f"{name}.gds"))
         (OUT / "spice" / f"{name}.spice").write_text(netlist)
-    write_library(OUT, CONFIG, [*PAIRS, *MIRRORS, *TGATES, *ENCLOSED])
+    write_library(OUT, CONFIG, [*PAIRS, *MIRRORS, *CGPAIRS, *TGATES, *ENCLOSED])
     REPORT.unlink(missing_ok=True)
     result = subprocess.run(["signoff", "run", str(CONFIG.relative_to(ROOT)), "--only", "drc,lvs"],
                             cwd=ROOT, capture_output=True, text=True, timeout=600)
@@ -150,7 +186,7 @@ def report():
 
 
 @pytest.mark.parametrize("check", ["drc", "lvs"])
-@pytest.mark.parametrize("name", [*PAIRS, *MIRRORS, *TGATES, *ENCLOSED])
+@pytest.mark.parametrize("name", [*PAIRS, *MIRRORS, *CGPAIRS, *TGATES, *ENCLOSED])
 def test_variant_is_clean(report, check, name):
     items = {item["name"]: item for item in report["checks"][check]["items"]}
     assert items[name]["status"] == "pass", items[name]["text"]

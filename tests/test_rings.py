@@ -10,7 +10,7 @@ from mosaic import layers
 from mosaic.capmat import capmat
 from mosaic.geometry import box, new_layout
 from mosaic.guardring import MIN_OPENING, double_ring, enclose, guard_ring
-from mosaic.mos import inpair, mirror
+from mosaic.mos import cgpair, inpair, mirror
 from mosaic.plan import read_plan
 from mosaic.tgate import tgate
 
@@ -147,10 +147,13 @@ def test_double_ring_passes(tmp_path, layout):
     assert "PASS gr: 1 p ring and 1 n ring with no diffusion" in output
 
 
-@pytest.mark.parametrize("device, make", [("pfet_01v8", "inpair"), ("nfet_01v8", "mirror")])
+@pytest.mark.parametrize("device, make", [("pfet_01v8", "inpair"), ("nfet_01v8", "mirror"), ("nfet_01v8", "cgpair"),
+                                          ("pfet_01v8", "cgpair")])
 def test_rows_with_body_strips_fail(tmp_path, layout, device, make):
     if make == "inpair":
         cell, _ = inpair(layout, "row", device, 5.0, 0.5, 4, ring=False)
+    elif make == "cgpair":
+        cell, _ = cgpair(layout, "row", device, 5.0, 1.0, 4, ring=False)
     else:
         cell, _ = mirror(layout, "row", device, 4.0, 2.0, (1, 4, 4), ring=False)
     assert_fail(write(cell, tmp_path / "row.gds"), "outside every guard ring")
@@ -592,6 +595,8 @@ DRAWN = {
                                                (1, 2), 2, 1, ring=True)[0],
     "mirror_n_ring": lambda layout: mirror(layout, "mirror_n_ring", "nfet_01v8", 0.42, 1.0, (2, 3, 6), 2, 1,
                                            ring=True)[0],
+    "cgpair": lambda layout: cgpair(layout, "cgpair", "nfet_01v8", 5.0, 1.0, 4, ring=True)[0],
+    "cgpair_p_6_ring": lambda layout: cgpair(layout, "cgpair_p_6_ring", "pfet_01v8", 1.0, 0.5, 6, 2, ring=True)[0],
     "tgate_min": lambda layout: tgate(layout, "tgate_min", 0.42, 0.42)[0],
     "tgate_odd": lambda layout: tgate(layout, "tgate_odd", 12.0, 6.0, 0.18, 0.5)[0],
     "tgate_wide": lambda layout: tgate(layout, "tgate_wide", 40.0, 80.0)[0],
