@@ -12,6 +12,7 @@ from mosaic.capmat import (HALO, HALVES, MAX_SIDE, MAX_TOTAL, MAX_UNITS, SWAP, T
                            place, ports)
 from mosaic.geometry import new_layout
 from mosaic.plan import read_plan
+from tests.capmat_fingerprint import FINGERPRINTS, drawn
 
 ROOT = Path(__file__).resolve().parent.parent
 PLAN = read_plan()
@@ -284,3 +285,11 @@ def test_every_matrix_of_the_plan_is_built_and_signed_off():
     assert set(PLAN) <= set(cells)
     for name in PLAN:
         assert (ROOT / "xschem" / f"{name}.sch").is_file() and (ROOT / "xschem" / f"{name}.sym").is_file()
+
+
+# DEFAULT UNIT
+
+def test_default_unit_draws_the_recorded_matrices():
+    # The fingerprints were written by tests/capmat_fingerprint.py before the unit side became an option
+    recorded = [line for line in FINGERPRINTS.read_text().splitlines() if not line.startswith("#")]
+    assert drawn() == recorded
