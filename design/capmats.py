@@ -2,19 +2,19 @@ import argparse
 import sys
 from pathlib import Path
 
-from mosaic.capmat import CapmatError, capmat
+from mosaic.capmat import UNIT, CapmatError, capmat
 from mosaic.geometry import new_layout
-from mosaic.plan import PlanError, read_plan
+from mosaic.plan import PLAN, PlanError, read_plan_and_sides
 
 
 def main():
     parser = argparse.ArgumentParser(description="Write the GDS of every capacitor matrix in the plan.")
     parser.add_argument("--out", default="build/gds")
-    parser.add_argument("--plan", default=None)
+    parser.add_argument("--plan", default=PLAN)
     parser.add_argument("cells", nargs="*")
     args = parser.parse_args()
     try:
-        plan = read_plan(args.plan) if args.plan else read_plan()
+        plan, sides = read_plan_and_sides(args.plan)
     except PlanError as error:
         sys.exit(f"capmats: {error}")
     cells = args.cells or [cell for cell in plan if cell.startswith("capmat_")]
@@ -27,12 +27,12 @@ def main():
             sys.exit(f"{name}: not in the capacitor plan")
         layout = new_layout()
         try:
-            cell, placement = capmat(layout, name, plan[name])
+            cell, placement = capmat(layout, name, plan[name], unit=sides.get(name, UNIT))
         except CapmatError as error:
             sys.exit(f"capmats: {name}: {error}")
         cell.write(str(out / f"{name}.gds"))
         box = cell.dbbox()
-        print(f"{name}: {placement.rows} by {placement.columns} active units, "
+        print(f"{name}: {placement.rows} by {placement.columns} active units of {sides.get(name, UNIT):g} um, "
               f"{box.width():.2f} by {box.height():.2f} um, {box.width() * box.height():.0f} um2")
 
 

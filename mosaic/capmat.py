@@ -18,15 +18,15 @@ MAX_TOTAL = 2000                         # one half of the whole matrix
 MAX_SIDE = 100                           # active rows or columns
 
 # UNIT
-UNIT = 7.0
-PITCH_X = UNIT + 1.5                     # clears capm.2b and Magic's capm.11 between plates
-GAP_CENTRE = PITCH_X - UNIT              # the two centre rows face each other with no channel
+UNIT = 7.0                               # default side, um
+MIN_UNIT = 2.0                           # the kit's cap_mim_m3_1 takes w and l from 2 to 30 um
+MAX_UNIT = 30.0
+UNIT_STEP = 2 * rules.GRID               # keeps the unit's centre on the grid
+GAP_X = 1.5                              # clears capm.2b and Magic's capm.11 between plates
+GAP_CENTRE = GAP_X                       # the two centre rows face each other with no channel
 VIA_PITCH = 0.6
-VIAS = 6                                 # via3 cuts on a side of the top-plate contact
-PATCH = (VIAS - 1) * VIA_PITCH + rules.VIA3_1 + 2 * 0.1
+PATCH_MARGIN = 0.1                       # met4 of the top-plate contact past its via3 cuts
 STUB = 0.4
-BOTTOM_STUB_X = 2.0                      # from the capm edge nearer the buses of its half
-TOP_STUB_X = 5.0
 
 # CHANNEL
 TRACK = 0.4
@@ -48,6 +48,52 @@ BUS_TAIL = HALO + 0.5                    # bottom-plate buses past the lowest bo
 
 class CapmatError(ValueError):
     pass
+
+
+@dataclass(frozen=True)
+class Unit:
+    """A square MIM unit and the dimensions that follow from its side."""
+    side: float
+
+    @property
+    def name(self):
+        return "capmat_unit" + f"{self.side:g}".replace(".", "p")
+
+    @property
+    def pitch(self):
+        return self.side + GAP_X
+
+    @property
+    def vias(self):
+        """via3 cuts on a side of the top-plate contact, whose array spans at most half the side."""
+        return math.floor(round((self.side / 2 - rules.VIA3_1) / VIA_PITCH, 6)) + 1
+
+    @property
+    def patch(self):
+        return (self.vias - 1) * VIA_PITCH + rules.VIA3_1 + 2 * PATCH_MARGIN
+
+    @property
+    def bottom_stub_x(self):
+        """From the capm edge nearer the buses of its half, under the near edge of the patch."""
+        return (self.side - self.patch + STUB) / 2
+
+    @property
+    def top_stub_x(self):
+        return (self.side + self.patch - STUB) / 2
+
+
+def unit_of(side):
+    """The unit of the given side in um, refused when the kit or the grid cannot hold it."""
+    if isinstance(side, bool) or not isinstance(side, (int, float)) or not math.isfinite(side):
+        raise CapmatError(f"the unit side must be a number of um, got {side!r}")
+    if not MIN_UNIT <= side <= MAX_UNIT:
+        raise CapmatError(f"a unit of {side:g} um is outside the {MIN_UNIT:g} to {MAX_UNIT:g} um "
+                          f"that the kit's cap_mim_m3_1 takes")
+    steps = side / UNIT_STEP
+    if abs(steps - round(steps)) > 1e-6:
+        raise CapmatError(f"a unit of {side:g} um is not a multiple of {UNIT_STEP:g} um, "
+                          f"so its centre is off the {rules.GRID:g} um grid")
+    return Unit(round(round(steps) * UNIT_STEP, 6))
 
 
 @dataclass(frozen=True)
@@ -92,7 +138,7 @@ def check_size(rows, columns):
             raise CapmatError(f"{label} must be even and from 2 to {MAX_SIDE}, got {value}")
 
 
-def grid_size(slots, rows=None, columns=None):
+def grid_size(slots, rows=None, columns=None, pitch=UNIT + GAP_X):
     """Even row and column counts of the active array holding the given number of quad slots."""
     if rows is not None or columns is not None:
         if rows is None or columns is None:
@@ -105,14 +151,14 @@ def grid_size(slots, rows=None, columns=None):
     for rows in range(2, 2 * slots + 1, 2):
         columns = 2 * math.ceil(slots / (rows // 2))
         # rows are about one and a half times as tall as columns are wide once the channels are added
-        side = max((columns + 2) * PITCH_X, (rows + 2) * 1.5 * PITCH_X)
+        side = max((columns + 2) * pitch, (rows + 2) * 1.5 * pitch)
         key = (side, rows * columns)
         if best is None or key < best[0]:
             best = (key, rows, columns)
     return best[1], best[2]
 
 
-def place(caps, rows=None, columns=None):
+def place(caps, rows=None, columns=None, unit=UNIT):
     """Common-centroid placement of both halves of every capacitor.
 
     Units go in quads of four positions symmetric about both axes: the p half takes one
@@ -123,9 +169,10 @@ def place(caps, rows=None, columns=None):
     the reverse.
     """
     check_caps(caps)
+    pitch = unit_of(unit).pitch
     odd = sorted((name for name, units in caps.items() if units % 2), key=lambda name: caps[name])
     slots = sum(units // 2 for units in caps.values()) + math.ceil(len(odd) / 2)
-    rows, columns = grid_size(slots, rows, columns)
+    rows, columns = grid_size(slots, rows, columns, pitch)
     half_rows, half_columns = rows // 2, columns // 2
     order = sorted(((r, c) for r in range(half_rows) for c in range(half_columns)),
                    key=lambda rc: (half_rows - 1 - rc[0], half_columns - 1 - rc[1]))
@@ -206,7 +253,9 @@ class Channel:
 class Frame:
     """Positions of rows, channels, buses and joins, with x = 0 on the mirror axis."""
 
-    def __init__(self, placement, caps):
+    def __init__(self, placement, caps, unit=UNIT):
+        self.unit = unit_of(unit)
+        side, pitch = self.unit.side, self.unit.pitch
         grid = placement.grid
         self.n_rows, self.n_columns = len(grid), len(grid[0])
         centre = self.n_rows // 2
@@ -226,10 +275,10 @@ class Frame:
         self.bottom = [0.0] * self.n_rows
         self.bottom[centre - 1] = GAP_CENTRE / 2
         for i in range(centre - 2, -1, -1):
-            self.bottom[i] = self.bottom[i + 1] + UNIT + heights[i + 1]
+            self.bottom[i] = self.bottom[i + 1] + side + heights[i + 1]
         for i in range(centre):
-            self.bottom[self.n_rows - 1 - i] = -self.bottom[i] - UNIT
-        width = (self.n_columns - 1) * PITCH_X + UNIT
+            self.bottom[self.n_rows - 1 - i] = -self.bottom[i] - side
+        width = (self.n_columns - 1) * pitch + side
 
         # EDGE FIELD
         # Left of the array, from the array outwards. The right edge is its mirror image
@@ -271,32 +320,33 @@ class Frame:
 
     def edge(self, i):
         """The capm edge of row i that faces its channel."""
-        return self.bottom[i] + UNIT if self.sign(i) > 0 else self.bottom[i]
+        return self.bottom[i] + self.unit.side if self.sign(i) > 0 else self.bottom[i]
 
     def track_y(self, i, offset):
         return self.edge(i) + self.sign(i) * offset
 
     def column_x(self, j):
         """Left capm edge of grid column j."""
-        return (j - (self.n_columns - 1) / 2) * PITCH_X - UNIT / 2
+        return (j - (self.n_columns - 1) / 2) * self.unit.pitch - self.unit.side / 2
 
 
-def draw_unit(cell):
-    box(cell, layers.CAPM, 0, 0, UNIT, UNIT)
-    box(cell, layers.MET3, -rules.CAPM_3, -rules.CAPM_3, UNIT + rules.CAPM_3, UNIT + rules.CAPM_3)
-    first = UNIT / 2 - (VIAS - 1) * VIA_PITCH / 2
-    for a in range(VIAS):
-        for b in range(VIAS):
+def draw_unit(cell, unit):
+    side = unit.side
+    box(cell, layers.CAPM, 0, 0, side, side)
+    box(cell, layers.MET3, -rules.CAPM_3, -rules.CAPM_3, side + rules.CAPM_3, side + rules.CAPM_3)
+    first = side / 2 - (unit.vias - 1) * VIA_PITCH / 2
+    for a in range(unit.vias):
+        for b in range(unit.vias):
             geometry.centred(cell, layers.VIA3, first + a * VIA_PITCH, first + b * VIA_PITCH,
                              rules.VIA3_1, rules.VIA3_1)
-    geometry.centred(cell, layers.MET4, UNIT / 2, UNIT / 2, PATCH, PATCH)
+    geometry.centred(cell, layers.MET4, side / 2, side / 2, unit.patch, unit.patch)
     return cell
 
 
-def same_unit(cell):
+def same_unit(cell, unit):
     """Whether a cell holds exactly the shapes of the unit, and nothing else."""
     reference = geometry.new_layout()
-    expected = draw_unit(reference.create_cell(cell.name))
+    expected = draw_unit(reference.create_cell(cell.name), unit)
     layout = cell.layout()
     if layout.dbu != reference.dbu or cell.child_cells():
         return False
@@ -310,30 +360,32 @@ def same_unit(cell):
                .is_empty() for key in wanted)
 
 
-def unit_cell(layout):
-    name = f"capmat_unit{UNIT:g}"
-    existing = layout.cell(name)
+def unit_cell(layout, side=UNIT):
+    unit = unit_of(side)
+    existing = layout.cell(unit.name)
     if existing is not None:
-        if not same_unit(existing):
-            raise CapmatError(f"the layout already holds a cell named {name} that is not the {UNIT:g} um unit")
+        if not same_unit(existing, unit):
+            raise CapmatError(f"the layout already holds a cell named {unit.name} that is not "
+                              f"the {unit.side:g} um unit")
         return existing
-    return draw_unit(layout.create_cell(name))
+    return draw_unit(layout.create_cell(unit.name), unit)
 
 
-def check_cell_name(layout, name):
+def check_cell_name(layout, name, unit):
     problem = cell_name_problem(layout, name)
     if problem:
         raise CapmatError(problem)
-    if name == f"capmat_unit{UNIT:g}":
+    if name == unit.name:
         raise CapmatError(f"{name} is the name of the unit cell")
 
 
-def capmat(layout, name, caps, rows=None, columns=None):
-    """Draw the matrix as cell `name` of `layout`; returns the cell and its placement."""
-    check_cell_name(layout, name)
-    placement = place(caps, rows, columns)
-    frame = Frame(placement, caps)
-    unit = unit_cell(layout)
+def capmat(layout, name, caps, rows=None, columns=None, unit=UNIT):
+    """Draw the matrix as cell `name` of `layout` from units of side `unit` um; returns the cell and its placement."""
+    sizes = unit_of(unit)
+    check_cell_name(layout, name, sizes)
+    placement = place(caps, rows, columns, sizes.side)
+    frame = Frame(placement, caps, sizes.side)
+    unit = unit_cell(layout, sizes.side)
     cell = layout.create_cell(name)
 
     def mirrored(layer, x0, y0, x1, y1):
@@ -355,7 +407,7 @@ def capmat(layout, name, caps, rows=None, columns=None):
         y = frame.bottom[i]
         for j in range(frame.n_columns // 2):
             x = frame.column_x(j)
-            for unit_x in (x, -x - UNIT):
+            for unit_x in (x, -x - sizes.side):
                 cell.insert(kdb.CellInstArray(unit.cell_index(),
                                               kdb.Trans(geometry.snap(unit_x), geometry.snap(y))))
             entry = row[j]
@@ -364,13 +416,13 @@ def capmat(layout, name, caps, rows=None, columns=None):
             else:
                 t = channel.nets.index(entry[0])
                 bottom_y, top_y = frame.track_y(i, channel.bottom(t)), frame.track_y(i, channel.top(t))
-                for plate_kind, stub_x in (("B", x + BOTTOM_STUB_X), ("T", x + TOP_STUB_X)):
+                for plate_kind, stub_x in (("B", x + sizes.bottom_stub_x), ("T", x + sizes.top_stub_x)):
                     key = (i, plate_kind, entry[0])
                     reach[key] = max(reach.get(key, stub_x), stub_x)
-            bottom_x, top_x = x + BOTTOM_STUB_X, x + TOP_STUB_X
+            bottom_x, top_x = x + sizes.bottom_stub_x, x + sizes.top_stub_x
             vertical(layers.MET3, bottom_x, edge, bottom_y + sign * TRACK / 2, STUB)
             mirrored_via(layers.MET2, layers.MET3, bottom_x, bottom_y)
-            vertical(layers.MET4, top_x, y + UNIT / 2, top_y + sign * TRACK / 2, STUB)
+            vertical(layers.MET4, top_x, y + sizes.side / 2, top_y + sign * TRACK / 2, STUB)
             mirrored_via(layers.MET3, layers.MET4, top_x, top_y)
 
     # CHANNEL TRACKS

@@ -2,6 +2,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import klayout.db as kdb
 import pytest
 
 from mosaic import layers
@@ -89,3 +90,38 @@ def test_plan_with_one_matrix_cell_draws_it(tmp_path):
     result = draw("--plan", path, "--out", tmp_path)
     assert result.returncode == 0, result.stderr
     assert [gds.name for gds in tmp_path.glob("*.gds")] == ["capmat_x.gds"]
+
+
+# UNIT SIDE
+
+def test_unit_cell_of_another_side_under_the_name_fails():
+    layout = new_layout()
+    unit_cell(layout, 7.0).name = "capmat_unit4"
+    with pytest.raises(CapmatError, match="capmat_unit4 that is not the 4 um unit"):
+        capmat(layout, "capmat_x", {"a": 4}, unit=4.0)
+
+
+def test_plan_unit_side_reaches_the_generator(tmp_path):
+    path = tmp_path / "plan.txt"
+    path.write_text("capmat_x unit 4\ncapmat_x a 4\ncapmat_y a 4\n")
+    result = draw("--plan", path, "--out", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "capmat_x: 2 by 4 active units of 4 um" in result.stdout
+    assert "capmat_y: 2 by 4 active units of 7 um" in result.stdout
+    for name, unit in (("capmat_x", "capmat_unit4"), ("capmat_y", "capmat_unit7")):
+        layout = kdb.Layout()
+        layout.read(str(tmp_path / f"{name}.gds"))
+        assert {cell.name for cell in layout.each_cell()} == {name, unit}
+
+
+@pytest.mark.parametrize("side, words", [("1.99", "a unit of 1.99 um is outside the 2 to 30 um"),
+                                         ("30.01", "a unit of 30.01 um is outside"),
+                                         ("4.005", "a unit of 4.005 um is not a multiple of 0.01 um")])
+def test_plan_unit_side_the_kit_cannot_hold_fails_in_the_generator(tmp_path, side, words):
+    path = tmp_path / "plan.txt"
+    path.write_text(f"capmat_x unit {side}\ncapmat_x a 4\n")
+    result = draw("--plan", path, "--out", tmp_path)
+    assert result.returncode != 0
+    assert f"capmats: capmat_x: {words}" in result.stderr
+    assert "Traceback" not in result.stderr
+    assert not (tmp_path / "capmat_x.gds").exists()
