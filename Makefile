@@ -4,7 +4,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PYTHONPATH := $(CURDIR)
 CONFIG := signoff/readout.toml
-CAPMATS := capmat_res1 capmat_res2 capmat_ff
+CAPMATS := capmat_res1 capmat_res2 capmat_ff capmat_cm
 PRIMITIVES := inpair mirror tgate guardring
 CELLS := $(CAPMATS) $(PRIMITIVES)
 GDS := $(CELLS:%=build/gds/%.gds)

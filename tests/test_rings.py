@@ -7,11 +7,11 @@ import klayout.db as kdb
 import pytest
 
 from mosaic import layers
-from mosaic.capmat import capmat
+from mosaic.capmat import UNIT, capmat
 from mosaic.geometry import box, new_layout
 from mosaic.guardring import MIN_OPENING, double_ring, enclose, guard_ring
 from mosaic.mos import inpair, mirror
-from mosaic.plan import read_plan
+from mosaic.plan import read_plan, read_sides
 from mosaic.tgate import tgate
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -83,7 +83,7 @@ def test_small_matrix_passes(tmp_path, layout):
 @pytest.mark.parametrize("name", list(read_plan()))
 def test_plan_matrix_passes(tmp_path, layout, name):
     caps = read_plan()[name]
-    cell, placement = capmat(layout, name, caps)
+    cell, placement = capmat(layout, name, caps, unit=read_sides().get(name, UNIT))
     rows, columns = len(placement.grid), len(placement.grid[0])
     active = 2 * sum(caps.values())
     code, output = run(write(cell, tmp_path / f"{name}.gds"))

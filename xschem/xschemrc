@@ -4,24 +4,46 @@ append XSCHEM_LIBRARY_PATH :$project_dir/xschem
 set top_is_subckt 1
 set lvs_netlist 1
 
-# Unit counts come from the capacitor plan that the layout generators also read.
-proc capplan {cell capacitor} {
+# Unit counts and unit sides come from the capacitor plan that the layout generators also read.
+proc capplan_rows {} {
   global project_dir
   set path $project_dir/loop/capplan.txt
   set fh [open $path]
   set lines [split [read $fh] \n]
   close $fh
-  set found {}
+  set rows {}
   foreach line $lines {
     set text [string trim [lindex [split $line #] 0]]
     if {$text eq {}} continue
-    if {[llength $text] != 3} {error "$path: expected 'cell capacitor units', got '$line'"}
-    lassign $text c name units
+    if {[llength $text] != 3} {error "$path: expected 'cell capacitor units' or 'cell unit SIDE', got '$line'"}
+    lappend rows $text
+  }
+  return $rows
+}
+
+proc capplan {cell capacitor} {
+  set found {}
+  foreach row [capplan_rows] {
+    lassign $row c name units
     if {$c eq $cell && $name eq $capacitor} {
-      if {![string is digit -strict $units] || $units < 1} {error "$path: bad unit count '$units' for $cell $capacitor"}
+      if {![string is digit -strict $units] || $units < 1} {error "capplan: bad unit count '$units' for $cell $capacitor"}
       lappend found $units
     }
   }
-  if {[llength $found] != 1} {error "$path: $cell $capacitor listed [llength $found] times"}
+  if {[llength $found] != 1} {error "capplan: $cell $capacitor listed [llength $found] times"}
+  return [lindex $found 0]
+}
+
+# A cell whose schematic asks for its unit side must have a unit row, so no default is assumed here.
+proc capunit {cell} {
+  set found {}
+  foreach row [capplan_rows] {
+    lassign $row c name side
+    if {$c eq $cell && $name eq {unit}} {
+      if {![regexp {^[0-9]+(\.[0-9]+)?$} $side] || $side <= 0} {error "capplan: bad unit side '$side' for $cell"}
+      lappend found $side
+    }
+  }
+  if {[llength $found] != 1} {error "capplan: $cell has [llength $found] unit rows"}
   return [lindex $found 0]
 }
