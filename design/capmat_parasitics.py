@@ -8,8 +8,7 @@ from typing import NamedTuple
 from mosaic.capmat import HALVES, SWAP, net
 
 MIM = "sky130_fd_pr__cap_mim_m3_1"
-MIM_SIZE = (7.0, 7.0)
-UNIT_FF = 102.24
+UNIT_FF = {7.0: 102.24, 4.0: 34.445}    # a unit of this side in ngspice at tt, as the caps bench reads it
 SUFFIX = {"": 1e15, "f": 1.0, "p": 1e3, "a": 1e-3, "n": 1e6, "u": 1e9}
 NUMBER = re.compile(r"^([-+0-9.eE]+)([a-zA-Z]?)$")
 PORT = re.compile(r"^([A-Z][A-Z0-9_]*)([PN])_([TB])$")
@@ -20,6 +19,7 @@ class Netlist(NamedTuple):
     ports: tuple
     units: dict
     wiring: dict
+    side: float
 
 
 class Mirror(NamedTuple):
@@ -55,7 +55,7 @@ def value_ff(text):
 
 
 def mim_units(fields):
-    """Plate pair and unit count of a MIM line."""
+    """Plate pair, unit count and side of a MIM line."""
     if len(fields) < 4 or fields[3].lower() != MIM or any("=" in field for field in fields[1:3]):
         raise ValueError("not a two-terminal MIM line")
     parameters = {}
@@ -71,18 +71,20 @@ def mim_units(fields):
         size = (float(parameters["w"]), float(parameters["l"]))
     except ValueError:
         raise ValueError(f"unreadable MIM size w={parameters['w']} l={parameters['l']}") from None
-    if size != MIM_SIZE:
-        raise ValueError(f"MIM of w={parameters['w']} l={parameters['l']}, units are w=7 l=7")
+    if not all(math.isfinite(side) and side > 0 for side in size):
+        raise ValueError(f"MIM of w={parameters['w']} l={parameters['l']} is not of a positive size")
+    if size[0] != size[1]:
+        raise ValueError(f"MIM of w={parameters['w']} l={parameters['l']}, units are square")
     count = parameters.get("m", "1")
     if not count.isdigit() or int(count) < 1:
         raise ValueError(f"m={count} is not a positive whole count")
-    return frozenset(fields[1:3]), int(count)
+    return frozenset(fields[1:3]), int(count), size[0]
 
 
 def read_netlist(path):
     """Ports, MIM unit counts and parasitic fF for every unordered net pair of a flat extracted netlist."""
     path = Path(path)
-    cell, ports, ended, outside, units, wiring = None, (), False, None, {}, {}
+    cell, ports, ended, outside, units, wiring, sides = None, (), False, None, {}, {}, set()
     for number, line in enumerate(path.read_text().splitlines(), 1):
         fields = line.split()
         if not fields or fields[0].startswith("*"):
@@ -98,7 +100,10 @@ def read_netlist(path):
             elif keyword == ".ends":
                 ended = True
             elif keyword[0] == "x":
-                pair, count = mim_units(fields)
+                pair, count, side = mim_units(fields)
+                if sides and side not in sides:
+                    raise ValueError(f"a unit of w=l={side:g} among units of w=l={next(iter(sides)):g}")
+                sides.add(side)
                 units[pair] = units.get(pair, 0) + count
             elif keyword[0] == "c":
                 if len(fields) != 4 or fields[1] == fields[2]:
@@ -122,7 +127,7 @@ def read_netlist(path):
         raise ValueError(f"{path}:{outside}: device outside the .subckt")
     if "VSS" not in ports:
         raise ValueError(f"{path}: no VSS port")
-    return Netlist(cell, ports, units, wiring)
+    return Netlist(cell, ports, units, wiring, sides.pop())
 
 
 # FIGURES
@@ -393,8 +398,9 @@ def main():
     parser = argparse.ArgumentParser(
         description="Parasitics of each capacitor half of an extracted capacitor matrix, with optional bounds.")
     parser.add_argument("netlist", help="flat netlist written by signoff extract")
-    parser.add_argument("--unit-ff", type=number(zero_allowed=False), default=UNIT_FF,
-                        help=f"capacitance of one MIM unit (default {UNIT_FF}, the kit's unit at tt)")
+    parser.add_argument("--unit-ff", type=number(zero_allowed=False),
+                        help="capacitance of one MIM unit (default: the kit's unit at tt for the sides "
+                             f"{', '.join(f'{side:g}' for side in UNIT_FF)} um)")
     parser.add_argument("--max-asymmetry-pct", type=number(zero_allowed=True),
                         help="fail if the two halves' top-plate loads to VSS differ by more, in percent of their mean")
     parser.add_argument("--max-bottom-into-top-ff", type=number(zero_allowed=True),
@@ -415,8 +421,12 @@ def main():
         sys.exit(f"capmat_parasitics: {args.netlist}: not a text netlist")
     except (OSError, ValueError) as error:
         sys.exit(f"capmat_parasitics: {error}")
+    unit_ff = args.unit_ff if args.unit_ff is not None else UNIT_FF.get(netlist.side)
+    if unit_ff is None:
+        sys.exit(f"capmat_parasitics: {args.netlist}: no unit capacitance known for units of w=l={netlist.side:g}, "
+                 f"give --unit-ff")
     try:
-        found = figures(netlist, args.unit_ff)
+        found = figures(netlist, unit_ff)
         asymmetry = asymmetries(netlist, found)
         names = list(dict.fromkeys(name for name, _ in found))
         loads = bottom_loads(netlist, names)
@@ -424,7 +434,7 @@ def main():
         mirrors = bottom_mirrors(netlist, names)
     except ValueError as error:
         sys.exit(f"capmat_parasitics: {args.netlist}: {error}")
-    print(f"{netlist.cell}, {args.netlist}, {args.unit_ff:g} fF a unit")
+    print(f"{netlist.cell}, {args.netlist}, {unit_ff:g} fF a unit of {netlist.side:g} um")
     print("\n".join(table(found, asymmetry)))
     print()
     print("\n".join(bottom_table(loads, bottom_asymmetry)))

@@ -434,3 +434,57 @@ def test_a_bad_option_fails(option, value):
     result = run(CASES / "known.spice", option, value)
     assert result.returncode != 0
     assert result.stdout == ""
+
+
+# UNIT SIDE
+
+def with_side(tmp_path, side, first=None):
+    """The base case with every unit of the given side, or only the first MIM line of `first`."""
+    text = (CASES / "base.spice").read_text().replace("l=7 w=7", f"l={side} w={side}")
+    if first is not None:
+        text = text.replace(f"l={side} w={side}", f"l={first} w={first}", 1)
+    path = tmp_path / "case.spice"
+    path.write_text(text)
+    return path
+
+
+def test_units_of_4_um_count_as_the_kit_unit(tmp_path):
+    # ch1 has 2 units of 34.445 fF and crf one, with no coupling between their plates
+    path = with_side(tmp_path, 4)
+    rows, _, _ = report(path)
+    assert rows["ch1", "p"][:2] == ["2", "68.890"]
+    assert rows["crf", "n"][:2] == ["1", "34.445"]
+    assert "34.445 fF a unit of 4 um" in run(path).stdout
+
+
+def test_units_of_7_um_count_as_the_kit_unit(tmp_path):
+    rows, _, _ = report(with_side(tmp_path, 7))
+    assert rows["ch1", "p"][:2] == ["2", "204.480"]
+
+
+def test_units_of_a_side_without_a_kit_unit_need_the_option(tmp_path):
+    path = with_side(tmp_path, 5)
+    result = run(path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "no unit capacitance known for units of w=l=5, give --unit-ff" in result.stderr
+    rows, _, _ = report(path, "--unit-ff", "50")
+    assert rows["ch1", "p"][:2] == ["2", "100.000"]
+
+
+@pytest.mark.parametrize("side, first", [(7, 4), (4, 7)])
+def test_units_of_two_sides_fail(tmp_path, side, first):
+    result = run(with_side(tmp_path, side, first))
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert f"a unit of w=l={side} among units of w=l={first}" in result.stderr
+
+
+@pytest.mark.parametrize("size", ["l=0 w=0", "l=-4 w=-4", "l=nan w=nan", "l=inf w=inf", "l=4 w=4.01"])
+def test_a_unit_of_a_bad_size_fails(tmp_path, size):
+    path = tmp_path / "case.spice"
+    path.write_text((CASES / "base.spice").read_text().replace("l=7 w=7", size, 1))
+    result = run(path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert result.stderr.startswith("capmat_parasitics: "), result.stderr
