@@ -9,9 +9,10 @@ from mosaic.plan import PLAN, PlanError, read_plan
 
 RESONATORS = {1: "capmat_res1", 2: "capmat_res2"}
 SUMMER = "capmat_ff"
+COMMON_MODE = "capmat_cm"
 HALVES = ("p", "n")
 TARGET = 2 - math.sqrt(2)
-PRINTED = re.compile(r"\s*((?:res\d+|ff)_[a-z0-9]+_f)\s*=\s*(\S*)")
+PRINTED = re.compile(r"\s*((?:res\d+|ff|cm)_[a-z0-9]+_f)\s*=\s*(\S*)")
 
 
 def fail(message):
@@ -52,12 +53,12 @@ def ratio_error_pct(crf, ch1, cs2_units, ch2_units):
     return 100 * ((crf / ch1) / (TARGET / (cs2_units / ch2_units)) - 1)
 
 
-def summer_error_pct(cr2, cff, cr2_units, cff_units):
-    return 100 * ((cr2 / cff) / (cr2_units / cff_units) - 1)
+def count_error_pct(numerator, denominator, numerator_units, denominator_units):
+    return 100 * ((numerator / denominator) / (numerator_units / denominator_units) - 1)
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Ratio errors of the resonator and summer capacitors from the log of benches/caps.spice.")
+    parser = argparse.ArgumentParser(description="Ratio errors of the resonator, summer and common-mode capacitors from the log of benches/caps.spice.")
     parser.add_argument("--log", help="the deck's log (default: run.log in $SIGNOFF_DIR)")
     parser.add_argument("--plan", default=os.environ.get("CAPS_PLAN", str(PLAN)), help="capacitor plan (default: $CAPS_PLAN or the project's)")
     args = parser.parse_args()
@@ -88,8 +89,16 @@ def main():
     for half in HALVES:
         cr2 = capacitance(values, f"ff_cr2{half}_f", log)
         cff = capacitance(values, f"ff_cff{half}_f", log)
-        errors.append(summer_error_pct(cr2, cff, cr2_units, cff_units))
+        errors.append(count_error_pct(cr2, cff, cr2_units, cff_units))
     figures["ratio_ff_err_pct"] = max(errors, key=abs)
+    cc_units = drawn_units(plan, COMMON_MODE, "cc", args.plan)
+    cs_units = drawn_units(plan, COMMON_MODE, "cs", args.plan)
+    errors = []
+    for half in HALVES:
+        cc = capacitance(values, f"cm_cc{half}_f", log)
+        cs = capacitance(values, f"cm_cs{half}_f", log)
+        errors.append(count_error_pct(cc, cs, cc_units, cs_units))
+    figures["ratio_cm_err_pct"] = max(errors, key=abs)
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
 

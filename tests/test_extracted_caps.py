@@ -9,12 +9,17 @@ import pytest
 
 from design.capmat_parasitics import UNIT_FF as REPORT_UNIT_FF, bottom_loads, bottom_mirrors, figures, read_netlist
 from mosaic import capmat, rules
-from mosaic.capmat import HALVES, net
-from mosaic.plan import read_plan
+from mosaic.capmat import HALVES, UNIT, net, unit_of
+from mosaic.plan import read_plan, read_sides
 
 ROOT = Path(__file__).resolve().parent.parent
-UNIT_FF = 2.0 * (7 + 0.15) ** 2          # kit model at nominal: 2 fF/um2 over the drawn side plus 0.15 um
-CELLS = ("capmat_res1", "capmat_res2", "capmat_ff")
+CELLS = ("capmat_res1", "capmat_res2", "capmat_ff", "capmat_cm")
+SIDES = {cell: read_sides().get(cell, UNIT) for cell in CELLS}
+
+
+def unit_ff(side):
+    # kit model at nominal: 2 fF/um2 over the drawn side plus 0.15 um
+    return 2.0 * (side + 0.15) ** 2
 
 
 @pytest.fixture(scope="module")
@@ -37,22 +42,26 @@ def capacitances(netlist, caps):
         for half in HALVES:
             pair = frozenset((net(name, half, "T"), net(name, half, "B")))
             assert units.get(pair) == count, f"{name}{half}: {units.get(pair)} units drawn, {count} planned"
-            values[name, half] = count * UNIT_FF + wiring.get(pair, 0.0)
+            values[name, half] = count * unit_ff(netlist.side) + wiring.get(pair, 0.0)
     return values
+
+
+def test_extracted_units_have_the_planned_side(netlists):
+    assert {cell: netlist.side for cell, netlist in netlists.items()} == SIDES
 
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_capacitances_match_the_hand_count(netlists, cell):
     # Between its own plates a capacitor gains only the fringe of each unit's top-plate patch
-    # and stub over the bottom plate's rim, about 2% of a unit, so 0 to 3% above the count.
+    # and stub over the bottom plate's rim, about 2% of a 7 um unit, so 0 to 3% above the count.
     caps = read_plan()[cell]
     for (name, half), value in capacitances(netlists[cell], caps).items():
-        ratio = value / (caps[name] * UNIT_FF)
+        ratio = value / (caps[name] * unit_ff(SIDES[cell]))
         assert 1.0 <= ratio <= 1.03, f"{name}{half}: {value:.1f} fF against {caps[name]} units"
 
 
 @pytest.mark.parametrize("cell, numerator, denominator", [("capmat_res1", "crf", "ch1"), ("capmat_res2", "crf", "ch1"),
-                                                       ("capmat_ff", "cr2", "cff")])
+                                                       ("capmat_ff", "cr2", "cff"), ("capmat_cm", "cc", "cs")])
 def test_fringe_scales_with_the_unit_count(netlists, cell, numerator, denominator):
     # Every unit and its stubs are drawn alike, so each ratio keeps the count ratio to 0.05%.
     caps = read_plan()[cell]
@@ -106,15 +115,16 @@ def magic_coefficient(kind, *layers):
 def test_own_fringe_against_a_hand_calculation(netlists, cell):
     # Each unit's met4 contact patch and the stub's run over the plate face the met3 bottom
     # plate, with fringe from their edges and from the rim edge under the stub. The sum counts
-    # the full fringe of every edge, and the extraction reads about 7% below it.
+    # the full fringe of every edge, and the extraction reads about 7% below it for the 7 um unit.
     overlap = magic_coefficient("defaultoverlap", "allm4", "metal4", "allm3", "metal3")
     fringe_down = magic_coefficient("defaultsideoverlap", "allm4", "metal4", "allm3", "metal3")
     fringe_up = magic_coefficient("defaultsideoverlap", "allm3", "metal3", "allm4", "metal4")
-    run = capmat.UNIT / 2 + rules.CAPM_3 - capmat.PATCH / 2
-    hand_af = (overlap * (capmat.PATCH ** 2 + capmat.STUB * run)
-               + fringe_down * (4 * capmat.PATCH - capmat.STUB + 2 * run)
+    unit = unit_of(SIDES[cell])
+    run = unit.side / 2 + rules.CAPM_3 - unit.patch / 2
+    hand_af = (overlap * (unit.patch ** 2 + capmat.STUB * run)
+               + fringe_down * (4 * unit.patch - capmat.STUB + 2 * run)
                + fringe_up * capmat.STUB)
-    assert hand_af == pytest.approx(2258, abs=5)
+    assert hand_af == pytest.approx({7.0: 2258, 4.0: 1198}[unit.side], abs=5)
     wiring = netlists[cell].wiring
     caps = read_plan()[cell]
     for name, count in caps.items():
@@ -159,7 +169,7 @@ def test_report_against_an_ac_simulation(extraction, tmp_path):
     # VSS, the other half's top plate and the bottom plate that the report names.
     path = extraction["capmat_res2"]
     netlist = read_netlist(path)
-    found = figures(netlist, REPORT_UNIT_FF)["CH1", "p"]
+    found = figures(netlist, REPORT_UNIT_FF[netlist.side])["CH1", "p"]
     targets = {"vss": "VSS", "other": "CH1N_T", "bottom": found.largest_bottom_into_top[0]}
     simulated = ac_charges(path, netlist, "CH1P_T", targets, tmp_path)
     assert simulated["vss"] == pytest.approx(found.top_vss_ff, rel=2e-3)
@@ -186,16 +196,21 @@ def test_bottom_report_against_an_ac_simulation(extraction, tmp_path):
 
 # SECOND METHOD FOR THE CAPS BENCH
 
-FIGURE = re.compile(r"\bratio(1|2|_ff)_err_pct=([-+0-9.eE]+)")
-FIGURES = {"1": "capmat_res1", "2": "capmat_res2", "_ff": "capmat_ff"}
+FIGURE = re.compile(r"\bratio(1|2|_ff|_cm)_err_pct = ([-+0-9.eE]+)$", re.M)
+FIGURES = {"1": "capmat_res1", "2": "capmat_res2", "_ff": "capmat_ff", "_cm": "capmat_cm"}
 
 
 def bench_figures(*options, corner="tt"):
+    # signoff sim shortens its line of figures, so they are read from the post script's log
+    log = ROOT / "build" / "signoff" / "readout.sim.caps" / "spec" / "caps" / corner / "post.log"
+    log.unlink(missing_ok=True)
     result = subprocess.run(["signoff", "sim", "signoff/readout.toml", "caps", "--corner", corner, *options],
                             cwd=ROOT, capture_output=True, text=True, timeout=600)
     assert result.returncode == 0, result.stdout + result.stderr
-    found = {FIGURES[key]: float(value) for key, value in FIGURE.findall(result.stdout)}
-    assert set(found) == set(FIGURES.values()), result.stdout
+    assert log.is_file(), result.stdout + result.stderr
+    text = log.read_text()
+    found = {FIGURES[key]: float(value) for key, value in FIGURE.findall(text)}
+    assert set(found) == set(FIGURES.values()), text
     return found
 
 
@@ -204,8 +219,8 @@ def hand_error_pct(crf, ch1, cs2, ch2):
     return 100 * ((crf / ch1) / ((2 - 2 ** 0.5) * ch2 / cs2) - 1)
 
 
-def hand_summer_error_pct(cr2, cff, cr2_units, cff_units):
-    return 100 * ((cr2 / cff) * cff_units / cr2_units - 1)
+def hand_count_error_pct(numerator, denominator, numerator_units, denominator_units):
+    return 100 * ((numerator / denominator) * denominator_units / numerator_units - 1)
 
 
 def test_bench_on_the_schematic_gives_the_drawn_ratio():
@@ -216,6 +231,7 @@ def test_bench_on_the_schematic_gives_the_drawn_ratio():
         expected = hand_error_pct(caps["crf"], caps["ch1"], caps["cs2"], caps["ch2"])
         assert found[cell] == pytest.approx(expected, abs=1e-3)
     assert found["capmat_ff"] == pytest.approx(0, abs=1e-3)
+    assert found["capmat_cm"] == pytest.approx(0, abs=1e-3)
 
 
 def test_bench_on_the_layout_agrees_with_the_extracted_netlist(netlists):
@@ -227,11 +243,12 @@ def test_bench_on_the_layout_agrees_with_the_extracted_netlist(netlists):
     errors = [hand_error_pct(values["crf", half], values["ch1", half], caps["cs2"], caps["ch2"])
               for half in HALVES]
     assert found["capmat_res1"] == pytest.approx(max(errors, key=abs), abs=2e-3)
-    caps = plan["capmat_ff"]
-    values = capacitances(netlists["capmat_ff"], caps)
-    errors = [hand_summer_error_pct(values["cr2", half], values["cff", half], caps["cr2"], caps["cff"])
-              for half in HALVES]
-    assert found["capmat_ff"] == pytest.approx(max(errors, key=abs), abs=2e-3)
+    for cell, numerator, denominator in (("capmat_ff", "cr2", "cff"), ("capmat_cm", "cc", "cs")):
+        caps = plan[cell]
+        values = capacitances(netlists[cell], caps)
+        errors = [hand_count_error_pct(values[numerator, half], values[denominator, half], caps[numerator],
+                                       caps[denominator]) for half in HALVES]
+        assert found[cell] == pytest.approx(max(errors, key=abs), abs=2e-3)
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
@@ -241,3 +258,10 @@ def test_summer_ratio_on_the_layout(corner):
     # difference of 2.5% of it between the two capacitors would move the ratio by 0.05%, the
     # bound that crf/ch1 keeps above. The resonator rows allow 0.3%.
     assert abs(bench_figures(corner=corner)["capmat_ff"]) <= 0.05
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_common_mode_ratio_on_the_layout(corner):
+    # cc/cs is drawn as exactly 2, so as for the summer only a difference in the fringe per unit
+    # moves it. The fringe is about 3% of a 4 um unit, and the summer's bound of 0.05% holds here too.
+    assert abs(bench_figures(corner=corner)["capmat_cm"]) <= 0.05
