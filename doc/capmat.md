@@ -1,6 +1,6 @@
 # Capacitor matrices
 
-Each resonator keeps all its capacitors, both halves, in one matrix of identical `cap_mim_m3_1` units of 7 by 7 um (102.2 fF at tt), and the passive summer at the comparator input has a third matrix, `capmat_ff`, of the same units (see Passive summer below). A capacitor of N units is drawn as N units in the layout and is one kit instance with `m` N in the schematic, so LVS compares unit counts and every ratio is a ratio of integers. The unit counts come from `loop/capplan.txt`, which `design/capmats.py` and the schematics under `xschem/` both read.
+Each resonator keeps all its capacitors, both halves, in one matrix of identical `cap_mim_m3_1` units of 7 by 7 um (102.2 fF at tt), and the passive summer at the comparator input has a third matrix, `capmat_ff`, of the same units (see Passive summer below). The OTA's common-mode feedback has a fourth, `capmat_cm`, of 4 by 4 um units (see Unit side and Common-mode feedback matrix below). A capacitor of N units is drawn as N units in the layout and is one kit instance with `m` N in the schematic, so LVS compares unit counts and every ratio is a ratio of integers. The unit counts come from `loop/capplan.txt`, which `design/capmats.py` and the schematics under `xschem/` both read.
 
 | cell | cs1 | ch1 | crf | cs2 | ch2 | active array | with dummy ring | size (um) | area (um2) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -40,7 +40,7 @@ The VSS joins are on met2 and met3, like the shields above. Each join therefore 
 
 ## Parasitics
 
-`make parasitics` extracts the three matrices (`signoff extract`) and runs `design/capmat_parasitics.py` on each netlist. The two halves agree to within 0.3% in every figure, so one value is given for each capacitor, with the larger half.
+`make parasitics` extracts every matrix (`signoff extract`) and runs `design/capmat_parasitics.py` on each netlist. The figures of `capmat_cm` are given in its own section below. In the other three the two halves agree to within 0.3% in every figure, so one value is given for each capacitor, with the larger half.
 
 | cell | capacitor | own (fF) | top plate to VSS (fF) | asymmetry of that load (%) | top plate to the other half's top plate (fF) | largest coupling from another bottom plate (fF) | bottom plate to VSS (fF) | asymmetry of that load (%) |
 |---|---|---|---|---|---|---|---|---|
@@ -61,7 +61,7 @@ The own capacitance counts 102.24 fF a unit, the value that the `caps` bench rea
 
 The report also lists every coupling between two bottom plates beside its mirror image, the same pair with p and n exchanged, and their difference in percent of their mean. A coupling whose mirror image is absent counts as 200%, and no coupling is left out for being small. In all three matrices every such coupling equals its mirror image to the digits printed (0.000%), from the largest (64.8 fF between ch1 and crf of one half in `capmat_res1`) down to the smallest (0.130 fF in `capmat_res1`, 0.131 fF in `capmat_res2` and 0.604 fF in `capmat_ff`). Between the two halves, the bottom plates of one capacitor couple most (5.83 fF for cs1 in `capmat_res1`, 4.12 fF for ch1 in `capmat_res2` and 3.32 fF for cff in `capmat_ff`). Between different capacitors of the two halves the largest coupling is 3.52 fF in both resonator matrices (cs1 of one half to ch2 of the other, whose bottom-plate buses are neighbours on each edge) and 2.50 fF in `capmat_ff` (cff to cr2).
 
-`tests/test_extracted_caps.py` holds all three matrices to 2% of top-plate asymmetry, 1 fF from another bottom plate, 2 fF between the halves' top plates, 2% of bottom-plate asymmetry to VSS and 2% between each bottom-to-bottom coupling and its mirror image.
+`tests/test_extracted_caps.py` holds these three matrices and `capmat_cm` to 2% of top-plate asymmetry, 1 fF from another bottom plate, 2 fF between the halves' top plates, 2% of bottom-plate asymmetry to VSS and 2% between each bottom-to-bottom coupling and its mirror image.
 
 Before the bottom-plate joins were reordered, they came in two groups, all of one half and then all of the other, below a single VSS shield, and each capacitor's buses stopped at the lower of its two joins. `design/capmat_parasitics.py` on the `signoff extract` netlists of that layout (with resonator 2's earlier plan of 10 units for `cs2` and `ch2`) read:
 
@@ -136,3 +136,73 @@ The `caps` bench drives each bottom plate of `capmat_ff` in turn and reads the c
 | `ratio_ff_err_pct` (%) | -0.0043 | -0.0037 | -0.0049 |
 
 On the schematic it reads 0 (`signoff sim signoff/readout.toml caps --corner tt --schematic`). The drawn ratio is exactly 5/7 and every unit with its stubs is drawn alike, so only a difference in fringe per unit can move it. The fringe is about 2% of a unit, and a difference of 2.5% of that fringe between the two capacitors would move the ratio by 0.05%. `tests/test_extracted_caps.py` therefore holds the figure to 0.05% at each corner, the bound that it also puts on `crf/ch1` against the unit counts, and checks it against the same ratio summed from the extracted netlist. `tests/test_caps_post.py` runs the post script on hand-written logs. It must read a hand value, values just past plus and minus 0.3% and the worse half in either order, and it must fail on a missing, garbled or negative capacitance and on a plan without `cr2`.
+
+## Unit side
+
+`capmat()` takes the side of the unit in um (`unit`, 7.0 by default). `design/capmats.py` reads it from a row `cell unit SIDE` of `loop/capplan.txt`, and the schematic reads the same row through the `capunit` proc of `xschem/xschemrc`, so W and L of the schematic follow the layout. A cell without such a row is drawn from 7 um units.
+
+Every dimension of the unit follows its side:
+
+| dimension | rule | 7 um | 4 um |
+|---|---|---|---|
+| column pitch | side plus 1.5 um | 8.5 um | 5.5 um |
+| via3 array of the top-plate contact | the most cuts at 0.6 um pitch whose array spans at most half the side | 6 by 6 | 4 by 4 |
+| met4 patch | the array plus 0.1 um on each side | 3.4 um | 2.2 um |
+| bottom-plate and top-plate stubs | under the two edges of the patch | 2.0 and 5.0 um | 1.1 and 2.9 um |
+
+The channels, buses and joins do not depend on the side, and each row stands one side plus its channel from the next. The unit cell is named after its side (`capmat_unit7`, `capmat_unit4`, and `capmat_unit4p5` for 4.5 um), so matrices of different units can share a layout.
+
+`capmat()` refuses with a `CapmatError`:
+
+- a side outside 2 to 30 um, the range of w and l that the kit's Magic device parameters give for `cap_mim_m3_1`
+- a side that is not a multiple of 0.01 um, because the unit's centre and its stubs must fall on the 0.005 um grid
+- anything that is not a finite number
+
+At 7 um the generator draws the three resonator and summer matrices exactly as before the option existed. `tests/test_capmat.py` compares every layer of them with fingerprints that `tests/capmat_fingerprint.py` wrote before the change.
+
+## Common-mode feedback matrix
+
+`capmat_cm` holds the capacitors of the OTA's switched-capacitor common-mode feedback, each as a p and an n half: the sense capacitor `cc` (2 units) and the switched capacitor `cs` (1 unit), drawn from 4 by 4 um units. `cs` loads each OTA output like a resistor of `1/(fs Cs)`, which is 44 Mohm at 640 kHz for the 35.44 fF extracted below. One 7 um unit would give 15 Mohm.
+
+| port | plate |
+|---|---|
+| CCP_T, CCP_B | top and bottom plate of cc, p half |
+| CCN_T, CCN_B | top and bottom plate of cc, n half |
+| CSP_T, CSP_B | top and bottom plate of cs, p half |
+| CSN_T, CSN_B | top and bottom plate of cs, n half |
+| VSS | dummies, shields and substrate tap |
+
+| cell | cc | cs | unit (um) | active array | with dummy ring | size (um) | area (um2) |
+|---|---|---|---|---|---|---|---|
+| `capmat_cm` | 2 | 1 | 4 | 2 by 4 | 4 by 6 | 49.98 by 49.31 | 2465 |
+
+The size is as printed by `design/capmats.py`, and the area is the `area_um2` figure of `signoff run signoff/readout.toml`. Active units cover 3.9% of the cell, because the channels, buses and joins do not shrink with the unit. `cc` fills one quad, so the centroids of both its halves lie on the centre. `cs` has one unit in each half, and the two stand as a mirrored pair in the upper row next to the centre. `Placement.centroid` puts each half 0.50 steps off the centre along each axis, which is 2.75 um above it and 2.75 um to either side. The two centre positions of the lower row are dummies. Because each half of `cs` has units on one side of the array only, its buses run on that edge only, the p half's on the left and the n half's on the right.
+
+`signoff run signoff/readout.toml --only drc,lvs,pex` passes drc, lvs and pex on the cell, with `area_um2` = 2464.8 and `wiring_fF` = 135.43, and `make check-rings` passes it (24 units, 18 dummies, 6 active).
+
+`make parasitics` reads, with 34.445 fF a unit and the larger half:
+
+| capacitor | own (fF) | top plate to VSS (fF) | asymmetry of that load (%) | top plate to the other half's top plate (fF) | largest coupling from another bottom plate (fF) | bottom plate to VSS (fF) | asymmetry of that load (%) |
+|---|---|---|---|---|---|---|---|
+| cc | 70.87 | 15.80 | 0.33 | 0.245 | 0.061 (cs) | 16.22 | 0.055 |
+| cs | 35.44 | 9.53 | 0.08 | 0.177 | 0.027 (cc) | 8.81 | 0.018 |
+
+Every coupling between bottom plates equals its mirror image to the digits printed. Note that the top plates of `cc` and `cs` of one half couple by 6.37 to 6.41 fF and their bottom plates by 6.31 fF, through the tracks that they share in their row.
+
+### Unit capacitance and cc/cs
+
+The `caps` bench drives each bottom plate of `capmat_cm` in turn and reads the charge into its own held top plate, and `benches/caps_post.py` prints `ratio_cm_err_pct`, the error of `cc/cs` against the planned 2 for the half with the larger error. No row of the specification reads it. `signoff sim signoff/readout.toml caps --corner CORNER` gives on the extracted matrix, with the p half first:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| cs (fF) | 35.441 and 35.440 | 41.181 and 41.180 | 30.265 and 30.264 |
+| cc (fF) | 70.869 and 70.868 | 82.349 and 82.347 | 60.516 and 60.515 |
+| `ratio_cm_err_pct` (%) | -0.0187 | -0.0161 | -0.0220 |
+
+`signoff run signoff/readout.toml` prints the same three values of `ratio_cm_err_pct`. On the schematic (`--schematic`) a unit reads 34.445 fF at tt and `ratio_cm_err_pct` reads 0.
+
+By hand, the combined models that the sign-off simulates give a unit `ca (w + dw)(l + dw)`, with `ca` = 2.0 fF/um2 and `dw` = 0.15 um at tt. For 4 um this is an area term of 32.000 fF and an edge term of 2.445 fF, 34.445 fF in all, which the schematic reads. The kit's models under `libs.tech/ngspice` write the unit as an area term `camimc (w - 0.025)(l - 0.025)` of 31.60 fF and a perimeter term `2 cpmimc (w + l - 0.05)` of 3.02 fF with `cpmimc` = 0.19 fF/um, 34.62 fF in all, or 0.5% more. The edge term is 7.1% of a 4 um unit against 4.2% of a 7 um unit, so one 7 um unit (102.245 fF) holds 2.968 units of 4 um, where the areas alone give 3.0625. The ss and ff rows follow from `ca` = 2.23 and 1.78 fF/um2 with `dw` = 0.245 and 0.055 um (40.185 and 29.269 fF), plus the same fringe.
+
+The extraction adds 0.996 fF between the plates of `cs` and 1.979 fF between those of `cc`, so `cs` reads 34.445 + 0.996 fF and `cc` 2 x 34.445 + 1.979 fF at tt. Their ratio is 1.99964, or -0.018% from 2 for the p half and -0.019% for the n half, as the bench prints. The fringe of a 4 um unit is 2.9% of it, against 2.1% for a 7 um unit, and a unit of `cc` gets 0.989 fF against 0.996 fF for `cs`, which is the whole ratio error. `tests/test_extracted_caps.py` holds `ratio_cm_err_pct` to 0.05% at each corner, as it does the summer's.
+
+The hand sum of the Magic coefficients used in the Parasitics section gives 1198 aF of own-plate fringe for a 4 um unit. The extraction reads 989 to 996 aF, 17% below it, where the 7 um unit reads 6.5 to 7.7% below. The case of `tests/test_extracted_caps.py` that allows 15% below the sum therefore fails for `capmat_cm`. The sum counts the full fringe of every edge, and the 4 um plate reaches only 1.04 um past the edge of the met4 patch, against 1.94 um for a 7 um plate, so a smaller part of that fringe may land on it. This reason has not been checked.
