@@ -5,7 +5,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PYTHONPATH := $(CURDIR)
 CONFIG := signoff/readout.toml
 CAPMATS := capmat_res1 capmat_res2 capmat_ff capmat_cm
-PRIMITIVES := inpair mirror cgpair tgate guardring
+PRIMITIVES := inpair mirror cgpair tgate tgate_cm guardring
 CELLS := $(CAPMATS) $(PRIMITIVES)
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)

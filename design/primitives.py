@@ -36,11 +36,17 @@ def draw_tgate(layout):
     return cell, f"{describe_row(nmos)}; {describe_row(pmos)}"
 
 
+def draw_tgate_cm(layout):
+    cell, nmos, pmos = tgate(layout, "tgate_cm", wn=0.5, wp=1.0, ln=0.15, lp=0.35)
+    return cell, f"{describe_row(nmos)}; {describe_row(pmos)}"
+
+
 def draw_guardring(layout):
     return double_ring(layout, "guardring", 10.0, 10.0), "n+ ring in an n-well inside a p+ ring, 10 by 10 um opening"
 
 
 CELLS = {"inpair": draw_inpair, "mirror": draw_mirror, "cgpair": draw_cgpair, "tgate": draw_tgate,
+         "tgate_cm": draw_tgate_cm,
          "guardring": draw_guardring}
 
 

@@ -47,3 +47,22 @@ proc capunit {cell} {
   if {[llength $found] != 1} {error "capplan: $cell has [llength $found] unit rows"}
   return [lindex $found 0]
 }
+
+# Device sizes of the OTA's cells come from the file that the sizing script writes and the layout reads.
+proc otasize {cell key} {
+  global project_dir
+  set path $project_dir/design/ota_sizes.txt
+  set fh [open $path]
+  set lines [split [read $fh] \n]
+  close $fh
+  set found {}
+  foreach line $lines {
+    set text [string trim [lindex [split $line #] 0]]
+    if {$text eq {}} continue
+    if {[llength $text] != 3} {error "$path: expected 'cell key value', got '$line'"}
+    lassign $text c k value
+    if {$c eq $cell && $k eq $key} {lappend found $value}
+  }
+  if {[llength $found] != 1} {error "$path: $cell $key listed [llength $found] times"}
+  return [lindex $found 0]
+}
