@@ -7,11 +7,15 @@ CONFIG := signoff/readout.toml
 CAPMATS := capmat_res1 capmat_res2 capmat_ff capmat_cm
 PRIMITIVES := inpair mirror cgpair tgate tgate_cm guardring
 CELLS := $(CAPMATS) $(PRIMITIVES)
+# Cells held on their schematics until their layouts exist
+SCHEMATIC_ONLY := ota
+BENCHES := ota_loop ota_settle
 GDS := $(CELLS:%=build/gds/%.gds)
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
+NETLISTS := $(CELLS:%=build/netlist/%.spice) $(SCHEMATIC_ONLY:%=build/netlist/%.spice)
+DECKS := $(BENCHES:%=build/bench/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-.PHONY: all venv views gds netlist signoff parasitics check-rings study test pytest pending clean
+.PHONY: all venv views gds netlist decks crossings signoff parasitics check-rings study test pytest pending clean
 
 all: signoff
 
@@ -31,7 +35,7 @@ $(VENV)/installed: pyproject.toml | $(VENV)/bin/python
 	$(VENV)/bin/pip install --quiet $$(python3 design/requirements.py)
 	touch $@
 
-views: gds netlist
+views: gds netlist decks
 
 gds: $(GDS)
 
@@ -43,10 +47,22 @@ $(PRIMITIVES:%=build/gds/%.gds) &: design/primitives.py $(wildcard mosaic/*.py) 
 
 netlist: $(NETLISTS)
 
+decks: $(DECKS)
+
+# The OTA's sizes come from its sizing input, through the gm/Id tables that design/gmid.py sweeps.
+design/ota_sizes.txt: design/ota.toml design/ota_sizing.py $(wildcard design/gmid/*.txt) | $(VENV)/bin/python
+	mkdir -p build
+	$(PYTHON) design/ota_sizing.py > build/ota_sizing.log || { cat build/ota_sizing.log; exit 1; }
+
 # xschem in batch needs a .xschem folder in HOME, so it gets one of its own.
-build/netlist/%.spice: xschem/%.sch xschem/xschemrc loop/capplan.txt | $(VENV)/bin/python
+build/netlist/%.spice: xschem/%.sch xschem/xschemrc loop/capplan.txt design/ota_sizes.txt $(wildcard xschem/*.sym) | $(VENV)/bin/python
 	mkdir -p build/netlist $(XSCHEM_HOME)/.xschem
 	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc -o build/netlist -N $*.spice $<
+	$(PYTHON) design/netlist_check.py $@ || { rm -f $@; exit 1; }
+
+build/bench/%.spice: xschem/tb_%.sch xschem/benchrc xschem/xschemrc design/ota_sizes.txt $(wildcard xschem/*.sym) | $(VENV)/bin/python
+	mkdir -p build/bench $(XSCHEM_HOME)/.xschem
+	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/benchrc -o build/bench -N $*.spice $<
 	$(PYTHON) design/netlist_check.py $@ || { rm -f $@; exit 1; }
 
 signoff: venv views
@@ -59,6 +75,13 @@ check-rings: gds
 parasitics: venv views
 	signoff extract $(CONFIG) $(CAPMATS)
 	for cell in $(CAPMATS); do $(PYTHON) design/capmat_parasitics.py build/extracted/$$cell.spice || exit 1; done
+
+# The crossings that CI does not run, on the OTA's two benches, one run folder each
+CROSSINGS := ss_cold ff_hot ss_lowrc ff_highrc sf fs
+crossings: venv views
+	set -o pipefail; for bench in ota_loop ota_settle; do for corner in $(CROSSINGS); do \
+	  signoff sim signoff/crossings.toml $$bench --corner $$corner --schematic --out build/crossings/$$bench-$$corner \
+	    | head -1 || exit 1; done; done
 
 study: venv
 	for part in ntf coefficients plan ideal sweep noise sensitivity; do $(PYTHON) -m loop.study $$part || exit 1; done

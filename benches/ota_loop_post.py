@@ -82,7 +82,7 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         settings = dict(line.split("=") for line in (folder / "ota_loop_tones.txt").read_text().split())
-        tones = [float(v) for v in settings["tones"].split(",")]
+        tones = [float(v) for v in settings["tones"].replace(":", ",").split(",")]
         start, stop = float(settings["start"]), float(settings["stop"])
         gains = loop_gains(read_record(folder / "ota_loop_record.txt"), tones, start, stop)
         frequency, margin = crossover(gains)

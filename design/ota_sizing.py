@@ -191,6 +191,22 @@ class Table:
                 return math.exp(math.log(i0) + t * (math.log(i1) - math.log(i0)))
         raise SizingError(f"{device} L = {l} um cannot reach gm/Id = {target} (its peak is {ratios[peak][1]:.1f})")
 
+    def current(self, device, l, width, vgs, vds):
+        """Drain current of a device of total width at vgs and vds (vsb = 0), interpolated in log(id) and vds."""
+        vds_grid, vsb_grid, grid = self._grid(device, l)
+        d0, d1, td = self._bracket(vds_grid, vds)
+        values = []
+        for key in (d0, d1):
+            curve = sorted(grid[(key, vsb_grid[0])])
+            for (v0, a), (v1, b) in zip(curve, curve[1:]):
+                if v0 <= vgs <= v1:
+                    t = (vgs - v0) / (v1 - v0)
+                    values.append(math.exp(math.log(a[0]) + t * (math.log(b[0]) - math.log(a[0]))))
+                    break
+            else:
+                raise SizingError(f"{device} L = {l} um: vgs = {vgs:.3f} V is outside the table")
+        return (values[0] + td * (values[1] - values[0])) * width / TABLE_WIDTH
+
     def density_at_vgs(self, device, l, vgs, vds, vsb=0.0):
         vds_grid, vsb_grid, grid = self._grid(device, l)
         d0, _, _ = self._bracket(vds_grid, vds)
@@ -344,6 +360,12 @@ def predict(data, sizes, counts, table, vdd, temp):
         if current <= 0:
             raise SizingError(f"{name} is not above zero")
 
+    # tail current as the PMOS mirror copies its diode, at the tail's own vds
+    device, l, fingers, finger = sizes["psource"]
+    diode = point("psource", bias["pbias_ua"] * 1e-6, 1.0, units_of=counts["pbias"])
+    diode = point("psource", bias["pbias_ua"] * 1e-6, diode.vgs, units_of=counts["pbias"])
+    tail_current = table.current("pfet", l, counts["tail"] * fingers * finger, diode.vgs, vdd - vtail)
+
     # gain
     pair, fold, ncas, pcas, top = (points[k] for k in ("pair", "fold", "ncascode", "pcascode", "top"))
     r_low = 1 / (fold.gds + pair.gds)
@@ -352,6 +374,7 @@ def predict(data, sizes, counts, table, vdd, temp):
     r_cmfb = 1 / (load["clock_khz"] * 1e3 * load["cmfb_switched"] * 1e-12)
     r_out = 1 / (1 / r_n + 1 / r_p + 1 / r_cmfb)
     gain = pair.gm * r_out
+    static_gain = pair.gm / (1 / r_n + 1 / r_p)
 
     # loop in unity feedback with the integrator's load, and the integrator itself
     c_in = pair.cgg
@@ -381,7 +404,8 @@ def predict(data, sizes, counts, table, vdd, temp):
     thermal = 2 * (pair.sid_thermal + fold.sid_thermal + top.sid_thermal) / pair.gm ** 2
     return {
         "points": points, "vfold": vfold, "vtop": vtop, "vtail": vtail, "vbn2": nweak.vgs, "vbp2": pweak.vgs,
-        "gain_db": 20 * math.log10(gain), "r_out": r_out, "r_cmfb": r_cmfb,
+        "gain_db": 20 * math.log10(gain), "static_gain_db": 20 * math.log10(static_gain),
+        "r_out": r_out, "r_cmfb": r_cmfb, "tail_ua": tail_current * 1e6,
         "unity_mhz": unity_hz / 1e6, "pm_deg": phase_margin, "beta": beta, "c_in": c_in,
         "c_load": c_integrator, "tau_ns": tau * 1e9, "slew_v_us": slew / 1e6,
         "swing_v": swing, "headroom_v": headroom, "vdd": vdd, "supply_ua": supply * 1e6,
@@ -474,16 +498,16 @@ def write_sizes(sizes, counts, path=SIZES, source=INPUT):
 def report(result, corner):
     p = result["points"]
     margins = " ".join(f"{name} {point.saturation_margin * 1e3:+.0f}" for name, point in p.items())
-    return (f"{corner:10s} {result['gain_db']:6.1f} {result['unity_mhz']:6.2f} {result['pm_deg']:5.1f} "
+    return (f"{corner:10s} {result['gain_db']:6.1f} {result['static_gain_db']:6.1f} {result['unity_mhz']:6.2f} {result['pm_deg']:5.1f} "
             f"{result['tau_ns']:5.1f} {result['slew_v_us']:5.2f} {result['swing_v']:5.3f} "
-            f"{result['headroom_v']:5.3f}/{result['vdd']:.2f} {result['supply_ua']:5.1f} "
+            f"{result['headroom_v']:5.3f}/{result['vdd']:.2f} {result['supply_ua']:5.1f} {result['tail_ua']:5.1f} "
             f"{result['thermal_nv']:5.1f} {result['flicker_nv']:5.1f} {result['noise_nv']:5.1f}  "
             f"fold {result['vfold']:.3f} top {result['vtop']:.3f} tail {result['vtail']:.3f}  "
             f"margins (mV) {margins}")
 
 
-HEADER = ("corner       gain    UGF    PM   tau  slew  swing  headroom   IDD  thermal flicker noise\n"
-          "             (dB)  (MHz) (deg)  (ns) (V/us) (V)   (V)        (uA)  (nV/rtHz, input, differential, 80 kHz)")
+HEADER = ("corner       gain  no CMFB  UGF    PM   tau  slew  swing  headroom   IDD  tail  thermal flicker noise\n"
+          "             (dB)   (dB)  (MHz) (deg)  (ns) (V/us) (V)   (V)        (uA)  (uA)  (nV/rtHz, input, differential, 80 kHz)")
 
 
 def main():
