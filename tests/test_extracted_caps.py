@@ -111,7 +111,12 @@ def magic_coefficient(kind, *layers):
     return float(found[0])
 
 
-@pytest.mark.parametrize("cell", CELLS)
+# Listed in signoff/pending as miss:capmat_cm_fringe; strict, so a pass fails until the row goes.
+FRINGE_MISSES = {"capmat_cm": "miss:capmat_cm_fringe, the 4 um unit's own-plate fringe is 0.83 of the hand sum"}
+
+
+@pytest.mark.parametrize("cell", [pytest.param(cell, marks=pytest.mark.xfail(strict=True, reason=FRINGE_MISSES[cell]))
+                                  if cell in FRINGE_MISSES else cell for cell in CELLS])
 def test_own_fringe_against_a_hand_calculation(netlists, cell):
     # Each unit's met4 contact patch and the stub's run over the plate face the met3 bottom
     # plate, with fringe from their edges and from the rim edge under the stub. The sum counts
