@@ -448,6 +448,8 @@ DUMMY_KEYS = {
     ("B", "SA"): "dummies_sa_b",
     ("SA", "SB"): "dummies_sa_sb",
     ("SB", "SB"): "dummies_sb_sb",
+    ("D1", "S"): "dummies_d1_s",
+    ("D2", "S"): "dummies_d2_s",
 }
 
 
