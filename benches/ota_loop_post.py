@@ -57,6 +57,7 @@ def loop_gains(rows, tones, start, stop):
 
 def crossover(gains):
     """Frequency and phase margin where the loop gain falls through one, by log interpolation."""
+    gains = sorted(gains, key=lambda gain: gain[0])
     phases = []
     previous = 0.0
     for _, value in gains:
