@@ -64,9 +64,13 @@ def read_input(path=INPUT):
         if extra:
             raise SizingError(f"{path}: unknown key {section}.{sorted(extra)[0]}")
         for key in keys:
-            value = data[section].get(key)
+            if key not in data[section]:
+                raise SizingError(f"{path}: {section}.{key} is missing")
+            value = data[section][key]
             if isinstance(value, bool) or not isinstance(value, (int, float)):
                 raise SizingError(f"{path}: {section}.{key} must be a number, got {value!r}")
+            if not math.isfinite(value):
+                raise SizingError(f"{path}: {section}.{key} must be finite, got {value}")
             if key not in ("vicm", "vcm") and value <= 0:
                 raise SizingError(f"{path}: {section}.{key} must be above zero, got {value}")
     extra = set(data) - set(KEYS)
@@ -486,18 +490,23 @@ HEADER = ("corner       gain    UGF    PM   tau  slew  swing  headroom   IDD  th
           "             (dB)  (MHz) (deg)  (ns) (V/us) (V)   (V)        (uA)  (nV/rtHz, input, differential, 80 kHz)")
 
 
+def run(path=INPUT):
+    data = read_input(path)
+    sizes, counts = size(data, load_table("tt"))
+    results = {}
+    for corner, (_, vdd, temp) in CORNERS.items():
+        results[corner] = predict(data, sizes, counts, load_table(corner), vdd, temp)
+    check_saturation(results["tt"], "tt")
+    return sizes, counts, results
+
+
 def main():
     parser = argparse.ArgumentParser(description="Size the folded-cascode OTA from gm/Id tables and print its figures.")
     parser.add_argument("input", nargs="?", default=str(INPUT))
     parser.add_argument("--out", default=str(SIZES))
     args = parser.parse_args()
     try:
-        data = read_input(args.input)
-        sizes, counts = size(data, load_table("tt"))
-        results = {}
-        for corner, (_, vdd, temp) in CORNERS.items():
-            results[corner] = predict(data, sizes, counts, load_table(corner), vdd, temp)
-        check_saturation(results["tt"], "tt")
+        sizes, counts, results = run(args.input)
     except SizingError as error:
         sys.exit(f"ota_sizing: {error}")
     write_sizes(sizes, counts, args.out, args.input)
