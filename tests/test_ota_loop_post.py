@@ -203,7 +203,19 @@ def test_too_few_samples_a_period_fail_in_main(run):
 
 
 def test_window_past_the_record_fails(run):
-    write_run(run, record_lines(end=2.5e-6))
+    write_run(run, record_lines(end=2.995e-6))
+    fails(run, "is not inside the record")
+
+
+def test_record_that_starts_with_the_window_passes(run):
+    lines = record_lines()
+    write_run(run, lines[:1] + lines[1 + round(START / STEP):])
+    assert figures(run)["pm_deg"] == pytest.approx(hand_crossover()[1], abs=0.5)
+
+
+def test_record_that_starts_after_the_window_fails(run):
+    lines = record_lines()
+    write_run(run, lines[:1] + lines[2 + round(START / STEP):])
     fails(run, "is not inside the record")
 
 
