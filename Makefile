@@ -79,9 +79,11 @@ parasitics: venv views
 # The crossings that CI does not run, on the OTA's two benches, one run folder each
 CROSSINGS := ss_cold ff_hot ss_lowrc ff_highrc sf fs
 crossings: venv views
-	set -o pipefail; for bench in ota_loop ota_settle; do for corner in $(CROSSINGS); do \
+	mkdir -p build/crossings
+	for bench in ota_loop ota_settle; do for corner in $(CROSSINGS); do \
+	  log=build/crossings/$$bench-$$corner.log; \
 	  signoff sim signoff/crossings.toml $$bench --corner $$corner --schematic --out build/crossings/$$bench-$$corner \
-	    | head -1 || exit 1; done; done
+	    > $$log 2>&1 || { cat $$log; exit 1; }; head -1 $$log; done; done
 
 study: venv
 	for part in ntf coefficients plan ideal sweep noise sensitivity; do $(PYTHON) -m loop.study $$part || exit 1; done
