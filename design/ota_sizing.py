@@ -172,12 +172,15 @@ class Table:
 
         scale = width / TABLE_WIDTH
         values = {name: blend(k) for k, name in enumerate(self.COLUMNS)}
-        # Noise is swept at vsb = 0 only.
+        # Noise is swept at vsb = 0 only, so a device above its body takes the noise of the same current there.
+        unbiased = [self._at_density(sorted(grid[(vds_key, vsb_grid[0])]), density) for vds_key in (d0, d1)]
         for name in ("sid", "sid_thermal"):
             k = self.COLUMNS.index(name)
-            vgs0, c0 = found[(d0, s0)]
-            vgs1, c1 = found[(d1, s0)]
-            values[name] = c0[k] + td * (c1[k] - c0[k])
+            if None in unbiased:
+                values[name] = math.nan
+                continue
+            low, high = unbiased[0][1][k], unbiased[1][1][k]
+            values[name] = low + td * (high - low)
         return Point(vgs=blend(None), id=current, gm=values["gm"] * scale, gds=values["gds"] * scale,
                      cgg=values["cgg"] * scale, cdb=values["cdb"] * scale, vdsat=values["vdsat"], vds=vds,
                      sid=values["sid"] * scale, sid_thermal=values["sid_thermal"] * scale)

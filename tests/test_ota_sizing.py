@@ -363,3 +363,11 @@ def test_gmid_aim_above_the_peak_fails(tmp_path):
     table = synthetic_table(tmp_path, (20, 25, 15, 10))
     with pytest.raises(SizingError, match="cannot reach gm/Id = 26"):
         table.density_at_gmid("nfet", 1, 26, 0.6)
+
+
+def test_noise_above_the_body_is_that_of_the_same_current_at_vsb_zero():
+    table = load_table("tt")
+    raised = table.point("nfet", 1.0, 12.88, 5e-6, 0.6, 0.3)
+    grounded = table.point("nfet", 1.0, 12.88, 5e-6, 0.6, 0.0)
+    assert math.isfinite(raised.sid) and raised.sid == pytest.approx(grounded.sid, rel=1e-12)
+    assert raised.vgs > grounded.vgs
