@@ -1,0 +1,82 @@
+import subprocess
+
+import pytest
+
+from design.ota_sizing import run
+from tests.benchlog import ROOT, figures
+
+
+def schematic_run(bench, corner, logs):
+    """Figures of one signoff sim run of a bench on the OTA's schematic, from the named logs of its run folder."""
+    out = ROOT / "build" / "test_ota" / bench
+    folder = out / "spec" / bench / corner
+    for name, _ in logs:
+        (folder / name).unlink(missing_ok=True)
+    result = subprocess.run(["signoff", "sim", "signoff/readout.toml", bench, "--corner", corner, "--schematic",
+                             "--out", str(out)], cwd=ROOT, capture_output=True, text=True, timeout=600)
+    if result.returncode != 0:
+        raise RuntimeError(result.stdout + result.stderr)
+    found = {}
+    for name, names in logs:
+        found.update(figures((folder / name).read_text(), names))
+    return found
+
+
+@pytest.fixture(scope="module")
+def loop():
+    return schematic_run("ota_loop", "tt", [("run.log", {"gain_db", "icm_v", "tail_ua", "idd_ua"}),
+                                            ("post.log", {"ugf_mhz", "pm_deg"})])
+
+
+@pytest.fixture(scope="module")
+def open_loop():
+    return schematic_run("ota_ac", "tt", [("run.log", {"gain_db", "ugf_mhz", "pm_deg"})])
+
+
+@pytest.fixture(scope="module")
+def settle():
+    return schematic_run("ota_settle", "tt", [("run.log", {"error_pct", "tau_ns", "step_mv"})])
+
+
+@pytest.fixture(scope="module")
+def script():
+    return run()[2]["tt"]
+
+
+def test_unity_gain_frequency_agrees_between_the_transient_probe_and_ac(loop, open_loop):
+    assert loop["ugf_mhz"] == pytest.approx(open_loop["ugf_mhz"], rel=0.05)
+
+
+def test_phase_margin_agrees_between_the_transient_probe_and_ac(loop, open_loop):
+    assert abs(loop["pm_deg"] - open_loop["pm_deg"]) < 5
+
+
+def test_switched_capacitor_load_lowers_the_clocked_gain(loop, open_loop):
+    # 44 Mohm of switched capacitor against the cascoded output takes a few dB, not none and not tens
+    assert 2 < open_loop["gain_db"] - loop["gain_db"] < 10
+
+
+def test_gain_agrees_with_the_sizing_script(loop, open_loop, script):
+    assert abs(loop["gain_db"] - script["gain_db"]) < 3
+    assert abs(open_loop["gain_db"] - script["static_gain_db"]) < 4
+
+
+def test_phase_margin_and_crossover_agree_with_the_sizing_script(loop, script):
+    assert abs(loop["pm_deg"] - script["pm_deg"]) < 10
+    assert loop["ugf_mhz"] == pytest.approx(script["unity_mhz"], rel=0.1)
+
+
+def test_input_common_mode_and_tail_current_match_the_plan(loop, script):
+    assert abs(loop["icm_v"] - 0.3) < 0.01
+    assert loop["tail_ua"] == pytest.approx(script["tail_ua"], rel=0.05)
+
+
+def test_supply_current_stays_within_the_budget(loop, script):
+    assert loop["idd_ua"] <= 60
+    assert loop["idd_ua"] == pytest.approx(script["supply_ua"], rel=0.1)
+
+
+def test_settling_takes_the_whole_step_and_its_time_constant_agrees_with_the_script(settle, script):
+    assert settle["step_mv"] == pytest.approx(150, rel=0.01)
+    assert settle["error_pct"] < 0.1
+    assert settle["tau_ns"] == pytest.approx(script["tau_ns"], rel=0.25)
