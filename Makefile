@@ -55,12 +55,13 @@ design/ota_sizes.txt: design/ota.toml design/ota_sizing.py $(wildcard design/gmi
 	$(PYTHON) design/ota_sizing.py > build/ota_sizing.log || { cat build/ota_sizing.log; exit 1; }
 
 # xschem in batch needs a .xschem folder in HOME, so it gets one of its own.
-build/netlist/%.spice: xschem/%.sch xschem/xschemrc loop/capplan.txt design/ota_sizes.txt $(wildcard xschem/*.sym) | $(VENV)/bin/python
+# A schematic holds its children, so every schematic and symbol is a prerequisite.
+build/netlist/%.spice: xschem/%.sch xschem/xschemrc loop/capplan.txt design/ota_sizes.txt $(wildcard xschem/*.sym xschem/*.sch) | $(VENV)/bin/python
 	mkdir -p build/netlist $(XSCHEM_HOME)/.xschem
 	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc -o build/netlist -N $*.spice $<
 	$(PYTHON) design/netlist_check.py $@ || { rm -f $@; exit 1; }
 
-build/bench/%.spice: xschem/tb_%.sch xschem/benchrc xschem/xschemrc design/ota_sizes.txt $(wildcard xschem/*.sym) | $(VENV)/bin/python
+build/bench/%.spice: xschem/tb_%.sch xschem/benchrc xschem/xschemrc loop/capplan.txt design/ota_sizes.txt $(wildcard xschem/*.sym xschem/*.sch) | $(VENV)/bin/python
 	mkdir -p build/bench $(XSCHEM_HOME)/.xschem
 	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/benchrc -o build/bench -N $*.spice $<
 	$(PYTHON) design/netlist_check.py $@ || { rm -f $@; exit 1; }

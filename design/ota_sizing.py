@@ -17,9 +17,7 @@ TABLES = ROOT / "design" / "gmid"
 TABLE_WIDTH = 5.0                        # um, the swept device
 GRID = 0.01
 MIN_WIDTH = 0.42                         # difftap.2
-BOLTZMANN = 1.380649e-23
 SATURATION_FLOOR = 0.1                   # V, about four thermal voltages, where weak inversion saturates
-NOISE_HZ = 80e3
 
 KEYS = {
     "bias": ("unit_ua", "ibias_ua", "pair_ua", "branch_ua", "pbias_ua", "nweak_ua", "vicm", "vcm", "fold_v", "top_v"),
@@ -29,7 +27,8 @@ KEYS = {
     "load": ("feedback", "summing", "output", "cmfb_sense", "cmfb_switched", "clock_khz"),
 }
 
-# Corners of the specification and the crossings run by make crossings: MOS table, VDD, temperature.
+# Corners of the specification and the crossings run by make crossings: MOS table, VDD, and the
+# temperature that the table was swept at.
 CORNERS = {
     "tt": ("tt", 1.80, 27),
     "ss": ("ss", 1.71, 85),
@@ -332,11 +331,9 @@ def settle_fixed(function, start, steps=30):
     return value
 
 
-def predict(data, sizes, counts, table, vdd, temp):
+def predict(data, sizes, counts, table, vdd):
     bias, load = data["bias"], data["load"]
     i1, i2 = bias["pair_ua"] * 1e-6, bias["branch_ua"] * 1e-6
-    unit = bias["unit_ua"] * 1e-6
-    kelvin = temp + 273.15
 
     def point(name, current, vds, vsb=0.0, units_of=1):
         device, l, count, finger = sizes[name]
@@ -363,9 +360,6 @@ def predict(data, sizes, counts, table, vdd, temp):
         "pcascode": point("pcascode", i2, vdd - vtop - bias["vcm"], vtop),
         "top": point("psource", i2, vtop, units_of=counts["top"]),
     }
-    for name, current in (("i1", i1), ("i2", i2), ("ibias", unit)):
-        if current <= 0:
-            raise SizingError(f"{name} is not above zero")
 
     # tail current as the PMOS mirror copies its diode, at the tail's own vds
     device, l, fingers, finger = sizes["psource"]
@@ -418,7 +412,6 @@ def predict(data, sizes, counts, table, vdd, temp):
         "swing_v": swing, "headroom_v": headroom, "vdd": vdd, "supply_ua": supply * 1e6,
         "noise_nv": math.sqrt(total) * 1e9, "thermal_nv": math.sqrt(thermal) * 1e9,
         "flicker_nv": math.sqrt(max(total - thermal, 0.0)) * 1e9,
-        "kelvin": kelvin,
     }
 
 
@@ -523,8 +516,8 @@ def run(path=INPUT):
     data = read_input(path)
     sizes, counts = size(data, load_table("tt"))
     results = {}
-    for corner, (_, vdd, temp) in CORNERS.items():
-        results[corner] = predict(data, sizes, counts, load_table(corner), vdd, temp)
+    for corner, (_, vdd, _) in CORNERS.items():
+        results[corner] = predict(data, sizes, counts, load_table(corner), vdd)
     check_saturation(results["tt"], "tt")
     return sizes, counts, results
 

@@ -37,7 +37,7 @@ def draw_tgate(layout):
 
 
 def draw_tgate_cm(layout):
-    cell, nmos, pmos = tgate(layout, "tgate_cm", wn=0.5, wp=1.0, ln=0.15, lp=0.35)
+    cell, nmos, pmos = tgate(layout, "tgate_cm", wn=1.1, wp=1.0, ln=0.15, lp=0.35)
     return cell, f"{describe_row(nmos)}; {describe_row(pmos)}"
 
 

@@ -29,12 +29,12 @@ First review
      - ``ota_loop`` in unity DC feedback puts the PMOS pair at VCM, where a healthy OTA reads 12 to 17 dB low.
      - serious
      - The bench closes each feedback path through a bench-side ``VICM - VCM`` shift and prints the input common mode and the tail current.
-     - ``ota_loop`` (``xschem/tb_ota_loop.sch``) on the OTA's schematic. The input common mode reads 0.2982, 0.2985 and 0.2981 V at tt, ss and ff and the tail current 29.47, 29.43 and 29.46 uA against 29.6 to 29.7 uA from the sizing script (``signoff sim signoff/readout.toml ota_loop --corner C --schematic``). At the six crossings of ``make crossings`` the input common mode is within 9.9 mV of VICM and the tail within 1.4% of the script (``doc/ota.md``, Crossings).
+     - ``ota_loop`` (``xschem/tb_ota_loop.sch``) on the OTA's schematic. In ``signoff run signoff/readout.toml`` the input common mode reads 0.3022, 0.3013 and 0.3043 V at tt, ss and ff and the tail current 34.38, 34.33 and 34.36 uA against 34.5 to 34.6 uA from the sizing script. At the six crossings of ``make crossings`` the input common mode is within 5.1 mV of VICM and the tail within 1.6% of the script (``doc/ota.md``, Crossings).
    * - 4
      - VICM = 0.5 V starves the PMOS tail at ss, -40 C and 1.71 V, and the gain falls to 49.7 dB.
      - serious
      - VICM near 0.3 V with NMOS-only summing-node switches. In the timing of ``doc/loop.md`` every top-plate switch sits at VICM or on a summing node. The sizing script prints ``VICM + Vsg + Vdsat`` at every crossing.
-     - ``design/ota_sizing.py`` prints ``VICM + Vsg + Vdsat(tail)`` at every corner and crossing. The least margin is at ss, -40 C and 1.71 V, 1.613 V against 1.71 V, with the tail 97 mV above its vdsat. ``ota_loop`` at that crossing (``make crossings``) reads 74.79 dB and a tail current of 28.71 uA against 29.1 uA from the script.
+     - ``design/ota_sizing.py`` prints ``VICM + Vsg + Vdsat(tail)`` at every corner and crossing. The least margin is at ss, -40 C and 1.71 V, 1.613 V against 1.71 V, with the tail 97 mV above its vdsat. ``ota_loop`` at that crossing (``make crossings``) reads 75.48 dB and a tail current of 33.48 uA against 34.0 uA from the script.
    * - 5
      - ``ntf_peak`` at unit quantizer gain moves from 1.39 to 1.68 when ``a1`` and ``a2`` are scaled by 0.8 and 1.2, which leaves the bit stream unchanged.
      - serious
@@ -54,12 +54,12 @@ First review
      - OTA flicker noise at 80 kHz is unbudgeted and no bench sees it, because ``.tran`` has no device noise. A plausible folded cascode adds 3.3 uV in band with ``c1`` = 0.336.
      - serious
      - ``c1`` = 1, and the model takes a folded input-referred density at each OTA. With kT/C on every capacitor at ss, a density of up to 183 nV/sqrt(Hz) at each OTA input leaves 75 dB (``doc/loop.md``, Noise referral and predicted SNR). The fold sources are sized for low gm and large area, and the ``snr`` bench feeds ``.noise`` of the extracted OTA into the model.
-     - ``tests/test_loop_model.py`` holds the model's OTA noise to its hand referral within 0.5 dB. ``design/ota_sizing.py`` predicts 28.5 nV/sqrt(Hz) at 80 kHz at tt and 31.3 at ss (input-referred, differential, 22.6 and 24.0 of it flicker), from gm/Id tables that carry the models' ``.noise``. The ``snr`` row at ss with the OTA term comes with the ``snr`` bench.
+     - ``tests/test_loop_model.py`` holds the model's OTA noise to its hand referral within 0.5 dB. ``design/ota_sizing.py`` predicts 26.0 nV/sqrt(Hz) at 80 kHz at tt and 28.6 at ss (input-referred, differential, 20.6 and 21.9 of it flicker), from gm/Id tables that carry the models' ``.noise``. The ``snr`` row at ss with the OTA term comes with the ``snr`` bench.
    * - 9
      - Mid-rail transmission gates open up at slow and cold. A gate of 2 and 4 um reads 176 kohm at 0.95 V at ss, -40 C and 1.71 V.
      - serious
      - ``tgate`` is drawn with low-threshold devices, ``nfet_01v8_lvt`` 8/0.15 um and ``pfet_01v8_lvt`` 16/0.35 um. At that crossing its peak on-resistance is 1.09 kohm, 3.2 ns with ``cs1``, where standard-threshold devices of the same widths read 42.2 kohm. The generator takes any width that the settling budget asks for.
-     - The ``switches`` bench on the extracted ``tgate`` at that crossing (``signoff sim signoff/readout.toml switches --corner ss --at temp=-40``), and ``tests/test_switches_bench.py`` at tt. ``ota_settle`` with ``tgate`` switches and ``capmat_res1`` reads 0.0002% and a time constant of 57.0 ns at that crossing on the schematic (``make crossings``).
+     - The ``switches`` bench on the extracted ``tgate`` at that crossing (``signoff sim signoff/readout.toml switches --corner ss --at temp=-40``), and ``tests/test_switches_bench.py`` at tt. ``ota_settle`` with ``tgate`` switches and ``capmat_res1`` reads 0.0003% and a time constant of 49.3 ns at that crossing on the schematic (``make crossings``).
    * - 10
      - A fault entry whose target row is still open can't be listed.
      - minor
@@ -69,7 +69,7 @@ First review
      - The settling bench's reference and margin were not written. A 110 ns time constant uses the whole 0.1%, and 60 dB of gain alone is 0.2% against an ideal transfer.
      - minor
      - Settling error is taken against the same circuit fully settled, and the design is for a time constant of 80 ns.
-     - ``ota_settle`` (``xschem/tb_ota_settle.sch``) takes the error against the same circuit in a transfer phase four half periods long, read before its early phase falls, and prints ``tau_ns`` beside it. With the extracted ``capmat_res1`` and ``tgate`` it reads 0.0023, 0.0271 and 0% with 69.3, 89.7 and 49.8 ns at tt, ss and ff (``signoff run signoff/readout.toml``). The time constant at ss misses the 80 ns aim (``doc/ota.md``, Limitations).
+     - ``ota_settle`` (``xschem/tb_ota_settle.sch``) takes the error against the same circuit in a transfer phase four half periods long, read before its early phase falls, and prints ``tau_ns`` beside it. With the extracted ``capmat_res1`` and ``tgate`` it reads 0.0005, 0.0073 and 0% with 59.9, 77.4 and 43.1 ns at tt, ss and ff (``signoff run signoff/readout.toml``), inside the 80 ns aim.
    * - 12
      - A doubler with 10 pF flying capacitors gives 3.25 V at 1.71 V and 85 C, against 3.3 V.
      - minor

@@ -11,7 +11,7 @@ C {iopin.sym} -300 -140 0 0 {name=p_CLKB lab=CLKB}
 C {iopin.sym} -300 -120 0 0 {name=p_VDD lab=VDD}
 C {iopin.sym} -300 -100 0 0 {name=p_VSS lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MN
-W=0.5
+W=1.1
 L=0.15
 nf=1
 mult=1

@@ -22,12 +22,12 @@ The OTA is a fully differential folded cascode with a PMOS input pair and a swit
 | `ota_ncas`, `ota_pcas` | common-gate pair | the NMOS and PMOS cascodes |
 | `ota_nweak`, `ota_pweak` | ratioed mirror | the cascode bias diodes. The NMOS diode's second branch feeds the PMOS diode |
 | `capmat_cm` | unit-capacitor matrix | `cc` (2 units of 4 um, 70.9 fF) from each output to the control node, `cs` (1 unit, 35.4 fF) switched |
-| `tgate_cm` | transmission gate | the eight CMFB switches, `nfet_01v8_lvt` 0.5/0.15 um and `pfet_01v8_lvt` 1/0.35 um |
+| `tgate_cm` | transmission gate | the eight CMFB switches, `nfet_01v8_lvt` 1.1/0.15 um and `pfet_01v8_lvt` 1/0.35 um |
 | `guardring` | guard ring | the cell's outer ring |
 
 The cascode biases are low-voltage ones. Each is a long (L = 8 um), narrow diode whose gate voltage is the cascode's gate-source voltage plus the voltage wanted across the current source below it. The sizing script sizes the diodes for a fold node of 0.35 V and for 0.35 V across the PMOS sources at tt. The NMOS diode is held at the 0.42 um minimum width, so the fold node reaches 0.31 V.
 
-The CMFB switches are their own small transmission gate. With the resonators' `tgate` (8/16 um) on a 35 fF capacitor, their charge put the output common mode 22 mV below VCM at tt, and so the input common mode 22 mV below VICM. With `tgate_cm` it is 2 mV. The CMFB's switched capacitor loads each output like 1/(640 kHz x 35.4 fF) = 44 Mohm, which the gain figures below include.
+The CMFB switches are their own small transmission gate. The charge that they leave on the 35 fF capacitors moves the output common mode, and with it the input common mode, away from VCM. In probe runs of `ota_loop` at tt, the resonators' `tgate` (8/16 um) put it 22 mV low. A `tgate_cm` with an NMOS of 0.5 um put it 2 mV low at tt but 10.3 mV low at ff and 85 C with 1.71 V. With 1.5 um it read 9.1 mV high at ff. Runs of the NMOS at 0.75, 1.0 and 1.25 um over tt, ss, ff and the six crossings gave a largest offset of 8.3, 6.2 and 6.0 mV, the cold corners high and ff_hot low, and 1.1 um lies between the last two. The CMFB's switched capacitor loads each output like 1/(640 kHz x 35.4 fF) = 44 Mohm, which the gain figures below include.
 
 ## Sizing
 
@@ -37,35 +37,35 @@ The sizes, as written by `python3 design/ota_sizing.py` from the committed input
 
 | group | device | finger W/L (um) | fingers | current |
 |---|---|---|---|---|
-| input pair | `pfet_01v8` | 4.04 / 0.5 | 16 a side | 15 uA a side, gm/Id 16.5 |
-| PMOS sources | `pfet_01v8` | 1.44 / 2 | 2 a unit | 2.5 uA a unit: diode 2, tail 12, output sources 2 and 2, NMOS cascode bias 1 |
-| NMOS sources | `nfet_01v8` | 0.76 / 4 | 2 a unit | 2.5 uA a unit: IBIAS diode 2, PMOS bias sink 2, fold sources 8 and 8 |
+| input pair | `pfet_01v8` | 4.71 / 0.5 | 16 a side | 17.5 uA a side, gm/Id 16.5 |
+| PMOS sources | `pfet_01v8` | 1.44 / 2 | 2 a unit | 2.5 uA a unit: diode 2, tail 14, output sources 2 and 2, NMOS cascode bias 1 |
+| NMOS sources | `nfet_01v8` | 0.76 / 4 | 2 a unit | 2.5 uA a unit: IBIAS diode 2, PMOS bias sink 2, fold sources 9 and 9 |
 | NMOS cascodes | `nfet_01v8` | 3.22 / 1 | 4 a side | 5 uA, gm/Id 20 |
 | PMOS cascodes | `pfet_01v8` | 3.92 / 1 | 8 a side | 5 uA, gm/Id 16 |
 | NMOS cascode bias | `nfet_01v8` | 0.42 / 8 | 2 a unit | 2.5 uA in its diode (1 unit), 5 uA out (2 units) |
 | PMOS cascode bias | `pfet_01v8` | 0.87 / 8 | 2 a unit | 5 uA in 4 units |
 
-The supply current is 52.5 uA, against 60 uA for each OTA in the budget, and IBIAS adds 5 uA. The counts keep at most one branch of each mirror odd, so no dummy stands between a drain and the source. The script refuses an input that leaves a device at tt out of saturation (vds below the larger of vdsat and 0.1 V), a current that is zero, negative or not a whole number of units, a length that the tables lack, VICM at or above VCM, and a missing or garbled input file or table.
+The supply current is 57.5 uA, against 60 uA for each OTA in the budget, and IBIAS adds 5 uA. Both fold sources have an odd count, so their end dummies each stand between a fold source's drain and the source, and the schematic of `ota_fold` holds them so. Every other mirror has at most one odd branch, and its dummies sit on the source. The script writes each cell's dummies by the nets beside them, and refuses a kind that the cell's schematic does not hold. A first sizing with 15 uA a side had a time constant of 89.7 ns at ss with the extracted capacitors and switches, over the 80 ns aim, and 17.5 uA brought it to 77.4 ns. The script refuses an input that leaves a device at tt out of saturation (vds below the larger of vdsat and 0.1 V), a current that is zero, negative or not a whole number of units, a length that the tables lack, VICM at or above VCM, and a missing or garbled input file or table.
 
 The script prints at each corner and crossing, with the gain once with the CMFB's switched-capacitor load and once without:
 
 | corner | gain (dB) | without CMFB load (dB) | UGF (MHz) | PM (deg) | tau (ns) | slew (V/us) | swing (V, differential peak) | VICM + Vsg + Vdsat(tail) (V) | VDD (V) | tail (uA) | thermal, flicker, total (nV/sqrt(Hz)) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 72.1 | 76.0 | 7.38 | 83.9 | 56.8 | 0.94 | 0.900 | 1.470 | 1.80 | 29.6 | 17.3, 22.6, 28.5 |
-| ss | 72.6 | 77.5 | 6.68 | 83.9 | 62.6 | 0.94 | 0.624 | 1.425 | 1.71 | 29.6 | 20.1, 24.0, 31.3 |
-| ff | 73.3 | 76.8 | 9.21 | 83.4 | 45.5 | 0.94 | 1.103 | 1.532 | 1.89 | 29.7 | 13.4, 19.8, 23.9 |
-| ss_cold | 73.4 | 77.1 | 8.82 | 83.3 | 47.5 | 0.93 | 0.824 | 1.613 | 1.71 | 29.1 | 13.6, 21.1, 25.1 |
-| ff_hot | 71.3 | 75.5 | 6.35 | 84.2 | 65.9 | 0.94 | 0.638 | 1.335 | 1.71 | 29.7 | 21.2, 24.5, 32.4 |
-| ss_lowrc | 72.6 | 77.5 | 6.68 | 83.9 | 62.6 | 0.94 | 0.624 | 1.425 | 1.71 | 29.6 | 20.1, 24.0, 31.3 |
-| ff_highrc | 73.3 | 76.8 | 9.21 | 83.4 | 45.5 | 0.94 | 1.103 | 1.532 | 1.89 | 29.7 | 13.4, 19.8, 23.9 |
-| sf | 72.4 | 76.3 | 7.50 | 83.8 | 55.8 | 0.94 | 0.902 | 1.529 | 1.80 | 29.6 | 17.4, 21.9, 28.0 |
-| fs | 72.0 | 75.9 | 7.27 | 84.0 | 57.6 | 0.94 | 0.901 | 1.412 | 1.80 | 29.7 | 17.2, 23.3, 29.0 |
+| tt | 72.8 | 76.4 | 8.60 | 82.8 | 48.8 | 0.93 | 0.900 | 1.470 | 1.80 | 34.6 | 15.8, 20.6, 26.0 |
+| ss | 73.4 | 77.8 | 7.79 | 82.8 | 53.9 | 0.93 | 0.624 | 1.425 | 1.71 | 34.5 | 18.3, 21.9, 28.6 |
+| ff | 73.9 | 77.1 | 10.73 | 82.2 | 39.2 | 0.93 | 1.103 | 1.532 | 1.89 | 34.6 | 12.2, 18.1, 21.8 |
+| ss_cold | 74.0 | 77.5 | 10.29 | 82.2 | 40.9 | 0.93 | 0.824 | 1.613 | 1.71 | 34.0 | 12.4, 19.2, 22.9 |
+| ff_hot | 72.0 | 75.8 | 7.40 | 83.2 | 56.6 | 0.94 | 0.638 | 1.335 | 1.71 | 34.7 | 19.3, 22.4, 29.5 |
+| ss_lowrc | 73.4 | 77.8 | 7.79 | 82.8 | 53.9 | 0.93 | 0.624 | 1.425 | 1.71 | 34.5 | 18.3, 21.9, 28.6 |
+| ff_highrc | 73.9 | 77.1 | 10.73 | 82.2 | 39.2 | 0.93 | 1.103 | 1.532 | 1.89 | 34.6 | 12.2, 18.1, 21.8 |
+| sf | 73.0 | 76.7 | 8.74 | 82.7 | 48.0 | 0.93 | 0.902 | 1.529 | 1.80 | 34.5 | 15.9, 19.9, 25.5 |
+| fs | 72.7 | 76.2 | 8.47 | 82.9 | 49.5 | 0.93 | 0.901 | 1.412 | 1.80 | 34.7 | 15.7, 21.3, 26.4 |
 
 The noise is input-referred and differential at 80 kHz, from the pair, the fold sources and the PMOS sources. The least headroom is at ss and -40 C, where the tail has 97 mV more than its vdsat. The swing holds the resonator outputs' 0.5 V differential peak at every corner. The script takes the integrator's capacitors at their nominal values, so the cap corners do not move its time constant (ss and ss_lowrc print the same).
 
 ## Benches
 
-`ota_loop` (`xschem/tb_ota_loop.sch`) closes each input onto the opposite output through a bench-side source of VICM - VCM, so the OTA runs in unity differential feedback at its own input common mode, with the CMFB clocked at 640 kHz. Each output carries the first integrator's load, 3.4 pF plus `ch1` in series with the summing node's 4.79 pF (5.23 pF). The gain is the static error of the closed loop: the change of the differential output over the change of the differential input for steps of plus and minus 50 mV on each side, each averaged over two whole clock periods after four. Seven tones between the clock's harmonics (1.76 to 20 MHz, 4 mV each) then ride on the same sources, and `benches/ota_loop_post.py` takes the loop gain `vod/vid` at each tone over four whole periods and the phase margin where it falls through one. The bench also prints the input common mode, the tail current (the mirror branch's drain current) and the OTA's supply current.
+`ota_loop` (`xschem/tb_ota_loop.sch`) closes each input onto the opposite output through a bench-side source of VICM - VCM, so the OTA runs in unity differential feedback at its own input common mode, with the CMFB clocked at 640 kHz. Each output carries the first integrator's load, 3.4 pF plus `ch1` in series with the summing node's 4.79 pF (5.23 pF), as bench-side capacitors. The gain is the static error of the closed loop: the change of the differential output over the change of the differential input for steps of plus and minus 50 mV on each side, each averaged over two whole clock periods after four. Seven tones between the clock's harmonics (1.76 to 20 MHz, 4 mV each) then ride on the same sources, and `benches/ota_loop_post.py` takes the loop gain `vod/vid` at each tone over four whole periods and the phase margin where it falls through one. The bench also prints the input common mode, the tail current (the mirror branch's drain current) and the OTA's supply current.
 
 `ota_settle` (`xschem/tb_ota_settle.sch`) is the first integrator of resonator 1 with `capmat_res1` and `tgate` switches: `cs1` with bottom-plate sampling on the early phases, `crf` at the summing node, `ch1` in feedback, and `cs2` of the second integrator sampling the output on phase 2. The CMFB refreshes on phase 1. After four periods at rest, it samples the full-scale input (75 mV differential peak) and takes the opposite DAC level, a 150 mV differential step. That transfer phase lasts four half periods. The circuit cannot know this, so the output where a normal phase 2 begins to fall is the normal period's, and the output just before the long phase's early phase falls is the same circuit fully settled. A first version read the reference after the early phase had opened the summing node, and the switch's charge moved it by 0.19 mV (0.13% of the step). `tau_ns` comes from the error 200 and 400 ns into the phase.
 
@@ -73,54 +73,55 @@ The noise is input-referred and differential at 80 kHz, from the pair, the fold 
 
 ## Results
 
-From `signoff run signoff/readout.toml`, on the OTA's schematic with the extracted `capmat_res1` and `tgate` (these items are `ota_gain/schematic`, `ota_pm/schematic` and `settling/schematic`):
+From `signoff run signoff/readout.toml`, on the OTA's schematic with the extracted `capmat_res1`, `tgate`, `tgate_cm` and `capmat_cm` (these items are `ota_gain/schematic`, `ota_pm/schematic` and `settling/schematic`; the time constant is the bench's `tau_ns` in the same runs):
 
 | corner | gain (dB) | PM (deg) | settling error (%) | tau (ns) |
 |---|---|---|---|---|
-| tt | 73.57 | 89.10 | 0.0023 | 69.3 |
-| ss | 71.90 | 89.22 | 0.0271 | 89.7 |
-| ff | 74.80 | 88.76 | 0.0000 | 49.8 |
+| tt | 74.24 | 88.86 | 0.0005 | 59.9 |
+| ss | 72.62 | 88.98 | 0.0073 | 77.4 |
+| ff | 75.45 | 88.45 | 0 | 43.1 |
 
-From `signoff sim signoff/readout.toml ota_loop --corner C --schematic`:
+The same runs of `ota_loop` print:
 
 | corner | UGF (MHz) | input common mode (V) | tail (uA) | tail by the script (uA) | supply (uA) |
 |---|---|---|---|---|---|
-| tt | 7.06 | 0.2982 | 29.47 | 29.6 | 51.35 |
-| ss | 6.13 | 0.2985 | 29.43 | 29.6 | 50.94 |
-| ff | 8.77 | 0.2981 | 29.46 | 29.7 | 51.41 |
+| tt | 8.19 | 0.3022 | 34.38 | 34.6 | 56.26 |
+| ss | 7.14 | 0.3013 | 34.33 | 34.5 | 55.84 |
+| ff | 10.14 | 0.3043 | 34.36 | 34.6 | 56.31 |
 
-The input common mode is within 2 mV of VICM and the tail current within 0.8% of the script at each corner. The supply current excludes IBIAS.
+The input common mode is within 4.3 mV of VICM and the tail current within 0.7% of the script at each corner. The supply current excludes IBIAS.
 
 At tt, the three figures for the gain and the phase margin:
 
 | figure | script | `ota_loop` | `ota_ac` |
 |---|---|---|---|
-| gain with the CMFB load (dB) | 72.1 | 73.57 | |
-| gain without the CMFB load (dB) | 76.0 | | 79.05 |
-| unity-gain frequency (MHz) | 7.38 | 7.06 | 7.06 |
-| phase margin (deg) | 83.9 | 89.10 | 87.49 |
+| gain with the CMFB load (dB) | 72.8 | 74.24 | |
+| gain without the CMFB load (dB) | 76.4 | | 79.37 |
+| unity-gain frequency (MHz) | 8.60 | 8.19 | 8.19 |
+| phase margin (deg) | 82.8 | 88.86 | 86.98 |
 
-The `ota_ac` figures are from `signoff sim signoff/readout.toml ota_ac --corner tt --schematic`. The script reads the gain 1.5 to 3 dB low, mostly from the output resistance of the cascoded branches (4 to 5 dB from the CMFB load in both). Its phase margin is 4 to 5 degrees low, because it puts the full gate capacitance of each cascode on the fold and top nodes.
+The `ota_ac` figures are from `signoff sim signoff/readout.toml ota_ac --corner tt --schematic`. The script reads the gain 1.4 to 3 dB low, mostly from the output resistance of the cascoded branches, and the CMFB load takes 3.6 dB in the script and 5.1 dB between the benches. Its phase margin is 4 to 6 degrees low, because it puts the full gate capacitance of each cascode on the fold and top nodes. `tests/test_ota_benches.py` runs the three benches at tt and holds these agreements: the crossover of the two benches within 5%, their phase margins within 5 degrees, the CMFB load between 2 and 10 dB, the gains within 3 dB (4 dB without the load) of the script, the input common mode within 10 mV, the tail within 5% of the script, and the time constant within 25% of the script.
 
-`ota_settle` at tt, ss and ff with the schematic's capacitors (`signoff sim signoff/readout.toml ota_settle --corner C --schematic`) read 0.0003, 0.0076 and 0% with time constants of 59.0, 77.8 and 41.5 ns. The extracted capacitors and switches add their parasitics to the summing node and the outputs, and give the 69.3, 89.7 and 49.8 ns above.
+`ota_settle` with the schematics of the capacitors and switches as well (`signoff sim signoff/readout.toml ota_settle --corner C --schematic`) reads 0.0001, 0.0017 and 0% with time constants of 51.1, 67.2 and 36.1 ns at tt, ss and ff. The extracted capacitors and switches add their parasitics to the summing node and the outputs and give the figures above. The script's 48.8, 53.9 and 39.2 ns take the load at its nominal values and leave the switches out.
 
 ## Crossings
 
-`make crossings` runs both benches on the schematic at the six crossings of `signoff/crossings.toml`, in `build/crossings/`. Every figure meets its row:
+`make crossings` runs both benches at the six crossings of `signoff/crossings.toml`, on the schematics of the OTA, `capmat_res1` and the switches, one folder each under `build/crossings/`. Every figure meets its row:
 
 | crossing | process, VDD, temperature, R and C | gain (dB) | PM (deg) | settling error (%) | tau (ns) | input common mode (V) | tail (uA), script |
 |---|---|---|---|---|---|---|---|
-| ss_cold | ss, 1.71 V, -40 C, high | 74.79 | 88.88 | 0.0002 | 57.0 | 0.3020 | 28.71, 29.1 |
-| ff_hot | ff, 1.71 V, 85 C, low | 72.27 | 89.20 | 0.0004 | 59.5 | 0.2901 | 29.59, 29.7 |
-| ss_lowrc | ss, 1.71 V, 85 C, low | 73.15 | 89.20 | 0.0005 | 60.3 | 0.2983 | 29.43, 29.6 |
-| ff_highrc | ff, 1.89 V, -40 C, high | 73.73 | 88.77 | 0.0001 | 53.5 | 0.2987 | 29.46, 29.7 |
-| sf | sf, 1.8 V, 27 C, typical | 73.38 | 89.09 | 0.0002 | 58.9 | 0.2992 | 29.39, 29.6 |
-| fs | fs, 1.8 V, 27 C, typical | 74.00 | 89.11 | 0.0004 | 59.1 | 0.2969 | 29.54, 29.7 |
+| ss_cold | ss, 1.71 V, -40 C, high | 75.48 | 88.60 | 0.0003 | 49.3 | 0.3044 | 33.48, 34.0 |
+| ff_hot | ff, 1.71 V, 85 C, low | 72.82 | 88.96 | 0.0001 | 51.3 | 0.2949 | 34.51, 34.7 |
+| ss_lowrc | ss, 1.71 V, 85 C, low | 73.79 | 88.97 | 0.0001 | 52.1 | 0.3019 | 34.33, 34.5 |
+| ff_highrc | ff, 1.89 V, -40 C, high | 74.44 | 88.47 | 0 | 46.3 | 0.3043 | 34.36, 34.6 |
+| sf | sf, 1.8 V, 27 C, typical | 74.14 | 88.85 | 0 | 51.0 | 0.3043 | 34.28, 34.5 |
+| fs | fs, 1.8 V, 27 C, typical | 74.62 | 88.87 | 0 | 51.1 | 0.3011 | 34.46, 34.7 |
 
-At ff_hot the input common mode is 9.9 mV below VICM, within the 10 mV by 0.1 mV. The tail current is within 1.4% of the script at every crossing.
+The input common mode is within 5.1 mV of VICM (ff_hot, low) and the tail current within 1.6% of the script (ss_cold) at every crossing. The gain is least at ff_hot, as in the script.
 
 ## Limitations
 
-- The time constant at ss with the extracted capacitors and switches is 89.7 ns, over the 80 ns aim, although the error (0.027%) meets the 0.1% row by a factor of 3.7. The script's 62.6 ns leaves out the switches, the capacitors' parasitics and the cap corner. More current in the pair is the remedy, within the 7.5 uA left of the 60 uA budget.
+- The time constant at ss with the extracted capacitors and switches is 77.4 ns, 3% inside the 80 ns aim. An IBIAS 20% low would take it past. The script's 53.9 ns leaves out the switches, the capacitors' parasitics and the cap corner.
 - The CMFB starts from a control node that no DC path sets. In a transient from the operating point it took about 25 clock periods to bring the outputs to VCM, so the benches set the control node and the outputs with `.ic`.
 - The tail current in `ota_loop` is read from the schematic's device (`@m.xdut.xpmirror.xm2...[id]`). The extracted netlist renumbers devices, so the bench must read it another way once the layout exists.
+- The CMFB offset comes from the switches' charge and leakage, which move apart with temperature (cold corners high, ff_hot low). The 1.1 um NMOS leaves at most 5.1 mV over the corners and crossings, and a layout's parasitics will move it again.

@@ -1,11 +1,11 @@
 # Transmission gate and guard rings
 
-The resonators' mid-rail switches (input, DAC and OTA outputs near 0.9 V) are CMOS transmission gates, drawn by `tgate` in `mosaic/tgate.py` from the same MOS row as the pair and the mirror. The OTA's common-mode feedback switches its 35 fF capacitors with the small `tgate_cm`, whose channel charge is small beside them (`doc/ota.md`). Every MOS row can close its body taps into a guard ring, and `mosaic/guardring.py` draws a ring of either kind around any cell. The layout rule script `rules/rings.py` checks every dummy ring and guard ring in the built GDS, because R-C extraction and LVS cannot see one that is missing.
+The resonators' mid-rail switches (input, DAC and OTA outputs near 0.9 V) are CMOS transmission gates, drawn by `tgate` in `mosaic/tgate.py` from the same MOS row as the pair and the mirror. The OTA's common-mode feedback switches its 35 fF capacitors with the small `tgate_cm`, whose widths set the charge that it leaves on them (`doc/ota.md`). Every MOS row can close its body taps into a guard ring, and `mosaic/guardring.py` draws a ring of either kind around any cell. The layout rule script `rules/rings.py` checks every dummy ring and guard ring in the built GDS, because R-C extraction and LVS cannot see one that is missing.
 
 | cell | contents | size (um) | area (um2) | wiring (fF) |
 |---|---|---|---|---|
 | `tgate` | `nfet_01v8_lvt` 2 fingers of 4/0.15 in a p+ ring, `pfet_01v8_lvt` 4 fingers of 4/0.35 in an n+ ring | 5.18 by 17.27 | 89.4 | 20.0 |
-| `tgate_cm` | `nfet_01v8_lvt` 1 finger of 0.5/0.15 in a p+ ring, `pfet_01v8_lvt` 1 finger of 1/0.35 in an n+ ring | 3.29 by 10.77 | 35.4 | 8.3 |
+| `tgate_cm` | `nfet_01v8_lvt` 1 finger of 1.1/0.15 in a p+ ring, `pfet_01v8_lvt` 1 finger of 1/0.35 in an n+ ring | 3.29 by 11.37 | 37.4 | 8.6 |
 | `guardring` | n+ ring in its n-well inside a p+ ring, around a 10 by 10 um opening | 12.51 by 12.51 | 156.5 | 21.5 |
 
 Sizes are as printed by `design/primitives.py`, and areas and wiring are the `area_um2` and `wiring_fF` figures of `signoff run signoff/readout.toml`.
