@@ -6,9 +6,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-
-from mosaic.mos import connect, finger_order, pair_order, parted  # noqa: E402
+from mosaic.mos import connect, finger_order, pair_order, parted
 
 ROOT = Path(__file__).resolve().parent.parent
 INPUT = ROOT / "design" / "ota.toml"
