@@ -91,6 +91,14 @@ The same runs of `ota_loop` print:
 
 The input common mode is within 4.3 mV of VICM and the tail current within 0.7% of the script at each corner. The supply current excludes IBIAS.
 
+The script's figures beside the benches' at each corner (script / bench):
+
+| corner | gain (dB) | PM (deg) | UGF (MHz) | tau (ns) | tail (uA) | supply (uA) |
+|---|---|---|---|---|---|---|
+| tt | 72.8 / 74.24 | 82.8 / 88.86 | 8.60 / 8.19 | 48.8 / 59.9 | 34.6 / 34.38 | 57.5 / 56.26 |
+| ss | 73.4 / 72.62 | 82.8 / 88.98 | 7.79 / 7.14 | 53.9 / 77.4 | 34.5 / 34.33 | 57.5 / 55.84 |
+| ff | 73.9 / 75.45 | 82.2 / 88.45 | 10.73 / 10.14 | 39.2 / 43.1 | 34.6 / 34.36 | 57.5 / 56.31 |
+
 At tt, the three figures for the gain and the phase margin:
 
 | figure | script | `ota_loop` | `ota_ac` |
