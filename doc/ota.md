@@ -27,7 +27,7 @@ The OTA is a fully differential folded cascode with a PMOS input pair and a swit
 
 The cascode biases are low-voltage ones. Each is a long (L = 8 um), narrow diode whose gate voltage is the cascode's gate-source voltage plus the voltage wanted across the current source below it. The sizing script sizes the diodes for a fold node of 0.35 V and for 0.35 V across the PMOS sources at tt. The NMOS diode is held at the 0.42 um minimum width, so the fold node reaches 0.31 V.
 
-The CMFB switches are their own small transmission gate. The charge that they leave on the 35 fF capacitors moves the output common mode, and with it the input common mode, away from VCM. In probe runs of `ota_loop` at tt, the resonators' `tgate` (8/16 um) put it 22 mV low. A `tgate_cm` with an NMOS of 0.5 um put it 2 mV low at tt but 10.3 mV low at ff and 85 C with 1.71 V. With 1.5 um it read 9.1 mV high at ff. Runs of the NMOS at 0.75, 1.0 and 1.25 um over tt, ss, ff and the six crossings gave a largest offset of 8.3, 6.2 and 6.0 mV, the cold corners high and ff_hot low, and 1.1 um lies between the last two. The CMFB's switched capacitor loads each output like 1/(640 kHz x 35.4 fF) = 44 Mohm, which the gain figures below include.
+The CMFB switches are their own small transmission gate. The charge that they leave on the 35 fF capacitors moves the output common mode, and with it the input common mode, away from VCM. With the first sizing (15 uA a side), ngspice decks of the `ota_loop` circuit at tt read it 22 mV low with the resonators' `tgate` (8/16 um) and 2 mV low with a `tgate_cm` whose NMOS was 0.5 um, and `make crossings` then read it 10.3 mV low at ff and 85 C with 1.71 V. With 17.5 uA a side and an NMOS of 1.5 um, `signoff run` read it 9.1 mV high at ff. The sign-off's and the crossings' `ota_loop` decks, rerun with the NMOS at 0.75, 1.0 and 1.25 um over tt, ss, ff and the six crossings, gave a largest offset of 8.3, 6.2 and 6.0 mV, the cold corners high and ff_hot low, and 1.1 um lies between the last two. The CMFB's switched capacitor loads each output like 1/(640 kHz x 35.4 fF) = 44 Mohm, which the gain figures below include.
 
 ## Sizing
 
@@ -108,7 +108,7 @@ At tt, the three figures for the gain and the phase margin:
 | unity-gain frequency (MHz) | 8.60 | 8.19 | 8.19 |
 | phase margin (deg) | 82.8 | 88.86 | 86.98 |
 
-The `ota_ac` figures are from `signoff sim signoff/readout.toml ota_ac --corner tt --schematic`. The script reads the gain 1.4 to 3 dB low, mostly from the output resistance of the cascoded branches, and the CMFB load takes 3.6 dB in the script and 5.1 dB between the benches. Its phase margin is 4 to 6 degrees low, because it puts the full gate capacitance of each cascode on the fold and top nodes. `tests/test_ota_benches.py` runs the three benches at tt and holds these agreements: the crossover of the two benches within 5%, their phase margins within 5 degrees, the CMFB load between 2 and 10 dB, the gains within 3 dB (4 dB without the load) of the script, the input common mode within 10 mV, the tail within 5% of the script, and the time constant within 25% of the script.
+The `ota_ac` figures are from `signoff sim signoff/readout.toml ota_ac --corner tt --schematic`. The script's gain lies within 1.6 dB of `ota_loop` at the three corners (1.4 and 1.6 dB low at tt and ff, 0.8 dB high at ss) and 3.0 dB below `ota_ac` without the CMFB load. The CMFB load takes 3.6 dB in the script and 5.1 dB between the benches. The script's phase margin is 4.2 to 6.3 degrees low, because it puts the full gate capacitance of each cascode on the fold and top nodes. `tests/test_ota_benches.py` runs the three benches at tt and holds these agreements: the crossover of the two benches within 5%, their phase margins within 5 degrees, the CMFB load between 2 and 10 dB, the gains within 3 dB (4 dB without the load) of the script, the input common mode within 10 mV, the tail within 5% of the script, and the time constant within 25% of the script.
 
 `ota_settle` with the schematics of the capacitors and switches as well (`signoff sim signoff/readout.toml ota_settle --corner C --schematic`) reads 0.0001, 0.0017 and 0% with time constants of 51.1, 67.2 and 36.1 ns at tt, ss and ff. The extracted capacitors and switches add their parasitics to the summing node and the outputs and give the figures above. The script's 48.8, 53.9 and 39.2 ns take the load at its nominal values and leave the switches out.
 
@@ -129,7 +129,7 @@ The input common mode is within 5.1 mV of VICM (ff_hot, low) and the tail curren
 
 ## Limitations
 
-- The time constant at ss with the extracted capacitors and switches is 77.4 ns, 3% inside the 80 ns aim. An IBIAS 20% low would take it past. The script's 53.9 ns leaves out the switches, the capacitors' parasitics and the cap corner.
+- The time constant at ss with the extracted capacitors and switches is 77.4 ns, 3% inside the 80 ns aim, so a low IBIAS can take it past the aim. No run with IBIAS moved was made. The script's 53.9 ns leaves out the switches, the capacitors' parasitics and the cap corner.
 - The CMFB starts from a control node that no DC path sets. In a transient from the operating point it took about 25 clock periods to bring the outputs to VCM, so the benches set the control node and the outputs with `.ic`.
 - The tail current in `ota_loop` is read from the schematic's device (`@m.xdut.xpmirror.xm2...[id]`). The extracted netlist renumbers devices, so the bench must read it another way once the layout exists.
 - The CMFB offset comes from the switches' charge and leakage, which move apart with temperature (cold corners high, ff_hot low). The 1.1 um NMOS leaves at most 5.1 mV over the corners and crossings, and a layout's parasitics will move it again.
