@@ -83,22 +83,16 @@ def main():
             ch1 = capacitance(values, f"res{number}_ch1{half}_f", log)
             errors.append(ratio_error_pct(crf, ch1, cs2, ch2))
         figures[f"ratio{number}_err_pct"] = max(errors, key=abs)
-    cr2_units = drawn_units(plan, SUMMER, "cr2", args.plan)
-    cff_units = drawn_units(plan, SUMMER, "cff", args.plan)
-    errors = []
-    for half in HALVES:
-        cr2 = capacitance(values, f"ff_cr2{half}_f", log)
-        cff = capacitance(values, f"ff_cff{half}_f", log)
-        errors.append(count_error_pct(cr2, cff, cr2_units, cff_units))
-    figures["ratio_ff_err_pct"] = max(errors, key=abs)
-    cc_units = drawn_units(plan, COMMON_MODE, "cc", args.plan)
-    cs_units = drawn_units(plan, COMMON_MODE, "cs", args.plan)
-    errors = []
-    for half in HALVES:
-        cc = capacitance(values, f"cm_cc{half}_f", log)
-        cs = capacitance(values, f"cm_cs{half}_f", log)
-        errors.append(count_error_pct(cc, cs, cc_units, cs_units))
-    figures["ratio_cm_err_pct"] = max(errors, key=abs)
+    for figure, cell, prefix, upper, lower in (("ratio_ff_err_pct", SUMMER, "ff", "cr2", "cff"),
+                                               ("ratio_cm_err_pct", COMMON_MODE, "cm", "cc", "cs")):
+        upper_units = drawn_units(plan, cell, upper, args.plan)
+        lower_units = drawn_units(plan, cell, lower, args.plan)
+        errors = []
+        for half in HALVES:
+            measured_upper = capacitance(values, f"{prefix}_{upper}{half}_f", log)
+            measured_lower = capacitance(values, f"{prefix}_{lower}{half}_f", log)
+            errors.append(count_error_pct(measured_upper, measured_lower, upper_units, lower_units))
+        figures[figure] = max(errors, key=abs)
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
 

@@ -195,31 +195,27 @@ class Table:
                 return math.exp(math.log(i0) + t * (math.log(i1) - math.log(i0)))
         raise SizingError(f"{device} L = {l} um cannot reach gm/Id = {target} (its peak is {ratios[peak][1]:.1f})")
 
-    def current(self, device, l, width, vgs, vds):
-        """Drain current of a device of total width at vgs and vds (vsb = 0), interpolated in log(id) and vds."""
-        vds_grid, vsb_grid, grid = self._grid(device, l)
-        d0, d1, td = self._bracket(vds_grid, vds)
-        values = []
-        for key in (d0, d1):
-            curve = sorted(grid[(key, vsb_grid[0])])
-            for (v0, a), (v1, b) in zip(curve, curve[1:]):
-                if v0 <= vgs <= v1:
-                    t = (vgs - v0) / (v1 - v0)
-                    values.append(math.exp(math.log(a[0]) + t * (math.log(b[0]) - math.log(a[0]))))
-                    break
-            else:
-                raise SizingError(f"{device} L = {l} um: vgs = {vgs:.3f} V is outside the table")
-        return (values[0] + td * (values[1] - values[0])) * width / TABLE_WIDTH
-
-    def density_at_vgs(self, device, l, vgs, vds, vsb=0.0):
-        vds_grid, vsb_grid, grid = self._grid(device, l)
-        d0, _, _ = self._bracket(vds_grid, vds)
-        curve = sorted(grid[(d0, vsb_grid[0])])
+    @staticmethod
+    def _id_at_vgs(curve, device, l, vgs):
+        """Drain current of one curve at vgs, by log interpolation."""
         for (v0, a), (v1, b) in zip(curve, curve[1:]):
             if v0 <= vgs <= v1:
                 t = (vgs - v0) / (v1 - v0)
                 return math.exp(math.log(a[0]) + t * (math.log(b[0]) - math.log(a[0])))
         raise SizingError(f"{device} L = {l} um: vgs = {vgs:.3f} V is outside the table")
+
+    def current(self, device, l, width, vgs, vds):
+        """Drain current of a device of total width at vgs and vds (vsb = 0), interpolated in log(id) and vds."""
+        vds_grid, vsb_grid, grid = self._grid(device, l)
+        d0, d1, td = self._bracket(vds_grid, vds)
+        low, high = (self._id_at_vgs(sorted(grid[(key, vsb_grid[0])]), device, l, vgs) for key in (d0, d1))
+        return (low + td * (high - low)) * width / TABLE_WIDTH
+
+    def density_at_vgs(self, device, l, vgs, vds):
+        """Drain current of the swept width at vgs, on the vds row at or below vds (vsb = 0)."""
+        vds_grid, vsb_grid, grid = self._grid(device, l)
+        d0, _, _ = self._bracket(vds_grid, vds)
+        return self._id_at_vgs(sorted(grid[(d0, vsb_grid[0])]), device, l, vgs)
 
 
 @dataclass

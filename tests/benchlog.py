@@ -19,12 +19,27 @@ def figures(text, names):
     return found
 
 
+def run_bench(bench, corner, logs, schematic=False, out=None):
+    """Figures of one signoff sim run of a bench, from the named logs of its run folder.
+
+    logs pairs each log's name with the figures that it must hold. The run is on the extracted
+    netlists, or on the schematics with schematic, in out or in signoff's own folder.
+    """
+    command = ["signoff", "sim", "signoff/readout.toml", bench, "--corner", corner]
+    command += ["--schematic"] if schematic else []
+    command += ["--out", str(out)] if out else []
+    folder = (Path(out) if out else ROOT / "build" / "signoff" / f"readout.sim.{bench}") / "spec" / bench / corner
+    for name, _ in logs:
+        (folder / name).unlink(missing_ok=True)
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=600)
+    if result.returncode != 0 or not all((folder / name).is_file() for name, _ in logs):
+        raise RuntimeError(result.stdout + result.stderr)
+    found = {}
+    for name, names in logs:
+        found.update(figures((folder / name).read_text(), names))
+    return found
+
+
 def simulate(bench, corner, names):
     """Figures of one signoff sim run of a bench on the extracted netlists."""
-    log = ROOT / "build" / "signoff" / f"readout.sim.{bench}" / "spec" / bench / corner / "run.log"
-    log.unlink(missing_ok=True)
-    result = subprocess.run(["signoff", "sim", "signoff/readout.toml", bench, "--corner", corner],
-                            cwd=ROOT, capture_output=True, text=True, timeout=600)
-    if result.returncode != 0 or not log.is_file():
-        raise RuntimeError(result.stdout + result.stderr)
-    return figures(log.read_text(), names)
+    return run_bench(bench, corner, [("run.log", names)])

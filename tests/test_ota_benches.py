@@ -1,25 +1,11 @@
-import subprocess
-
 import pytest
 
 from design.ota_sizing import run
-from tests.benchlog import ROOT, figures
+from tests.benchlog import ROOT, run_bench
 
 
 def schematic_run(bench, corner, logs):
-    """Figures of one signoff sim run of a bench on the OTA's schematic, from the named logs of its run folder."""
-    out = ROOT / "build" / "test_ota" / bench
-    folder = out / "spec" / bench / corner
-    for name, _ in logs:
-        (folder / name).unlink(missing_ok=True)
-    result = subprocess.run(["signoff", "sim", "signoff/readout.toml", bench, "--corner", corner, "--schematic",
-                             "--out", str(out)], cwd=ROOT, capture_output=True, text=True, timeout=600)
-    if result.returncode != 0:
-        raise RuntimeError(result.stdout + result.stderr)
-    found = {}
-    for name, names in logs:
-        found.update(figures((folder / name).read_text(), names))
-    return found
+    return run_bench(bench, corner, logs, schematic=True, out=ROOT / "build" / "test_ota" / bench)
 
 
 @pytest.fixture(scope="module")

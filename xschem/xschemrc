@@ -4,10 +4,8 @@ append XSCHEM_LIBRARY_PATH :$project_dir/xschem
 set top_is_subckt 1
 set lvs_netlist 1
 
-# Unit counts and unit sides come from the capacitor plan that the layout generators also read.
-proc capplan_rows {} {
-  global project_dir
-  set path $project_dir/loop/capplan.txt
+# Rows of three words, with # comments, from a file that the layout generators also read
+proc triples {path form} {
   set fh [open $path]
   set lines [split [read $fh] \n]
   close $fh
@@ -15,10 +13,16 @@ proc capplan_rows {} {
   foreach line $lines {
     set text [string trim [lindex [split $line #] 0]]
     if {$text eq {}} continue
-    if {[llength $text] != 3} {error "$path: expected 'cell capacitor units' or 'cell unit SIDE', got '$line'"}
+    if {[llength $text] != 3} {error "$path: expected $form, got '$line'"}
     lappend rows $text
   }
   return $rows
+}
+
+# Unit counts and unit sides come from the capacitor plan.
+proc capplan_rows {} {
+  global project_dir
+  return [triples $project_dir/loop/capplan.txt {'cell capacitor units' or 'cell unit SIDE'}]
 }
 
 proc capplan {cell capacitor} {
@@ -52,15 +56,9 @@ proc capunit {cell} {
 proc otasize {cell key} {
   global project_dir
   set path $project_dir/design/ota_sizes.txt
-  set fh [open $path]
-  set lines [split [read $fh] \n]
-  close $fh
   set found {}
-  foreach line $lines {
-    set text [string trim [lindex [split $line #] 0]]
-    if {$text eq {}} continue
-    if {[llength $text] != 3} {error "$path: expected 'cell key value', got '$line'"}
-    lassign $text c k value
+  foreach row [triples $path {'cell key value'}] {
+    lassign $row c k value
     if {$c eq $cell && $k eq $key} {lappend found $value}
   }
   if {[llength $found] != 1} {error "$path: $cell $key listed [llength $found] times"}
