@@ -14,6 +14,8 @@ MCON_PITCH = rules.CT_1 + rules.CT_2
 MAX_SIDE = 2000.0
 # The implants reach past both edges of the tap, so the opening must hold two enclosures and one spacing.
 MIN_OPENING = 2 * max(rules.PSD_5A, rules.NSD_5A) + max(rules.PSD_2, rules.NSD_2)
+# An annular n-well must be as wide as nwell.1 asks, so it reaches this far past both edges of the tap.
+ANNULAR_ENCLOSURE = max(rules.DIFFTAP_10, math.ceil((rules.NWELL_1 - WIDTH) / 2 / rules.GRID - 1e-9) * rules.GRID)
 
 
 class RingError(ValueError):
@@ -41,14 +43,17 @@ def check_opening(x0, y0, x1, y1):
             raise RingError(f"opening {label} {size:.3f} um is above {MAX_SIDE} um")
 
 
-def guard_ring(cell, kind, x0, y0, x1, y1, net):
+def guard_ring(cell, kind, x0, y0, x1, y1, net, annular=False):
     """A closed tap ring whose inner edge is the box from (x0, y0) to (x1, y1).
 
     An n ring gets an n-well that covers the ring and fills its opening, so a PMOS inside shares it.
+    With annular the well only follows the ring, so NMOS may stand inside it.
     The pin is the met1 of the bottom side. Returns the outer edge of the tap.
     """
     check_kind(kind)
     check_opening(x0, y0, x1, y1)
+    if not isinstance(annular, bool):
+        raise RingError(f"annular must be True or False, got {annular!r}")
     w = WIDTH
     sides = [(x0 - w, y0 - w, x1 + w, y0), (x0 - w, y1, x1 + w, y1 + w),
              (x0 - w, y0, x0, y1), (x1, y0, x1 + w, y1)]
@@ -72,7 +77,11 @@ def guard_ring(cell, kind, x0, y0, x1, y1, net):
         for x in (left, right):
             cuts(cell, layer, y0, y1, x, size, pitch, rules.LICON_7, vertical=True)
 
-    if kind == "n":
+    if kind == "n" and annular:
+        e = ANNULAR_ENCLOSURE
+        for a, b, c, d in sides:
+            box(cell, layers.NWELL, a - e, b - e, c + e, d + e)
+    elif kind == "n":
         e = rules.DIFFTAP_10
         box(cell, layers.NWELL, x0 - w - e, y0 - w - e, x1 + w + e, y1 + w + e)
     pin(cell, layers.MET1, net, x0 - w, y0 - w, x1 + w, y0)
@@ -144,14 +153,17 @@ def enclose(layout, name, content, kind, net):
     return cell
 
 
-def double_ring(layout, name, width, height):
-    """An n+ ring in its n-well (VDD) with a p+ ring (VSS) around it, leaving an opening of width by height."""
+def double_ring(layout, name, width, height, annular=False):
+    """An n+ ring in its n-well (VDD) with a p+ ring (VSS) around it, leaving an opening of width by height.
+
+    With annular the n-well follows the inner ring only and leaves the opening to the substrate.
+    """
     for candidate in (name, f"{name}_inner"):
         problem = cell_name_problem(layout, candidate)
         if problem:
             raise RingError(problem)
     inner = layout.create_cell(f"{name}_inner")
-    guard_ring(inner, "n", 0, 0, width, height, "VDD")
+    guard_ring(inner, "n", 0, 0, width, height, "VDD", annular)
     cell = enclose(layout, name, inner, "p", "VSS")
     layout.delete_cell(inner.cell_index())
     return cell

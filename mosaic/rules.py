@@ -76,6 +76,9 @@ NSD_2 = 0.38          # nsdm spacing
 PSD_2 = 0.38          # psdm spacing
 NSD_5A = 0.125        # nsdm enclosure of diff and tap
 
+NWELL_1 = 0.84         # nwell width
+NWELL_2A = 1.27        # nwell spacing
+
 # LOW THRESHOLD IMPLANT
 LVTN_1A = 0.38        # width
 LVTN_2 = 0.38         # spacing

@@ -227,6 +227,7 @@ def check_rings(cell, need_ring):
     wiring = {"licon": cell.region(LICON), "li": cell.region(LI), "mcon": cell.region(MCON),
               "met1": cell.region(MET1)}
     holes = {"p": [], "n": []}
+    closed = []
     for joined in tap.each():
         # Merging joins shapes that touch only at a corner point, so each merged tap is split again
         # with such points kept apart.
@@ -252,7 +253,15 @@ def check_rings(cell, need_ring):
                 continue
             for problem in contact_problems(polygon, wiring):
                 findings.append(f"uncontacted guard ring at {where}, {problem}")
-            holes[kind].append(kdb.Region(kdb.Polygon(list(polygon.each_point_hull()))) - ring)
+            hull = kdb.Region(kdb.Polygon(list(polygon.each_point_hull())))
+            closed.append((kind, hull, hull - ring))
+
+    # A ring around other rings (a block's outer rings) guards no diffusion of its own, so every
+    # diffusion must lie in one of the innermost rings.
+    outer = {"p": [], "n": []}
+    for k, (kind, hull, hole) in enumerate(closed):
+        around = any((other - hole).is_empty() for j, (_, other, _) in enumerate(closed) if j != k)
+        (outer if around else holes)[kind].append(hole)
 
     # DIFFUSIONS
     # The implant gives a diffusion its type. n diffusion belongs outside the n-well in a p ring,
@@ -282,13 +291,18 @@ def check_rings(cell, need_ring):
             article = "an" if kind == "n" else "a"
             findings.append(f"{label} at {where} lies in {article} {kind} ring only and is outside every "
                             f"guard ring of kind {wanted}")
+        elif any((diffusion - hole).is_empty() for hole in outer["p"] + outer["n"]):
+            findings.append(f"{label} at {where} lies only in a ring around other rings and is outside every "
+                            f"guard ring of its own")
         else:
             findings.append(f"{label} at {where} is outside every guard ring")
 
-    closed = len(holes["p"]) + len(holes["n"])
-    if need_ring and closed == 0:
+    if need_ring and not closed:
         findings.append("holds no closed guard ring")
-    rings = f"{plural(len(holes['p']), 'p ring')} and {plural(len(holes['n']), 'n ring')}"
+    rings = (f"{plural(len(holes['p']) + len(outer['p']), 'p ring')} and "
+             f"{plural(len(holes['n']) + len(outer['n']), 'n ring')}")
+    if outer["p"] or outer["n"]:
+        rings += f" ({len(outer['p']) + len(outer['n'])} around other rings)"
     if diffusions:
         summary = f"{plural(len(diffusions), 'diffusion')} checked in {rings}"
     else:

@@ -7,7 +7,8 @@ import pytest
 
 from mosaic import layers, rules
 from mosaic.geometry import box, new_layout
-from mosaic.guardring import MIN_OPENING, WIDTH, RingError, double_ring, enclose, guard_ring, opening
+from mosaic.guardring import (ANNULAR_ENCLOSURE, MIN_OPENING, WIDTH, RingError, double_ring, enclose, guard_ring,
+                              opening)
 from mosaic.mos import inpair
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -54,6 +55,41 @@ def test_only_an_n_ring_has_a_well_and_it_covers_the_opening_with_the_kit_enclos
     assert shapes(p_cell, layers.NWELL).is_empty()
     e = um(n_cell, WIDTH + rules.DIFFTAP_10)
     assert shapes(n_cell, layers.NWELL).bbox() == kdb.Box(-e, -e, um(n_cell, 3.0) + e, um(n_cell, 2.0) + e)
+
+
+def test_annular_n_ring_leaves_its_opening_to_the_substrate_at_the_well_width():
+    layout = new_layout()
+    cell = layout.create_cell("n")
+    guard_ring(cell, "n", 0, 0, 3.0, 2.0, "B", annular=True)
+    well = shapes(cell, layers.NWELL)
+    assert [polygon.holes() for polygon in well.each()] == [1]
+    e = um(cell, ANNULAR_ENCLOSURE)
+    assert well.bbox() == kdb.Box(-um(cell, WIDTH) - e, -um(cell, WIDTH) - e, um(cell, 3.0 + WIDTH) + e,
+                                  um(cell, 2.0 + WIDTH) + e)
+    hole = kdb.Region(well.bbox()) - well
+    assert hole.bbox() == kdb.Box(e, e, um(cell, 3.0) - e, um(cell, 2.0) - e)
+    assert WIDTH + 2 * ANNULAR_ENCLOSURE >= rules.NWELL_1 - 1e-9
+    assert ANNULAR_ENCLOSURE >= rules.DIFFTAP_10
+    assert well.width_check(um(cell, rules.NWELL_1)).is_empty()
+
+
+def test_annular_must_be_true_or_false():
+    layout = new_layout()
+    with pytest.raises(RingError, match="annular must be True or False"):
+        guard_ring(layout.create_cell("n"), "n", 0, 0, 3.0, 2.0, "B", annular=1)
+
+
+def test_annular_double_ring_keeps_the_p_ring_clear_of_the_well():
+    layout = new_layout()
+    cell = double_ring(layout, "gr", 10.0, 10.0, annular=True)
+    n_ring, p_ring = sorted(shapes(cell, layers.TAP).each(), key=lambda polygon: polygon.bbox().width())
+    well = shapes(cell, layers.NWELL)
+    assert (kdb.Region(n_ring) - well).is_empty()
+    assert (kdb.Region(p_ring) & well).is_empty()
+    gap = n_ring.bbox().left - p_ring.bbox().left - um(cell, WIDTH)
+    assert gap >= um(cell, ANNULAR_ENCLOSURE + rules.DIFFTAP_11)
+    centre = kdb.Region(kdb.Box(um(cell, 1.0), um(cell, 1.0), um(cell, 9.0), um(cell, 9.0)))
+    assert (centre & well).is_empty()
 
 
 def test_every_side_holds_contacts():

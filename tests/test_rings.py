@@ -144,7 +144,7 @@ def test_double_ring_passes(tmp_path, layout):
     cell = double_ring(layout, "gr", 10.0, 10.0)
     code, output = run(write(cell, tmp_path / "gr.gds"))
     assert code == 0, output
-    assert "PASS gr: 1 p ring and 1 n ring with no diffusion" in output
+    assert "PASS gr: 1 p ring and 1 n ring (1 around other rings) with no diffusion" in output
 
 
 @pytest.mark.parametrize("device, make", [("pfet_01v8", "inpair"), ("nfet_01v8", "mirror"), ("nfet_01v8", "cgpair"),
@@ -204,6 +204,42 @@ def test_row_without_ring_beside_row_with_ring_fails(tmp_path, layout):
     output = assert_fail(write(cell, tmp_path / "both.gds"), "outside every guard ring")
     outside = [line for line in failures(output) if "outside every guard ring" in line]
     assert len(outside) == 1 and "n diffusion" in outside[0], output
+
+
+# NESTED RINGS
+# A block's outer rings enclose its rows' own rings, and guard no diffusion in their place.
+
+def two_rows_in_outer_rings(layout, ringed, kinds):
+    """An NMOS row and a PMOS row side by side, each ringed as asked, inside outer rings of the given kinds."""
+    nmos, _ = mirror(layout, "n_row", "nfet_01v8", 4.0, 2.0, (1, 4, 4), ring=ringed[0])
+    pmos, _ = inpair(layout, "p_row", "pfet_01v8", 5.0, 0.5, 4, ring=ringed[1])
+    content = layout.create_cell("content")
+    content.insert(kdb.CellInstArray(nmos.cell_index(), kdb.Trans()))
+    content.insert(kdb.CellInstArray(pmos.cell_index(), kdb.Trans(nmos.bbox().right - pmos.bbox().left + 3000, 0)))
+    cell = content
+    for k, kind in enumerate(kinds):
+        cell = enclose(layout, f"outer{k}", cell, kind, "VDD" if kind == "n" else "VSS")
+    return cell
+
+
+def test_rows_with_their_own_rings_inside_an_outer_ring_pass(tmp_path, layout):
+    path = write(two_rows_in_outer_rings(layout, (True, True), ("p",)), tmp_path / "nested.gds")
+    assert_pass(path)
+    assert "(1 around other rings)" in run(path)[1]
+
+
+@pytest.mark.parametrize("ringed, kind", [((False, True), "n"), ((True, False), "p")])
+def test_row_without_its_own_ring_inside_an_outer_ring_fails(tmp_path, layout, ringed, kind):
+    # The outer p ring would count as the NMOS row's guard ring were it not around the PMOS row's ring.
+    cell = two_rows_in_outer_rings(layout, ringed, ("p",))
+    output = assert_fail(write(cell, tmp_path / "nested.gds"), "lies only in a ring around other rings")
+    found = [line for line in failures(output) if "around other rings and is outside" in line]
+    assert len(found) == 1 and f"{kind} diffusion at" in found[0], output
+
+
+def test_row_without_its_own_ring_inside_two_outer_rings_fails(tmp_path, layout):
+    cell = two_rows_in_outer_rings(layout, (False, True), ("p", "p"))
+    assert_fail(write(cell, tmp_path / "nested.gds"), "n diffusion at", "lies only in a ring around other rings")
 
 
 def test_p_diffusion_in_p_ring_fails(tmp_path, layout):
@@ -306,7 +342,7 @@ def test_double_ring_corner(tmp_path, layout, kind, variant):
     if variant == "joined":
         code, output = run(path)
         assert code == 0, output
-        assert "PASS gr: 1 p ring and 1 n ring with no diffusion" in output
+        assert "PASS gr: 1 p ring and 1 n ring (1 around other rings) with no diffusion" in output
         return
     output = assert_fail(path, f"open guard ring at {where(ring.bbox())}")
     opened = [line for line in failures(output) if "open guard ring" in line]

@@ -59,7 +59,7 @@ Two checks of the method are in `tests/test_switches_bench.py`, on the tt run:
 | implant of the ring's type | 0.505 | the ring's 0.125 enclosure plus the 0.38 implant spacing |
 | implant of the other type | 0.125 | the ring's enclosure, so the two never overlap |
 
-The ring is rounded outwards to the 5 nm grid. An n ring refuses content with n+ diffusion. The `guardring` cell is `double_ring`, an n ring with its well, enclosed by `enclose` in a p ring, so the p ring sits exactly the tap to n-well spacing from the well.
+The ring is rounded outwards to the 5 nm grid. An n ring refuses content with n+ diffusion. The `guardring` cell is `double_ring`, an n ring with its well, enclosed by `enclose` in a p ring, so the p ring sits exactly the tap to n-well spacing from the well. With `annular=True`, `guard_ring` and `double_ring` give an n ring whose well follows the ring only, 0.215 um past each edge of the tap so that it is 0.84 um wide (nwell.1), and leave the opening on the substrate. The OTA's outer rings are drawn so (`doc/ota.md`).
 
 The MOS rows take `ring=True`, which closes the top and bottom body taps and the straps at the ends into one ring at the same places. `inpair` (n+ ring in its n-well), `mirror` (p+ ring) and both rows of `tgate` are built with it.
 
@@ -70,23 +70,27 @@ The MOS rows take `ring=True`, which closes the top and bottom body taps and the
 - A capacitor matrix (a cell with capm). Each capm polygon is one unit. The units' distinct left edges give the columns and their bottom edges the rows. A unit is a dummy when a KLayout netlist extraction (met1 to met4, via3 over capm joining capm to met4, and capm never to met3) puts its two plates on one net. Every position in the outer two rows and columns must hold a dummy, and every active unit must be inside.
 - A cell with diffusion. The tap is merged with shapes that touch only at a corner point kept apart (KLayout's `min_coherence`), so two sides that meet at one point do not close a ring. A ring is a tap polygon with one hole, of kind p (under psdm alone, outside every n-well) or n (under nsdm alone, inside one). A tap polygon that is neither a plain rectangle nor a closed ring is an open ring.
 - Every ring must be contacted. Each of its four sides, taken beside the opening and without the corners, must hold a licon in the tap under li, and that li must hold an mcon under met1. The met1 over the four sides must be one piece.
-- A diffusion takes its type from its implant, n under nsdm and p under psdm. A diffusion with no implant, with both, or only partly under its own is a finding, and so is n diffusion in an n-well, p diffusion outside one, or diffusion across a well edge. Every n diffusion must lie in the opening of a p ring and every p diffusion in that of an n ring.
+- A diffusion takes its type from its implant, n under nsdm and p under psdm. A diffusion with no implant, with both, or only partly under its own is a finding, and so is n diffusion in an n-well, p diffusion outside one, or diffusion across a well edge. Every n diffusion must lie in the opening of a p ring and every p diffusion in that of an n ring. A ring whose opening holds another ring, such as the OTA's outer rings, is not counted as a diffusion's guard ring, so a row inside a block must keep its own. Without that, the OTA's outer n ring would stand in for a PMOS row whose ring was deleted.
 - A cell with neither must hold a closed ring, and a cell with nothing to check fails.
 
-It prints one line for each finding and one summary line for each cell, and it exits non-zero on any finding, a missing or unreadable file, or a file with other than one top cell. Findings use the phrases `dummy ring broken`, `outside every guard ring`, `open guard ring` and `uncontacted guard ring`. `make check-rings` on the cells built from this tree prints:
+It prints one line for each finding and one summary line for each cell, and it exits non-zero on any finding, a missing or unreadable file, or a file with other than one top cell. Findings use the phrases `dummy ring broken`, `outside every guard ring`, `open guard ring` and `uncontacted guard ring`, and a diffusion inside outer rings only also reads `lies only in a ring around other rings`. `make check-rings` on the cells built from this tree prints:
 
+    PASS capmat_cm: capacitor matrix of 24 units on a 4 by 6 grid (18 dummies, 6 active) in build/gds/capmat_cm.gds
+    PASS capmat_ff: capacitor matrix of 48 units on a 6 by 8 grid (24 dummies, 24 active) in build/gds/capmat_ff.gds
     PASS capmat_res1: capacitor matrix of 352 units on a 16 by 22 grid (86 dummies, 266 active) in build/gds/capmat_res1.gds
     PASS capmat_res2: capacitor matrix of 308 units on a 14 by 22 grid (90 dummies, 218 active) in build/gds/capmat_res2.gds
-    PASS capmat_ff: capacitor matrix of 48 units on a 6 by 8 grid (24 dummies, 24 active) in build/gds/capmat_ff.gds
+    PASS cgpair: 1 diffusion checked in 1 p ring and 0 n rings in build/gds/cgpair.gds
+    PASS guardring: 1 p ring and 1 n ring (1 around other rings) with no diffusion in build/gds/guardring.gds
     PASS inpair: 1 diffusion checked in 0 p rings and 1 n ring in build/gds/inpair.gds
     PASS mirror: 1 diffusion checked in 1 p ring and 0 n rings in build/gds/mirror.gds
+    PASS ota: capacitor matrix of 24 units on a 4 by 6 grid (18 dummies, 6 active) and 24 diffusions checked in 13 p rings and 13 n rings (2 around other rings) in build/gds/ota.gds
     PASS tgate: 2 diffusions checked in 1 p ring and 1 n ring in build/gds/tgate.gds
-    PASS guardring: 1 p ring and 1 n ring with no diffusion in build/gds/guardring.gds
-    rings: 7 of 7 cells pass
+    PASS tgate_cm: 2 diffusions checked in 1 p ring and 1 n ring in build/gds/tgate_cm.gds
+    rings: 11 of 11 cells pass
 
-Two planted faults prove that it fails when a ring goes. `ring_deleted` (`tests/faults/ring_deleted.patch`) stops the capacitor-matrix generator from drawing the units of the outer ring, and `tgate_ring_deleted` (`tests/faults/tgate_ring_deleted.patch`) draws the transmission gate's PMOS with open body taps. With either patch the layouts still pass drc, lvs and pex, and `make check-rings` fails with `dummy ring broken` or `outside every guard ring`. Both are `[[fault]]` entries of `signoff/readout.toml`, run by the faults check.
+Two planted faults prove that it fails when a ring goes. `ring_deleted` (`tests/faults/ring_deleted.patch`) stops the capacitor-matrix generator from drawing the units of the outer ring, and `tgate_ring_deleted` (`tests/faults/tgate_ring_deleted.patch`) draws the transmission gate's PMOS with open body taps. With either patch the layouts still pass drc, lvs and pex, and `make check-rings` fails with `dummy ring broken` or `outside every guard ring`. Both are `[[fault]]` entries of `signoff/readout.toml`, run by the faults check. A third, `ota_ring_deleted` (`tests/faults/ota_ring_deleted.patch`), draws the OTA's input pair with open body taps, and `make check-rings` fails on the pair's diffusion with `lies only in a ring around other rings`, because the OTA's outer rings still surround it.
 
-`tests/test_rings.py` runs the script on layouts drawn by the generators and edited in the test: a matrix with one dummy removed from each side and from a corner, a matrix without its ring, p and n rings with a one-grid (5 nm) gap, a mirror with one more device outside its ring, a p diffusion in a p ring only, good and bad files in both orders, and a missing, empty, random, truncated or two-top-cell file. Further cases cover the ring shapes (a corner square removed at each corner and a corner gap of one grid step, which fail, and a corner joined by one grid square or a side notched down to one grid step of tap, which pass), the diffusion types (an NMOS row in an n+ ring under an n-well, a PMOS row in a p+ ring without one, and a diffusion with no implant, with both, or one grid step outside its implant or across a well edge), and the contacts (licon, li, mcon or met1 removed from each side in turn or from a whole ring, a side left with one licon and one mcon, which passes, and that last cut uncovered by one grid step). Every ringed row, switch and enclosed cell of `tests/test_mos_variants.py` passes, and so does a ring of each kind at the smallest opening.
+`tests/test_rings.py` runs the script on layouts drawn by the generators and edited in the test: a matrix with one dummy removed from each side and from a corner, a matrix without its ring, p and n rings with a one-grid (5 nm) gap, a mirror with one more device outside its ring, a p diffusion in a p ring only, an NMOS row and a PMOS row in an outer p ring (both ringed, which passes, and either one without its ring, or the NMOS row without its ring inside two outer rings, which fail), good and bad files in both orders, and a missing, empty, random, truncated or two-top-cell file. Further cases cover the ring shapes (a corner square removed at each corner and a corner gap of one grid step, which fail, and a corner joined by one grid square or a side notched down to one grid step of tap, which pass), the diffusion types (an NMOS row in an n+ ring under an n-well, a PMOS row in a p+ ring without one, and a diffusion with no implant, with both, or one grid step outside its implant or across a well edge), and the contacts (licon, li, mcon or met1 removed from each side in turn or from a whole ring, a side left with one licon and one mcon, which passes, and that last cut uncovered by one grid step). Every ringed row, switch and enclosed cell of `tests/test_mos_variants.py` passes, and so does a ring of each kind at the smallest opening.
 
 ## Verification
 
