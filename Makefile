@@ -6,16 +6,16 @@ export PYTHONPATH := $(CURDIR)
 CONFIG := signoff/readout.toml
 CAPMATS := capmat_res1 capmat_res2 capmat_ff capmat_cm
 PRIMITIVES := inpair mirror cgpair tgate tgate_cm guardring
-CELLS := $(CAPMATS) $(PRIMITIVES)
-# Cells held on their schematics until their layouts exist
-SCHEMATIC_ONLY := ota
+BLOCKS := ota
+CELLS := $(CAPMATS) $(PRIMITIVES) $(BLOCKS)
 BENCHES := ota_loop ota_settle
 GDS := $(CELLS:%=build/gds/%.gds)
-NETLISTS := $(CELLS:%=build/netlist/%.spice) $(SCHEMATIC_ONLY:%=build/netlist/%.spice)
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
 DECKS := $(BENCHES:%=build/bench/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
+JOBS ?= 3
 
-.PHONY: all venv views gds netlist decks crossings signoff parasitics check-rings study test pytest pending clean
+.PHONY: all venv views gds netlist decks crossings signoff parasitics check-rings picture study test pytest pending clean
 
 all: signoff
 
@@ -44,6 +44,10 @@ $(CAPMATS:%=build/gds/%.gds) &: design/capmats.py $(wildcard mosaic/*.py) loop/c
 
 $(PRIMITIVES:%=build/gds/%.gds) &: design/primitives.py $(wildcard mosaic/*.py) | $(VENV)/bin/python
 	$(PYTHON) design/primitives.py --out build/gds $(PRIMITIVES)
+
+# The OTA is drawn from the same sizes as its schematic and from the capacitor plan.
+build/gds/ota.gds: design/ota.py design/ota_sizes.txt design/primitives.py $(wildcard mosaic/*.py) loop/capplan.txt | $(VENV)/bin/python
+	$(PYTHON) design/ota.py --out build/gds
 
 netlist: $(NETLISTS)
 
@@ -77,14 +81,13 @@ parasitics: venv views
 	signoff extract $(CONFIG) $(CAPMATS)
 	for cell in $(CAPMATS); do $(PYTHON) design/capmat_parasitics.py build/extracted/$$cell.spice || exit 1; done
 
-# The crossings that CI does not run, on the OTA's two benches, one run folder each
-CROSSINGS := ss_cold ff_hot ss_lowrc ff_highrc sf fs
+# The crossings that CI does not run, on the OTA's extracted netlist and, for its tail current, its schematic
 crossings: venv views
-	mkdir -p build/crossings
-	for bench in ota_loop ota_settle; do for corner in $(CROSSINGS); do \
-	  log=build/crossings/$$bench-$$corner.log; \
-	  signoff sim signoff/crossings.toml $$bench --corner $$corner --schematic --out build/crossings/$$bench-$$corner \
-	    > $$log 2>&1 || { cat $$log; exit 1; }; head -1 $$log; done; done
+	JOBS=$(JOBS) signoff/crossings.sh
+
+# The picture in doc/ is written from the built layout.
+picture: build/gds/ota.gds
+	$(PYTHON) design/picture.py build/gds/ota.gds doc/ota_layout.png
 
 study: venv
 	for part in ntf coefficients plan ideal sweep noise sensitivity; do $(PYTHON) -m loop.study $$part || exit 1; done
