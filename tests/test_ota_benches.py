@@ -10,8 +10,13 @@ def schematic_run(bench, corner, logs):
 
 @pytest.fixture(scope="module")
 def loop():
-    return schematic_run("ota_loop", "tt", [("run.log", {"gain_db", "icm_v", "tail_ua", "idd_ua"}),
+    return schematic_run("ota_loop", "tt", [("run.log", {"gain_db", "icm_v", "idd_ua"}),
                                             ("post.log", {"ugf_mhz", "pm_deg"})])
+
+
+@pytest.fixture(scope="module")
+def bias():
+    return schematic_run("ota_bias", "tt", [("run.log", {"icm_v", "tail_ua", "idd_ua"})])
 
 
 @pytest.fixture(scope="module")
@@ -52,9 +57,16 @@ def test_phase_margin_and_crossover_agree_with_the_sizing_script(loop, script):
     assert loop["ugf_mhz"] == pytest.approx(script["unity_mhz"], rel=0.1)
 
 
-def test_input_common_mode_and_tail_current_match_the_plan(loop, script):
+def test_input_common_mode_and_tail_current_match_the_plan(loop, bias, script):
     assert abs(loop["icm_v"] - 0.3) < 0.01
-    assert loop["tail_ua"] == pytest.approx(script["tail_ua"], rel=0.05)
+    assert abs(bias["icm_v"] - 0.3) < 0.01
+    assert bias["tail_ua"] == pytest.approx(script["tail_ua"], rel=0.05)
+
+
+def test_bias_bench_holds_the_loop_bench_operating_point(loop, bias):
+    # Both close the same feedback with the CMFB clocked, so only the steps and tones differ.
+    assert bias["icm_v"] == pytest.approx(loop["icm_v"], abs=0.002)
+    assert bias["idd_ua"] == pytest.approx(loop["idd_ua"], rel=0.01)
 
 
 def test_supply_current_stays_within_the_budget(loop, script):

@@ -113,7 +113,8 @@ C {code_shown.sym} 800 600 0 0 {name=control only_toplevel=false value="* METHOD
 * over the change of the differential input (the static error) for steps of plus and minus step/2 on
 * each side, each averaged over two whole clock periods after four. Seven tones in the same sources
 * then give the loop gain vod/vid at each frequency (benches/ota_loop_post.py), and the phase
-* margin where it falls through one. The tones sit between the clock's harmonics.
+* margin where it falls through one. The tones sit between the clock's harmonics. The extracted
+* netlist renumbers the OTA's devices, so the tail current is read by ota_bias on the schematic.
 .param vdd=1.8 vicm=0.3 vcm=0.9 ibias=5u step=0.1 tone=4m
 .param period=1.5625u gap=10n edge=2n
 .param cout=3.4p ch1=2.96p csum=4.69p cin=0.1p
@@ -121,7 +122,6 @@ C {code_shown.sym} 800 600 0 0 {name=control only_toplevel=false value="* METHOD
 .ic v(xdut.ctrl)=0.8 v(outp)=0.9 v(outn)=0.9
 .control
 set num_threads=1
-save all @m.xdut.xpmirror.xm2.msky130_fd_pr__pfet_01v8[id]
 tran 0.5n 26.5625u 0 1n
 let vod = v(outp) - v(outn)
 let vid = v(inp) - v(inn)
@@ -131,13 +131,11 @@ meas tran vid_high avg vid from=6.25u to=9.375u
 meas tran vod_low avg vod from=15.625u to=18.75u
 meas tran vid_low avg vid from=15.625u to=18.75u
 meas tran icm_avg avg icm from=15.625u to=18.75u
-meas tran tail_avg avg @m.xdut.xpmirror.xm2.msky130_fd_pr__pfet_01v8[id] from=15.625u to=18.75u
 meas tran supply_avg avg i(vsupply) from=15.625u to=18.75u
 let gain_db = 20 * log10(abs((vod_high - vod_low) / (vid_high - vid_low)))
 let icm_v = icm_avg
-let tail_ua = abs(tail_avg) * 1e6
 let idd_ua = -supply_avg * 1e6
-print gain_db icm_v tail_ua idd_ua
+print gain_db icm_v idd_ua
 linearize vod vid
 set wr_singlescale
 set wr_vecnames
