@@ -29,12 +29,12 @@ First review
      - ``ota_loop`` in unity DC feedback puts the PMOS pair at VCM, where a healthy OTA reads 12 to 17 dB low.
      - serious
      - The bench closes each feedback path through a bench-side ``VICM - VCM`` shift and prints the input common mode and the tail current.
-     - ``ota_loop`` (``xschem/tb_ota_loop.sch``) on the OTA's schematic. In ``signoff run signoff/readout.toml`` the input common mode reads 0.3022, 0.3013 and 0.3043 V at tt, ss and ff and the tail current 34.38, 34.33 and 34.36 uA against 34.5 to 34.6 uA from the sizing script. At the six crossings of ``make crossings`` the input common mode is within 5.1 mV of VICM and the tail within 1.6% of the script (``doc/ota.md``, Crossings).
+     - ``ota_loop`` (``xschem/tb_ota_loop.sch``) on the extracted OTA, whose input common mode the own row ``ota_icm`` holds within 10 mV of VICM at every corner: 0.3064, 0.3042 and 0.3090 V at tt, ss and ff in ``signoff run signoff/readout.toml``. The tail current is read on the schematic by ``ota_bias`` (``benches/ota_bias.spice``). At the six crossings of ``make crossings`` the extracted input common mode is within 7.2 mV of VICM and the tail within 1.6% of the script (``doc/ota.md``, Crossings).
    * - 4
      - VICM = 0.5 V starves the PMOS tail at ss, -40 C and 1.71 V, and the gain falls to 49.7 dB.
      - serious
      - VICM near 0.3 V with NMOS-only summing-node switches. In the timing of ``doc/loop.md`` every top-plate switch sits at VICM or on a summing node. The sizing script prints ``VICM + Vsg + Vdsat`` at every crossing.
-     - ``design/ota_sizing.py`` prints ``VICM + Vsg + Vdsat(tail)`` at every corner and crossing. The least margin is at ss, -40 C and 1.71 V, 1.613 V against 1.71 V, with the tail 97 mV above its vdsat. ``ota_loop`` at that crossing (``make crossings``) reads 75.48 dB and a tail current of 33.48 uA against 34.0 uA from the script.
+     - ``design/ota_sizing.py`` prints ``VICM + Vsg + Vdsat(tail)`` at every corner and crossing. The least margin is at ss, -40 C and 1.71 V, 1.613 V against 1.71 V, with the tail 97 mV above its vdsat. At that crossing (``make crossings``) ``ota_loop`` on the extracted OTA reads 72.56 dB, and ``ota_bias`` on the schematic a tail current of 33.48 uA against 34.0 uA from the script.
    * - 5
      - ``ntf_peak`` at unit quantizer gain moves from 1.39 to 1.68 when ``a1`` and ``a2`` are scaled by 0.8 and 1.2, which leaves the bit stream unchanged.
      - serious
@@ -69,7 +69,7 @@ First review
      - The settling bench's reference and margin were not written. A 110 ns time constant uses the whole 0.1%, and 60 dB of gain alone is 0.2% against an ideal transfer.
      - minor
      - Settling error is taken against the same circuit fully settled, and the design is for a time constant of 80 ns.
-     - ``ota_settle`` (``xschem/tb_ota_settle.sch``) takes the error against the same circuit in a transfer phase four half periods long, read before its early phase falls, and prints ``tau_ns`` beside it. With the extracted ``capmat_res1`` and ``tgate`` it reads 0.0005, 0.0073 and 0% with 59.9, 77.4 and 43.1 ns at tt, ss and ff (``signoff run signoff/readout.toml``), inside the 80 ns aim.
+     - ``ota_settle`` (``xschem/tb_ota_settle.sch``) takes the error against the same circuit in a transfer phase four half periods long, read before its early phase falls, and prints ``tau_ns`` beside it. On the extracted OTA, ``capmat_res1`` and ``tgate`` it reads 0.00047, 0.0076 and 0.00007% with 60.2, 77.7 and 43.4 ns at tt, ss and ff (``signoff run signoff/readout.toml``), inside the 80 ns aim.
    * - 12
      - A doubler with 10 pF flying capacitors gives 3.25 V at 1.71 V and 85 C, against 3.3 V.
      - minor

@@ -1,6 +1,6 @@
 # OTA
 
-The OTA is a fully differential folded cascode with a PMOS input pair and a switched-capacitor common-mode feedback (CMFB). It runs with its inputs at VICM (0.3 V) and its outputs at VCM (0.9 V). Every bias voltage is made inside the cell from one current into the IBIAS pin, and the CMFB clocks are ports. The schematic `xschem/ota.sch` is drawn only from the symbols of our primitives, and its sizes come from `design/ota_sizes.txt`, which `design/ota_sizing.py` writes from `design/ota.toml`. The layout will read the same file.
+The OTA is a fully differential folded cascode with a PMOS input pair and a switched-capacitor common-mode feedback (CMFB). It runs with its inputs at VICM (0.3 V) and its outputs at VCM (0.9 V). Every bias voltage is made inside the cell from one current into the IBIAS pin, and the CMFB clocks are ports. The schematic `xschem/ota.sch` is drawn only from the symbols of our primitives, and its sizes come from `design/ota_sizes.txt`, which `design/ota_sizing.py` writes from `design/ota.toml`. The layout, drawn by `design/ota.py`, reads the same file.
 
 | port | use |
 |---|---|
@@ -63,9 +63,85 @@ The script prints at each corner and crossing, with the gain once with the CMFB'
 
 The noise is input-referred and differential at 80 kHz, from the pair, the fold sources and the PMOS sources. The least headroom is at ss and -40 C, where the tail has 97 mV more than its vdsat. The swing holds the resonator outputs' 0.5 V differential peak at every corner. The script takes the integrator's capacitors at their nominal values, so the cap corners do not move its time constant (ss and ss_lowrc print the same).
 
+## Layout
+
+`design/ota.py` draws the cell from the primitives that the schematic names and writes `build/gds/ota.gds`. It takes every row's device, W, L and fingers from `design/ota_sizes.txt` and `capmat_cm` from `loop/capplan.txt`, checks that each row holds the dummies that the sizes file lists, and refuses a sizes file that is missing, garbled or lacks a row. `make picture` writes the picture below (`doc/ota_layout.png`) from the built GDS with `design/picture.py`.
+
+![Layout of the OTA](ota_layout.png)
+
+The rows stand one below the other, each centred on the vertical axis in its own guard ring, 2 um tap to tap, so the pair's well (on `tail`) keeps nwell.2a from the VDD wells:
+
+| from the top edge | cell | notes |
+|---|---|---|
+| 1 | `ota_pair` | turned upside down, so its gate tracks face the top edge and the inputs are short |
+| 2 | `ota_pmirror` | |
+| 3 | `ota_pweak` | |
+| 4 | `ota_pcas` | |
+| 5 | `ota_ncas` | |
+| 6 | `ota_fold` | 174 um long, which sets the width of the cell |
+| 7 | `ota_nweak` | |
+| 8 | `ota_nbias` | |
+| 9 | PH2 switches | `xsn4`, `xsn3`, `xsp3`, `xsp4`, with a channel above them |
+| 10 | PH1 switches | `xsn2`, `xsn1`, `xsp1`, `xsp2`, with a channel below them |
+| 11 | `capmat_cm` | turned by 180 degrees, so its joins face the switches and its p half lies at +x |
+
+The schematic's `guardring` is an n+ ring at VDD inside a p+ ring at VSS around the whole cell. Its n-well follows the ring only (`annular=True` of `mosaic.guardring`, 0.215 um past each edge of the tap, so the well is 0.84 um wide as nwell.1 asks) and leaves the NMOS rows on the substrate.
+
+### Routing
+
+The rows keep their met2 tracks. Every net runs on vertical met3 lines at a fixed distance from the axis, one line at -x and its mirror image at +x, and lands on each of its tracks with via2. A differential pair puts its n net at -x and its p net at +x, so each half of the signal path stays on its own side, and a common net takes both lines.
+
+| distance from the axis (um) | nets | tracks |
+|---|---|---|
+| 1.2 | `foldn`, `foldp` | pair DA/DB, ncas SA/SB, fold D1/D2 |
+| 1.2 | `ctrl` | fold G, then down to the CMFB |
+| 2.4 | `OUTN`, `OUTP` | pcas DA/DB, ncas DA/DB, then down to the CMFB |
+| 3.6 | `vbn2` | pmirror D5, ncas G, nweak G and D1 |
+| 4.8 | `topn`, `topp` | pmirror D4/D3, pcas SA/SB |
+| 6.0 | `vbp2` | pweak D1, D2 and G, pcas G, nweak D2 |
+| 7.2 | `tail` | pair S, pmirror D2 |
+| 7.2 | `IBIAS` | nbias D1 and G, then down to the CMFB |
+| 8.4 | `INP`, `INN` | pair GA/GB, up to the top edge |
+| 8.4 | `vbp` | pmirror D1 and G, nbias D2 |
+
+Both lines of a pair span the tracks of both nets, so where the two nets land on neighbouring tracks of a row (`foldn` on SA and `foldp` on SB, say) the halves differ only in where each via2 sits. `tests/test_ota_layout.py` holds every other layer mirror symmetric over all the rows, and within 12 um of the axis over the CMFB outside the matrix's joins, whose p and n halves lie at different heights in `capmat_cm` itself. A source track on the body is lengthened over the row's ring at both ends and joined to it with via1. A track that ends short of a line is lengthened to it over the row's ring, which only the narrow cascodes of the planted fault need.
+
+The eight CMFB switches stand 10 um or more from the axis, so the lines pass between them. The PH2 switches form one row and the PH1 switches another, so each row's CLK and CLKB tracks join into one met2 strip that runs to the left edge as a clock pin. Each switch's A and Y straps are lengthened on met3, up from the PH2 row into the channel above it and down from the PH1 row into the channel below it, where met4 tracks join them to the lines. The lines that reach the matrix (`OUT` at 2.4 um, the top plates of `cs` at 3.6 um, their bottom plates at 4.8 um and `ctrl` at 6.0 um) end on via3 above it, and met4 carries each into the matrix onto its join, through via3 onto a top-plate join and through via3 and via2 onto a bottom-plate join. `ctrl` leaves the rows at 1.2 um and moves to 6.0 um on met4 below the last row, where the n half's join lies clear of the matrix's met4.
+
+met1 straps join the rings of the VDD rows (`ota_pmirror`, `ota_pweak`, `ota_pcas`) and of the VSS rows (`ota_ncas`, `ota_fold`, `ota_nweak`, `ota_nbias`) across the gaps. The `ota_pmirror` and `ota_pweak` rings and the switches' PMOS rings reach the n ring on met1, and the `ota_fold` ring, the switches' NMOS rings and the matrix's VSS bus cross it on met2 to the p ring.
+
+| pin | place |
+|---|---|
+| `INP`, `INN` | top edge, met3, 8.4 um left and right of the axis |
+| `OUTN`, `OUTP` | left and right edges, met4 |
+| `VCM`, `IBIAS` | right edge, met4 |
+| `PH1`, `PH1B`, `PH2`, `PH2B` | left edge, met2, all below the rows |
+| `VDD`, `VSS` | bottom sides of the n and p rings, met1 |
+
+The benches set the control node `ctrl` with `.ic`, because no DC path sets it. When signoff simulates a planted fault it does not match the layout to the schematic, and only nets labelled in the top cell keep their names, so `ctrl` carries a label on its met4 jog.
+
+### Sign-off and extraction
+
+`signoff run signoff/readout.toml` passes drc, lvs ("52 devices and 12 ports match") and pex for `ota`. The cell is 179.53 by 167.12 um (`ota.area_um2` = 30002) with 1410 fF of wiring (`ota.wiring_fF`). The space beside the short rows is empty, because the fold row sets the width.
+
+The wiring of the main nets, summed from the `Cw` lines of `build/extracted/ota.spice` (`signoff extract signoff/readout.toml ota`, summed per net and per pair of nets):
+
+| net | wiring (fF) | largest parts (fF) |
+|---|---|---|
+| `INP`, `INN` | 22.2, 22.3 | `tail` 11.2, each other 7.7, own fold node 2.8 |
+| `foldn`, `foldp` | 72.2, 69.8 | each other 22.8, VSS 23.0 and 19.7, `tail` 13.4 and 12.5 |
+| `OUTP`, `OUTN` | 71.7, 72.0 | VSS 27.3 and 26.0, each other 8.1, own `cs` bottom plate 8.0 |
+| `csp_bottom`, `csn_bottom` | 32.5, 32.2 | VSS 11.2, own output 8.0, own `cs` top plate 5.1 |
+| `ctrl` | 143.9 | VSS 95.3 |
+| `tail` | 126.0 | VSS 44.1 |
+
+The 22.8 fF between the fold nodes is the fold row's D1 and D2 tracks, which run side by side over its 174 um, and most of `ctrl`'s load is the same row's gate track. The inputs have no capacitance to a clock, an output or a node of the CMFB in the extracted netlist.
+
 ## Benches
 
-`ota_loop` (`xschem/tb_ota_loop.sch`) closes each input onto the opposite output through a bench-side source of VICM - VCM, so the OTA runs in unity differential feedback at its own input common mode, with the CMFB clocked at 640 kHz. Each output carries the first integrator's load, 3.4 pF plus `ch1` in series with the summing node's 4.79 pF (5.23 pF), as bench-side capacitors. The gain is the static error of the closed loop: the change of the differential output over the change of the differential input for steps of plus and minus 50 mV on each side, each averaged over two whole clock periods after four. Seven tones between the clock's harmonics (1.76 to 20 MHz, 4 mV each) then ride on the same sources, and `benches/ota_loop_post.py` takes the loop gain `vod/vid` at each tone over four whole periods and the phase margin where it falls through one. The bench also prints the input common mode, the tail current (the mirror branch's drain current) and the OTA's supply current.
+`ota_loop` (`xschem/tb_ota_loop.sch`) closes each input onto the opposite output through a bench-side source of VICM - VCM, so the OTA runs in unity differential feedback at its own input common mode, with the CMFB clocked at 640 kHz. Each output carries the first integrator's load, 3.4 pF plus `ch1` in series with the summing node's 4.79 pF (5.23 pF), as bench-side capacitors. The gain is the static error of the closed loop: the change of the differential output over the change of the differential input for steps of plus and minus 50 mV on each side, each averaged over two whole clock periods after four. Seven tones between the clock's harmonics (1.76 to 20 MHz, 4 mV each) then ride on the same sources, and `benches/ota_loop_post.py` takes the loop gain `vod/vid` at each tone over four whole periods and the phase margin where it falls through one. The bench also prints the input common mode and the OTA's supply current.
+
+`ota_bias` (`benches/ota_bias.spice`) closes the same feedback with the CMFB clocked and no steps or tones, and prints the input common mode, the supply current and the tail current (the drain current of the mirror's tail branch). The extracted netlist renumbers the devices, so this bench reads the tail by its schematic name and runs with `--schematic` only. No row reads it.
 
 `ota_settle` (`xschem/tb_ota_settle.sch`) is the first integrator of resonator 1 with `capmat_res1` and `tgate` switches: `cs1` with bottom-plate sampling on the early phases, `crf` at the summing node, `ch1` in feedback, and `cs2` of the second integrator sampling the output on phase 2. The CMFB refreshes on phase 1. After four periods at rest, it samples the full-scale input (75 mV differential peak) and takes the opposite DAC level, a 150 mV differential step. That transfer phase lasts four half periods. The circuit cannot know this, so the output where a normal phase 2 begins to fall is the normal period's, and the output just before the long phase's early phase falls is the same circuit fully settled. A first version read the reference after the early phase had opened the summing node, and the switch's charge moved it by 0.19 mV (0.13% of the step). `tau_ns` comes from the error 200 and 400 ns into the phase.
 
@@ -73,7 +149,40 @@ The noise is input-referred and differential at 80 kHz, from the pair, the fold 
 
 ## Results
 
-From `signoff run signoff/readout.toml`, on the OTA's schematic with the extracted `capmat_res1`, `tgate`, `tgate_cm` and `capmat_cm` (these items are `ota_gain/schematic`, `ota_pm/schematic` and `settling/schematic`; the time constant is the bench's `tau_ns` in the same runs):
+### After extraction
+
+From `signoff run signoff/readout.toml` on the extracted netlists of the OTA, `capmat_res1` and the switches. Gain, phase margin, settling error and input common mode are the items of the rows `ota_gain`, `ota_pm`, `settling` and `ota_icm`. The other figures are printed by the same runs (`build/signoff/readout/spec/`).
+
+| corner | gain (dB) | PM (deg) | settling error (%) | tau (ns) | UGF (MHz) | input common mode (V) | supply (uA) |
+|---|---|---|---|---|---|---|---|
+| tt | 71.27 | 86.63 | 0.00047 | 60.2 | 8.02 | 0.3064 | 56.25 |
+| ss | 69.74 | 86.75 | 0.0076 | 77.7 | 7.00 | 0.3042 | 55.84 |
+| ff | 72.65 | 86.13 | 0.00007 | 43.4 | 9.92 | 0.3090 | 56.31 |
+
+Every row is met at every corner. `ota_icm` is a row of our own, the bar of 10 mV about VICM that finding 3 of the design review sets, and ff is its closest corner at 9.0 mV.
+
+Beside the schematic's figures below (schematic / extracted):
+
+| corner | gain (dB) | PM (deg) | settling error (%) | tau (ns) | input common mode (V) |
+|---|---|---|---|---|---|
+| tt | 74.24 / 71.27 | 88.86 / 86.63 | 0.0005 / 0.00047 | 59.9 / 60.2 | 0.3022 / 0.3064 |
+| ss | 72.62 / 69.74 | 88.98 / 86.75 | 0.0073 / 0.0076 | 77.4 / 77.7 | 0.3013 / 0.3042 |
+| ff | 75.45 / 72.65 | 88.45 / 86.13 | 0 / 0.00007 | 43.1 / 43.4 | 0.3043 / 0.3090 |
+
+What the extraction changed:
+
+- The gain is 2.8 to 3.0 dB lower. `ota_ac` on the extracted netlist (`signoff sim signoff/readout.toml ota_ac --corner tt`, clocks held, so without the switched load) reads 79.37 dB, as on the schematic, so the OTA's own gain is unchanged and the loss lies in the CMFB's switched load. The bottom-plate nodes of `cs` (`csp_bottom`, `csn_bottom`) are charged to VCM on PH1 and shared with the output on PH2, so every capacitance on them loads the output as `cs` does. The matrix alone holds 16.5 fF of wiring on each of them (`signoff extract signoff/readout.toml capmat_cm`) and the OTA 32.5 fF. A copy of the tt run's extracted netlist with every `Cw` line on these two nodes removed, run by ngspice on the same deck, read 74.11 dB. A trial layout with the lines into the matrix 2 um apart instead of 1.2 um left `csp_bottom` at 32.2 fF, so it was not kept.
+- The phase margin is 2.2 to 2.3 degrees lower and the crossover 2 to 3% lower.
+- The settling time constant moved by at most 0.3 ns, because the schematic runs already had the extracted capacitors and switches.
+- The input common mode is 2.9 to 4.7 mV higher. The control node carries 144 fF of wiring, most of it to VSS, which the CMFB's `cc` divides against.
+
+### Planted fault
+
+`cascode_short` (`tests/faults/cascode_short.patch`) shortens both cascodes from 1 um to 0.15 um in `design/ota.toml`. A 0.15 um pfet cannot reach the PMOS cascode's gm/Id aim of 16 and the script cannot size it at 15 over the corners, so the patch also takes that aim to 14. The build remakes the sizes, the schematics and the layout, and the sizing script then predicts 56.0, 56.2 and 58.4 dB at tt, ss and ff. The faults check of `signoff run signoff/readout.toml` reads 57.90 to 58.76 dB on the extracted layout, all three corners under the 60 dB of `ota_gain`, while the design itself keeps 9.7 dB over the row. The rows of the short cascodes are narrower than the lines over them, so `design/ota.py` lengthens their tracks to the lines, and that copy passes drc and lvs (`signoff run signoff/readout.toml --only drc,lvs` on a patched copy).
+
+### On the schematic
+
+From `signoff run signoff/readout.toml` at commit d388fcd, before the OTA had a layout, on the OTA's schematic with the extracted `capmat_res1`, `tgate`, `tgate_cm` and `capmat_cm` (these items were `ota_gain/schematic`, `ota_pm/schematic` and `settling/schematic`; the time constant is the bench's `tau_ns` in the same runs):
 
 | corner | gain (dB) | PM (deg) | settling error (%) | tau (ns) |
 |---|---|---|---|---|
@@ -81,7 +190,7 @@ From `signoff run signoff/readout.toml`, on the OTA's schematic with the extract
 | ss | 72.62 | 88.98 | 0.0073 | 77.4 |
 | ff | 75.45 | 88.45 | 0 | 43.1 |
 
-The same runs of `ota_loop` print:
+The same runs of `ota_loop` printed (the tail current was then read by `ota_loop` itself, which `ota_bias` now does):
 
 | corner | UGF (MHz) | input common mode (V) | tail (uA) | tail by the script (uA) | supply (uA) |
 |---|---|---|---|---|---|
@@ -108,28 +217,30 @@ At tt, the three figures for the gain and the phase margin:
 | unity-gain frequency (MHz) | 8.60 | 8.19 | 8.19 |
 | phase margin (deg) | 82.8 | 88.86 | 86.98 |
 
-The `ota_ac` figures are from `signoff sim signoff/readout.toml ota_ac --corner tt --schematic`. The script's gain lies within 1.6 dB of `ota_loop` at the three corners (1.4 and 1.6 dB low at tt and ff, 0.8 dB high at ss) and 3.0 dB below `ota_ac` without the CMFB load. The CMFB load takes 3.6 dB in the script and 5.1 dB between the benches. The script's phase margin is 4.2 to 6.3 degrees low, because it puts the full gate capacitance of each cascode on the fold and top nodes. `tests/test_ota_benches.py` runs the three benches at tt and holds these agreements: the crossover of the two benches within 5%, their phase margins within 5 degrees, the CMFB load between 2 and 10 dB, the gains within 3 dB (4 dB without the load) of the script, the input common mode within 10 mV, the tail within 5% of the script, and the time constant within 25% of the script.
+The `ota_ac` figures are from `signoff sim signoff/readout.toml ota_ac --corner tt --schematic`. The script's gain lies within 1.6 dB of `ota_loop` at the three corners (1.4 and 1.6 dB low at tt and ff, 0.8 dB high at ss) and 3.0 dB below `ota_ac` without the CMFB load. The CMFB load takes 3.6 dB in the script and 5.1 dB between the benches. The script's phase margin is 4.2 to 6.3 degrees low, because it puts the full gate capacitance of each cascode on the fold and top nodes. `tests/test_ota_benches.py` runs the three benches at tt and holds these agreements: the crossover of the two benches within 5%, their phase margins within 5 degrees, the CMFB load between 2 and 10 dB, the gains within 3 dB (4 dB without the load) of the script, the input common mode within 10 mV, the tail (from `ota_bias`) within 5% of the script, and the time constant within 25% of the script. They also hold the input common mode and supply current of `ota_bias` to those of `ota_loop`.
 
 `ota_settle` with the schematics of the capacitors and switches as well (`signoff sim signoff/readout.toml ota_settle --corner C --schematic`) reads 0.0001, 0.0017 and 0% with time constants of 51.1, 67.2 and 36.1 ns at tt, ss and ff. The extracted capacitors and switches add their parasitics to the summing node and the outputs and give the figures above. The script's 48.8, 53.9 and 39.2 ns take the load at its nominal values and leave the switches out.
 
 ## Crossings
 
-`make crossings` runs both benches at the six crossings of `signoff/crossings.toml`, on the schematics of the OTA, `capmat_res1` and the switches, one folder each under `build/crossings/`. Every figure meets its row:
+`make crossings` (`signoff/crossings.sh`) runs `ota_loop` and `ota_settle` on the extracted netlists, and `ota_bias` on the schematic, at the six crossings of `signoff/crossings.toml`, `JOBS` runs at a time (3 unless set), one folder each under `build/crossings/`. The figures below are from `make crossings JOBS=3` on this layout, which took 4.1 minutes. Every figure meets its row:
 
 | crossing | process, VDD, temperature, R and C | gain (dB) | PM (deg) | settling error (%) | tau (ns) | input common mode (V) | tail (uA), script |
 |---|---|---|---|---|---|---|---|
-| ss_cold | ss, 1.71 V, -40 C, high | 75.48 | 88.60 | 0.0003 | 49.3 | 0.3044 | 33.48, 34.0 |
-| ff_hot | ff, 1.71 V, 85 C, low | 72.82 | 88.96 | 0.0001 | 51.3 | 0.2949 | 34.51, 34.7 |
-| ss_lowrc | ss, 1.71 V, 85 C, low | 73.79 | 88.97 | 0.0001 | 52.1 | 0.3019 | 34.33, 34.5 |
-| ff_highrc | ff, 1.89 V, -40 C, high | 74.44 | 88.47 | 0 | 46.3 | 0.3043 | 34.36, 34.6 |
-| sf | sf, 1.8 V, 27 C, typical | 74.14 | 88.85 | 0 | 51.0 | 0.3043 | 34.28, 34.5 |
-| fs | fs, 1.8 V, 27 C, typical | 74.62 | 88.87 | 0 | 51.1 | 0.3011 | 34.46, 34.7 |
+| ss_cold | ss, 1.71 V, -40 C, high | 72.56 | 86.16 | 0.00013 | 57.1 | 0.3069 | 33.48, 34.0 |
+| ff_hot | ff, 1.71 V, 85 C, low | 69.98 | 86.86 | 0.00040 | 61.7 | 0.2985 | 34.51, 34.7 |
+| ss_lowrc | ss, 1.71 V, 85 C, low | 70.56 | 86.73 | 0.00087 | 62.8 | 0.3058 | 34.33, 34.5 |
+| ff_highrc | ff, 1.89 V, -40 C, high | 71.91 | 86.15 | 0.00013 | 53.5 | 0.3068 | 34.36, 34.6 |
+| sf | sf, 1.8 V, 27 C, typical | 71.20 | 86.67 | 0.00020 | 60.0 | 0.3070 | 34.28, 34.5 |
+| fs | fs, 1.8 V, 27 C, typical | 71.42 | 86.59 | 0.00060 | 60.3 | 0.3072 | 34.46, 34.7 |
 
-The input common mode is within 5.1 mV of VICM (ff_hot, low) and the tail current within 1.6% of the script (ss_cold) at every crossing. The gain is least at ff_hot, as in the script.
+The input common mode is within 7.2 mV of VICM (fs) and the tail current within 1.6% of the script (ss_cold) at every crossing. The gain is least at ff_hot, as in the script, and lies 2.5 to 3.2 dB below the schematic runs of commit d388fcd. The schematic runs of the crossings, at commit d388fcd, used the schematics of `capmat_res1` and the switches as well, so their time constants (46.3 to 52.1 ns) are not comparable with these, which hold the extracted ones.
 
 ## Limitations
 
-- The time constant at ss with the extracted capacitors and switches is 77.4 ns, 3% inside the 80 ns aim, so a low IBIAS can take it past the aim. No run with IBIAS moved was made. The script's 53.9 ns leaves out the switches, the capacitors' parasitics and the cap corner.
+- The time constant at ss after extraction is 77.7 ns, 3% inside the 80 ns aim, so a low IBIAS can take it past the aim. No run with IBIAS moved was made. The script's 53.9 ns leaves out the switches, the capacitors' parasitics and the cap corner.
 - The CMFB starts from a control node that no DC path sets. In a transient from the operating point it took about 25 clock periods to bring the outputs to VCM, so the benches set the control node and the outputs with `.ic`.
-- The tail current in `ota_loop` is read from the schematic's device (`@m.xdut.xpmirror.xm2...[id]`). The extracted netlist renumbers devices, so the bench must read it another way once the layout exists.
-- The CMFB offset comes from the switches' charge and leakage, which move apart with temperature (cold corners high, ff_hot low). The 1.1 um NMOS leaves at most 5.1 mV over the corners and crossings, and a layout's parasitics will move it again.
+- The tail current is read on the schematic only (`ota_bias`), because the extracted netlist renumbers the devices. Extraction adds only capacitance, which cannot move a DC current, but the extracted tail current itself is not measured.
+- The CMFB offset comes from the switches' charge and leakage, which move apart with temperature, and the layout's parasitics raised it by 2.9 to 4.7 mV. At ff the input common mode is 9.0 mV above VICM, 1.0 mV inside the `ota_icm` row.
+- The wiring of the CMFB's switched bottom-plate nodes costs 2.8 to 3.0 dB of gain. The gain keeps 9.7 dB over its row at ss, but it lies 0.3 dB under the 70 dB aim there.
+- The cell takes 30,000 um2, so four OTAs take about 0.12 mm2. The fold row's 40 fingers of L = 4 um stand in one 174 um row, which sets the width, and the space beside the short rows is empty.
