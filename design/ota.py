@@ -9,6 +9,7 @@ from mosaic import layers, rules
 from mosaic.capmat import UNIT, CapmatError, capmat
 from mosaic.geometry import box, new_layout, pin, snap, via
 from mosaic.guardring import WIDTH as RING, RingError, double_ring
+from mosaic.inputs import triples
 from mosaic.mos import MosError, cgpair, inpair, mirror
 from mosaic.plan import PlanError, read_plan_and_sides
 from mosaic.tgate import tgate
@@ -98,18 +99,8 @@ class OtaError(ValueError):
 
 def read_sizes(path=SIZES):
     """{cell: {key: value}} from the file that the sizing script writes."""
-    path = Path(path)
-    if not path.is_file():
-        raise OtaError(f"{path}: sizes file not found")
     sizes = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        text = line.split("#", 1)[0].strip()
-        if not text:
-            continue
-        fields = text.split()
-        if len(fields) != 3:
-            raise OtaError(f"{path}:{number}: expected 'cell key value', got {line!r}")
-        cell, key, value = fields
+    for number, _, (cell, key, value) in triples(path, "sizes file", "'cell key value'", OtaError):
         entry = sizes.setdefault(cell, {})
         if key in entry:
             raise OtaError(f"{path}:{number}: {cell} {key} listed twice")

@@ -1,4 +1,5 @@
 import re
+from pathlib import Path
 
 CELL_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 
@@ -14,3 +15,24 @@ def cell_name_problem(layout, name):
     if layout.cell(name) is not None:
         return f"the layout already holds a cell named {name}"
     return None
+
+
+def triples(path, what, form, error):
+    """(line number, line, words) of every row of three words in a text file, with # comments.
+
+    A missing file, one that is not UTF-8 and a row of other than three words raise error.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"{path}: {what} not found")
+    try:
+        text = path.read_text(encoding="utf-8")
+    except UnicodeDecodeError as problem:
+        raise error(f"{path}: not UTF-8 text (byte {problem.start})") from None
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split("#", 1)[0].split()
+        if not words:
+            continue
+        if len(words) != 3:
+            raise error(f"{path}:{number}: expected {form}, got {line!r}")
+        yield number, line, words

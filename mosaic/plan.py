@@ -1,6 +1,8 @@
 import re
 from pathlib import Path
 
+from mosaic.inputs import triples
+
 PLAN = Path(__file__).resolve().parent.parent / "loop" / "capplan.txt"
 NAME = re.compile(r"[a-z][a-z0-9_]*")
 COUNT = re.compile(r"[0-9]+")
@@ -23,22 +25,9 @@ def read_sides(path=PLAN):
 
 
 def read_plan_and_sides(path=PLAN):
-    path = Path(path)
-    if not path.is_file():
-        raise PlanError(f"{path}: capacitor plan not found")
-    try:
-        text = path.read_text(encoding="utf-8")
-    except UnicodeDecodeError as error:
-        raise PlanError(f"{path}: not UTF-8 text (byte {error.start})") from None
     plan, sides = {}, {}
-    for number, line in enumerate(text.splitlines(), 1):
-        text = line.split("#", 1)[0].strip()
-        if not text:
-            continue
-        fields = text.split()
-        if len(fields) != 3:
-            raise PlanError(f"{path}:{number}: expected 'cell capacitor units' or 'cell unit SIDE', got {line!r}")
-        cell, name, value = fields
+    for number, line, (cell, name, value) in triples(path, "capacitor plan", "'cell capacitor units' or 'cell unit SIDE'",
+                                                     PlanError):
         if not NAME.fullmatch(cell) or not NAME.fullmatch(name):
             raise PlanError(f"{path}:{number}: bad cell or capacitor name in {line!r}")
         if name == UNIT_ROW:

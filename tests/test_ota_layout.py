@@ -49,6 +49,13 @@ def test_garbled_sizes_line_is_refused(tmp_path, line, reason):
         read_sizes(write_sizes(tmp_path, SIZES.read_text() + line + "\n"))
 
 
+def test_sizes_file_that_is_not_text_is_refused(tmp_path):
+    path = tmp_path / "sizes.txt"
+    path.write_bytes(b"ota_pair w \xff\n")
+    with pytest.raises(OtaError, match="not UTF-8"):
+        read_sizes(path)
+
+
 def test_sizes_without_a_row_are_refused(tmp_path):
     text = "".join(line for line in SIZES.read_text().splitlines(keepends=True) if not line.startswith("ota_fold "))
     with pytest.raises(OtaError, match="no sizes for ota_fold"):
