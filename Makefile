@@ -46,7 +46,7 @@ $(PRIMITIVES:%=build/gds/%.gds) &: design/primitives.py $(wildcard mosaic/*.py) 
 	$(PYTHON) design/primitives.py --out build/gds $(PRIMITIVES)
 
 # The OTA is drawn from the same sizes as its schematic and from the capacitor plan.
-build/gds/ota.gds: design/ota.py design/ota_sizes.txt design/primitives.py $(wildcard mosaic/*.py) loop/capplan.txt | $(VENV)/bin/python
+build/gds/ota.gds: design/ota.py design/ota_sizes.txt $(wildcard mosaic/*.py) loop/capplan.txt | $(VENV)/bin/python
 	$(PYTHON) design/ota.py --out build/gds
 
 netlist: $(NETLISTS)

@@ -259,7 +259,7 @@ def check_rings(cell, need_ring):
     # A ring around other rings (a block's outer rings) guards no diffusion of its own, so every
     # diffusion must lie in one of the innermost rings.
     outer = {"p": [], "n": []}
-    for k, (kind, hull, hole) in enumerate(closed):
+    for k, (kind, _, hole) in enumerate(closed):
         around = any((other - hole).is_empty() for j, (_, other, _) in enumerate(closed) if j != k)
         (outer if around else holes)[kind].append(hole)
 
