@@ -104,7 +104,7 @@ The rows keep their met2 tracks. Every net runs on vertical met3 lines at a fixe
 | 8.4 | `INP`, `INN` | pair GA/GB, up to the top edge |
 | 8.4 | `vbp` | pmirror D1 and G, nbias D2 |
 
-Both lines of a pair span the tracks of both nets, so where the two nets land on neighbouring tracks of a row (`foldn` on SA and `foldp` on SB, say) the halves differ only in where each via2 sits. `tests/test_ota_layout.py` holds every other layer mirror symmetric over all the rows, and within 12 um of the axis over the CMFB outside the matrix's joins, whose p and n halves lie at different heights in `capmat_cm` itself. A source track on the body is lengthened over the row's ring at both ends and joined to it with via1. A track that ends short of a line is lengthened to it over the row's ring, which only the narrow cascodes of the planted fault need.
+Both lines of a pair span the tracks of both nets, so where the two nets land on neighbouring tracks of a row (`foldn` on SA and `foldp` on SB, say) the halves differ only in where each via2 sits. `tests/test_ota_layout.py` holds nwell, diffusion, poly, li, met1 to met4, via1, via3 and capm mirror symmetric over all the rows, and within 12 um of the axis over the CMFB outside the matrix's joins, whose p and n halves lie at different heights in `capmat_cm` itself. It holds the via2 cuts of the two halves to the same count and sizes. A source track on the body is lengthened over the row's ring at both ends and joined to it with via1. A track that ends short of a line is lengthened to it over the row's ring, which only the narrow cascodes of the planted fault need.
 
 The eight CMFB switches stand 10 um or more from the axis, so the lines pass between them. The PH2 switches form one row and the PH1 switches another, so each row's CLK and CLKB tracks join into one met2 strip that runs to the left edge as a clock pin. Each switch's A and Y straps are lengthened on met3, up from the PH2 row into the channel above it and down from the PH1 row into the channel below it, where met4 tracks join them to the lines. The lines that reach the matrix (`OUT` at 2.4 um, the top plates of `cs` at 3.6 um, their bottom plates at 4.8 um and `ctrl` at 6.0 um) end on via3 above it, and met4 carries each into the matrix onto its join, through via3 onto a top-plate join and through via3 and via2 onto a bottom-plate join. `ctrl` leaves the rows at 1.2 um and moves to 6.0 um on met4 below the last row, where the n half's join lies clear of the matrix's met4.
 
