@@ -441,6 +441,11 @@ def ota(layout, sizes, plan, sides, name="ota"):
     edge = (grid(tx0 + opening[0]), grid(ty0 + opening[1]), grid(tx1 + opening[0]), grid(ty1 + opening[1]))
     p_left, p_right, p_bottom = edge[0] + RING / 2, edge[2] - RING / 2, edge[1] + RING / 2
 
+    def to_n_ring(x0, x1, y, width):
+        """met1 from the left and right sides of a ring from x0 to x1 out to the n ring's sides."""
+        box(top, layers.MET1, n_ring[0], y - width / 2, x0 + RING, y + width / 2)
+        box(top, layers.MET1, x1 - RING, y - width / 2, n_ring[2], y + width / 2)
+
     def to_p_ring(x_from, y, sign):
         """A met2 bridge from met1 at (x_from, y) over the n ring onto the p ring's side."""
         x_to = p_right if sign > 0 else p_left
@@ -451,9 +456,7 @@ def ota(layout, sizes, plan, sides, name="ota"):
     # VDD rows and switches to the n ring, VSS ones over it to the p ring
     for row in ("ota_pmirror", "ota_pweak"):
         x0, y0, x1, y1 = rows[row].ring()
-        y_mid = grid((y0 + y1) / 2)
-        box(top, layers.MET1, n_ring[0], y_mid - STRAP / 2, x0 + RING, y_mid + STRAP / 2)
-        box(top, layers.MET1, x1 - RING, y_mid - STRAP / 2, n_ring[2], y_mid + STRAP / 2)
+        to_n_ring(x0, x1, grid((y0 + y1) / 2), STRAP)
     # The fold row's source track already reaches its ring, so the bridge continues it.
     x0, y0, x1, y1 = rows["ota_fold"].ring()
     to_p_ring(x0 + RING / 2, track("ota_fold", "S"), -1)
@@ -461,18 +464,17 @@ def ota(layout, sizes, plan, sides, name="ota"):
     for row, (vss_y, vdd_y) in switch_rails.items():
         members = [switches[name_].ring() for name_, entry in SWITCHES.items() if entry[0] == row]
         left, right = min(b[0] for b in members), max(b[2] for b in members)
-        box(top, layers.MET1, n_ring[0], vdd_y - RING / 2, left + RING, vdd_y + RING / 2)
-        box(top, layers.MET1, right - RING, vdd_y - RING / 2, n_ring[2], vdd_y + RING / 2)
+        to_n_ring(left, right, vdd_y, RING)
         for sign, x_end in ((-1, left), (1, right)):
             x_from = grid(sign * (abs(x_end) + 3.0))
             hbar(top, layers.MET1, x_end, x_from, vss_y, RING)
             to_p_ring(x_from, vss_y, sign)
     vss_bus = labels(matrix, layers.MET1_LABEL)["VSS"][0]
+    bottom_end = placed_matrix.point(0, my1)[1]
+    y_bridge = n_ring[1] + RING + 1.0
     for sign in (-1, 1):
         x = sign * abs(vss_bus)
-        bottom_end = placed_matrix.point(0, my1)[1]
-        vbar(top, layers.MET1, x, bottom_end, n_ring[1] + RING + 1.0)
-        y_bridge = n_ring[1] + RING + 1.0
+        vbar(top, layers.MET1, x, bottom_end, y_bridge)
         via(top, layers.MET1, layers.MET2, x, y_bridge, 0.32)
         via(top, layers.MET1, layers.MET2, x, p_bottom, 0.32)
         vbar(top, layers.MET2, x, y_bridge, p_bottom, 0.32)
