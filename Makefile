@@ -31,8 +31,9 @@ $(VENV)/bin/python:
 	$(VENV)/bin/pip install --quiet $$(python3 design/requirements.py)
 	touch $(VENV)/installed
 
+# A venv just made is already installed, so only a newer pyproject.toml installs again.
 $(VENV)/installed: pyproject.toml | $(VENV)/bin/python
-	$(VENV)/bin/pip install --quiet $$(python3 design/requirements.py)
+	[ $@ -nt pyproject.toml ] || $(VENV)/bin/pip install --quiet $$(python3 design/requirements.py)
 	touch $@
 
 views: gds netlist decks
@@ -90,7 +91,7 @@ picture: build/gds/ota.gds
 	$(PYTHON) design/picture.py build/gds/ota.gds doc/ota_layout.png
 
 study: venv
-	for part in ntf coefficients plan ideal sweep noise sensitivity; do $(PYTHON) -m loop.study $$part || exit 1; done
+	for part in ntf coefficients plan ideal sweep noise sensitivity steps overload; do $(PYTHON) -m loop.study $$part --jobs $(JOBS) || exit 1; done
 
 pytest: venv views
 	$(PYTHON) -m pytest -q

@@ -2,7 +2,8 @@ OTA open loop in AC, the second method for the gain and phase margin of ota_loop
 * The clocks are held with the switched capacitors on the outputs, so the switched capacitor's load
 * (1 / (640 kHz Cs)) is absent and the gain reads higher than in the clocked loop. A servo through a
 * large inductor holds the common-mode control node at DC only, and the differential loop is closed at
-* DC through inductors and opened in AC through large capacitors.
+* DC through inductors and opened in AC through large capacitors. The drive of INP alone reaches the
+* differential input whole, so the noise referred to it is the OTA's differential input noise.
 .param vdd=1.8 vicm=0.3 vcm=0.9 ibias=5u
 .param cout=3.4p ch1=2.96p csum=4.69p cin=0.1p
 .param cload='cout + ch1 * (csum + cin) / (ch1 + csum + cin)'
@@ -50,5 +51,9 @@ meas ac phase_deg find loop_deg when loop_db=0
 let pm_deg = 180 + phase_deg
 let ugf_mhz = ugf_hz / 1e6
 print gain_db ugf_mhz pm_deg
+noise v(outp, outn) vdrivep lin 1 80k 80k
+setplot noise1
+let noise_nv = inoise_spectrum * 1e9
+print noise_nv
 .endc
 .end

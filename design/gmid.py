@@ -6,25 +6,21 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from design.corners import CornerError, corners, tables
+
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "design" / "gmid.spice"
 TABLES = ROOT / "design" / "gmid"
 COLUMNS = ("id", "gm", "gds", "cgg", "cdb", "vdsat")
 
-# Model corner and temperature of every MOS table. The crossings of the plan share these.
-CORNERS = {
-    "tt": ("tt", 27),
-    "ss": ("ss", 85),
-    "ff": ("ff", -40),
-    "ss_cold": ("ss", -40),
-    "ff_hot": ("ff", 85),
-    "sf": ("sf", 27),
-    "fs": ("fs", 27),
-}
+
+def sweeps():
+    """Process and temperature of every MOS table, one table for each pair that a corner uses."""
+    found = corners("all")
+    return {name: (found[name].process, found[name].temp) for name in dict.fromkeys(tables(found).values())}
 
 
-def run_corner(name, work):
-    process, temp = CORNERS[name]
+def run_corner(name, process, temp, work):
     folder = work / name
     folder.mkdir(parents=True, exist_ok=True)
     for old in folder.glob("*.txt"):
@@ -62,8 +58,7 @@ def read_folder(folder):
     return rows
 
 
-def write_table(name, rows):
-    process, temp = CORNERS[name]
+def write_table(name, process, temp, rows):
     lines = [f"# written by design/gmid.py from design/gmid.spice; do not edit",
              f"# {process} models at {temp} C, one device of W = 5 um, magnitudes for the PMOS",
              f"# sid and sid_thermal: drain current noise density at 80 kHz and at 80 MHz (A^2/Hz), at vsb = 0 only",
@@ -80,16 +75,20 @@ def main():
     parser.add_argument("--work", default="build/gmid")
     parser.add_argument("corners", nargs="*")
     args = parser.parse_args()
-    names = args.corners or list(CORNERS)
+    try:
+        pairs = sweeps()
+    except CornerError as error:
+        sys.exit(f"gmid: {error}")
+    names = args.corners or list(pairs)
     for name in names:
-        if name not in CORNERS:
-            sys.exit(f"gmid: unknown corner {name}; one of {', '.join(CORNERS)}")
+        if name not in pairs:
+            sys.exit(f"gmid: no table {name}; one of {', '.join(pairs)}")
     work = Path(args.work)
     TABLES.mkdir(exist_ok=True)
-    with ThreadPoolExecutor(max_workers=min(len(names), os.cpu_count() or 1)) as pool:
-        folders = list(pool.map(lambda name: run_corner(name, work), names))
+    with ThreadPoolExecutor(max_workers=int(os.environ.get("JOBS", 3))) as pool:
+        folders = list(pool.map(lambda name: run_corner(name, *pairs[name], work), names))
     for name, folder in zip(names, folders):
-        write_table(name, read_folder(folder))
+        write_table(name, *pairs[name], read_folder(folder))
         print(f"gmid: {name} written to {TABLES / (name + '.txt')}")
 
 

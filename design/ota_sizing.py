@@ -6,6 +6,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from design.corners import CornerError, corners, tables
 from mosaic.mos import connect, finger_order, pair_order, parted
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -23,20 +24,6 @@ KEYS = {
     "length": ("pair", "psource", "nsource", "cascode", "nweak", "pweak"),
     "finger": ("pair", "psource", "nsource", "cascode", "nweak", "pweak"),
     "load": ("feedback", "summing", "output", "cmfb_sense", "cmfb_switched", "clock_khz"),
-}
-
-# Corners of the specification and the crossings run by make crossings: MOS table, VDD, and the
-# temperature that the table was swept at.
-CORNERS = {
-    "tt": ("tt", 1.80, 27),
-    "ss": ("ss", 1.71, 85),
-    "ff": ("ff", 1.89, -40),
-    "ss_cold": ("ss_cold", 1.71, -40),
-    "ff_hot": ("ff_hot", 1.71, 85),
-    "ss_lowrc": ("ss", 1.71, 85),
-    "ff_highrc": ("ff", 1.89, -40),
-    "sf": ("sf", 1.80, 27),
-    "fs": ("fs", 1.80, 27),
 }
 
 
@@ -236,8 +223,17 @@ class Point:
         return self.vds - max(self.vdsat, SATURATION_FLOOR)
 
 
+def corner_plan():
+    """MOS table and VDD of every corner of the specification and of the crossings run by make crossings."""
+    try:
+        found = corners("all")
+    except CornerError as error:
+        raise SizingError(str(error))
+    return {name: (table, found[name].vdd) for name, table in tables(found).items()}
+
+
 def load_table(name):
-    return Table(TABLES / f"{CORNERS[name][0]}.txt")
+    return Table(TABLES / f"{corner_plan()[name][0]}.txt")
 
 
 # SIZING AT TT
@@ -271,7 +267,7 @@ def size(data, table):
     if bias["vicm"] >= bias["vcm"]:
         raise SizingError(f"VICM ({bias['vicm']} V) must lie below VCM ({bias['vcm']} V)")
     i1, i2 = bias["pair_ua"] * 1e-6, bias["branch_ua"] * 1e-6
-    vdd = CORNERS["tt"][1]
+    vdd = corner_plan()["tt"][1]
     counts = {
         "fold": units(data, "pair_ua") + units(data, "branch_ua"),
         "tail": 2 * units(data, "pair_ua"),
@@ -510,8 +506,8 @@ def run(path=INPUT):
     data = read_input(path)
     sizes, counts = size(data, load_table("tt"))
     results = {}
-    for corner, (_, vdd, _) in CORNERS.items():
-        results[corner] = predict(data, sizes, counts, load_table(corner), vdd)
+    for corner, (table, vdd) in corner_plan().items():
+        results[corner] = predict(data, sizes, counts, Table(TABLES / f"{table}.txt"), vdd)
     check_saturation(results["tt"], "tt")
     return sizes, counts, results
 

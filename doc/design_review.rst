@@ -29,12 +29,12 @@ First review
      - ``ota_loop`` in unity DC feedback puts the PMOS pair at VCM, where a healthy OTA reads 12 to 17 dB low.
      - serious
      - The bench closes each feedback path through a bench-side ``VICM - VCM`` shift and prints the input common mode and the tail current.
-     - ``ota_loop`` (``xschem/tb_ota_loop.sch``) on the extracted OTA, whose input common mode the own row ``ota_icm`` holds within 10 mV of VICM at every corner: 0.3064, 0.3042 and 0.3090 V at tt, ss and ff in ``signoff run signoff/readout.toml``. The tail current is read on the schematic by ``ota_bias`` (``benches/ota_bias.spice``). At the six crossings of ``make crossings`` the extracted input common mode is within 7.2 mV of VICM and the tail within 1.6% of the script (``doc/ota.md``, Crossings).
+     - ``ota_loop`` (``xschem/tb_ota_loop.sch``) on the extracted OTA, whose input common mode the own row ``ota_icm`` holds within 10 mV of VICM at every corner: 0.3061, 0.3037 and 0.3091 V at tt, ss and ff (``signoff sim signoff/readout.toml ota_loop``). The tail current is read on the schematic by ``ota_bias`` (``benches/ota_bias.spice``). At the six crossings of ``make crossings`` the tail is within 1.5% of the script, and the extracted input common mode is within 10 mV of VICM except at sf, where it is 10.03 mV above (``miss:ota_icm_sf``, ``doc/ota.md``, Crossings).
    * - 4
      - VICM = 0.5 V starves the PMOS tail at ss, -40 C and 1.71 V, and the gain falls to 49.7 dB.
      - serious
      - VICM near 0.3 V with NMOS-only summing-node switches. In the timing of ``doc/loop.md`` every top-plate switch sits at VICM or on a summing node. The sizing script prints ``VICM + Vsg + Vdsat`` at every crossing.
-     - ``design/ota_sizing.py`` prints ``VICM + Vsg + Vdsat(tail)`` at every corner and crossing. The least margin is at ss, -40 C and 1.71 V, 1.613 V against 1.71 V, with the tail 97 mV above its vdsat. At that crossing (``make crossings``) ``ota_loop`` on the extracted OTA reads 72.56 dB, and ``ota_bias`` on the schematic a tail current of 33.48 uA against 34.0 uA from the script.
+     - ``design/ota_sizing.py`` prints ``VICM + Vsg + Vdsat(tail)`` at every corner and crossing. The least margin is at ss, -40 C and 1.71 V, 1.613 V against 1.71 V, with the tail 97 mV above its vdsat. At that crossing (``make crossings``) ``ota_loop`` on the extracted OTA reads 72.60 dB, and ``ota_bias`` on the schematic a tail current of 33.49 uA against 34.0 uA from the script.
    * - 5
      - ``ntf_peak`` at unit quantizer gain moves from 1.39 to 1.68 when ``a1`` and ``a2`` are scaled by 0.8 and 1.2, which leaves the bit stream unchanged.
      - serious
@@ -78,7 +78,7 @@ First review
    * - 13
      - Resonator 2's plan of 10 units for ``cs2`` and ``ch2`` was said to fail ``notch2_mc``, with a notch 3-sigma of 274 Hz from a MIM mismatch of 0.40% per unit.
      - serious
-     - Resonator 2 takes 29 units for ``cs2`` and ``ch2``, as resonator 1 does. The slope in the case (2.8% um over the root of the area) is the size of the kit's process terms, which cancel in a ratio, not of its mismatch term. The kit's mismatch term gives 0.066% per unit, so the 3-sigma of one half's notch is 33.5 Hz with 29 units and 45 Hz with 10. A schematic capacitor, one kit instance with ``m`` N, spreads like a single unit, about five times the layout's spread.
+     - Resonator 2 takes 29 units for ``cs2`` and ``ch2``, as resonator 1 does. The slope in the case (2.8% um over the root of the area) is the mismatch term of the kit's older MIM models. The combined models that the sign-off simulates give 0.066% per unit, so the 3-sigma of one half's notch is 33.5 Hz with 29 units and 45 Hz with 10 (see the corrected finding 13 below). A schematic capacitor, one kit instance with ``m`` N, spreads like a single unit, about five times the layout's spread.
      - The ``mim_match`` bench, 200 samples on the extracted matrices and on the schematics (``signoff sim signoff/readout.toml mim_match --corner tt --samples 200``, with and without ``--schematic``), against the hand figures in ``doc/capmat.md``. ``tests/test_mim_match.py`` holds its nominal run to the notch formula. ``notch1_mc`` and ``notch2_mc`` come with the resonators.
    * - 14
      - A notch fit without a constant term is biased by an OTA offset: 1 mV of offset reads 78.62 kHz over 32 samples against 80030 Hz.
@@ -112,3 +112,48 @@ Second review
      - No run shows the closed modulator working at the ss and ff corners. Each cell is benched alone, ``snr`` is behavioural, ``power`` reads only current, and ``tran_tone`` runs at tt only. A comparator that resets before the latch regenerates at ff would pass every row.
      - Not built yet. The case holds for the plan and is listed with the ``tran_tone`` and crossings rows in ``signoff/pending``.
      - Before a release, ``modulator_tran`` runs outside CI on the final extracted netlist at ss, ff and every crossing of ``make crossings``, each held to the ``tran_tone`` limits.
+
+Measured review of the OTA schematic and the loop study
+-------------------------------------------------------
+
+The third review reran the OTA's benches and the loop study by simulation and by its own code (the design-review document, section "Measured review of the OTA schematic and the loop study"). It also found that a gain read four periods after the ``.ic`` misreads once the output sits away from zero.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 10 30 30
+
+   * - #
+     - case
+     - severity
+     - fix
+     - covered by
+   * - 13, corrected
+     - The kit has two MIM model sets. The combined models that the sign-off simulates draw 0.066% a unit, and the older models of the kit's ngspice folder draw 0.40% a unit. Both draw one gaussian per instance, so both terms are local mismatch, and a schematic capacitor of ``m`` N spreads like one unit.
+     - serious
+     - ``doc/capmat.md`` (Mismatch and the notch) states both model sets, the one that the sign-off simulates, and the notch 3-sigma of each. The notch rows are held with the combined models, and the older models run outside CI as a stress case.
+     - ``benches/mim_units.py --samples 100`` (outside CI) reads one unit at 0.0691% with the combined models and 0.3955% with the older ones, an instance of ``m`` = 4 like one unit in both, and a notch 3-sigma of one half of 35.2 and 201.8 Hz, both inside the 300 Hz of ``notch1_mc`` and ``notch2_mc`` (``doc/capmat.md``, Both model sets on single units). ``tests/test_mim_units.py`` holds the runner's reader and bounds. The ``mim_match`` bench reads the extracted matrices with the combined models. ``notch1_mc`` and ``notch2_mc`` stay in ``signoff/pending`` until the resonators are drawn.
+   * - 16
+     - ``ota_settle`` stepped 150 mV from rest, while the loop at its largest stable input changes an integrator output by up to 304 mV in one clock.
+     - serious
+     - ``python -m loop.study steps`` writes the largest per-clock change of any integrator output over 2^19 clocks and four phases of the tone, 304.11 mV on resonator 2's second integrator, to ``loop/settle_step.spice`` (``loop_step`` = 0.3042 V). ``ota_settle`` steps by ``1.25 loop_step`` (380 mV).
+     - ``tests/test_loop_steps.py`` recomputes the step and fails when the committed ``loop_step`` lies below it. ``tests/test_ota_benches.py`` holds the bench's measured step to ``1.25 loop_step``. The ``settling`` row at 380 mV after extraction reads 0.0028, 0.027 and 0.00071% at tt, ss and ff, against 0.00047, 0.0076 and 0.00007% at 150 mV (``doc/ota.md``, Settling at the loop's step). The OTA needed no change.
+   * - 17
+     - The kT/C referral factor used ``c1`` in its third term, which is right only while ``cs2`` equals ``ch2``.
+     - moderate
+     - ``F = 1 + a/c1 + (a/g1^2)(cs1/cs2)`` with ``g1 = cs1/ch1``, in ``loop/model.py`` and ``doc/loop.md``. The drawn plan keeps ``F`` = 2.172.
+     - ``tests/test_loop_model.py`` reads every term of ``F`` from the model on the drawn plan and on a plan with ``cs2`` = 20 units and ``crf`` = 24.65, and holds each to the formula within 0.3 dB. The ``cs2`` term of the second plan reads -0.71 dB in the model and -0.71 dB by the formula (``python -m loop.study noise``).
+   * - 18
+     - The behavioural loop had no clipping, so its integrators passed 1 kV after an overload and it could not show recovery.
+     - moderate
+     - Every integrator output clips at 0.6 V differential, the swing to which the OTA keeps 66.5 dB of gain or more after extraction at ss and ff_hot (``doc/ota.md``, Gain against output level).
+     - ``tests/test_loop_overload.py``: bursts of +2.5, +4 and +6 dBFS, then -6 dBFS, recover to the normal swings within 256 clocks (33 clocks in ``python -m loop.study overload``), and a copy without the clip diverges. Clipping leaves the bits unchanged at -6 dBFS and at the largest stable input.
+   * - 19
+     - ``ntf_peak`` after the common-gain fit cannot see the summer's ratio or ``c2``.
+     - moderate
+     - Not built yet. The ``snr`` bench is to print the fit's residual and every integrator's peak swing at the largest stable input, held by rows of our own.
+     - Open, with the ``snr`` bench, in ``signoff/pending`` as ``readout:spec:ntf_peak``.
+   * - gain window
+     - A gain read only four periods after the ``.ic`` misreads by up to 3 dB once the output sits away from zero.
+     - moderate
+     - ``ota_loop`` reads its gain 16 periods after the ``.ic``, and its output can be held at any level with ``vod0``.
+     - At ss on the schematic, 4 and 16 periods agree within 0.03 dB at zero output and differ by 0.67 dB at 0.6 V (``doc/ota.md``, Gain against output level, which also gives the gain at 0, plus and minus 0.4 and 0.6 V at ss and ff_hot).

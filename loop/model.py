@@ -9,6 +9,8 @@ BOLTZMANN = 1.380649e-23
 UNIT_F = 102e-15  # one 7 by 7 um cap_mim_m3_1 in ngspice at tt
 FS = 640e3
 VREF = 0.075  # differential DAC level, equal to full scale
+OTA_SWING = 0.6  # V differential peak, the OTA's linear output swing at ss
+DIVERGED = 1e3  # V, an integrator output past this stops the run as diverged
 RESONATOR_CAPS = ("cs1", "ch1", "crf", "cs2", "ch2")
 SWITCHED = ("cs1", "crf", "cs2")
 SUMMER_CAPS = ("cff", "cr2")
@@ -16,6 +18,12 @@ SUMMER_CAPS = ("cff", "cr2")
 
 class ModelError(ValueError):
     pass
+
+
+class Divergence(ModelError):
+    def __init__(self, sample):
+        super().__init__(f"the loop diverged at sample {sample}")
+        self.sample = sample
 
 
 @dataclass(frozen=True)
@@ -31,6 +39,7 @@ class Loop:
     noisy: tuple = ()  # (resonator, capacitor) pairs that carry kT/C noise, ("summer", "node") for the summer reset
     ota_density: float = 0.0  # sampled input-referred OTA noise, V/sqrt(Hz) differential, one-sided over fs/2
     offset: float = 0.0  # comparator offset, V at the summer node
+    clip: float = OTA_SWING  # every integrator output is held within +-clip, V differential
     vref: float = VREF
     fs: float = FS
 
@@ -50,6 +59,8 @@ class Loop:
             raise ModelError("gain, unit, temperature, vref and fs must be positive (gain above 1)")
         if self.node_f < 0 or self.summer_node_f < 0 or self.ota_density < 0:
             raise ModelError("parasitics and noise density must not be negative")
+        if not self.clip > 0:
+            raise ModelError("the clip level must be positive (math.inf for none)")
 
 
 def from_plan(plan=None, **options):
@@ -79,10 +90,17 @@ def coefficients(loop):
 
 
 def referral_factor(caps):
-    """F = 1 + a/c1 + (a/c1^2)(cs1/cs2): in-band kT/C power of resonator 1 over that of cs1 alone."""
+    """F = 1 + a/c1 + (a/g1^2)(cs1/cs2) with g1 = cs1/ch1: in-band kT/C power of resonator 1 over that of cs1 alone.
+    The third term is cs2's noise, which reaches the input through |1 - z^-1|^2 = a at the notch and g1."""
+    return sum(referral_terms(caps))
+
+
+def referral_terms(caps):
+    """The three terms of F: cs1, crf and cs2 of resonator 1."""
     c1 = caps["cs1"] / caps["ch1"] * caps["cs2"] / caps["ch2"]
+    g1 = caps["cs1"] / caps["ch1"]
     a = caps["crf"] / caps["ch1"] * caps["cs2"] / caps["ch2"]
-    return 1 + a / c1 + a / c1 ** 2 * caps["cs1"] / caps["cs2"]
+    return 1.0, a / c1, a / g1 ** 2 * caps["cs1"] / caps["cs2"]
 
 
 def ktc_floor(loop, bandwidth=100.0):
@@ -152,6 +170,7 @@ def run(loop, u, seed=1, keep_states=True):
 
     uu = u.tolist()
     vref = loop.vref
+    clip = loop.clip
     offset = loop.offset
     w1 = x1 = w2 = x2 = 0.0
     bits = [0.0] * n
@@ -169,6 +188,10 @@ def run(loop, u, seed=1, keep_states=True):
               + i12.noise_now * e12[k + 1] - i12.noise_before * e12[k])
         x2 = (i22.leak * x2 + g22s * (w2 + m_cs2[k])
               + i22.noise_now * e22[k + 1] - i22.noise_before * e22[k])
+        if not -clip <= x1 <= clip:
+            x1 = clip if x1 > 0 else -clip
+        if not -clip <= x2 <= clip:
+            x2 = clip if x2 > 0 else -clip
         y = w_ff * (x1 - x1_before) - w_r2 * x2 + n_sum[k]
         v = vref if y > offset else -vref
         bits[k] = 1.0 if v > 0 else -1.0
@@ -178,10 +201,14 @@ def run(loop, u, seed=1, keep_states=True):
               + i11.noise_now * e11[k + 1] - i11.noise_before * e11[k])
         w2 = (i21.leak * w2 + g21s * (x1 + m_cs1[k]) - g21r * (x2 + m_crf[k])
               + i21.noise_now * e21[k + 1] - i21.noise_before * e21[k])
+        if not -clip <= w1 <= clip:
+            w1 = clip if w1 > 0 else -clip
+        if not -clip <= w2 <= clip:
+            w2 = clip if w2 > 0 else -clip
         if keep_states:
             s_w1[k], s_x1[k], s_w2[k], s_x2[k], s_y[k] = w1, x1, w2, x2, y
-        if not (abs(w1) < 1e3 and abs(x1) < 1e3 and abs(w2) < 1e3 and abs(x2) < 1e3):
-            raise ModelError(f"the loop diverged at sample {k}")
+        if not (abs(w1) < DIVERGED and abs(x1) < DIVERGED and abs(w2) < DIVERGED and abs(x2) < DIVERGED):
+            raise Divergence(k)
 
     result = {"bits": np.array(bits)}
     if keep_states:

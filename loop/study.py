@@ -1,24 +1,87 @@
 import argparse
 import math
 import os
+import re
 import sys
+import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import replace
+from pathlib import Path
 
 import numpy as np
 
+from design.corners import CornerError, corners
 from loop import coefficients as co
 from loop import model, snr
 
-CORNERS = {"tt": 300.15, "ss": 358.15, "ff": 233.15}  # kelvin
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "readout.limits.toml"
+STEP_FILE = Path(__file__).resolve().with_name("settle_step.spice")
+STEP_HEADER = "* Written by python -m loop.study steps; do not edit"
+PARTS = ("ntf", "coefficients", "plan", "ideal", "sweep", "noise", "sensitivity", "steps", "overload")
 LEVELS = (-100, -90, -80, -70, -60, -50, -40, -30, -20, -12, -9, -6, -4.5, -3, -2, -1.5, -1, -0.5, 0, 0.5, 1, 1.5, 2)
 SWING_LIMIT = 0.5  # V differential peak at every OTA output
 OVERLOAD_DB = 3.0  # an input is stable while its 1 kHz SQNR stays within this of the sweep's best
-BUDGET_GAIN_DB = 60.0  # least OTA gain that the specification allows
+LARGEST_STABLE_DBFS = 0.5  # the sweep's finding, which the steps and overload parts take as given
 SEED = 1
 SIX_DBFS = model.VREF * 10 ** (-6 / 20)  # peak of the -6 dBFS input, V differential
-MARGIN_DB = 75.0  # the snr row's 72 dB with 3 dB of margin at ss
+MARGIN_DB = 3.0  # over the snr row at ss, for the OTA's noise allowance
 AGREEMENT_PHASES = 8
+NOISE_SEEDS = 16
+SENSITIVITY_SEEDS = 4
+INTEGRATORS = ("w1", "x1", "w2", "x2")
+
+
+class StudyError(ValueError):
+    pass
+
+
+# SPECIFICATION AND CORNERS
+
+def limits(path=LIMITS):
+    """Rows of the specification by name."""
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise StudyError(f"{path}: no such file") from None
+    except tomllib.TOMLDecodeError as error:
+        raise StudyError(f"{path}: not valid TOML ({error})") from None
+    rows = data.get("spec")
+    if not isinstance(rows, list) or not rows:
+        raise StudyError(f"{path}: holds no [[spec]] row")
+    found = {}
+    for row in rows:
+        name = row.get("name") if isinstance(row, dict) else None
+        if not isinstance(name, str):
+            raise StudyError(f"{path}: a [[spec]] row has no name")
+        if name in found:
+            raise StudyError(f"{path}: row {name} is given twice")
+        found[name] = row
+    return found
+
+
+def limit(name, bound, path=LIMITS):
+    """The min or max of one row of the specification."""
+    row = limits(path).get(name)
+    if row is None:
+        raise StudyError(f"{path}: no {name} row")
+    value = row.get(bound)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise StudyError(f"{path}: row {name} has no numeric {bound}")
+    return float(value)
+
+
+def kelvins():
+    """Temperature of every corner of the specification, K."""
+    try:
+        return {name: corner.temp + 273.15 for name, corner in corners("spec").items()}
+    except CornerError as error:
+        raise StudyError(str(error)) from None
+
+
+def budget_gain():
+    """OTA gain of the budget, V/V: the least that the ota_gain row allows."""
+    return 10 ** (limit("ota_gain", "min") / 20)
 
 
 def table(header, rows):
@@ -60,9 +123,10 @@ def show_ntf():
     offsets = sorted({round(abs(np.angle(z)) / (2 * np.pi) * model.FS - 80e3, 1) for z in zeros})
     print(f"synthesized zeros sit at 80 kHz {', '.join(f'{x:+.1f}' for x in offsets)} Hz")
     print()
-    print(table(["NTF", "out-of-band peak", "dB", "against 1.6 (4.08 dB)"], [
-        ["synthesized", f"{synthesized:.4f}", f"{20 * math.log10(synthesized):.2f}", f"{synthesized - 1.6:+.4f}"],
-        ["equation 3.3 as printed", f"{printed:.4f}", f"{20 * math.log10(printed):.2f}", f"{printed - 1.6:+.4f}"],
+    bound = limit("ntf_peak", "max")
+    print(table(["NTF", "out-of-band peak", "dB", f"against ntf_peak, at most {bound:g} ({20 * math.log10(bound):.2f} dB)"], [
+        ["synthesized", f"{synthesized:.4f}", f"{20 * math.log10(synthesized):.2f}", f"{synthesized - bound:+.4f}"],
+        ["equation 3.3 as printed", f"{printed:.4f}", f"{20 * math.log10(printed):.2f}", f"{printed - bound:+.4f}"],
     ]))
 
 
@@ -78,7 +142,9 @@ def show_coefficients():
         [name, f"{p:.4f}", f"{q:.4f}", f"{np.max(np.abs(residual)):.4f}",
          f"{co.peak(co.numerator(), co.denominator(p, q)):.4f}"] for name, p, q, residual in fits]))
     print()
-    for name, p, q, _ in fits:
+    for index, (name, p, q, _) in enumerate(fits):
+        if index:
+            print()
         print(f"Table 3.1 against the least-squares fit to {name} (p {p:.4f}, q {q:.4f}); "
               f"a1 and a2 recompute when within one count ({co.TABLE31_COUNT}) of the printed value\n")
         rows = []
@@ -88,7 +154,6 @@ def show_coefficients():
             rows.append([row["column"], row["value"], f"{row['printed']:.4f}", f"{row['computed']:.4f}",
                          f"{row['difference_pct']:+.1f}%", counts, verdict])
         print(table(["column", "value", "table", "fit", "fit against table", "counts", "verdict"], rows))
-        print()
 
 
 # PLAN
@@ -99,6 +164,11 @@ def show_plan():
     dp, dq = design_pq()
     ratio = loop.summer["cff"] / loop.summer["cr2"]
     wanted = dp * c["c2"] / abs(dq)
+    bound = limit("ntf_peak", "max")
+    low = [limit(row, "min") for row in ("notch1", "notch2")]
+    high = [limit(row, "max") for row in ("notch1", "notch2")]
+    if low[0] != low[1] or high[0] != high[1]:
+        raise StudyError("the notch1 and notch2 rows differ, so one column cannot hold both")
     print(table(["coefficient", "capacitors", "value"], [
         ["c1", "(cs1/ch1)(cs2/ch2) of capmat_res1", f"{c['c1']:.4f}"],
         ["c2", "(cs1/ch1)(cs2/ch2) of capmat_res2", f"{c['c2']:.4f}"],
@@ -113,10 +183,11 @@ def show_plan():
         ["designed p, q (fit to equation 3.3)", f"{dp:.4f}, {dq:.4f}"],
         ["cff/cr2 drawn, wanted", f"{ratio:.4f}, {wanted:.4f} ({100 * (ratio / wanted - 1):+.2f}%)"],
         ["common gain k", f"{k:.4f}"],
-        ["NTF peak at unit quantizer gain with k", f"{peak:.4f}"],
+        ["NTF peak at unit quantizer gain with k", f"{peak:.4f} (ntf_peak, at most {bound:g})"],
         ["F of resonator 1", f"{model.referral_factor(loop.res1):.3f}"],
         ["notch of resonator 1, 2 (ideal parts)",
-         f"{co.notch_hz(c['a_res1'], model.FS):.1f}, {co.notch_hz(c['a_res2'], model.FS):.1f} Hz"],
+         f"{co.notch_hz(c['a_res1'], model.FS):.1f}, {co.notch_hz(c['a_res2'], model.FS):.1f} Hz "
+         f"(notch1, notch2, {low[0]:.0f} to {high[0]:.0f} Hz)"],
     ]))
 
 
@@ -216,11 +287,15 @@ def run_all(jobs, workers):
 def show_sweep(workers):
     base = model.from_plan()
     noisy = model.every_switched()
-    gain = 10 ** (BUDGET_GAIN_DB / 20)
-    density = ota_budget(replace(base, temperature=CORNERS["tt"]))
-    ideal = run_all([(d, CORNERS["tt"], (), 0.0, math.inf) for d in LEVELS], workers)
-    noisy_tt = run_all([(d, CORNERS["tt"], noisy, density, gain) for d in LEVELS], workers)
+    tt = kelvins()["tt"]
+    gain = budget_gain()
+    density = ota_budget(replace(base, temperature=tt))
+    ideal = run_all([(d, tt, (), 0.0, math.inf) for d in LEVELS], workers)
+    noisy_tt = run_all([(d, tt, noisy, density, gain) for d in LEVELS], workers)
     msa, best = largest_stable(ideal)
+    if msa != LARGEST_STABLE_DBFS:
+        raise StudyError(f"the largest stable input is {msa:+.1f} dBFS, but the steps and overload parts take "
+                         f"{LARGEST_STABLE_DBFS:+.1f} dBFS")
     rows = []
     for clean, real in zip(ideal, noisy_tt):
         if clean["diverged"]:
@@ -236,6 +311,7 @@ def show_sweep(workers):
     below = [r for r in ideal if not r["diverged"] and r["dbfs"] <= msa]
     worst = {name: max(r["swing"][name] for r in below) for name in ("w1", "x1", "w2", "x2")}
     at_six = next(r for r in ideal if r["dbfs"] == -6)
+    at_six_tt = next(r for r in noisy_tt if r["dbfs"] == -6)
     c, p, q, _, k = implemented(base)
     effective = at_six["gain"]
     print(table(["figure", "value"], [
@@ -246,6 +322,7 @@ def show_sweep(workers):
         ["the same on the designed scale (divided by k)", f"{effective / k:.3f}"],
         ["NTF peak at the effective gain", f"{co.peak_at_gain(p, q, effective, c['a_res1'], c['a_res2']):.3f}"],
         ["OTA density in the tt column (folded, each OTA input)", f"{density * 1e9:.1f} nV/sqrt(Hz)"],
+        ["SNR 100 Hz at -6 dBFS in the tt column", f"{at_six_tt['snr100']:.1f} dB (snr, at least {limit('snr', 'min'):g} dB)"],
     ]))
 
 
@@ -259,20 +336,58 @@ def noise_run(args):
     return name, seed, [snr.snr(bits, bandwidth=b) for b in (100.0, 1000.0)]
 
 
-def show_noise(workers, seeds):
+REFERRAL_UNIT_F = model.UNIT_F / 10  # kT/C then stands about 27 dB over quantization noise in 1 kHz
+REFERRAL_SEEDS = (1, 2, 3)
+REFERRAL_PLANS = {"drawn": {}, "cs2 20, crf 24.65": {"cs2": 20, "crf": 24.65}}  # resonator 1, a kept at 17/29
+
+
+def referral_run(args):
+    res1, noisy, seed, temperature = args
+    loop = replace(model.from_plan(), res1=res1, unit_f=REFERRAL_UNIT_F, temperature=temperature, noisy=noisy)
+    u = model.tone(SIX_DBFS, snr.TONE_CYCLES, snr.RECORD)
+    bits = model.run(loop, u, seed=seed, keep_states=False)["bits"] * model.VREF
+    return snr.snr(bits, bandwidth=1000.0)[2]
+
+
+def referral(res1, workers=1):
+    """The crf and cs2 terms of F and F itself for resonator 1's counts, in dB over 1 kHz, as {term: (model, formula)}.
+    A capacitor that is the only noisy one takes the first Gaussian sequence of its seed, so each term compares
+    two runs on the same sequence. F takes every switched capacitor against cs1 alone, summed over the seeds."""
+    tt = kelvins()["tt"]
+    first = REFERRAL_SEEDS[0]
+    jobs = [(res1, (("res1", "cs1"),), seed, tt) for seed in REFERRAL_SEEDS]
+    jobs += [(res1, model.every_switched(), seed, tt) for seed in REFERRAL_SEEDS]
+    jobs += [(res1, (("res1", "crf"),), first, tt), (res1, (("res1", "cs2"),), first, tt)]
+    with ProcessPoolExecutor(workers) as pool:
+        powers = list(pool.map(referral_run, jobs))
+    count = len(REFERRAL_SEEDS)
+    cs1, every, (crf, cs2) = powers[:count], powers[count:2 * count], powers[2 * count:]
+    terms = model.referral_terms(res1)
+    return {
+        "crf": (10 * math.log10(crf / cs1[0]), 10 * math.log10(terms[1])),
+        "cs2": (10 * math.log10(cs2 / cs1[0]), 10 * math.log10(terms[2])),
+        "F": (10 * math.log10(sum(every) / sum(cs1)), 10 * math.log10(sum(terms))),
+    }
+
+
+def show_noise(workers, seeds=NOISE_SEEDS):
     base = model.from_plan()
-    tt = CORNERS["tt"]
+    temperatures = kelvins()
+    tt = temperatures["tt"]
     every = model.every_switched()
-    gain = 10 ** (BUDGET_GAIN_DB / 20)
-    density = {corner: ota_budget(replace(base, temperature=t)) for corner, t in CORNERS.items()}
-    allowed = ota_allowed(replace(base, temperature=CORNERS["ss"]), MARGIN_DB)
+    gain = budget_gain()
+    snr_min = limit("snr", "min")
+    snr_1k_min = limit("snr_1k", "min")
+    target = snr_min + MARGIN_DB
+    density = {corner: ota_budget(replace(base, temperature=t)) for corner, t in temperatures.items()}
+    allowed = ota_allowed(replace(base, temperature=temperatures["ss"]), target)
     jobs = []
     for seed in range(1, seeds + 1):
         jobs += [("cs1", (("res1", "cs1"),), tt, 0.0, math.inf, seed), ("every", every, tt, 0.0, math.inf, seed),
                  ("ota", (), tt, density["tt"], math.inf, seed)]
         for corner in ("tt", "ss"):
-            jobs.append((corner, every, CORNERS[corner], density[corner], gain, seed))
-        jobs.append(("allowed", every, CORNERS["ss"], allowed, gain, seed))
+            jobs.append((corner, every, temperatures[corner], density[corner], gain, seed))
+        jobs.append(("allowed", every, temperatures["ss"], allowed, gain, seed))
     with ProcessPoolExecutor(workers) as pool:
         results = list(pool.map(noise_run, jobs))
 
@@ -291,7 +406,7 @@ def show_noise(workers, seeds):
                      f"{math.sqrt(hand_every) * 1e6:.2f}", f"{math.sqrt(mean('every', band, 2)) * 1e6:.2f}",
                      f"{10 * math.log10(mean('every', band, 2) / mean('cs1', band, 2)):.2f}",
                      f"{math.sqrt(mean('ota', band, 2)) * 1e6:.2f}"])
-    print(f"cs1 = {cs1_f * 1e12:.3f} pF each half, tt ({tt} K), -6 dBFS, mean noise power over seeds 1 to {seeds}; "
+    print(f"cs1 = {cs1_f * 1e12:.3f} pF each half, tt ({tt:.2f} K), -6 dBFS, mean noise power over seeds 1 to {seeds}; "
           f"10 log F = {10 * math.log10(factor):.2f} dB\n")
     print(table(["band", "cs1 alone, hand, uV", "cs1 alone, model, uV", "every capacitor, hand, uV",
                  "every capacitor, model, uV", "every over cs1, dB", "OTA at its budget, model, uV"], rows))
@@ -299,15 +414,26 @@ def show_noise(workers, seeds):
     signal = SIX_DBFS ** 2 / 2
     rows = []
     for corner in ("tt", "ss"):
-        hand = 10 * math.log10(signal / (2 * model.ktc_floor(replace(base, temperature=CORNERS[corner]))))
-        rows.append([corner, f"{CORNERS[corner]:.2f}", f"{density[corner] * 1e9:.1f}",
+        hand = 10 * math.log10(signal / (2 * model.ktc_floor(replace(base, temperature=temperatures[corner]))))
+        rows.append([corner, f"{temperatures[corner]:.2f}", f"{density[corner] * 1e9:.1f}",
                      f"{hand:.1f}", f"{mean(corner, 0, 0):.1f}", f"{mean(corner, 1, 0):.1f}"])
-    print(f"kT/C on every switched capacitor, each OTA at the budget density, OTA gain {BUDGET_GAIN_DB:.0f} dB, "
-          f"-6 dBFS, mean SNR over seeds 1 to {seeds}\n")
-    rows.append([f"ss, OTA for {MARGIN_DB:.0f} dB by hand", f"{CORNERS['ss']:.2f}", f"{allowed * 1e9:.1f}",
-                 f"{MARGIN_DB:.1f}", f"{mean('allowed', 0, 0):.1f}", f"{mean('allowed', 1, 0):.1f}"])
+    print(f"kT/C on every switched capacitor, each OTA at the budget density, OTA gain {limit('ota_gain', 'min'):g} dB "
+          f"(ota_gain), -6 dBFS, mean SNR over seeds 1 to {seeds}\n")
+    rows.append([f"ss, OTA for {target:g} dB by hand", f"{temperatures['ss']:.2f}", f"{allowed * 1e9:.1f}",
+                 f"{target:.1f}", f"{mean('allowed', 0, 0):.1f}", f"{mean('allowed', 1, 0):.1f}"])
     print(table(["corner", "temperature, K", "OTA density, nV/sqrt(Hz)", "SNR 100 Hz by hand, dB",
-                 "SNR 100 Hz, dB", "SNR 1 kHz, dB"], rows))
+                 f"SNR 100 Hz, dB (snr, at least {snr_min:g})",
+                 f"SNR 1 kHz, dB (snr_1k, stretch, at least {snr_1k_min:g})"], rows))
+    print()
+    print(f"referral of resonator 1's kT/C, model against F = 1 + a/c1 + (a/g1^2)(cs1/cs2), unit "
+          f"{REFERRAL_UNIT_F * 1e15:.1f} fF, 1 kHz, every capacitor over seeds {REFERRAL_SEEDS[0]} to "
+          f"{REFERRAL_SEEDS[-1]}, each term on seed {REFERRAL_SEEDS[0]}\n")
+    rows = []
+    for name, counts in REFERRAL_PLANS.items():
+        res1 = dict(base.res1, **counts)
+        for term, (measured, formula) in referral(res1, workers).items():
+            rows.append([name, term, f"{measured:+.2f}", f"{formula:+.2f}", f"{measured - formula:+.2f}"])
+    print(table(["resonator 1", "term", "model, dB", "formula, dB", "difference, dB"], rows))
 
 
 # SENSITIVITY
@@ -317,12 +443,12 @@ CRF_ERRORS_PCT = (-1.0, -0.5, 0.5, 1.0)
 
 
 def sensitivity_run(args):
-    label, gain_db, crf_error_pct, noisy, seed = args
+    label, gain_db, crf_error_pct, noisy, seed, tt = args
     base = model.from_plan()
     res1 = dict(base.res1, crf=base.res1["crf"] * (1 + crf_error_pct / 100))
     gain = math.inf if gain_db is None else 10 ** (gain_db / 20)
-    density = ota_budget(replace(base, temperature=CORNERS["tt"])) if noisy else 0.0
-    loop = replace(base, res1=res1, gain=gain, temperature=CORNERS["tt"],
+    density = ota_budget(replace(base, temperature=tt)) if noisy else 0.0
+    loop = replace(base, res1=res1, gain=gain, temperature=tt,
                    noisy=model.every_switched() if noisy else (), ota_density=density)
     u = model.tone(SIX_DBFS, snr.TONE_CYCLES, snr.RECORD)
     bits = model.run(loop, u, seed=seed, keep_states=False)["bits"] * model.VREF
@@ -330,11 +456,12 @@ def sensitivity_run(args):
     return label, gain_db, crf_error_pct, noisy, snr.snr(bits, bandwidth=100.0)[0], snr.snr(bits, bandwidth=1000.0)[0], notch
 
 
-def show_sensitivity(workers, seeds):
+def show_sensitivity(workers, seeds=SENSITIVITY_SEEDS):
+    tt = kelvins()["tt"]
     cases = [(f"gain {g:.0f} dB", g, 0.0) for g in GAINS_DB] + [("ideal gain", None, 0.0)]
     cases += [(f"crf {e:+.1f}%", None, e) for e in CRF_ERRORS_PCT]
-    jobs = [(label, g, e, False, SEED) for label, g, e in cases]
-    jobs += [(label, g, e, True, seed) for label, g, e in cases for seed in range(1, seeds + 1)]
+    jobs = [(label, g, e, False, SEED, tt) for label, g, e in cases]
+    jobs += [(label, g, e, True, seed, tt) for label, g, e in cases for seed in range(1, seeds + 1)]
     with ProcessPoolExecutor(workers) as pool:
         results = list(pool.map(sensitivity_run, jobs))
     rows = []
@@ -344,31 +471,240 @@ def show_sensitivity(workers, seeds):
         rows.append([label, f"{clean[6]:.1f}", f"{clean[4]:.1f}", f"{clean[5]:.1f}", f"{np.mean(noisy):.1f}"])
     print(f"the gain is that of all four OTAs, crf errors are in resonator 1 only; -6 dBFS; the last column adds "
           f"kT/C at tt and the OTA budget, mean of seeds 1 to {seeds}\n")
-    print(table(["case", "notch of resonator 1, Hz", "SQNR 100 Hz", "SQNR 1 kHz", "SNR 100 Hz, tt"], rows))
+    notch = f"notch1, {limit('notch1', 'min'):.0f} to {limit('notch1', 'max'):.0f}"
+    print(table(["case", f"notch of resonator 1, Hz ({notch})", "SQNR 100 Hz", "SQNR 1 kHz",
+                 f"SNR 100 Hz, tt (snr, at least {limit('snr', 'min'):g})"], rows))
+
+
+# STEPS
+
+STEP_PHASES = 4
+STEP_COUNT = 1e-4  # V, the deck's figure is rounded up to this
+
+
+def step_run(phase):
+    """Largest change of each integrator output from one clock to the next, ideal parts at the largest stable input,
+    with the clock where it falls, and the largest output of all."""
+    loop = model.ideal(model.from_plan())
+    u = model.tone(model.VREF * 10 ** (LARGEST_STABLE_DBFS / 20), snr.TONE_CYCLES, snr.RECORD, phase)
+    result = model.run(loop, u)
+    steps = {}
+    for name in INTEGRATORS:
+        change = np.abs(np.diff(result[name], prepend=0.0))
+        clock = int(np.argmax(change))
+        steps[name] = (float(change[clock]), clock)
+    return phase, steps, max(float(np.max(np.abs(result[name]))) for name in INTEGRATORS)
+
+
+def greatest_steps(runs):
+    """Largest step of each integrator over runs of step_run, as {name: (step, phase, clock)}."""
+    best = {}
+    for phase, steps, _ in runs:
+        for name, (step, clock) in steps.items():
+            if name not in best or step > best[name][0]:
+                best[name] = (step, phase, clock)
+    if not best:
+        raise StudyError("no run to take the largest step from")
+    return best
+
+
+def largest_step(best):
+    """The integrator with the largest step in greatest_steps' answer, as (name, step)."""
+    if not best:
+        raise StudyError("no step to take the largest of")
+    name, (step, _, _) = max(best.items(), key=lambda item: item[1][0])
+    return name, step
+
+
+def largest_steps(workers=1):
+    """greatest_steps over STEP_PHASES phases of the tone, and the largest integrator output of those runs."""
+    phases = [2 * math.pi * j / STEP_PHASES for j in range(STEP_PHASES)]
+    with ProcessPoolExecutor(workers) as pool:
+        runs = list(pool.map(step_run, phases))
+    return greatest_steps(runs), max(run[2] for run in runs)
+
+
+def step_deck(step):
+    counts = math.ceil(step / STEP_COUNT)
+    if counts * STEP_COUNT < step:
+        counts += 1
+    return f"{STEP_HEADER}\n.param loop_step={counts * STEP_COUNT:.4f}\n"
+
+
+def read_step(path=STEP_FILE):
+    """loop_step of the deck, V. Anything but the header line and one .param line fails."""
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        raise StudyError(f"{path}: no such file (python -m loop.study steps writes it)") from None
+    match = re.fullmatch(re.escape(STEP_HEADER) + r"\n\.param loop_step=([0-9]\.[0-9]{4})\n", text)
+    if not match:
+        raise StudyError(f"{path}: not the header line and one '.param loop_step=V.VVVV' line")
+    value = float(match.group(1))
+    if value <= 0:
+        raise StudyError(f"{path}: loop_step must be above zero")
+    return value
+
+
+def check_step(committed, measured):
+    if not committed >= measured:
+        raise StudyError(f"loop_step is {committed * 1e3:.1f} mV, below the loop's largest step of "
+                         f"{measured * 1e3:.2f} mV; run python -m loop.study steps")
+
+
+def show_steps(workers):
+    best, peak = largest_steps(workers)
+    print(f"ideal parts, {LARGEST_STABLE_DBFS:+.1f} dBFS (the largest stable input), 2^19 clocks, {STEP_PHASES} phases "
+          f"of the tone, clip at {model.OTA_SWING} V\n")
+    print(table(["integrator", "largest step, mV", "phase of the tone, degrees", "clock"], [
+        [name, f"{step * 1e3:.2f}", f"{math.degrees(phase):.0f}", f"{clock}"] for name, (step, phase, clock) in best.items()
+    ]))
+    print()
+    name, step = largest_step(best)
+    deck = step_deck(step)
+    if not STEP_FILE.exists() or STEP_FILE.read_text() != deck:
+        STEP_FILE.write_text(deck)
+    print(table(["figure", "value"], [
+        ["largest step", f"{step * 1e3:.2f} mV ({name})"],
+        [f"loop_step in {STEP_FILE.relative_to(ROOT)}", f"{read_step() * 1e3:.1f} mV"],
+        ["largest integrator output", f"{peak:.3f} V, so the clip at {model.OTA_SWING} V does not act"
+         if peak < model.OTA_SWING else f"{peak:.3f} V, so the clip acts"],
+    ]))
+
+
+# OVERLOAD
+
+BURSTS_DBFS = (2.5, 4.0, 6.0)
+BURST_CLOCKS = 2048
+AFTER_CLOCKS = 2 ** 15
+SWING_MARGIN = 1.2  # over the peak of a -6 dBFS run of the same length
+RECOVERY_CLOCKS = 256  # most clocks after a burst before every integrator is back within the margin
+OVERLOAD_PHASES = 4
+
+
+def overload_loops():
+    base = model.from_plan()
+    tt = kelvins()["tt"]
+    noisy = replace(base, temperature=tt, noisy=model.every_switched(), gain=budget_gain(),
+                    ota_density=ota_budget(replace(base, temperature=tt)))
+    return {"ideal parts": model.ideal(base), "tt, kT/C, OTA budget, ota_gain": noisy}
+
+
+def carrier(n, phase):
+    return np.sin(2 * np.pi * snr.TONE_CYCLES * np.arange(n) / snr.RECORD + phase)
+
+
+def recovered_after(states, normal, start, margin=SWING_MARGIN):
+    """Clocks from start until every integrator stays within margin times its normal peak to the end of the run."""
+    last = start
+    for name in INTEGRATORS:
+        outside = np.nonzero(np.abs(states[name][start:]) > margin * normal[name])[0]
+        if len(outside):
+            last = max(last, start + int(outside[-1]) + 1)
+    return last - start
+
+
+def overload_run(args):
+    label, loop, dbfs, phase = args
+    n = BURST_CLOCKS + AFTER_CLOCKS
+    wave = carrier(n, phase)
+    calm = model.run(loop, SIX_DBFS * wave, seed=SEED)
+    normal = {name: float(np.max(np.abs(calm[name]))) for name in INTEGRATORS}
+    level = np.where(np.arange(n) < BURST_CLOCKS, model.VREF * 10 ** (dbfs / 20), SIX_DBFS)
+    states = model.run(loop, level * wave, seed=SEED)
+    burst = {name: float(np.max(np.abs(states[name][:BURST_CLOCKS]))) for name in INTEGRATORS}
+    try:
+        free = model.run(replace(loop, clip=math.inf), level * wave, seed=SEED)
+        unclipped = ("bounded", max(float(np.max(np.abs(free[name]))) for name in INTEGRATORS))
+    except model.Divergence as error:
+        unclipped = ("diverged", error.sample)
+    return label, dbfs, phase, recovered_after(states, normal, BURST_CLOCKS), burst, unclipped
+
+
+def overload(workers=1):
+    jobs = [(label, loop, dbfs, 2 * math.pi * j / OVERLOAD_PHASES)
+            for label, loop in overload_loops().items() for dbfs in BURSTS_DBFS for j in range(OVERLOAD_PHASES)]
+    with ProcessPoolExecutor(workers) as pool:
+        return list(pool.map(overload_run, jobs))
+
+
+def clip_run(args):
+    """The same run with the clip and without it: whether the bits agree and the largest difference of any output."""
+    label, loop, dbfs = args
+    u = model.tone(model.VREF * 10 ** (dbfs / 20), snr.TONE_CYCLES, snr.RECORD)
+    clipped = model.run(loop, u, seed=SEED)
+    free = model.run(replace(loop, clip=math.inf), u, seed=SEED)
+    same = bool(np.array_equal(clipped["bits"], free["bits"]))
+    difference = max(float(np.max(np.abs(clipped[name] - free[name]))) for name in INTEGRATORS)
+    peak = max(float(np.max(np.abs(clipped[name]))) for name in INTEGRATORS)
+    return label, dbfs, same, difference, peak
+
+
+def clip_effect(workers=1):
+    jobs = [(label, loop, dbfs) for label, loop in overload_loops().items() for dbfs in (-6.0, LARGEST_STABLE_DBFS)]
+    with ProcessPoolExecutor(workers) as pool:
+        return list(pool.map(clip_run, jobs))
+
+
+def show_overload(workers):
+    runs = overload(workers)
+    print(f"bursts of {BURST_CLOCKS} clocks, then {AFTER_CLOCKS} clocks at -6 dBFS, {OVERLOAD_PHASES} phases of the "
+          f"tone, clip at {model.OTA_SWING} V; recovered means every integrator within {SWING_MARGIN:g} times its "
+          f"peak in a -6 dBFS run for good\n")
+    rows = []
+    for label in overload_loops():
+        for dbfs in BURSTS_DBFS:
+            mine = [run for run in runs if run[0] == label and run[1] == dbfs]
+            burst = {name: max(run[4][name] for run in mine) for name in INTEGRATORS}
+            diverged = [run[5][1] for run in mine if run[5][0] == "diverged"]
+            bounded = [run[5][1] for run in mine if run[5][0] == "bounded"]
+            verdict = []
+            if diverged:
+                verdict.append(f"past {model.DIVERGED:g} V in {len(diverged)} of {len(mine)} phases, "
+                               f"first at clock {min(diverged)}")
+            if bounded:
+                verdict.append(f"bounded in {len(bounded)} of {len(mine)} phases, largest output {max(bounded):.1f} V")
+            verdict = "; ".join(verdict)
+            rows.append([label, f"{dbfs:+.1f}", ", ".join(f"{burst[name]:.3f}" for name in INTEGRATORS),
+                         f"{max(run[3] for run in mine)}", verdict])
+    print(table(["loop", "burst, dBFS", "largest w1, x1, w2, x2 in the burst, V",
+                 f"clocks to recover, worst phase (at most {RECOVERY_CLOCKS})", "copy without the clip"], rows))
+    print()
+    print(f"clip at {model.OTA_SWING} V against none, 2^19 clocks, seed {SEED}\n")
+    rows = []
+    for label, dbfs, same, difference, peak in clip_effect(workers):
+        rows.append([label, f"{dbfs:+.1f}", f"{peak:.3f}", "identical" if same else "differ", f"{difference:.1e}"])
+    print(table(["loop", "input, dBFS", "largest output, V", "bits", "largest output difference, V"], rows))
+
+
+def jobs_from_environment():
+    text = os.environ.get("JOBS", "3")
+    if not re.fullmatch(r"[1-9][0-9]*", text):
+        raise StudyError(f"JOBS must be a positive whole number, got {text!r}")
+    return int(text)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Loop study: NTF, coefficients, plan, SNR sweep and noise.")
-    parser.add_argument("part", choices=("ntf", "coefficients", "plan", "ideal", "sweep", "noise", "sensitivity"))
-    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
-    parser.add_argument("--seeds", type=int, default=4)
+    parser = argparse.ArgumentParser(description="Loop study: NTF, coefficients, plan, SNR sweep, noise, "
+                                                 "sensitivity, largest step and overload.")
+    parser.add_argument("part", choices=PARTS)
+    parser.add_argument("--jobs", type=int, help="worker processes (default: JOBS of the environment, else 3)")
     args = parser.parse_args(argv)
+    shows = {"ntf": show_ntf, "coefficients": show_coefficients, "plan": show_plan, "ideal": show_ideal,
+             "sweep": show_sweep, "noise": show_noise, "sensitivity": show_sensitivity, "steps": show_steps,
+             "overload": show_overload}
     try:
-        if args.part == "ntf":
-            show_ntf()
-        elif args.part == "coefficients":
-            show_coefficients()
-        elif args.part == "plan":
-            show_plan()
-        elif args.part == "ideal":
-            show_ideal(args.jobs)
-        elif args.part == "sweep":
-            show_sweep(args.jobs)
-        elif args.part == "noise":
-            show_noise(args.jobs, args.seeds)
+        workers = args.jobs if args.jobs is not None else jobs_from_environment()
+        if workers < 1:
+            raise StudyError("--jobs must be at least 1")
+        print(f"== {args.part} ==\n")
+        show = shows[args.part]
+        if args.part in ("ntf", "coefficients", "plan"):
+            show()
         else:
-            show_sensitivity(args.jobs, args.seeds)
-    except (co.LoopError, model.ModelError, snr.SnrError) as error:
+            show(workers)
+        print()
+    except (co.LoopError, model.ModelError, snr.SnrError, StudyError) as error:
         sys.exit(f"study: {error}")
 
 

@@ -17,7 +17,22 @@ run() {
 }
 export -f run
 
-for corner in ss_cold ff_hot ss_lowrc ff_highrc sf fs; do
+# The crossings are the corners of crossings.toml that the specification leaves out. A failing command
+# substitution would go unnoticed in a for list, so each list is read into an array and its status checked.
+mapfile -t spec < <(python3 -m design.corners spec --names)
+wait $! || { echo "crossings: cannot read the corners of the specification" >&2; exit 1; }
+mapfile -t listed < <(python3 -m design.corners crossings --names)
+wait $! || { echo "crossings: cannot read signoff/crossings.toml" >&2; exit 1; }
+corners=()
+for corner in "${listed[@]}"; do
+  [[ " ${spec[*]} " == *" $corner "* ]] || corners+=("$corner")
+done
+if [ ${#spec[@]} -eq 0 ] || [ ${#corners[@]} -eq 0 ]; then
+  echo "crossings: no corner to run" >&2
+  exit 1
+fi
+
+for corner in "${corners[@]}"; do
   for bench in ota_loop ota_settle ota_bias; do
     echo "$bench $corner"
   done

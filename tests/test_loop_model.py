@@ -1,4 +1,6 @@
+import functools
 import math
+import os
 import shutil
 import subprocess
 import sys
@@ -16,7 +18,8 @@ from loop import model, snr, study
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 PLAN = model.read_plan()
-TT = study.CORNERS["tt"]
+TT = study.kelvins()["tt"]
+JOBS = int(os.environ.get("JOBS", "3"))
 
 
 def six_dbfs(phase=0.0):
@@ -31,7 +34,7 @@ def noise_power(loop, width, seed=1):
 # IDEAL LOOP
 
 def test_ideal_loop_agrees_with_pydsm():
-    for width, (ours, theirs) in study.pydsm_agreement(workers=4).items():
+    for width, (ours, theirs) in study.pydsm_agreement(workers=JOBS).items():
         assert abs(ours - theirs) <= 1.0, f"{width} Hz: model {ours:.2f} dB, simulateDSM {theirs:.2f} dB"
 
 
@@ -39,11 +42,14 @@ def test_swapped_feedback_sign_disagrees_with_pydsm(tmp_path):
     copy = tmp_path / "tree"
     for folder in ("loop", "mosaic"):
         shutil.copytree(ROOT / folder, copy / folder, ignore=shutil.ignore_patterns("__pycache__"))
+    for path in ("design/corners.py", "signoff/readout.limits.toml"):
+        (copy / path).parent.mkdir(exist_ok=True)
+        shutil.copy(ROOT / path, copy / path)
     applied = subprocess.run(["patch", "-p1", "--fuzz=0", "-i", str(CASES / "feedback_sign.patch")],
                              cwd=copy, capture_output=True, text=True)
     assert applied.returncode == 0, applied.stdout + applied.stderr
     script = ("from loop import study\n"
-              "for width, (a, b) in study.pydsm_agreement(workers=4).items(): print(width, a, b)\n")
+              f"for width, (a, b) in study.pydsm_agreement(workers={JOBS}).items(): print(width, a, b)\n")
     run = subprocess.run([sys.executable, "-c", script], cwd=copy, capture_output=True, text=True,
                          env={"PYTHONPATH": str(copy), "PATH": "/usr/bin:/bin"})
     if run.returncode != 0:
@@ -128,12 +134,26 @@ def test_notch_fit_refuses_garbled_samples(samples):
 
 # NOISE
 
-def test_noise_referral_factor():
-    base = replace(model.from_plan(), temperature=TT)
-    cs1 = noise_power(replace(base, noisy=(("res1", "cs1"),)), 1000.0)
-    every = noise_power(replace(base, noisy=model.every_switched()), 1000.0)
-    factor = model.referral_factor(base.res1)
-    assert 10 * math.log10(every / cs1) == pytest.approx(10 * math.log10(factor), abs=0.5)
+@functools.cache
+def referral(plan):
+    res1 = dict(PLAN["capmat_res1"], **study.REFERRAL_PLANS[plan])
+    return res1, study.referral(res1, JOBS)
+
+
+@pytest.mark.parametrize("plan, factor", [("drawn", 2.172), ("cs2 20, crf 24.65", 2.700)])
+def test_noise_referral_factor(plan, factor):
+    res1, terms = referral(plan)
+    assert model.referral_factor(res1) == pytest.approx(factor, abs=5e-4)
+    for term, (measured, formula) in terms.items():
+        assert measured == pytest.approx(formula, abs=0.3), term
+
+
+def test_referral_factor_without_g1_fails_off_the_drawn_plan():
+    res1, terms = referral("cs2 20, crf 24.65")
+    c1 = res1["cs1"] / res1["ch1"] * res1["cs2"] / res1["ch2"]
+    a = res1["crf"] / res1["ch1"] * res1["cs2"] / res1["ch2"]
+    measured, _ = terms["cs2"]
+    assert abs(measured - 10 * math.log10(a / c1 ** 2 * res1["cs1"] / res1["cs2"])) > 1.0
 
 
 def test_ktc_floor_against_the_hand_figure():
@@ -178,10 +198,10 @@ def test_largest_stable_needs_a_bounded_run():
 
 def test_swings_stay_below_half_a_volt_up_to_the_largest_stable_input():
     levels = [level for level in study.LEVELS if level >= -12]
-    with ProcessPoolExecutor(8) as pool:
+    with ProcessPoolExecutor(JOBS) as pool:
         runs = list(pool.map(study.level_run, [(level, TT, (), 0.0, math.inf) for level in levels]))
     msa, _ = study.largest_stable(runs)
-    assert msa >= 0.0
+    assert msa == study.LARGEST_STABLE_DBFS
     for run in runs:
         if run["dbfs"] <= msa:
             assert max(run["swing"].values()) < study.SWING_LIMIT, run
@@ -214,7 +234,7 @@ def test_garbled_input_fails(u):
 
 
 def test_ota_allowance_ends_where_ktc_alone_meets_the_target():
-    loop = replace(model.from_plan(), temperature=study.CORNERS["ss"])
+    loop = replace(model.from_plan(), temperature=study.kelvins()["ss"])
     ktc_only = 10 * math.log10(study.SIX_DBFS ** 2 / 2 / model.ktc_floor(loop))
     assert study.ota_allowed(loop, ktc_only - 0.01) > 0
     with pytest.raises(model.ModelError, match="kT/C alone"):

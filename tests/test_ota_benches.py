@@ -1,6 +1,7 @@
 import pytest
 
 from design.ota_sizing import run
+from loop.study import read_step
 from tests.benchlog import ROOT, run_bench
 
 
@@ -21,12 +22,12 @@ def bias():
 
 @pytest.fixture(scope="module")
 def open_loop():
-    return schematic_run("ota_ac", "tt", [("run.log", {"gain_db", "ugf_mhz", "pm_deg"})])
+    return schematic_run("ota_ac", "tt", [("run.log", {"gain_db", "ugf_mhz", "pm_deg", "noise_nv"})])
 
 
 @pytest.fixture(scope="module")
 def settle():
-    return schematic_run("ota_settle", "tt", [("run.log", {"error_pct", "tau_ns", "step_mv"})])
+    return schematic_run("ota_settle", "tt", [("run.log", {"error_pct", "tau_ns", "step_mv", "slew_ns"})])
 
 
 @pytest.fixture(scope="module")
@@ -52,6 +53,11 @@ def test_gain_agrees_with_the_sizing_script(loop, open_loop, script):
     assert abs(open_loop["gain_db"] - script["static_gain_db"]) < 4
 
 
+def test_input_noise_agrees_with_the_sizing_script(open_loop, script):
+    # The same devices in both, so a lost factor of two (a half of the pair, say) shows
+    assert open_loop["noise_nv"] == pytest.approx(script["noise_nv"], rel=0.1)
+
+
 def test_phase_margin_and_crossover_agree_with_the_sizing_script(loop, script):
     assert abs(loop["pm_deg"] - script["pm_deg"]) < 10
     assert loop["ugf_mhz"] == pytest.approx(script["unity_mhz"], rel=0.1)
@@ -74,7 +80,20 @@ def test_supply_current_stays_within_the_budget(loop, script):
     assert loop["idd_ua"] == pytest.approx(script["supply_ua"], rel=0.1)
 
 
-def test_settling_takes_the_whole_step_and_its_time_constant_agrees_with_the_script(settle, script):
-    assert settle["step_mv"] == pytest.approx(150, rel=0.01)
+def test_settling_takes_the_loop_step_with_its_margin(settle):
+    # The deck steps by 1.25 loop_step, and nothing less than the loop's own largest step will do.
+    assert settle["step_mv"] == pytest.approx(1250 * read_step(), rel=0.01)
+    assert settle["step_mv"] > 1000 * read_step()
     assert settle["error_pct"] < 0.1
+
+
+def test_settling_time_constant_agrees_with_the_script(settle, script):
     assert settle["tau_ns"] == pytest.approx(script["tau_ns"], rel=0.25)
+
+
+def test_slewing_time_agrees_with_the_script_slew_rate(settle, script):
+    # Slewing at the script's rate (single-ended, so twice that differentially) ends where the
+    # error is slew rate times tau. The output first kicks about 30 mV against the step.
+    rate = 2 * script["slew_v_us"] * 1e-3  # V/ns, differential
+    hand = ((settle["step_mv"] + 30) * 1e-3 - rate * settle["tau_ns"]) / rate
+    assert settle["slew_ns"] == pytest.approx(hand, rel=0.3)

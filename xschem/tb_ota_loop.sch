@@ -20,55 +20,55 @@ C {lab_pin.sym} 120 -90 0 1 {name=l_xdut_VSS sig_type=std_logic lab=0}
 C {vsource.sym} -480 600 0 0 {name=vfp value="dc 'vicm - vcm'"}
 C {lab_pin.sym} -480 570 0 0 {name=l_vfp_p sig_type=std_logic lab=inp}
 C {lab_pin.sym} -480 630 0 0 {name=l_vfp_m sig_type=std_logic lab=sp0}
-C {vsource.sym} -360 600 0 0 {name=vsp value="pwl(0 'step/2' '6*period' 'step/2' '6*period + 1n' '-step/2' '12*period' '-step/2' '12*period + 1n' 0)"}
+C {vsource.sym} -360 600 0 0 {name=vsp value="pwl(0 'vod0/2 + step/2' 't_switch' 'vod0/2 + step/2' 't_switch + 1n' 'vod0/2 - step/2' 't_tones' 'vod0/2 - step/2' 't_tones + 1n' 'vod0/2')"}
 C {lab_pin.sym} -360 570 0 0 {name=l_vsp_p sig_type=std_logic lab=sp0}
 C {lab_pin.sym} -360 630 0 0 {name=l_vsp_m sig_type=std_logic lab=tp0}
 C {vsource.sym} -240 600 0 0 {name=vfn value="dc 'vicm - vcm'"}
 C {lab_pin.sym} -240 570 0 0 {name=l_vfn_p sig_type=std_logic lab=inn}
 C {lab_pin.sym} -240 630 0 0 {name=l_vfn_m sig_type=std_logic lab=sn0}
-C {vsource.sym} -120 600 0 0 {name=vsn value="pwl(0 '-step/2' '6*period' '-step/2' '6*period + 1n' 'step/2' '12*period' 'step/2' '12*period + 1n' 0)"}
+C {vsource.sym} -120 600 0 0 {name=vsn value="pwl(0 '-vod0/2 - step/2' 't_switch' '-vod0/2 - step/2' 't_switch + 1n' '-vod0/2 + step/2' 't_tones' '-vod0/2 + step/2' 't_tones + 1n' '-vod0/2')"}
 C {lab_pin.sym} -120 570 0 0 {name=l_vsn_p sig_type=std_logic lab=sn0}
 C {lab_pin.sym} -120 630 0 0 {name=l_vsn_m sig_type=std_logic lab=tn0}
-C {vsource.sym} 0 600 0 0 {name=vtp1 value="sin(0 'tone/2' 1.76e+06 '12*period')"}
+C {vsource.sym} 0 600 0 0 {name=vtp1 value="sin(0 'tone/2' 'f1' 't_tones')"}
 C {lab_pin.sym} 0 570 0 0 {name=l_vtp1_p sig_type=std_logic lab=tp0}
 C {lab_pin.sym} 0 630 0 0 {name=l_vtp1_m sig_type=std_logic lab=tp1}
-C {vsource.sym} 120 600 0 0 {name=vtn1 value="sin(0 '-tone/2' 1.76e+06 '12*period')"}
+C {vsource.sym} 120 600 0 0 {name=vtn1 value="sin(0 '-tone/2' 'f1' 't_tones')"}
 C {lab_pin.sym} 120 570 0 0 {name=l_vtn1_p sig_type=std_logic lab=tn0}
 C {lab_pin.sym} 120 630 0 0 {name=l_vtn1_m sig_type=std_logic lab=tn1}
-C {vsource.sym} 240 600 0 0 {name=vtp2 value="sin(0 'tone/2' 3.52e+06 '12*period')"}
+C {vsource.sym} 240 600 0 0 {name=vtp2 value="sin(0 'tone/2' 'f2' 't_tones')"}
 C {lab_pin.sym} 240 570 0 0 {name=l_vtp2_p sig_type=std_logic lab=tp1}
 C {lab_pin.sym} 240 630 0 0 {name=l_vtp2_m sig_type=std_logic lab=tp2}
-C {vsource.sym} 360 600 0 0 {name=vtn2 value="sin(0 '-tone/2' 3.52e+06 '12*period')"}
+C {vsource.sym} 360 600 0 0 {name=vtn2 value="sin(0 '-tone/2' 'f2' 't_tones')"}
 C {lab_pin.sym} 360 570 0 0 {name=l_vtn2_p sig_type=std_logic lab=tn1}
 C {lab_pin.sym} 360 630 0 0 {name=l_vtn2_m sig_type=std_logic lab=tn2}
-C {vsource.sym} 480 600 0 0 {name=vtp3 value="sin(0 'tone/2' 5.6e+06 '12*period')"}
+C {vsource.sym} 480 600 0 0 {name=vtp3 value="sin(0 'tone/2' 'f3' 't_tones')"}
 C {lab_pin.sym} 480 570 0 0 {name=l_vtp3_p sig_type=std_logic lab=tp2}
 C {lab_pin.sym} 480 630 0 0 {name=l_vtp3_m sig_type=std_logic lab=tp3}
-C {vsource.sym} 600 600 0 0 {name=vtn3 value="sin(0 '-tone/2' 5.6e+06 '12*period')"}
+C {vsource.sym} 600 600 0 0 {name=vtn3 value="sin(0 '-tone/2' 'f3' 't_tones')"}
 C {lab_pin.sym} 600 570 0 0 {name=l_vtn3_p sig_type=std_logic lab=tn2}
 C {lab_pin.sym} 600 630 0 0 {name=l_vtn3_m sig_type=std_logic lab=tn3}
-C {vsource.sym} 720 600 0 0 {name=vtp4 value="sin(0 'tone/2' 7.2e+06 '12*period')"}
+C {vsource.sym} 720 600 0 0 {name=vtp4 value="sin(0 'tone/2' 'f4' 't_tones')"}
 C {lab_pin.sym} 720 570 0 0 {name=l_vtp4_p sig_type=std_logic lab=tp3}
 C {lab_pin.sym} 720 630 0 0 {name=l_vtp4_m sig_type=std_logic lab=tp4}
-C {vsource.sym} 840 600 0 0 {name=vtn4 value="sin(0 '-tone/2' 7.2e+06 '12*period')"}
+C {vsource.sym} 840 600 0 0 {name=vtn4 value="sin(0 '-tone/2' 'f4' 't_tones')"}
 C {lab_pin.sym} 840 570 0 0 {name=l_vtn4_p sig_type=std_logic lab=tn3}
 C {lab_pin.sym} 840 630 0 0 {name=l_vtn4_m sig_type=std_logic lab=tn4}
-C {vsource.sym} 960 600 0 0 {name=vtp5 value="sin(0 'tone/2' 9.76e+06 '12*period')"}
+C {vsource.sym} 960 600 0 0 {name=vtp5 value="sin(0 'tone/2' 'f5' 't_tones')"}
 C {lab_pin.sym} 960 570 0 0 {name=l_vtp5_p sig_type=std_logic lab=tp4}
 C {lab_pin.sym} 960 630 0 0 {name=l_vtp5_m sig_type=std_logic lab=tp5}
-C {vsource.sym} 1080 600 0 0 {name=vtn5 value="sin(0 '-tone/2' 9.76e+06 '12*period')"}
+C {vsource.sym} 1080 600 0 0 {name=vtn5 value="sin(0 '-tone/2' 'f5' 't_tones')"}
 C {lab_pin.sym} 1080 570 0 0 {name=l_vtn5_p sig_type=std_logic lab=tn4}
 C {lab_pin.sym} 1080 630 0 0 {name=l_vtn5_m sig_type=std_logic lab=tn5}
-C {vsource.sym} 1200 600 0 0 {name=vtp6 value="sin(0 'tone/2' 1.44e+07 '12*period')"}
+C {vsource.sym} 1200 600 0 0 {name=vtp6 value="sin(0 'tone/2' 'f6' 't_tones')"}
 C {lab_pin.sym} 1200 570 0 0 {name=l_vtp6_p sig_type=std_logic lab=tp5}
 C {lab_pin.sym} 1200 630 0 0 {name=l_vtp6_m sig_type=std_logic lab=tp6}
-C {vsource.sym} 1320 600 0 0 {name=vtn6 value="sin(0 '-tone/2' 1.44e+07 '12*period')"}
+C {vsource.sym} 1320 600 0 0 {name=vtn6 value="sin(0 '-tone/2' 'f6' 't_tones')"}
 C {lab_pin.sym} 1320 570 0 0 {name=l_vtn6_p sig_type=std_logic lab=tn5}
 C {lab_pin.sym} 1320 630 0 0 {name=l_vtn6_m sig_type=std_logic lab=tn6}
-C {vsource.sym} 1440 600 0 0 {name=vtp7 value="sin(0 'tone/2' 2e+07 '12*period')"}
+C {vsource.sym} 1440 600 0 0 {name=vtp7 value="sin(0 'tone/2' 'f7' 't_tones')"}
 C {lab_pin.sym} 1440 570 0 0 {name=l_vtp7_p sig_type=std_logic lab=tp6}
 C {lab_pin.sym} 1440 630 0 0 {name=l_vtp7_m sig_type=std_logic lab=outn}
-C {vsource.sym} 1560 600 0 0 {name=vtn7 value="sin(0 '-tone/2' 2e+07 '12*period')"}
+C {vsource.sym} 1560 600 0 0 {name=vtn7 value="sin(0 '-tone/2' 'f7' 't_tones')"}
 C {lab_pin.sym} 1560 570 0 0 {name=l_vtn7_p sig_type=std_logic lab=tn6}
 C {lab_pin.sym} 1560 630 0 0 {name=l_vtn7_m sig_type=std_logic lab=outp}
 C {capa.sym} 0 900 0 0 {name=cp value='cload' m=1}
@@ -109,29 +109,46 @@ C {lab_pin.sym} 600 1170 0 0 {name=l_vph2b_p sig_type=std_logic lab=ph2b}
 C {lab_pin.sym} 600 1230 0 0 {name=l_vph2b_m sig_type=std_logic lab=0}
 C {code_shown.sym} 800 600 0 0 {name=control only_toplevel=false value="* METHOD
 * Each input is the opposite output shifted by VICM - VCM, so the OTA runs in unity differential
-* feedback at its own input common mode. The DC loop gain is the change of the differential output
-* over the change of the differential input (the static error) for steps of plus and minus step/2 on
-* each side, each averaged over two whole clock periods after four. Seven tones in the same sources
-* then give the loop gain vod/vid at each frequency (benches/ota_loop_post.py), and the phase
-* margin where it falls through one. The tones sit between the clock's harmonics. The extracted
-* netlist renumbers the OTA's devices, so the tail current is read by ota_bias on the schematic.
-.param vdd=1.8 vicm=0.3 vcm=0.9 ibias=5u step=0.1 tone=4m
-.param period=1.5625u gap=10n edge=2n
+* feedback at its own input common mode. A further shift of vod0 holds the differential output
+* away from zero. The DC loop gain is the change of the differential output over the change of the
+* differential input (the static error) for steps of plus and minus step/2 on each side about vod0,
+* each averaged over hold clock periods after wait. Seven tones in the same sources then give the
+* loop gain vod/vid at each frequency (benches/ota_loop_post.py), and the phase margin where it
+* falls through one. The tones sit between the clock's harmonics, at whole cycles of the window of
+* four periods. The extracted netlist renumbers the OTA's devices, so the tail current is read by
+* ota_bias on the schematic.
+.param vdd=1.8 vicm=0.3 vcm=0.9 ibias=5u step=0.1 tone=4m vod0=0
+.param period=1.5625u gap=10n edge=2n wait=16 hold=2
+.param t_switch='(wait + hold)*period' t_tones='2*(wait + hold)*period'
+.param f1='2.75/period' f2='5.5/period' f3='8.75/period' f4='11.25/period' f5='15.25/period' f6='22.5/period' f7='31.25/period'
 .param cout=3.4p ch1=2.96p csum=4.69p cin=0.1p
 .param cload='cout + ch1 * (csum + cin) / (ch1 + csum + cin)'
-.ic v(xdut.ctrl)=0.8 v(outp)=0.9 v(outn)=0.9
+.csparam high_from='wait*period'
+.csparam high_to='t_switch'
+.csparam low_from='t_switch + wait*period'
+.csparam low_to='t_tones'
+.csparam dft_from='t_tones + period'
+.csparam dft_to='t_tones + 5*period'
+.csparam tone1='f1'
+.csparam tone2='f2'
+.csparam tone3='f3'
+.csparam tone4='f4'
+.csparam tone5='f5'
+.csparam tone6='f6'
+.csparam tone7='f7'
+.ic v(xdut.ctrl)=0.8 v(outp)='vcm + vod0/2' v(outn)='vcm - vod0/2'
 .control
 set num_threads=1
-tran 0.5n 26.5625u 0 1n
+tran 0.5n $&dft_to 0 1n
 let vod = v(outp) - v(outn)
 let vid = v(inp) - v(inn)
 let icm = (v(inp) + v(inn)) / 2
-meas tran vod_high avg vod from=6.25u to=9.375u
-meas tran vid_high avg vid from=6.25u to=9.375u
-meas tran vod_low avg vod from=15.625u to=18.75u
-meas tran vid_low avg vid from=15.625u to=18.75u
-meas tran icm_avg avg icm from=15.625u to=18.75u
-meas tran supply_avg avg i(vsupply) from=15.625u to=18.75u
+meas tran vod_high avg vod from=$&high_from to=$&high_to
+meas tran vid_high avg vid from=$&high_from to=$&high_to
+meas tran vod_low avg vod from=$&low_from to=$&low_to
+meas tran vid_low avg vid from=$&low_from to=$&low_to
+meas tran icm_avg avg icm from=$&low_from to=$&low_to
+meas tran supply_avg avg i(vsupply) from=$&low_from to=$&low_to
 let gain_db = 20 * log10(abs((vod_high - vod_low) / (vid_high - vid_low)))
 let icm_v = icm_avg
 let idd_ua = -supply_avg * 1e6
@@ -140,5 +157,5 @@ linearize vod vid
 set wr_singlescale
 set wr_vecnames
 wrdata ota_loop_record.txt vod vid
-echo tones=1.76e+06:3.52e+06:5.6e+06:7.2e+06:9.76e+06:1.44e+07:2e+07 start=20.3125e-6 stop=26.5625e-6 > ota_loop_tones.txt
+echo tones=$&tone1:$&tone2:$&tone3:$&tone4:$&tone5:$&tone6:$&tone7 start=$&dft_from stop=$&dft_to > ota_loop_tones.txt
 .endc"}

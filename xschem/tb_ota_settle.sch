@@ -151,16 +151,16 @@ C {lab_pin.sym} 2400 1590 0 0 {name=l_xs8n_CLK sig_type=std_logic lab=p1}
 C {lab_pin.sym} 2400 1610 0 0 {name=l_xs8n_CLKB sig_type=std_logic lab=p1b}
 C {lab_pin.sym} 2400 1630 0 0 {name=l_xs8n_VDD sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2600 1590 0 1 {name=l_xs8n_VSS sig_type=std_logic lab=0}
-C {vsource.sym} -480 2000 0 0 {name=vinp value="pwl(0 'vcm' 6250.0000n 'vcm' 6251.0000n 'vcm + fs/2')"}
+C {vsource.sym} -480 2000 0 0 {name=vinp value="pwl(0 'vcm' '4*period' 'vcm' '4*period + 1n' 'vcm + vin/2')"}
 C {lab_pin.sym} -480 1970 0 0 {name=l_vinp_p sig_type=std_logic lab=inp}
 C {lab_pin.sym} -480 2030 0 0 {name=l_vinp_m sig_type=std_logic lab=0}
-C {vsource.sym} -360 2000 0 0 {name=vinn value="pwl(0 'vcm' 6250.0000n 'vcm' 6251.0000n 'vcm - fs/2')"}
+C {vsource.sym} -360 2000 0 0 {name=vinn value="pwl(0 'vcm' '4*period' 'vcm' '4*period + 1n' 'vcm - vin/2')"}
 C {lab_pin.sym} -360 1970 0 0 {name=l_vinn_p sig_type=std_logic lab=inn}
 C {lab_pin.sym} -360 2030 0 0 {name=l_vinn_m sig_type=std_logic lab=0}
-C {vsource.sym} -240 2000 0 0 {name=vrefp value="pwl(0 'vcm' 6250.0000n 'vcm' 6251.0000n 'vcm - dac/2')"}
+C {vsource.sym} -240 2000 0 0 {name=vrefp value="pwl(0 'vcm' '4*period' 'vcm' '4*period + 1n' 'vcm - dac/2')"}
 C {lab_pin.sym} -240 1970 0 0 {name=l_vrefp_p sig_type=std_logic lab=refp}
 C {lab_pin.sym} -240 2030 0 0 {name=l_vrefp_m sig_type=std_logic lab=0}
-C {vsource.sym} -120 2000 0 0 {name=vrefn value="pwl(0 'vcm' 6250.0000n 'vcm' 6251.0000n 'vcm + dac/2')"}
+C {vsource.sym} -120 2000 0 0 {name=vrefn value="pwl(0 'vcm' '4*period' 'vcm' '4*period + 1n' 'vcm + dac/2')"}
 C {lab_pin.sym} -120 1970 0 0 {name=l_vrefn_p sig_type=std_logic lab=refn}
 C {lab_pin.sym} -120 2030 0 0 {name=l_vrefn_m sig_type=std_logic lab=0}
 C {vsource.sym} 0 2000 0 0 {name=vsupply value="'vdd'"}
@@ -193,51 +193,91 @@ C {lab_pin.sym} 960 2030 0 0 {name=l_cffp_m sig_type=std_logic lab=0}
 C {capa.sym} 1080 2000 0 0 {name=cffn value='cff' m=1}
 C {lab_pin.sym} 1080 1970 0 0 {name=l_cffn_p sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1080 2030 0 0 {name=l_cffn_m sig_type=std_logic lab=0}
-C {vsource.sym} -480 2300 0 0 {name=vp1 value="pwl(0.0000n 0 10.0000n 0 12.0000n 'vdd' 769.2500n 'vdd' 771.2500n 0 1572.5000n 0 1574.5000n 'vdd' 2331.7500n 'vdd' 2333.7500n 0 3135.0000n 0 3137.0000n 'vdd' 3894.2500n 'vdd' 3896.2500n 0 4697.5000n 0 4699.5000n 'vdd' 5456.7500n 'vdd' 5458.7500n 0 6260.0000n 0 6262.0000n 'vdd' 7019.2500n 'vdd' 7021.2500n 0)"}
+C {vsource.sym} -480 2300 0 0 {name=vp1 value="pulse(0 'vdd' 'gap' 'edge' 'edge' 'width' 'period' 5)"}
 C {lab_pin.sym} -480 2270 0 0 {name=l_vp1_p sig_type=std_logic lab=p1}
 C {lab_pin.sym} -480 2330 0 0 {name=l_vp1_m sig_type=std_logic lab=0}
-C {vsource.sym} -360 2300 0 0 {name=vp1b value="pwl(0.0000n 'vdd' 10.0000n 'vdd' 12.0000n 0 769.2500n 0 771.2500n 'vdd' 1572.5000n 'vdd' 1574.5000n 0 2331.7500n 0 2333.7500n 'vdd' 3135.0000n 'vdd' 3137.0000n 0 3894.2500n 0 3896.2500n 'vdd' 4697.5000n 'vdd' 4699.5000n 0 5456.7500n 0 5458.7500n 'vdd' 6260.0000n 'vdd' 6262.0000n 0 7019.2500n 0 7021.2500n 'vdd')"}
+C {vsource.sym} -360 2300 0 0 {name=vp1b value="pulse('vdd' 0 'gap' 'edge' 'edge' 'width' 'period' 5)"}
 C {lab_pin.sym} -360 2270 0 0 {name=l_vp1b_p sig_type=std_logic lab=p1b}
 C {lab_pin.sym} -360 2330 0 0 {name=l_vp1b_m sig_type=std_logic lab=0}
-C {vsource.sym} -240 2300 0 0 {name=vp1e value="pwl(0.0000n 0 10.0000n 0 12.0000n 'vdd' 766.2500n 'vdd' 768.2500n 0 1572.5000n 0 1574.5000n 'vdd' 2328.7500n 'vdd' 2330.7500n 0 3135.0000n 0 3137.0000n 'vdd' 3891.2500n 'vdd' 3893.2500n 0 4697.5000n 0 4699.5000n 'vdd' 5453.7500n 'vdd' 5455.7500n 0 6260.0000n 0 6262.0000n 'vdd' 7016.2500n 'vdd' 7018.2500n 0)"}
+C {vsource.sym} -240 2300 0 0 {name=vp1e value="pulse(0 'vdd' 'gap' 'edge' 'edge' 'width - lead' 'period' 5)"}
 C {lab_pin.sym} -240 2270 0 0 {name=l_vp1e_p sig_type=std_logic lab=p1e}
 C {lab_pin.sym} -240 2330 0 0 {name=l_vp1e_m sig_type=std_logic lab=0}
-C {vsource.sym} -120 2300 0 0 {name=vp1eb value="pwl(0.0000n 'vdd' 10.0000n 'vdd' 12.0000n 0 766.2500n 0 768.2500n 'vdd' 1572.5000n 'vdd' 1574.5000n 0 2328.7500n 0 2330.7500n 'vdd' 3135.0000n 'vdd' 3137.0000n 0 3891.2500n 0 3893.2500n 'vdd' 4697.5000n 'vdd' 4699.5000n 0 5453.7500n 0 5455.7500n 'vdd' 6260.0000n 'vdd' 6262.0000n 0 7016.2500n 0 7018.2500n 'vdd')"}
+C {vsource.sym} -120 2300 0 0 {name=vp1eb value="pulse('vdd' 0 'gap' 'edge' 'edge' 'width - lead' 'period' 5)"}
 C {lab_pin.sym} -120 2270 0 0 {name=l_vp1eb_p sig_type=std_logic lab=p1eb}
 C {lab_pin.sym} -120 2330 0 0 {name=l_vp1eb_m sig_type=std_logic lab=0}
-C {vsource.sym} 0 2300 0 0 {name=vp2 value="pwl(0.0000n 0 791.2500n 0 793.2500n 'vdd' 1550.5000n 'vdd' 1552.5000n 0 2353.7500n 0 2355.7500n 'vdd' 3113.0000n 'vdd' 3115.0000n 0 3916.2500n 0 3918.2500n 'vdd' 4675.5000n 'vdd' 4677.5000n 0 5478.7500n 0 5480.7500n 'vdd' 6238.0000n 'vdd' 6240.0000n 0 7041.2500n 0 7043.2500n 'vdd' 10144.2500n 'vdd' 10146.2500n 0)"}
+C {vsource.sym} 0 2300 0 0 {name=vp2 value="pulse(0 'vdd' 'period/2 + gap' 'edge' 'edge' 'width' 'period' 4)"}
 C {lab_pin.sym} 0 2270 0 0 {name=l_vp2_p sig_type=std_logic lab=p2}
-C {lab_pin.sym} 0 2330 0 0 {name=l_vp2_m sig_type=std_logic lab=0}
-C {vsource.sym} 120 2300 0 0 {name=vp2b value="pwl(0.0000n 'vdd' 791.2500n 'vdd' 793.2500n 0 1550.5000n 0 1552.5000n 'vdd' 2353.7500n 'vdd' 2355.7500n 0 3113.0000n 0 3115.0000n 'vdd' 3916.2500n 'vdd' 3918.2500n 0 4675.5000n 0 4677.5000n 'vdd' 5478.7500n 'vdd' 5480.7500n 0 6238.0000n 0 6240.0000n 'vdd' 7041.2500n 'vdd' 7043.2500n 0 10144.2500n 0 10146.2500n 'vdd')"}
+C {lab_pin.sym} 0 2330 0 0 {name=l_vp2_m sig_type=std_logic lab=p2_long}
+C {vsource.sym} 120 2300 0 0 {name=vp2b value="pulse('vdd' 0 'period/2 + gap' 'edge' 'edge' 'width' 'period' 4)"}
 C {lab_pin.sym} 120 2270 0 0 {name=l_vp2b_p sig_type=std_logic lab=p2b}
-C {lab_pin.sym} 120 2330 0 0 {name=l_vp2b_m sig_type=std_logic lab=0}
-C {vsource.sym} 240 2300 0 0 {name=vp2e value="pwl(0.0000n 0 791.2500n 0 793.2500n 'vdd' 1547.5000n 'vdd' 1549.5000n 0 2353.7500n 0 2355.7500n 'vdd' 3110.0000n 'vdd' 3112.0000n 0 3916.2500n 0 3918.2500n 'vdd' 4672.5000n 'vdd' 4674.5000n 0 5478.7500n 0 5480.7500n 'vdd' 6235.0000n 'vdd' 6237.0000n 0 7041.2500n 0 7043.2500n 'vdd' 10141.2500n 'vdd' 10143.2500n 0)"}
+C {lab_pin.sym} 120 2330 0 0 {name=l_vp2b_m sig_type=std_logic lab=p2b_long}
+C {vsource.sym} 240 2300 0 0 {name=vp2e value="pulse(0 'vdd' 'period/2 + gap' 'edge' 'edge' 'width - lead' 'period' 4)"}
 C {lab_pin.sym} 240 2270 0 0 {name=l_vp2e_p sig_type=std_logic lab=p2e}
-C {lab_pin.sym} 240 2330 0 0 {name=l_vp2e_m sig_type=std_logic lab=0}
-C {vsource.sym} 360 2300 0 0 {name=vp2eb value="pwl(0.0000n 'vdd' 791.2500n 'vdd' 793.2500n 0 1547.5000n 0 1549.5000n 'vdd' 2353.7500n 'vdd' 2355.7500n 0 3110.0000n 0 3112.0000n 'vdd' 3916.2500n 'vdd' 3918.2500n 0 4672.5000n 0 4674.5000n 'vdd' 5478.7500n 'vdd' 5480.7500n 0 6235.0000n 0 6237.0000n 'vdd' 7041.2500n 'vdd' 7043.2500n 0 10141.2500n 0 10143.2500n 'vdd')"}
+C {lab_pin.sym} 240 2330 0 0 {name=l_vp2e_m sig_type=std_logic lab=p2e_long}
+C {vsource.sym} 360 2300 0 0 {name=vp2eb value="pulse('vdd' 0 'period/2 + gap' 'edge' 'edge' 'width - lead' 'period' 4)"}
 C {lab_pin.sym} 360 2270 0 0 {name=l_vp2eb_p sig_type=std_logic lab=p2eb}
-C {lab_pin.sym} 360 2330 0 0 {name=l_vp2eb_m sig_type=std_logic lab=0}
+C {lab_pin.sym} 360 2330 0 0 {name=l_vp2eb_m sig_type=std_logic lab=p2eb_long}
+C {vsource.sym} 480 2300 0 0 {name=vp2l value="pulse(0 'vdd' 'tphase' 'edge' 'edge' 'width + 1.5*period' '4*period' 1)"}
+C {lab_pin.sym} 480 2270 0 0 {name=l_vp2l_p sig_type=std_logic lab=p2_long}
+C {lab_pin.sym} 480 2330 0 0 {name=l_vp2l_m sig_type=std_logic lab=0}
+C {vsource.sym} 600 2300 0 0 {name=vp2bl value="pulse(0 '-vdd' 'tphase' 'edge' 'edge' 'width + 1.5*period' '4*period' 1)"}
+C {lab_pin.sym} 600 2270 0 0 {name=l_vp2bl_p sig_type=std_logic lab=p2b_long}
+C {lab_pin.sym} 600 2330 0 0 {name=l_vp2bl_m sig_type=std_logic lab=0}
+C {vsource.sym} 720 2300 0 0 {name=vp2el value="pulse(0 'vdd' 'tphase' 'edge' 'edge' 'width + 1.5*period - lead' '4*period' 1)"}
+C {lab_pin.sym} 720 2270 0 0 {name=l_vp2el_p sig_type=std_logic lab=p2e_long}
+C {lab_pin.sym} 720 2330 0 0 {name=l_vp2el_m sig_type=std_logic lab=0}
+C {vsource.sym} 840 2300 0 0 {name=vp2ebl value="pulse(0 '-vdd' 'tphase' 'edge' 'edge' 'width + 1.5*period - lead' '4*period' 1)"}
+C {lab_pin.sym} 840 2270 0 0 {name=l_vp2ebl_p sig_type=std_logic lab=p2eb_long}
+C {lab_pin.sym} 840 2330 0 0 {name=l_vp2ebl_m sig_type=std_logic lab=0}
 C {code_shown.sym} 800 -600 0 0 {name=control only_toplevel=false value="* METHOD
-* The first integrator of resonator 1 runs 4 clock periods at rest, then samples the full-scale
-* input on phase 1 and takes the opposite DAC level on phase 2, the largest step it sees. That
-* transfer phase lasts 4 half periods. The circuit cannot know that its phase will be long, so the
-* output where a normal phase 2 begins to fall is the settled value of a normal period, and the
-* output at the end of the long phase, before its early phase falls, is the same circuit fully settled. error_pct is their
-* difference over the step. tau_ns comes from the error 200 and 400 ns into the phase.
-.param vdd=1.8 vicm=0.3 vcm=0.9 ibias=5u fs=0.075 dac=0.075 cff=0.3p
+* The first integrator of resonator 1 runs 4 clock periods at rest, then samples the input on
+* phase 1 and takes the opposite DAC level on phase 2. The input is set so that the output steps by
+* 1.25 times the largest per-clock change of any integrator output in the behavioural loop at its
+* largest stable input (loop_step, written by the loop study). Resonator 1 has cs1 = ch1, so the
+* differential output steps by vin + dac. That transfer phase lasts 4 half periods. The circuit
+* cannot know that its phase will be long, so the output where a normal phase 2 begins to fall is
+* the settled value of a normal period, and the output at the end of the long phase, before its
+* early phase falls, is the same circuit fully settled. error_pct is their difference over the
+* step. tau_ns comes from the error 200 and 400 ns into the phase. slew_ns is the time from the
+* start of the phase until the output moves at least 90% as fast as a linear circuit of that tau
+* would from the same error, and stays so until 400 ns. A linear circuit would read about the clock edge.
+*
+* CROSSED PINS
+* The OTA's PH1 takes p2 and its PH2 takes p1, so the CMFB capacitors meet the outputs while
+* integrator 1 holds and leave its transfer on phase 2 undisturbed. INP up drives OUTP up, so ch1
+* from INP (sump) goes to the OTA's OUTN for negative feedback, and the labels of the outputs cross.
+*
+* CLOCKS
+* Every edge comes from period, gap, edge and lead, the fall of an early phase lead ahead of its
+* phase. p2 runs 4 normal pulses, then one long pulse from tphase added in series.
+.param vdd=1.8 vicm=0.3 vcm=0.9 ibias=5u dac=0.075 cff=0.3p
+.param step='1.25*loop_step' vin='step - dac'
+.param period=1.5625u gap=10n edge=2n lead=3n
+.param width='period/2 - 2*gap - 2*edge' tphase='4.5*period + gap'
+.csparam t_before='tphase - 40n'
+.csparam t_normal='tphase + edge + width'
+.csparam t_settled='tphase + edge + width + 1.5*period - lead - 10n'
+.csparam t_early='tphase + 200n'
+.csparam t_late='tphase + 400n'
+.csparam t_phase='tphase'
+.csparam t_stop='tphase + edge + width + 1.5*period - lead + 10n'
 .option reltol=1e-5 vntol=1e-7
 .ic v(xota.ctrl)=0.8 v(outp)=0.9 v(outn)=0.9 v(sump)=0.3 v(sumn)=0.3
 .control
 set num_threads=1
-tran 0.5n 10151.2500n 0 2n
+tran 0.5n $&t_stop 0 2n
 let vod = v(outp) - v(outn)
-meas tran before find vod at=7.001250e-06
-meas tran normal find vod at=7.800500e-06
-meas tran settled find vod at=1.013125e-05
-meas tran early find vod at=7.241250e-06
-meas tran late find vod at=7.441250e-06
+meas tran before find vod at=$&t_before
+meas tran normal find vod at=$&t_normal
+meas tran settled find vod at=$&t_settled
+meas tran early find vod at=$&t_early
+meas tran late find vod at=$&t_late
 let step_mv = (settled - before) * 1e3
 let error_pct = 100 * abs((normal - settled) / (settled - before))
 let tau_ns = 200.0 / ln(abs((early - settled) / (late - settled)))
-print step_mv error_pct tau_ns
+let sense = (settled - before) / abs(settled - before)
+let short = 0.9 * (settled - vod) * sense - deriv(vod) * sense * tau_ns * 1e-9
+meas tran t_slewed when short=0 fall=last from=$&t_phase to=$&t_late
+let slew_ns = (t_slewed - t_phase) * 1e9
+print step_mv error_pct tau_ns slew_ns
 .endc"}

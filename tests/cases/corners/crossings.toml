@@ -1,0 +1,23 @@
+kind = "analog"
+kit = "sky130"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.8
+temp = 27
+
+[[corner]]
+name = "ss"
+process = "ss"
+vdd = 1.71
+temp = 85
+res = "high"
+cap = "high"
+[[corner]]
+name = "hot"
+process = "ff"
+vdd = 1.71
+temp = 85
+res = "low"
+cap = "low"

@@ -1,0 +1,4 @@
+[[spec]]
+name = "snr"
+min = 72
+[[spec

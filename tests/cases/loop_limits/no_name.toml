@@ -1,0 +1,2 @@
+[[spec]]
+min = 72

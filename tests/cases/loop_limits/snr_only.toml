@@ -1,0 +1,3 @@
+[[spec]]
+name = "snr"
+min = 72

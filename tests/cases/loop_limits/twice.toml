@@ -1,0 +1,7 @@
+[[spec]]
+name = "snr"
+min = 72
+
+[[spec]]
+name = "snr"
+min = 70

@@ -1,0 +1,1 @@
+.param loop_step=0.3042

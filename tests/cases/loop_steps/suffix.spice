@@ -1,0 +1,2 @@
+* Written by python -m loop.study steps; do not edit
+.param loop_step=304.2m

@@ -1,0 +1,3 @@
+* Written by python -m loop.study steps; do not edit
+.param loop_step=0.3042
+.param loop_step=0.3100

@@ -93,9 +93,18 @@ The drawn ratio 17/29 alone gives +0.0718%. Every unit and its stubs are drawn a
 
 ## Mismatch and the notch
 
-The notch of each resonator is set by `a = (cs2/ch2)(crf/ch1)`, so its spread comes from the mismatch of these four capacitors. The kit draws a MIM's mismatch in the `carea` line of `sky130_fd_pr__cap_mim_m3_1` as a gaussian of relative sigma `sw_mm_cmim / sqrt(wc lc mult)`, with `sw_mm_cmim` = 4.7e-3 um and `wc` and `lc` the drawn sides plus 0.15 um. One 7 by 7 um unit therefore spreads by 0.0657%, or 0.067 fF. The kit's other capacitor terms are process variation, which moves every unit of a die alike and cancels in every ratio: a gaussian of 2.7% on the capacitance per area (`sw_cap_mim_ca` in the combined models) and of 2.83% (`camimc` in the Monte Carlo parameters of the kit's `libs.tech/ngspice` models). The plan and its review take 0.40% per unit (2.8% um over the root of the area) as mismatch, which is the size of these process terms, not of the mismatch term. Their notch spreads of 204 Hz and 274 Hz (3-sigma, Gyroscope readout architecture, section "Switched-capacitor circuit", and Design review of the readout plan, finding 13) are therefore about six times too wide.
+The notch of each resonator is set by `a = (cs2/ch2)(crf/ch1)`, so its spread comes from the mismatch of these four capacitors. The kit holds two model sets for `sky130_fd_pr__cap_mim_m3_1`. The sign-off simulates the combined models under `libs.tech/combined`, whose files the deck that `signoff sim` writes includes. The older models are those of `libs.tech/ngspice/sky130.lib.spice`. Both draw the mismatch as a local term, one gaussian for each instance, which `MC_MM_SWITCH` turns on (section `tt_mm` of either library):
 
-By hand, for capacitors of separate units, the relative sigma of `a` is 0.0657% times `sqrt(1/cs2 + 1/ch2 + 1/crf + 1/ch1)`, and the notch `fs acos(1 - a/2) / (2 pi)` moves by 72.0 kHz per unit of `a` at `a` = 0.586. The differential resonator takes the mean of its two halves, which divides the sigma by the root of 2.
+| model set | model line | relative sigma | 7 by 7 um unit at tt |
+|---|---|---|---|
+| combined, `libs.tech/combined/continuous/models_capacitors.spice` | `carea = {sw_cap_mim_ca*wc*lc*(1+mismatch_factor*MC_MM_SWITCH*AGAUSS(0,1.0,1)*sw_mm_cmim/sqrt(wc*lc*mult))}` | `sw_mm_cmim / sqrt(wc lc mult)` with `sw_mm_cmim` = 4.7e-3 um, and `wc` and `lc` the drawn sides plus `sw_cap_mim_dw` (0.15 um) | 0.0657% (0.067 fF) |
+| older, `libs.ref/sky130_fd_pr/spice/sky130_fd_pr__cap_mim_m3_1.model.spice`, which `libs.tech/ngspice/capacitors/sky130_fd_pr__model__cap_mim.model.spice` includes | `czero = 'carea + cperim+MC_MM_SWITCH*AGAUSS(0,1.0,1)*0.01*2.8*(carea + cperim)/sqrt(wc*lc*mf)'` | 2.8% um over `sqrt(wc lc mf)`, and `wc` and `lc` the drawn sides plus `m3_dw` and `tol_m3` (-0.025 um) | 0.401% (0.41 fF) |
+
+Neither mismatch term reads the instance's `m`. The combined models divide by `mult` and the older ones by `mf`, which stay at 1 unless given, so an instance with `m` N spreads like one unit (see the schematic note below). The process terms are separate. They are `sw_cap_mim_ca` (2.7%, under `MC_PR_SWITCH`) in the combined models and `camimc` through `mim` in the `mc` section of the older library, and they move every unit of a die alike and cancel in every ratio.
+
+The plan and its review take 0.40% per unit, the mismatch of the older models. Their notch spreads of 204 Hz for 29, 29, 17 and 29 units and 274 Hz for resonator 2's earlier plan of 10 units of `cs2` and `ch2` (3-sigma of one half, Gyroscope readout architecture, section "Switched-capacitor circuit", and Design review of the readout plan, finding 13) hold for the older models. The combined models that the sign-off simulates give about a sixth of these spreads.
+
+By hand, for capacitors of separate units, the relative sigma of `a` is the unit's sigma times `sqrt(1/cs2 + 1/ch2 + 1/crf + 1/ch1)`, and the notch `fs acos(1 - a/2) / (2 pi)` moves by 72.0 kHz per unit of `a` at `a` = 0.586. The differential resonator takes the mean of its two halves, which divides the sigma by the root of 2. At 29, 29, 17 and 29 units the older models give a 3-sigma of 204.7 Hz for one half, against the 33.5 Hz of the combined models in the table below.
 
 The `mim_match` bench (`benches/mim_match.spice`) reads `a` and the notch of one half from the four capacitors built as separate kit units for both plans, and of each half of the two drawn resonator matrices, one capacitor at a time. No row reads it. The figures below are the sigmas printed by `signoff sim signoff/readout.toml mim_match --corner tt --samples 200` on the extracted matrices, with resonator 2 at 5 units of `cs1` and 29 of `cs2` and `ch2`. The row for the 10-unit matrix (`cs1`, `cs2` and `ch2` at 10 units) is the same command run on the layout of that earlier plan.
 
@@ -109,7 +118,20 @@ The `mim_match` bench (`benches/mim_match.spice`) reads `a` and the notch of one
 
 The simulated sigmas lie within 12% of the hand figures. A sigma read from 200 samples has a standard error of about 5%. The single unit reads 0.066 fF of sigma against 0.067 fF by hand. Either plan of resonator 2 keeps the 3-sigma of the notch far inside the 300 Hz of the `notch2_mc` row. Resonator 2 keeps 29 units for `cs2` and `ch2` as the plan sets them, so both resonators spread alike. Without mismatch (`signoff sim signoff/readout.toml mim_match --corner tt`), the separate units read `a` = 0.5862 and a notch of 80030 Hz, as `fs acos(1 - a/2) / (2 pi)` gives for 17/29, and the extracted matrices read 0.5862 and 80031 Hz (`capmat_res1`) and 0.5861 and 80026 Hz (`capmat_res2`), the drawn ratio moved by their fringe. `tests/test_mim_match.py` holds that run to the formula.
 
-Note that the schematic does not spread like separate units. xschem writes a capacitor of N units as one kit instance with `m` N and no `mult`, and the kit draws one gaussian for the instance and multiplies the whole capacitance by `m`, so every unit of that capacitor moves together. On the schematics (`--schematic`, same seeds) each half of each resonator reads a notch sigma of 52.7 to 59.9 Hz, and 40.8 Hz (resonator 1) and 38.3 Hz (resonator 2) differentially, against 55.5 Hz and 39.2 Hz by hand for four capacitors of one unit each. A Monte Carlo run on the schematics therefore reads about five times the spread of the layout, whatever the unit counts.
+Note that the schematic does not spread like separate units. xschem writes a capacitor of N units as one kit instance with `m` N and no `mult`, and either model set draws one gaussian for the instance and multiplies the whole capacitance by `m`, so every unit of that capacitor moves together. On the schematics (`--schematic`, same seeds) each half of each resonator reads a notch sigma of 52.7 to 59.9 Hz, and 40.8 Hz (resonator 1) and 38.3 Hz (resonator 2) differentially, against 55.5 Hz and 39.2 Hz by hand for four capacitors of one unit each. A Monte Carlo run on the schematics therefore reads about five times the spread of the layout, whatever the unit counts.
+
+### Both model sets on single units
+
+`benches/mim_units.spice` holds eight single 7 by 7 um units, four separate units on one node and one instance of four units with `m` = 4. `benches/mim_units.py` adds the library section `tt_mm` of one model set and a fixed seed (`.option seed`, seeds 1 to N) to each run, runs `JOBS` ngspice runs at a time (3 by default) with one thread each, and reads every capacitance from an AC run at 1 MHz. It prints the sigma of one unit over all single units, the sigmas of the four separate units and of the `m` = 4 instance, and the notch 3-sigma of one half of each resonator by the hand formula above, with the measured unit sigma and the unit counts of `loop/capplan.txt`. It then checks that each resonator's notch at its drawn ratio plus and minus that 3-sigma lies within the bounds of its row, `notch1_mc` or `notch2_mc` (79700 to 80300 Hz), and exits non-zero if it does not. The run takes many minutes, so CI does not run it. `tests/test_mim_units.py` checks its log reader, figures and bounds on hand-written logs.
+
+`PYTHONPATH=. .venv/bin/python benches/mim_units.py --samples 100` (seeds 1 to 100, 12.6 minutes with `JOBS` = 3) printed the figures below. Both resonators hold 29, 29, 17 and 29 units, so `notch1_mc` and `notch2_mc` read alike.
+
+| model set | unit (fF) | sigma of one unit (%) | four separate units (%) | one instance of `m` = 4 (%) | notch 3-sigma, one half (Hz) | 80030 Hz minus and plus 3-sigma (Hz) |
+|---|---|---|---|---|---|---|
+| combined | 102.248 | 0.0691 | 0.0355 | 0.0713 | 35.2 | 79995 to 80066 |
+| older | 102.593 | 0.3955 | 0.1990 | 0.4012 | 201.8 | 79829 to 80232 |
+
+Each unit sigma comes from 800 units, whose sigma has a standard error of about 2.5%. The combined models read 5.2% above the hand figure of 0.0657% and the older ones 1.4% below 0.401%. Four separate units spread by half a unit's sigma, and the `m` = 4 instance spreads like one unit in both sets. The older models stand as a stress case outside CI, and this run shows their notch plus and minus 3-sigma inside the 300 Hz of the `notch1_mc` and `notch2_mc` rows. Those rows themselves are held with the combined models, which `signoff run` simulates.
 
 ## Passive summer
 

@@ -139,108 +139,122 @@ The 22.8 fF between the fold nodes is the fold row's D1 and D2 tracks, which run
 
 ## Benches
 
-`ota_loop` (`xschem/tb_ota_loop.sch`) closes each input onto the opposite output through a bench-side source of VICM - VCM, so the OTA runs in unity differential feedback at its own input common mode, with the CMFB clocked at 640 kHz. Each output carries the first integrator's load, 3.4 pF plus `ch1` in series with the summing node's 4.79 pF (5.23 pF), as bench-side capacitors. The gain is the static error of the closed loop: the change of the differential output over the change of the differential input for steps of plus and minus 50 mV on each side, each averaged over two whole clock periods after four. Seven tones between the clock's harmonics (1.76 to 20 MHz, 4 mV each) then ride on the same sources, and `benches/ota_loop_post.py` takes the loop gain `vod/vid` at each tone over four whole periods and the phase margin where it falls through one. The bench also prints the input common mode and the OTA's supply current.
+`ota_loop` (`xschem/tb_ota_loop.sch`) closes each input onto the opposite output through a bench-side source of VICM - VCM, so the OTA runs in unity differential feedback at its own input common mode, with the CMFB clocked at 640 kHz. Each output carries the first integrator's load, 3.4 pF plus `ch1` in series with the summing node's 4.79 pF (5.23 pF), as bench-side capacitors. The gain is the static error of the closed loop: the change of the differential output over the change of the differential input for steps of plus and minus 50 mV on each side, each averaged over `hold` (2) clock periods after `wait` (16). A further source of `vod0` (0 in the rows) holds the differential output away from zero, so the same deck reads the gain at any output level. Seven tones between the clock's harmonics (2.75 to 31.25 cycles of the clock period, 1.76 to 20 MHz, 4 mV each) then ride on the same sources, and `benches/ota_loop_post.py` takes the loop gain `vod/vid` at each tone over four whole periods and the phase margin where it falls through one. The bench also prints the input common mode and the OTA's supply current. Every source and measurement time is written from the `.param` values of the clock period and of `wait` and `hold`.
 
 `ota_bias` (`benches/ota_bias.spice`) closes the same feedback with the CMFB clocked and no steps or tones, and prints the input common mode, the supply current and the tail current (the drain current of the mirror's tail branch). The extracted netlist renumbers the devices, so this bench reads the tail by its schematic name and runs with `--schematic` only. No row reads it.
 
-`ota_settle` (`xschem/tb_ota_settle.sch`) is the first integrator of resonator 1 with `capmat_res1` and `tgate` switches: `cs1` with bottom-plate sampling on the early phases, `crf` at the summing node, `ch1` in feedback, and `cs2` of the second integrator sampling the output on phase 2. The CMFB refreshes on phase 1. After four periods at rest, it samples the full-scale input (75 mV differential peak) and takes the opposite DAC level, a 150 mV differential step. That transfer phase lasts four half periods. The circuit cannot know this, so the output where a normal phase 2 begins to fall is the normal period's, and the output just before the long phase's early phase falls is the same circuit fully settled. A first version read the reference after the early phase had opened the summing node, and the switch's charge moved it by 0.19 mV (0.13% of the step). `tau_ns` comes from the error 200 and 400 ns into the phase.
+`ota_settle` (`xschem/tb_ota_settle.sch`) is the first integrator of resonator 1 with `capmat_res1` and `tgate` switches: `cs1` with bottom-plate sampling on the early phases, `crf` at the summing node, `ch1` in feedback, and `cs2` of the second integrator sampling the output on phase 2. The CMFB refreshes on phase 1. After four periods at rest, it samples the input and takes the opposite DAC level (75 mV differential), and the input is set so that the differential output steps by `1.25 loop_step`. `loop_step` is the largest change that any integrator output makes in one clock in the behavioural loop at its largest stable input, 304.11 mV on resonator 2's second integrator (`doc/loop.md`, Largest step per clock). The study writes it to `loop/settle_step.spice`, which both sign-off configurations include, so the step is 380 mV. The transfer phase lasts four half periods. The circuit cannot know this, so the output where a normal phase 2 begins to fall is the normal period's, and the output just before the long phase's early phase falls is the same circuit fully settled. `tau_ns` comes from the error 200 and 400 ns into the phase. `slew_ns` is the time from the start of the phase until the output moves at least 90% as fast as a linear circuit of that time constant would from the same error. The clocks are PULSE sources written from the period, the gap of 10 ns between phases, the edge of 2 ns and the early phases' lead of 3 ns, and p2's long pulse is a second source in series. A first version read the reference after the early phase had opened the summing node, and the switch's charge moved it by 0.19 mV (0.13% of a 150 mV step).
 
-`ota_ac` (`benches/ota_ac.spice`) is the second method. It runs an AC analysis of the same OTA and load with the loop closed at DC through inductors and opened in AC through capacitors. The clocks are held with the switched capacitors on the outputs, and a servo through an inductor sets the control node at DC only. So its gain lacks the switched capacitor's load. No row reads it.
+`ota_ac` (`benches/ota_ac.spice`) is the second method. It runs an AC analysis of the same OTA and load with the loop closed at DC through inductors and opened in AC through capacitors. The clocks are held with the switched capacitors on the outputs, and a servo through an inductor sets the control node at DC only. So its gain lacks the switched capacitor's load. It also prints the differential input noise at 80 kHz from `.noise`, referred to the drive of `INP`, which reaches the differential input whole. No row reads it.
 
 ## Results
 
 ### After extraction
 
-From `signoff run signoff/readout.toml` on the extracted netlists of the OTA, `capmat_res1` and the switches. Gain, phase margin, settling error and input common mode are the items of the rows `ota_gain`, `ota_pm`, `settling` and `ota_icm`. The other figures are printed by the same runs (`build/signoff/readout/spec/`).
+From `signoff run signoff/readout.toml` on the extracted netlists of the OTA, `capmat_res1` and the switches, which `signoff sim signoff/readout.toml BENCH --corner C` repeats figure for figure. The figures are the rows `ota_gain`, `ota_pm`, `settling` and `ota_icm`. The tables below give the other figures of these runs beside the schematic's.
 
-| corner | gain (dB) | PM (deg) | settling error (%) | tau (ns) | UGF (MHz) | input common mode (V) | supply (uA) |
-|---|---|---|---|---|---|---|---|
-| tt | 71.27 | 86.63 | 0.00047 | 60.2 | 8.02 | 0.3064 | 56.25 |
-| ss | 69.74 | 86.75 | 0.0076 | 77.7 | 7.00 | 0.3042 | 55.84 |
-| ff | 72.65 | 86.13 | 0.00007 | 43.4 | 9.92 | 0.3090 | 56.31 |
+| corner | gain (dB) | PM (deg) | settling error at 380 mV (%) | input common mode (V) |
+|---|---|---|---|---|
+| tt | 71.27 | 86.63 | 0.0028 | 0.3061 |
+| ss | 69.74 | 86.75 | 0.027 | 0.3037 |
+| ff | 72.65 | 86.13 | 0.00071 | 0.3091 |
 
-Every row is met at every corner. `ota_icm` is a row of our own, the bar of 10 mV about VICM that finding 3 of the design review sets, and ff is its closest corner at 9.0 mV.
+Every row is met at every corner. `ota_icm` is a row of our own, the bar of 10 mV about VICM that finding 3 of the design review sets, and ff is its closest corner at 9.1 mV.
 
-Beside the schematic's figures below (schematic / extracted):
+What the extraction changed, against the schematic runs in the table below:
 
-| corner | gain (dB) | PM (deg) | settling error (%) | tau (ns) | input common mode (V) |
-|---|---|---|---|---|---|
-| tt | 74.24 / 71.27 | 88.86 / 86.63 | 0.0005 / 0.00047 | 59.9 / 60.2 | 0.3022 / 0.3064 |
-| ss | 72.62 / 69.74 | 88.98 / 86.75 | 0.0073 / 0.0076 | 77.4 / 77.7 | 0.3013 / 0.3042 |
-| ff | 75.45 / 72.65 | 88.45 / 86.13 | 0 / 0.00007 | 43.1 / 43.4 | 0.3043 / 0.3090 |
-
-What the extraction changed:
-
-- The gain is 2.8 to 3.0 dB lower. `ota_ac` on the extracted netlist (`signoff sim signoff/readout.toml ota_ac --corner tt`, clocks held, so without the switched load) reads 79.37 dB, as on the schematic, so the OTA's own gain is unchanged and the loss lies in the CMFB's switched load. The bottom-plate nodes of `cs` (`csp_bottom`, `csn_bottom`) are charged to VCM on PH1 and shared with the output on PH2, so every capacitance on them loads the output as `cs` does. The matrix alone holds 16.5 fF of wiring on each of them (`signoff extract signoff/readout.toml capmat_cm`) and the OTA 32.5 fF. A copy of the tt run's extracted netlist with every `Cw` line on these two nodes removed, run by ngspice on the same deck, read 74.11 dB. A trial layout with the lines into the matrix 2 um apart instead of 1.2 um left `csp_bottom` at 32.2 fF, so it was not kept.
-- The phase margin is 2.2 to 2.3 degrees lower and the crossover 2 to 3% lower.
-- The settling time constant moved by at most 0.3 ns, because the schematic runs already had the extracted capacitors and switches.
-- The input common mode is 2.9 to 4.7 mV higher. The control node carries 144 fF of wiring, most of it to VSS, which the CMFB's `cc` divides against.
+- The gain is 2.8 to 3.0 dB lower. `ota_ac` on the extracted netlist reads 79.37 dB at tt, as on the schematic, so the OTA's own gain is unchanged and the loss lies in the CMFB's switched load. The bottom-plate nodes of `cs` (`csp_bottom`, `csn_bottom`) are charged to VCM on PH1 and shared with the output on PH2, so every capacitance on them loads the output as `cs` does. The matrix alone holds 16.5 fF of wiring on each of them (`signoff extract signoff/readout.toml capmat_cm`) and the OTA 32.5 fF. A copy of the tt run's extracted netlist with every `Cw` line on these two nodes removed, run by ngspice on the same deck, read 74.11 dB. A trial layout with the lines into the matrix 2 um apart instead of 1.2 um left `csp_bottom` at 32.2 fF, so it was not kept.
+- The phase margin is 2.2 to 2.3 degrees lower and the crossover about 2% lower.
+- The input common mode is 3.2 to 4.4 mV higher. The control node carries 144 fF of wiring, most of it to VSS, which the CMFB's `cc` divides against.
 
 ### Planted fault
 
-`cascode_short` (`tests/faults/cascode_short.patch`) shortens both cascodes from 1 um to 0.15 um in `design/ota.toml`. A 0.15 um pfet cannot reach the PMOS cascode's gm/Id aim of 16 and the script cannot size it at 15 over the corners, so the patch also takes that aim to 14. The build remakes the sizes, the schematics and the layout, and the sizing script then predicts 56.0, 56.2 and 58.4 dB at tt, ss and ff. The faults check of `signoff run signoff/readout.toml` reads 57.90 to 58.76 dB on the extracted layout, all three corners under the 60 dB of `ota_gain`, while the design itself keeps 9.7 dB over the row. The rows of the short cascodes are narrower than the lines over them, so `design/ota.py` lengthens their tracks to the lines, and that copy passes drc and lvs (`signoff run signoff/readout.toml --only drc,lvs` on a patched copy).
+`cascode_short` (`tests/faults/cascode_short.patch`) shortens both cascodes from 1 um to 0.15 um in `design/ota.toml`. A 0.15 um pfet cannot reach the PMOS cascode's gm/Id aim of 16 and the script cannot size it at 15 over the corners, so the patch also takes that aim to 14. The build remakes the sizes, the schematics and the layout, and the sizing script then predicts 56.0, 56.2 and 58.4 dB at tt, ss and ff. The faults check of `signoff run signoff/readout.toml` reads 57.88 to 58.76 dB on the extracted layout, all three corners under the 60 dB of `ota_gain`, while the design itself keeps 9.7 dB over the row. The rows of the short cascodes are narrower than the lines over them, so `design/ota.py` lengthens their tracks to the lines, and that copy passes drc and lvs (`signoff run signoff/readout.toml --only drc,lvs` on a patched copy).
 
-### On the schematic
+### Script against benches
 
-From `signoff run signoff/readout.toml` at commit d388fcd, before the OTA had a layout, on the OTA's schematic with the extracted `capmat_res1`, `tgate`, `tgate_cm` and `capmat_cm` (these items were `ota_gain/schematic`, `ota_pm/schematic` and `settling/schematic`; the time constant is the bench's `tau_ns` in the same runs):
+The sizing script's figures beside the benches' at each corner (script / schematic / extracted). The `ota_settle` figures are at the loop's step, with the schematics of the capacitors and switches in the schematic column. `ota_ac`'s gain and noise read the same on both netlists.
 
-| corner | gain (dB) | PM (deg) | settling error (%) | tau (ns) |
-|---|---|---|---|---|
-| tt | 74.24 | 88.86 | 0.0005 | 59.9 |
-| ss | 72.62 | 88.98 | 0.0073 | 77.4 |
-| ff | 75.45 | 88.45 | 0 | 43.1 |
-
-The same runs of `ota_loop` printed (the tail current was then read by `ota_loop` itself, which `ota_bias` now does):
-
-| corner | UGF (MHz) | input common mode (V) | tail (uA) | tail by the script (uA) | supply (uA) |
-|---|---|---|---|---|---|
-| tt | 8.19 | 0.3022 | 34.38 | 34.6 | 56.26 |
-| ss | 7.14 | 0.3013 | 34.33 | 34.5 | 55.84 |
-| ff | 10.14 | 0.3043 | 34.36 | 34.6 | 56.31 |
-
-The input common mode is within 4.3 mV of VICM and the tail current within 0.7% of the script at each corner. The supply current excludes IBIAS.
-
-The script's figures beside the benches' at each corner (script / bench):
-
-| corner | gain (dB) | PM (deg) | UGF (MHz) | tau (ns) | tail (uA) | supply (uA) |
-|---|---|---|---|---|---|---|
-| tt | 72.8 / 74.24 | 82.8 / 88.86 | 8.60 / 8.19 | 48.8 / 59.9 | 34.6 / 34.38 | 57.5 / 56.26 |
-| ss | 73.4 / 72.62 | 82.8 / 88.98 | 7.79 / 7.14 | 53.9 / 77.4 | 34.5 / 34.33 | 57.5 / 55.84 |
-| ff | 73.9 / 75.45 | 82.2 / 88.45 | 10.73 / 10.14 | 39.2 / 43.1 | 34.6 / 34.36 | 57.5 / 56.31 |
-
-At tt, the three figures for the gain and the phase margin:
-
-| figure | script | `ota_loop` | `ota_ac` |
+| figure | tt | ss | ff |
 |---|---|---|---|
-| gain with the CMFB load (dB) | 72.8 | 74.24 | |
-| gain without the CMFB load (dB) | 76.4 | | 79.37 |
-| unity-gain frequency (MHz) | 8.60 | 8.19 | 8.19 |
-| phase margin (deg) | 82.8 | 88.86 | 86.98 |
+| gain with the CMFB load (dB), `ota_loop` | 72.8 / 74.24 / 71.27 | 73.4 / 72.58 / 69.74 | 73.9 / 75.45 / 72.65 |
+| gain without the CMFB load (dB), `ota_ac` | 76.4 / 79.37 / 79.37 | 77.8 / 78.35 / 78.35 | 77.1 / 79.22 / 79.22 |
+| unity-gain frequency (MHz), `ota_loop` | 8.60 / 8.19 / 8.02 | 7.79 / 7.14 / 7.00 | 10.73 / 10.14 / 9.92 |
+| phase margin (deg), `ota_loop` | 82.8 / 88.86 / 86.63 | 82.8 / 88.98 / 86.75 | 82.2 / 88.45 / 86.13 |
+| phase margin (deg), `ota_ac` | 82.8 / 86.98 / 84.47 | 82.8 / 87.18 / 84.67 | 82.2 / 86.41 / 83.79 |
+| time constant (ns), `ota_settle` | 48.8 / 51.2 / 58.4 | 53.9 / 67.1 / 76.7 | 39.2 / 36.6 / 43.4 |
+| input noise at 80 kHz (nV/sqrt(Hz)), `ota_ac` | 26.0 / 26.05 / 26.05 | 28.6 / 29.46 / 29.46 | 21.8 / 21.33 / 21.33 |
+| tail (uA), `ota_bias` | 34.6 / 34.38 / | 34.5 / 34.33 / | 34.6 / 34.36 / |
+| supply (uA), `ota_loop` | 57.5 / 56.26 / 56.26 | 57.5 / 55.84 / 55.84 | 57.5 / 56.31 / 56.31 |
 
-The `ota_ac` figures are from `signoff sim signoff/readout.toml ota_ac --corner tt --schematic`. The script's gain lies within 1.6 dB of `ota_loop` at the three corners (1.4 and 1.6 dB low at tt and ff, 0.8 dB high at ss) and 3.0 dB below `ota_ac` without the CMFB load. The CMFB load takes 3.6 dB in the script and 5.1 dB between the benches. The script's phase margin is 4.2 to 6.3 degrees low, because it puts the full gate capacitance of each cascode on the fold and top nodes. `tests/test_ota_benches.py` runs the three benches at tt and holds these agreements: the crossover of the two benches within 5%, their phase margins within 5 degrees, the CMFB load between 2 and 10 dB, the gains within 3 dB (4 dB without the load) of the script, the input common mode within 10 mV, the tail (from `ota_bias`) within 5% of the script, and the time constant within 25% of the script. They also hold the input common mode and supply current of `ota_bias` to those of `ota_loop`.
+The script's gain lies within 1.6 dB of `ota_loop` on the schematic and 0.6 to 3.0 dB below `ota_ac`, which lacks the CMFB load. Its phase margin is low by 4 to 6 degrees, because it puts the full gate capacitance of each cascode on the fold and top nodes. Its time constant takes the load at its nominal value and leaves out the switches and the capacitors' parasitics, so it reads low most at ss, where the capacitors are at their high corner, and 7% high at ff on the schematic. The noise is input-referred and differential, from the same devices that the script counts. `tests/test_ota_benches.py` runs the benches at tt and holds these agreements with the tolerances written in it, the input common mode and supply current of `ota_bias` to those of `ota_loop`, the settling step to `1.25 loop_step`, and the slewing time to the hand figure below.
 
-`ota_settle` with the schematics of the capacitors and switches as well (`signoff sim signoff/readout.toml ota_settle --corner C --schematic`) reads 0.0001, 0.0017 and 0% with time constants of 51.1, 67.2 and 36.1 ns at tt, ss and ff. The extracted capacitors and switches add their parasitics to the summing node and the outputs and give the figures above. The script's 48.8, 53.9 and 39.2 ns take the load at its nominal values and leave the switches out.
+### Settling at the loop's step
+
+`ota_settle` at the loop's step (380 mV) beside the 150 mV step of the earlier bench and the 300 and 450 mV steps about it (`signoff sim signoff/readout.toml ota_settle --corner C [--schematic] [--at step=V]`). Each cell is schematic / extracted, with the schematics of the capacitors and switches in the first figure.
+
+| corner | step (mV) | settling error (%) | tau (ns) | slewing (ns) |
+|---|---|---|---|---|
+| tt | 150 | 0 / 0.00047 | 51.1 / 60.2 | 35 / 36 |
+| tt | 300 | 0.00037 / 0.0015 | 51.2 / 60.3 | 124 / 130 |
+| tt | 380 | 0.00068 / 0.0028 | 51.2 / 58.4 | 173 / 188 |
+| tt | 450 | 0.0012 / 0.0047 | 52.0 / 60.7 | 215 / 232 |
+| ss | 150 | 0.0017 / 0.0076 | 67.2 / 77.7 | 33 / 34 |
+| ss | 300 | 0.0040 / 0.015 | 67.2 / 77.6 | 138 / 149 |
+| ss | 380 | 0.0072 / 0.027 | 67.1 / 76.7 | 196 / 214 |
+| ss | 450 | 0.013 / 0.045 | 71.7 / 84.8 | 239 / 258 |
+| ff | 150 | 0 / 0.00007 | 36.2 / 43.4 | 38 / 39 |
+| ff | 300 | 0.00010 / 0.00040 | 36.6 / 43.8 | 111 / 116 |
+| ff | 380 | 0.00029 / 0.00071 | 36.6 / 43.4 | 153 / 163 |
+| ff | 450 | 0.00047 / 0.0011 | 36.3 / 41.8 | 191 / 207 |
+
+The OTA slews on each of these steps. Each output branch carries 5 uA into 5.23 pF, 0.93 V/us a side in the script, so the differential output slews at 1.86 V/us until the error falls to that rate times the time constant. The output first kicks about 30 mV against the step when the switches close. By hand the slewing then lasts (380 + 30 - 1.86 x 51.2) mV / 1.86 V/us = 169 ns at tt on the schematic, against 173 ns. Slewing takes a quarter of the half period at ss after extraction, and the error at 380 mV is 0.027%, a quarter of the `settling` row. At ss after extraction the error grows threefold from 300 to 450 mV, because the slewing eats into the time left for the linear tail.
+
+### Gain against output level
+
+`ota_loop` with its output held at `vod0` reads the gain of the steps 50 mV either side of it (`signoff sim signoff/readout.toml ota_loop --corner ss --at vod0=V`, and `signoff/crossings.toml` for ff_hot, with and without `--schematic`):
+
+| corner, netlist | -0.6 V | -0.4 V | 0 | +0.4 V | +0.6 V |
+|---|---|---|---|---|---|
+| ss, schematic | 68.34 | 71.72 | 72.58 | 71.73 | 68.35 |
+| ss, extracted | 66.57 | 69.07 | 69.74 | 69.07 | 66.55 |
+| ff_hot, schematic | 70.56 | 72.34 | 72.99 | 72.33 | 70.54 |
+| ff_hot, extracted | 68.25 | 69.54 | 70.04 | 69.53 | 68.22 |
+
+The gain stays above 66.5 dB to 0.6 V of differential output at both corners after extraction, and at ss on the schematic it falls to 53.0 dB at plus and minus 0.8 V, where the output devices leave saturation. The behavioural loop therefore clips its integrators at 0.6 V (`doc/loop.md`, Behavioural model). The largest integrator output of the loop at its largest stable input is 0.39 V.
+
+The gain is read 16 periods after the `.ic`, which sets the outputs to `vod0` but not the CMFB's charge. At ss on the schematic, reading after 4 periods instead gave:
+
+| `vod0` | after 4 periods (dB) | after 16 periods (dB) | difference (dB) |
+|---|---|---|---|
+| 0 | 72.62 | 72.58 | 0.03 |
+| -0.4 V | 71.65 | 71.72 | 0.07 |
+| +0.4 V | 71.94 | 71.73 | 0.21 |
+| +0.6 V | 69.02 | 68.35 | 0.67 |
+
+So 4 periods suffice only at zero output, and the bench waits 16 (`--at wait=4` repeats the first column).
 
 ## Crossings
 
-`make crossings` (`signoff/crossings.sh`) runs `ota_loop` and `ota_settle` on the extracted netlists, and `ota_bias` on the schematic, at the six crossings of `signoff/crossings.toml`, `JOBS` runs at a time (3 unless set), one folder each under `build/crossings/`. The figures below are from `make crossings JOBS=3` on this layout, which took 4.1 minutes. Every figure meets its row:
+`make crossings` (`signoff/crossings.sh`) runs `ota_loop` and `ota_settle` on the extracted netlists, and `ota_bias` on the schematic, at the corners of `signoff/crossings.toml` that the specification does not hold (six crossings), `JOBS` runs at a time (3 unless set), one folder each under `build/crossings/`. The figures below are from `make crossings JOBS=3` with the benches of this change, which took 4.6 minutes. `ota_bias` was rerun alone after its window moved to periods 34 to 36, which left its tail current within 0.02 uA.
 
-| crossing | process, VDD, temperature, R and C | gain (dB) | PM (deg) | settling error (%) | tau (ns) | input common mode (V) | tail (uA), script |
-|---|---|---|---|---|---|---|---|
-| ss_cold | ss, 1.71 V, -40 C, high | 72.56 | 86.16 | 0.00013 | 57.1 | 0.3069 | 33.48, 34.0 |
-| ff_hot | ff, 1.71 V, 85 C, low | 69.98 | 86.86 | 0.00040 | 61.7 | 0.2985 | 34.51, 34.7 |
-| ss_lowrc | ss, 1.71 V, 85 C, low | 70.56 | 86.73 | 0.00087 | 62.8 | 0.3058 | 34.33, 34.5 |
-| ff_highrc | ff, 1.89 V, -40 C, high | 71.91 | 86.15 | 0.00013 | 53.5 | 0.3068 | 34.36, 34.6 |
-| sf | sf, 1.8 V, 27 C, typical | 71.20 | 86.67 | 0.00020 | 60.0 | 0.3070 | 34.28, 34.5 |
-| fs | fs, 1.8 V, 27 C, typical | 71.42 | 86.59 | 0.00060 | 60.3 | 0.3072 | 34.46, 34.7 |
+| crossing | process, VDD, temperature, R and C | gain (dB) | PM (deg) | settling error at 380 mV (%) | tau (ns) | slewing (ns) | input common mode (V) | tail (uA), script |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold | ss, 1.71 V, -40 C, high | 72.60 | 86.16 | 0.0021 | 56.5 | 234 | 0.3026 | 33.49, 34.0 |
+| ff_hot | ff, 1.71 V, 85 C, low | 70.04 | 86.86 | 0.0019 | 61.8 | 149 | 0.3033 | 34.51, 34.7 |
+| ss_lowrc | ss, 1.71 V, 85 C, low | 70.56 | 86.73 | 0.0030 | 62.1 | 166 | 0.3050 | 34.33, 34.5 |
+| ff_highrc | ff, 1.89 V, -40 C, high | 71.91 | 86.15 | 0.0016 | 52.5 | 217 | 0.3068 | 34.36, 34.6 |
+| sf | sf, 1.8 V, 27 C, typical | 71.19 | 86.68 | 0.0029 | 58.7 | 180 | 0.3100 | 34.28, 34.5 |
+| fs | fs, 1.8 V, 27 C, typical | 71.41 | 86.59 | 0.0025 | 58.4 | 199 | 0.3037 | 34.46, 34.7 |
 
-The input common mode is within 7.2 mV of VICM (fs) and the tail current within 1.6% of the script (ss_cold) at every crossing. The gain is least at ff_hot, as in the script, and lies 2.5 to 3.2 dB below the schematic runs of commit d388fcd. The schematic runs of the crossings, at commit d388fcd, used the schematics of `capmat_res1` and the switches as well, so their time constants (46.3 to 52.1 ns) are not comparable with these, which hold the extracted ones.
+Gain, phase margin and settling meet the rows of the specification at every crossing. The input common mode at sf is 0.31003 V, 10.03 mV above VICM and just past the 10 mV of our own row `ota_icm`, which the sign-off holds at tt, ss and ff only. It is listed as `miss:ota_icm_sf` in `signoff/pending`. Read four periods after the `.ic`, as before this change, it gave 0.3070 V there, because the CMFB had not settled. Reading after 32 periods gives the same 0.31003 V as after 16. The tail current is within 1.5% of the script (ss_cold) at every crossing, and the gain is least at ff_hot, as in the script.
 
 ## Limitations
 
-- The time constant at ss after extraction is 77.7 ns, 3% inside the 80 ns aim, so a low IBIAS can take it past the aim. No run with IBIAS moved was made. The script's 53.9 ns leaves out the switches, the capacitors' parasitics and the cap corner.
+- The time constant at ss after extraction is 76.7 ns at the loop's step (77.7 ns at 150 mV), 4% inside the 80 ns aim, so a low IBIAS can take it past the aim. No run with IBIAS moved was made. The script's 53.9 ns leaves out the switches, the capacitors' parasitics and the cap corner.
+- The OTA slews for 150 to 234 ns of the 781 ns half period at the loop's step. A larger step, from a plan with larger swings, would need more output branch current.
 - The CMFB starts from a control node that no DC path sets. In a transient from the operating point it took about 25 clock periods to bring the outputs to VCM, so the benches set the control node and the outputs with `.ic`.
 - The tail current is read on the schematic only (`ota_bias`), because the extracted netlist renumbers the devices. Extraction adds only capacitance, which cannot move a DC current, but the extracted tail current itself is not measured.
-- The CMFB offset comes from the switches' charge and leakage, which move apart with temperature, and the layout's parasitics raised it by 2.9 to 4.7 mV. At ff the input common mode is 9.0 mV above VICM, 1.0 mV inside the `ota_icm` row.
+- The CMFB offset comes from the switches' charge and leakage, which move apart with temperature, and the layout's parasitics raised it by 3.2 to 4.4 mV. At ff the input common mode is 9.1 mV above VICM, 0.9 mV inside the `ota_icm` row, and at the sf crossing it is 10.03 mV above.
 - The wiring of the CMFB's switched bottom-plate nodes costs 2.8 to 3.0 dB of gain. The gain keeps 9.7 dB over its row at ss, but it lies 0.3 dB under the 70 dB aim there.
 - The cell takes 30,000 um2, so four OTAs take about 0.12 mm2. The fold row's 40 fingers of L = 4 um stand in one 174 um row, which sets the width, and the space beside the short rows is empty.
