@@ -5,15 +5,14 @@ import re
 import statistics
 import subprocess
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from design.spec import LIMITS, SpecError, limit
 from mosaic.plan import PlanError, read_plan
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "mim_units.spice"
-LIMITS = ROOT / "signoff" / "readout.limits.toml"
 MODELS = {
     "combined": "libs.tech/combined/sky130.lib.spice",      # the models that signoff simulates
     "ngspice": "libs.tech/ngspice/sky130.lib.spice",
@@ -117,20 +116,13 @@ def summarise(samples, plan):
 
 def windows(path=LIMITS):
     """Bounds of the notch rows that hold the spread over mismatch."""
-    try:
-        data = tomllib.loads(Path(path).read_text())
-    except FileNotFoundError:
-        raise MimError(f"{path}: no such file")
-    except tomllib.TOMLDecodeError as error:
-        raise MimError(f"{path}: not valid TOML ({error})")
-    rows = {row.get("name"): row for row in data.get("spec", []) if isinstance(row, dict)}
     found = {}
     for name in RESONATORS:
-        row = rows.get(name)
-        if row is None:
-            raise MimError(f"{path}: no row {name}")
-        bounds = (row.get("min"), row.get("max"))
-        if not all(isinstance(v, (int, float)) and not isinstance(v, bool) for v in bounds) or bounds[0] >= bounds[1]:
+        try:
+            bounds = (limit(name, "min", path), limit(name, "max", path))
+        except SpecError as error:
+            raise MimError(str(error)) from None
+        if bounds[0] >= bounds[1]:
             raise MimError(f"{path}: row {name} needs a min below its max, got {bounds}")
         found[name] = bounds
     return found

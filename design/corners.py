@@ -2,9 +2,10 @@ import argparse
 import math
 import re
 import sys
-import tomllib
 from dataclasses import dataclass, fields
 from pathlib import Path
+
+from design.spec import load
 
 ROOT = Path(__file__).resolve().parents[1]
 FILES = {"spec": "signoff/readout.limits.toml", "crossings": "signoff/crossings.toml"}
@@ -62,12 +63,7 @@ def read_corner(path, table):
 
 
 def read_file(path):
-    try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise CornerError(f"{path}: no such file")
-    except tomllib.TOMLDecodeError as error:
-        raise CornerError(f"{path}: not valid TOML ({error})")
+    data = load(path, CornerError)
     tables = data.get("corner")
     if not isinstance(tables, list) or not tables:
         raise CornerError(f"{path}: holds no [[corner]] table")

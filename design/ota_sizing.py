@@ -2,11 +2,11 @@ import argparse
 import bisect
 import math
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from design.corners import CornerError, corners, tables
+from design.spec import load
 from mosaic.mos import connect, finger_order, pair_order, parted
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -35,12 +35,7 @@ class SizingError(ValueError):
 
 def read_input(path=INPUT):
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise SizingError(f"{path}: no such file")
-    except tomllib.TOMLDecodeError as error:
-        raise SizingError(f"{path}: not valid TOML ({error})")
+    data = load(path, SizingError)
     for section, keys in KEYS.items():
         if not isinstance(data.get(section), dict):
             raise SizingError(f"{path}: section [{section}] is missing")

@@ -3,7 +3,6 @@ import math
 import os
 import re
 import sys
-import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import replace
 from pathlib import Path
@@ -11,14 +10,13 @@ from pathlib import Path
 import numpy as np
 
 from design.corners import CornerError, corners
+from design.spec import SpecError, limit
 from loop import coefficients as co
 from loop import model, snr
 
 ROOT = Path(__file__).resolve().parent.parent
-LIMITS = ROOT / "signoff" / "readout.limits.toml"
 STEP_FILE = Path(__file__).resolve().with_name("settle_step.spice")
 STEP_HEADER = "* Written by python -m loop.study steps; do not edit"
-PARTS = ("ntf", "coefficients", "plan", "ideal", "sweep", "noise", "sensitivity", "steps", "overload")
 LEVELS = (-100, -90, -80, -70, -60, -50, -40, -30, -20, -12, -9, -6, -4.5, -3, -2, -1.5, -1, -0.5, 0, 0.5, 1, 1.5, 2)
 SWING_LIMIT = 0.5  # V differential peak at every OTA output
 OVERLOAD_DB = 3.0  # an input is stable while its 1 kHz SQNR stays within this of the sweep's best
@@ -37,39 +35,6 @@ class StudyError(ValueError):
 
 
 # SPECIFICATION AND CORNERS
-
-def limits(path=LIMITS):
-    """Rows of the specification by name."""
-    try:
-        data = tomllib.loads(Path(path).read_text())
-    except FileNotFoundError:
-        raise StudyError(f"{path}: no such file") from None
-    except tomllib.TOMLDecodeError as error:
-        raise StudyError(f"{path}: not valid TOML ({error})") from None
-    rows = data.get("spec")
-    if not isinstance(rows, list) or not rows:
-        raise StudyError(f"{path}: holds no [[spec]] row")
-    found = {}
-    for row in rows:
-        name = row.get("name") if isinstance(row, dict) else None
-        if not isinstance(name, str):
-            raise StudyError(f"{path}: a [[spec]] row has no name")
-        if name in found:
-            raise StudyError(f"{path}: row {name} is given twice")
-        found[name] = row
-    return found
-
-
-def limit(name, bound, path=LIMITS):
-    """The min or max of one row of the specification."""
-    row = limits(path).get(name)
-    if row is None:
-        raise StudyError(f"{path}: no {name} row")
-    value = row.get(bound)
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise StudyError(f"{path}: row {name} has no numeric {bound}")
-    return float(value)
-
 
 def kelvins():
     """Temperature of every corner of the specification, K."""
@@ -684,27 +649,30 @@ def jobs_from_environment():
     return int(text)
 
 
+SHOWS = {"ntf": show_ntf, "coefficients": show_coefficients, "plan": show_plan, "ideal": show_ideal,
+         "sweep": show_sweep, "noise": show_noise, "sensitivity": show_sensitivity, "steps": show_steps,
+         "overload": show_overload}
+SERIAL = ("ntf", "coefficients", "plan")  # parts that take no workers
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Loop study: NTF, coefficients, plan, SNR sweep, noise, "
                                                  "sensitivity, largest step and overload.")
-    parser.add_argument("part", choices=PARTS)
+    parser.add_argument("part", choices=SHOWS)
     parser.add_argument("--jobs", type=int, help="worker processes (default: JOBS of the environment, else 3)")
     args = parser.parse_args(argv)
-    shows = {"ntf": show_ntf, "coefficients": show_coefficients, "plan": show_plan, "ideal": show_ideal,
-             "sweep": show_sweep, "noise": show_noise, "sensitivity": show_sensitivity, "steps": show_steps,
-             "overload": show_overload}
     try:
         workers = args.jobs if args.jobs is not None else jobs_from_environment()
         if workers < 1:
             raise StudyError("--jobs must be at least 1")
         print(f"== {args.part} ==\n")
-        show = shows[args.part]
-        if args.part in ("ntf", "coefficients", "plan"):
+        show = SHOWS[args.part]
+        if args.part in SERIAL:
             show()
         else:
             show(workers)
         print()
-    except (co.LoopError, model.ModelError, snr.SnrError, StudyError) as error:
+    except (co.LoopError, model.ModelError, snr.SnrError, SpecError, StudyError) as error:
         sys.exit(f"study: {error}")
 
 

@@ -7,42 +7,6 @@ import pytest
 from loop import study
 
 ROOT = Path(__file__).resolve().parent.parent
-CASES = Path(__file__).resolve().parent / "cases" / "loop_limits"
-
-
-# LIMITS
-
-def test_limits_of_the_specification():
-    assert study.limit("snr", "min") == 72
-    assert study.limit("snr_1k", "min") == 80
-    assert study.limit("ntf_peak", "max") == 1.6
-    assert study.limit("ota_gain", "min") == 60
-    assert (study.limit("notch1", "min"), study.limit("notch1", "max")) == (79700, 80300)
-
-
-def test_limit_of_a_small_file():
-    assert study.limit("snr", "min", CASES / "snr_only.toml") == 72
-
-
-@pytest.mark.parametrize("name", ["garbled", "no_rows", "twice", "no_name"])
-def test_garbled_limits_fail(name):
-    with pytest.raises(study.StudyError):
-        study.limits(CASES / f"{name}.toml")
-
-
-@pytest.mark.parametrize("name, bound, path", [
-    ("snr", "min", "text_bound.toml"),
-    ("snr", "max", "snr_only.toml"),
-    ("ntf_peak", "max", "snr_only.toml"),
-])
-def test_missing_or_textual_bound_fails(name, bound, path):
-    with pytest.raises(study.StudyError):
-        study.limit(name, bound, CASES / path)
-
-
-def test_missing_limits_file_fails(tmp_path):
-    with pytest.raises(study.StudyError, match="no such file"):
-        study.limits(tmp_path / "readout.limits.toml")
 
 
 # CORNERS

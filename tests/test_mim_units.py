@@ -123,7 +123,7 @@ ROW = '[[spec]]\nname = "{}"\nmin = {}\nmax = {}\n'
     (ROW.format("notch1_mc", 79700, 80300), "no row notch2_mc"),
     (ROW.format("notch1_mc", 79700, 80300) + ROW.format("notch2_mc", 80300, 79700), "min below its max"),
     (ROW.format("notch1_mc", 79700, 80300) + '[[spec]]\nname = "notch2_mc"\nmin = "79700"\nmax = 80300\n',
-     "min below its max"),
+     "no numeric min"),
 ])
 def test_bad_limits_fail(tmp_path, text, words):
     path = tmp_path / "limits.toml" if text is None else limits(tmp_path, text)

@@ -173,7 +173,7 @@ What the extraction changed, against the schematic runs in the table below:
 
 ### Script against benches
 
-The sizing script's figures beside the benches' at each corner (script / schematic / extracted). The `ota_settle` figures are at the loop's step, with the schematics of the capacitors and switches in the schematic column. `ota_ac`'s gain and noise read the same on both netlists.
+The sizing script's figures (`python3 design/ota_sizing.py`) beside the benches' at each corner (script / schematic / extracted). The schematic column is `signoff sim signoff/readout.toml BENCH --corner C --schematic` and the extracted one the same command without `--schematic`, both run on the benches of this change. The `ota_settle` figures are at the loop's step, with the schematics of the capacitors and switches in the schematic column. `ota_ac`'s gain and noise read the same on both netlists.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
