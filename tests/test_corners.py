@@ -158,7 +158,8 @@ def crossings_run(tmp_path, spec="spec.toml", crossings="crossings.toml"):
     """signoff/crossings.sh in a copy of the tree, with a signoff that only prints its arguments."""
     root = tree(tmp_path, spec, crossings)
     (root / "design").mkdir()
-    shutil.copy(ROOT / "design" / "corners.py", root / "design")
+    for module in ("corners.py", "spec.py"):
+        shutil.copy(ROOT / "design" / module, root / "design")
     shutil.copy(ROOT / "signoff" / "crossings.sh", root / "signoff")
     tools = tmp_path / "bin"
     tools.mkdir()

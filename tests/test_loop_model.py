@@ -42,7 +42,7 @@ def test_swapped_feedback_sign_disagrees_with_pydsm(tmp_path):
     copy = tmp_path / "tree"
     for folder in ("loop", "mosaic"):
         shutil.copytree(ROOT / folder, copy / folder, ignore=shutil.ignore_patterns("__pycache__"))
-    for path in ("design/corners.py", "signoff/readout.limits.toml"):
+    for path in ("design/corners.py", "design/spec.py", "signoff/readout.limits.toml"):
         (copy / path).parent.mkdir(exist_ok=True)
         shutil.copy(ROOT / path, copy / path)
     applied = subprocess.run(["patch", "-p1", "--fuzz=0", "-i", str(CASES / "feedback_sign.patch")],
