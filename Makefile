@@ -6,14 +6,17 @@ export PYTHONPATH := $(CURDIR)
 CONFIG := signoff/readout.toml
 CAPMATS := capmat_res1 capmat_res2 capmat_ff capmat_cm
 PRIMITIVES := inpair mirror cgpair tgate tgate_cm guardring
-BLOCKS := ota
-CELLS := $(CAPMATS) $(PRIMITIVES) $(BLOCKS)
-BENCHES := ota_loop ota_settle
+LOGIC := inv1 inv4 nand2 nor2
+BLOCKS := ota comparator
+CELLS := $(CAPMATS) $(PRIMITIVES) $(LOGIC) $(BLOCKS)
+BENCHES := ota_loop ota_settle comparator comparator_offset
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 DECKS := $(BENCHES:%=build/bench/%.spice)
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 JOBS ?= 3
+# Files of sizes and unit counts that the schematics read through xschem/xschemrc
+SIZES := loop/capplan.txt design/ota_sizes.txt design/logic_sizes.txt design/comparator_sizes.txt
 
 .PHONY: all venv views gds netlist decks crossings signoff parasitics check-rings picture study test pytest pending clean
 
@@ -46,9 +49,16 @@ $(CAPMATS:%=build/gds/%.gds) &: design/capmats.py $(wildcard mosaic/*.py) loop/c
 $(PRIMITIVES:%=build/gds/%.gds) &: design/primitives.py $(wildcard mosaic/*.py) | $(VENV)/bin/python
 	$(PYTHON) design/primitives.py --out build/gds $(PRIMITIVES)
 
+$(LOGIC:%=build/gds/%.gds) &: design/logic.py design/logic_sizes.txt $(wildcard mosaic/*.py) | $(VENV)/bin/python
+	$(PYTHON) design/logic.py --out build/gds $(LOGIC)
+
 # The OTA is drawn from the same sizes as its schematic and from the capacitor plan.
-build/gds/ota.gds: design/ota.py design/ota_sizes.txt $(wildcard mosaic/*.py) loop/capplan.txt | $(VENV)/bin/python
+build/gds/ota.gds: design/ota.py design/floorplan.py design/ota_sizes.txt $(wildcard mosaic/*.py) loop/capplan.txt | $(VENV)/bin/python
 	$(PYTHON) design/ota.py --out build/gds
+
+# The comparator is drawn from the same sizes as its schematic, and its gates from theirs.
+build/gds/comparator.gds: design/comparator.py design/floorplan.py design/logic.py design/comparator_sizes.txt design/logic_sizes.txt $(wildcard mosaic/*.py) | $(VENV)/bin/python
+	$(PYTHON) design/comparator.py --out build/gds
 
 netlist: $(NETLISTS)
 
@@ -61,12 +71,12 @@ design/ota_sizes.txt: design/ota.toml design/ota_sizing.py $(wildcard design/gmi
 
 # xschem in batch needs a .xschem folder in HOME, so it gets one of its own.
 # A schematic holds its children, so every schematic and symbol is a prerequisite.
-build/netlist/%.spice: xschem/%.sch xschem/xschemrc loop/capplan.txt design/ota_sizes.txt $(wildcard xschem/*.sym xschem/*.sch) | $(VENV)/bin/python
+build/netlist/%.spice: xschem/%.sch xschem/xschemrc $(SIZES) $(wildcard xschem/*.sym xschem/*.sch) | $(VENV)/bin/python
 	mkdir -p build/netlist $(XSCHEM_HOME)/.xschem
 	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc -o build/netlist -N $*.spice $<
 	$(PYTHON) design/netlist_check.py $@ || { rm -f $@; exit 1; }
 
-build/bench/%.spice: xschem/tb_%.sch xschem/benchrc xschem/xschemrc loop/capplan.txt design/ota_sizes.txt $(wildcard xschem/*.sym xschem/*.sch) | $(VENV)/bin/python
+build/bench/%.spice: xschem/tb_%.sch xschem/benchrc xschem/xschemrc $(SIZES) $(wildcard xschem/*.sym xschem/*.sch) | $(VENV)/bin/python
 	mkdir -p build/bench $(XSCHEM_HOME)/.xschem
 	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/benchrc -o build/bench -N $*.spice $<
 	$(PYTHON) design/netlist_check.py $@ || { rm -f $@; exit 1; }
@@ -82,7 +92,7 @@ parasitics: venv views
 	signoff extract $(CONFIG) $(CAPMATS)
 	for cell in $(CAPMATS); do $(PYTHON) design/capmat_parasitics.py build/extracted/$$cell.spice || exit 1; done
 
-# The crossings that CI does not run, on the OTA's extracted netlist and, for its tail current, its schematic
+# The crossings that CI does not run, on the OTA's and the comparator's extracted netlists and, for the OTA's tail current, its schematic
 crossings: venv views
 	JOBS=$(JOBS) signoff/crossings.sh
 

@@ -1,11 +1,12 @@
 import argparse
 import sys
-from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as kdb
 
-from mosaic import layers, rules
+from design.floorplan import (LINE, FloorplanError, grid, hbar, labels, layer_box, place, shape_at, um,
+                              vbar)
+from mosaic import layers
 from mosaic.capmat import UNIT, CapmatError, capmat
 from mosaic.geometry import box, new_layout, pin, snap, via
 from mosaic.guardring import WIDTH as RING, RingError, double_ring
@@ -48,7 +49,6 @@ CLOCKS = {"U": ("PH2", "PH2B"), "L": ("PH1", "PH1B")}
 
 # FLOOR PLAN, um
 ROW_GAP = 2.0                 # tap to tap between rows, clear of nwell.2a between wells of other nets
-LINE = 0.4                    # met3 lines and met4 tracks
 PITCH = 0.8                   # met4 tracks of a channel
 SWITCH_EDGE = 10.0            # axis to the inner switches, clear of the lines and drops
 SWITCH_PITCH = 6.0
@@ -155,70 +155,7 @@ def draw_row(layout, cell, entry):
     return drawn, row
 
 
-# GEOMETRY OF PLACED CELLS
-
-def um(value):
-    return round(value * 0.001, 6)
-
-
-def labels(cell, layer):
-    """{text: (x, y)} in um of the labels of a cell on one label layer."""
-    found = {}
-    for shape in cell.shapes(cell.layout().layer(*layer)).each():
-        if shape.is_text():
-            found[shape.text.string] = (um(shape.text.trans.disp.x), um(shape.text.trans.disp.y))
-    return found
-
-
-def layer_box(cell, layer):
-    b = cell.bbox_per_layer(cell.layout().layer(*layer))
-    return um(b.left), um(b.bottom), um(b.right), um(b.top)
-
-
-@dataclass
-class Placed:
-    """A cell placed in the top cell by a fixpoint transformation, with its geometry in top coordinates."""
-    cell: object
-    trans: kdb.Trans
-
-    def point(self, x, y):
-        p = self.trans * kdb.Point(snap(x), snap(y))
-        return um(p.x), um(p.y)
-
-    def box(self, x0, y0, x1, y1):
-        b = self.trans * kdb.Box(snap(x0), snap(y0), snap(x1), snap(y1))
-        return um(b.left), um(b.bottom), um(b.right), um(b.top)
-
-    def ring(self):
-        return self.box(*layer_box(self.cell, layers.TAP))
-
-
-def place(top, cell, fixpoint, x, y):
-    trans = kdb.Trans(fixpoint, snap(x), snap(y))
-    top.insert(kdb.CellInstArray(cell.cell_index(), trans))
-    return Placed(cell, trans)
-
-
-def shape_at(cell, layer, x, y):
-    """Bounding box in um of the merged shape of a layer that holds the point (x, y) of the cell."""
-    region = kdb.Region(cell.begin_shapes_rec(cell.layout().layer(*layer))).merged()
-    probe = kdb.Box(snap(x) - 1, snap(y) - 1, snap(x) + 1, snap(y) + 1)
-    for polygon in region.each():
-        if polygon.bbox().overlaps(probe):
-            b = polygon.bbox()
-            return um(b.left), um(b.bottom), um(b.right), um(b.top)
-    raise OtaError(f"{cell.name}: no {layer} shape at ({x}, {y})")
-
-
 # DRAWING HELPERS
-
-def hbar(cell, layer, x0, x1, y, width=LINE):
-    box(cell, layer, min(x0, x1) - width / 2, y - width / 2, max(x0, x1) + width / 2, y + width / 2)
-
-
-def vbar(cell, layer, x, y0, y1, width=LINE):
-    box(cell, layer, x - width / 2, min(y0, y1) - width / 2, x + width / 2, max(y0, y1) + width / 2)
-
 
 def join_stack(cell, x, y, metal):
     """A met4 drop onto a matrix join: via3 onto a met3 join, and via2 below it onto a met2 join."""
@@ -227,10 +164,6 @@ def join_stack(cell, x, y, metal):
         via(cell, layers.MET2, layers.MET3, x, y)
         # met3 of the pad long enough for its area rule, kept to the join's height between the VSS joins
         box(cell, layers.MET3, x - 0.35, y - 0.2, x + 0.35, y + 0.2)
-
-
-def grid(value):
-    return round(round(value / rules.GRID) * rules.GRID, 6)
 
 
 # THE OTA
@@ -526,7 +459,7 @@ def main():
         plan, sides = read_plan_and_sides()
         layout = new_layout()
         cell, _ = ota(layout, sizes, plan, sides)
-    except (OtaError, MosError, RingError, CapmatError, PlanError) as error:
+    except (OtaError, FloorplanError, MosError, RingError, CapmatError, PlanError) as error:
         sys.exit(f"ota: {error}")
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)

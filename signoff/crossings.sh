@@ -33,7 +33,7 @@ if [ ${#spec[@]} -eq 0 ] || [ ${#corners[@]} -eq 0 ]; then
 fi
 
 for corner in "${corners[@]}"; do
-  for bench in ota_loop ota_settle ota_bias; do
+  for bench in ota_loop ota_settle ota_bias comparator; do
     echo "$bench $corner"
   done
 done | xargs -P "${JOBS:-3}" -L 1 bash -c 'run "$@"' _

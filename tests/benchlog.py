@@ -19,16 +19,21 @@ def figures(text, names):
     return found
 
 
-def run_bench(bench, corner, logs, schematic=False, out=None):
+def run_bench(bench, corner, logs, schematic=False, out=None, at=()):
     """Figures of one signoff sim run of a bench, from the named logs of its run folder.
 
     logs pairs each log's name with the figures that it must hold. The run is on the extracted
-    netlists, or on the schematics with schematic, in out or in signoff's own folder.
+    netlists, or on the schematics with schematic, in out or in signoff's own folder, with the
+    parameters of at ("name=value") set.
     """
     command = ["signoff", "sim", "signoff/readout.toml", bench, "--corner", corner]
     command += ["--schematic"] if schematic else []
     command += ["--out", str(out)] if out else []
-    folder = (Path(out) if out else ROOT / "build" / "signoff" / f"readout.sim.{bench}") / "spec" / bench / corner
+    for setting in at:
+        command += ["--at", setting]
+    # signoff names a run with parameters set after them, in the order of their names
+    run = corner + "".join(f"_{name}_{value}" for name, value in sorted(s.split("=", 1) for s in at))
+    folder = (Path(out) if out else ROOT / "build" / "signoff" / f"readout.sim.{bench}") / "spec" / bench / run
     for name, _ in logs:
         (folder / name).unlink(missing_ok=True)
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=600)

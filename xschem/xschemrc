@@ -64,3 +64,29 @@ proc otasize {cell key} {
   if {[llength $found] != 1} {error "$path: $cell $key listed [llength $found] times"}
   return [lindex $found 0]
 }
+
+# Sizes of the logic gates come from the hand-written file that design/logic.py also reads.
+proc logicsize {cell key} {
+  global project_dir
+  set path $project_dir/design/logic_sizes.txt
+  set found {}
+  foreach row [triples $path {'cell key value'}] {
+    lassign $row c k value
+    if {$c eq $cell && $k eq $key} {lappend found $value}
+  }
+  if {[llength $found] != 1} {error "$path: $cell $key listed [llength $found] times"}
+  return [lindex $found 0]
+}
+
+# Device sizes of the comparator come from the hand-written file that design/comparator.py also reads.
+proc cmpsize {cell key} {
+  global project_dir
+  set path $project_dir/design/comparator_sizes.txt
+  set found {}
+  foreach row [triples $path {'cell key value'}] {
+    lassign $row c k value
+    if {$c eq $cell && $k eq $key} {lappend found $value}
+  }
+  if {[llength $found] != 1} {error "$path: $cell $key listed [llength $found] times"}
+  return [lindex $found 0]
+}

@@ -1,0 +1,77 @@
+from dataclasses import dataclass
+
+import klayout.db as kdb
+
+from mosaic import layers, rules
+from mosaic.geometry import box, snap
+
+LINE = 0.4                    # met3 lines and met4 tracks, um
+
+
+class FloorplanError(ValueError):
+    pass
+
+
+def um(value):
+    return round(value * 0.001, 6)
+
+
+def grid(value):
+    return round(round(value / rules.GRID) * rules.GRID, 6)
+
+
+def labels(cell, layer):
+    """{text: (x, y)} in um of the labels of a cell on one label layer."""
+    found = {}
+    for shape in cell.shapes(cell.layout().layer(*layer)).each():
+        if shape.is_text():
+            found[shape.text.string] = (um(shape.text.trans.disp.x), um(shape.text.trans.disp.y))
+    return found
+
+
+def layer_box(cell, layer):
+    b = cell.bbox_per_layer(cell.layout().layer(*layer))
+    return um(b.left), um(b.bottom), um(b.right), um(b.top)
+
+
+@dataclass
+class Placed:
+    """A cell placed in the top cell by a fixpoint transformation, with its geometry in top coordinates."""
+    cell: object
+    trans: kdb.Trans
+
+    def point(self, x, y):
+        p = self.trans * kdb.Point(snap(x), snap(y))
+        return um(p.x), um(p.y)
+
+    def box(self, x0, y0, x1, y1):
+        b = self.trans * kdb.Box(snap(x0), snap(y0), snap(x1), snap(y1))
+        return um(b.left), um(b.bottom), um(b.right), um(b.top)
+
+    def ring(self):
+        return self.box(*layer_box(self.cell, layers.TAP))
+
+
+def place(top, cell, fixpoint, x, y):
+    trans = kdb.Trans(fixpoint, snap(x), snap(y))
+    top.insert(kdb.CellInstArray(cell.cell_index(), trans))
+    return Placed(cell, trans)
+
+
+def shape_at(cell, layer, x, y):
+    """Bounding box in um of the merged shape of a layer that holds the point (x, y) of the cell."""
+    region = kdb.Region(cell.begin_shapes_rec(cell.layout().layer(*layer))).merged()
+    probe = kdb.Box(snap(x) - 1, snap(y) - 1, snap(x) + 1, snap(y) + 1)
+    for polygon in region.each():
+        if polygon.bbox().overlaps(probe):
+            b = polygon.bbox()
+            return um(b.left), um(b.bottom), um(b.right), um(b.top)
+    raise FloorplanError(f"{cell.name}: no {layer} shape at ({x}, {y})")
+
+
+def hbar(cell, layer, x0, x1, y, width=LINE):
+    box(cell, layer, min(x0, x1) - width / 2, y - width / 2, max(x0, x1) + width / 2, y + width / 2)
+
+
+def vbar(cell, layer, x, y0, y1, width=LINE):
+    box(cell, layer, x - width / 2, min(y0, y1) - width / 2, x + width / 2, max(y0, y1) + width / 2)

@@ -17,8 +17,8 @@ The sign-off is the command `signoff`, a tool the project needs installed on the
 
 | folder | contents |
 |---|---|
-| `mosaic/` | layout primitives: rule values, vias, taps, the common-centroid capacitor matrix, the MOS row with its interdigitated pair, ratioed mirror and common-gate pair, the transmission gate and guard rings |
-| `design/` | generators that write `build/gds/CELL.gds` (`capmats.py`, `primitives.py`, and `ota.py` for the OTA), the parasitic report of an extracted matrix (`make parasitics`), the OTA's sizing script with the gm/Id tables that it reads (`ota_sizing.py`, `gmid.py`, notes in `doc/ota.md`), and the layout picture in `doc/` (`picture.py`, `make picture`) |
+| `mosaic/` | layout primitives: rule values, vias, taps, the common-centroid capacitor matrix, the MOS row with its interdigitated pair, ratioed mirror and common-gate pair, the transmission gate, the logic gates (inverter, NAND and NOR) and guard rings |
+| `design/` | generators that write `build/gds/CELL.gds` (`capmats.py`, `primitives.py`, `logic.py` for the gates, `ota.py` for the OTA and `comparator.py` for the comparator, with the placement helpers of both blocks in `floorplan.py`), the parasitic report of an extracted matrix (`make parasitics`), the OTA's sizing script with the gm/Id tables that it reads (`ota_sizing.py`, `gmid.py`, notes in `doc/ota.md`), and the layout picture in `doc/` (`picture.py`, `make picture`) |
 | `loop/` | the capacitor plan, read by the generators and the schematics, and the loop study: NTF and coefficients, the behavioural model and the SNR estimator (`make study`, notes in `doc/loop.md`) |
 | `rules/` | the layout rule script for dummy rings and guard rings (`make check-rings`) |
 | `xschem/` | schematics and symbols, netlisted into `build/netlist/`, and testbenches (`tb_*.sch`), netlisted into `build/bench/` |

@@ -1,0 +1,177 @@
+# Comparator
+
+The one-bit quantizer is a StrongARM latch followed by an SR latch of NAND gates. It decides the sign of the passive summer's node `y` as the latch clock rises, where 1e falls in the timing diagram of `doc/loop.md`, and holds the bit for a whole period, so DOUT is valid at the next rising edge of CLK. The latch has no static bias. Its current is the charge of its own nodes, so the modulator's bias mirror needs no branch for it.
+
+| port | direction | notes |
+|---|---|---|
+| `INP`, `INN` | input | the summer's two nodes, reset to VCM (0.9 V) on 2e |
+| `LATCH` | input | low resets the latch, the rising edge decides |
+| `BIT`, `BITB` | output | BIT is high when INP was above INN at the edge, and holds until the next decision |
+| `VDD`, `VSS` | supply | 1.8 V |
+
+## Circuit
+
+The summer's node sits at VCM, so the input pair is NMOS, which has about 0.4 V of overdrive there. With LATCH low four PMOS devices reset DN, DP, OUTN and OUTP to VDD, and the tail is off. As LATCH rises the tail pulls the pair's sources down. The pair discharges DN and DP, the side with the higher input faster, until the NMOS latch turns on, and the cross-coupled NMOS and PMOS pairs regenerate OUTN and OUTP to opposite rails. INP above INN pulls OUTN low.
+
+| device | sizes row | W/L (um) | fingers | drain | gate | source |
+|---|---|---|---|---|---|---|
+| tail | `cmp_tail` | 1 / 0.15 | 2 | tail | LATCH | VSS |
+| input pair | `cmp_pair` | 2 / 0.5 | 4 a side | DN, DP | INP, INN | tail |
+| NMOS latch | `cmp_nlatch` | 1 / 0.15 | 2 a side | OUTN, OUTP | OUTP, OUTN | DN, DP |
+| PMOS latch | `cmp_platch` | 1 / 0.15 | 2 a side | OUTN, OUTP | OUTP, OUTN | VDD |
+| reset | `cmp_reset` | 1 / 0.15 | 1 each | OUTN, OUTP, DN, DP | LATCH | VDD |
+
+The sizes are in `design/comparator_sizes.txt`, written by hand and read by the schematic and the layout. The dummies of the rows are listed under Layout below.
+
+Each latch output drives an `inv1`, then a second `inv1`, then one input of a NAND latch (`doc/logic.md`). Q is set by OUTN falling and QB by OUTP falling, and during the reset both NAND inputs are high, so the latch holds. An `inv4` on each NAND output gives BIT and BITB and keeps the load of the next stage off the latch. The two inverters are there for the offset. The first draft drove the NANDs straight from OUTN and OUTP. A NAND input's capacitance depends on the state of the NAND's other input (its inner node is either held at VSS or floating), so the latch output on the side of the held bit carried more capacitance, and a probe deck of the same devices at tt decided +20 mV wrongly after a negative bit. Through the inverters both outputs see the same load, because both are reset high before every decision.
+
+## The comparator bench
+
+`xschem/tb_comparator.sch` (bench `comparator`) drives the inputs as the modulator will. The summer's capacitors are the `capmat_ff` cell, with `cff` and `cr2` of each half joined at the comparator input, their bottom plates driven through 100 ohm and their top plates reset to VCM on 2e by the project's `tgate`. In each period the bottom plates step by k times half the wanted input, where k = 1.062 undoes the division by the top plates' own 75.9 fF to VSS (`doc/capmat.md`, Passive summer). The latch clock falls where phase 1 rises and rises where 1e falls, 766 ns into the period, with the clock edges of the OTA's benches (period 1.5625 us, gap 10 ns, edges 2 ns, lead 3 ns). BIT and BITB each carry 100 fF.
+
+Seven periods decide, in order, -1 mV, +1 mV, -1 mV, +300 mV, -1 mV, -300 mV and +1 mV. The four decisions of 1 mV after the first each change the bit. Periods 4 and 6 follow a large input of the opposite sign, so a decision that follows the one before shows as memory. For each decision the deck prints its delay from LATCH crossing half the supply to the later of BIT and BITB crossing it, the bit at the end of the period, the input at the latch edge and the largest move of the inputs from just before the edge until the reset, differential and common mode. `benches/comparator_post.py` then prints the figures below. It refuses a run whose decision lacks a figure, prints one twice or prints one that is not a finite number, a decision whose input has the wrong sign, and a run with no decision of either sign or none after a large input.
+
+| figure | meaning |
+|---|---|
+| `delay_ns` | worst delay of the four decisions, the `decision` row (at most 100 ns) |
+| `delay_pos_ns`, `delay_neg_ns` | worst delay of the positive and of the negative decisions |
+| `wrong`, `memory` | decisions that went the wrong way, and those of them that follow a large input |
+| `vin_mv` | least input at a latch edge |
+| `kick_mv`, `kick_cm_mv` | largest differential and common-mode kickback on the inputs |
+| `idd_ua` | mean VDD current over periods 1 to 6, the bit loads included |
+
+The deck runs with a largest step of 0.05 ns and a current tolerance (`abstol`) of 100 pA. With steps of 0.1 ns ngspice decided inputs of 1 and 10 mV wrongly at tt, ss and ff. The kit's MOSFETs split their channel charge 40/60 (`xpart = 0`), so the charge of a switch that is on with no voltage across it jumps as that voltage changes sign between iterations. At an edge of LATCH or 2e the solver then cut its step to nothing and stopped with a timestep too small, at some corners and steps, with the kit's 1 pA default. With 100 pA, twelve schematic runs (tt, ss and ff, 1 and 10 mV, steps of 0.05 and 0.02 ns) all finished and decided every input right.
+
+`xschem/tb_comparator_offset.sch` (bench `comparator_offset`) holds the inputs at VCM plus and minus vin/2 and starts each trial from the reset state. A bisection of 16 trials between -40 and +40 mV finds the input at which the decision turns, and `offset_mv` is that input, so a positive offset needs INP above INN to decide high. The figure is printed only when the decisions at the two bounds differ. `benches/comparator_regen.spice` (bench `comparator_regen`, schematic only) prints the latch's operating point with LATCH high and both inputs at VCM, for the regeneration time constant by hand.
+
+## Results
+
+From `signoff run signoff/readout.toml` (extracted netlists of `comparator`, `capmat_ff` and `tgate`), read from its `spec/comparator/CORNER/post.log` and `run.log`:
+
+| corner | delay_ns | delay_pos_ns | delay_neg_ns | vin_mv | kick_mv | kick_cm_mv | idd_ua | wrong | memory |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.721 | 1.643 | 1.721 | 0.969 | 2.33 | 10.28 | 0.309 | 0 | 0 |
+| ss | 2.239 | 2.070 | 2.239 | 0.979 | 1.95 | 9.29 | 0.307 | 0 | 0 |
+| ff | 1.344 | 1.310 | 1.344 | 0.957 | 2.53 | 11.33 | 0.315 | 0 | 0 |
+
+- The `decision` row holds with a margin of about 45 at every corner. The summer's 1.3 pF per side is most of what the inputs see, so the delay is the latch's own.
+- The extraction almost doubles the delay (0.831 ns at tt on the schematic, `signoff sim signoff/readout.toml comparator --corner tt --schematic`), because each latch output gains 14.4 fF of wiring against 6.0 fF of device capacitance.
+- Negative decisions are slower by 0.03 to 0.17 ns after extraction and equal on the schematic, so the difference comes from the layout of the output path (BIT against BITB).
+- The input at the latch edge reads 0.96 to 0.98 mV after extraction, below the 1 mV of the row, because the extracted summer and switch add capacitance that k does not undo. The row is therefore met with a smaller input than it names.
+- The kickback is the charge of the pair's gates as the tail pulls their sources down. Most of it is common mode and returns to VCM at the reset. The differential part is two to two and a half times the input and does not change the decision, which is taken by then.
+- The current is that of the latch's nodes and the 100 fF bit loads. The loads alone take 0.1 pF x 1.8 V on each of the five bit changes in 9.375 us, or 0.096 uA, so the comparator takes about 0.21 uA against its budget of 10 uA.
+
+## Crossings
+
+`make crossings` runs the comparator bench on the extracted netlists at the six crossings of `signoff/crossings.toml` that the specification does not hold, with the OTA's benches (`doc/ota.md`, Crossings). The figures below are from `signoff sim signoff/crossings.toml comparator --corner C` for each crossing, run three at a time with the deck of this change, as `signoff/crossings.sh` runs them. A first `make crossings JOBS=3`, with a deck that still had the kit's current tolerance, ran every bench at every crossing in 6.5 minutes. The delays that it printed at ff_hot, ss_lowrc, sf and fs are the same as below.
+
+| crossing | process, VDD, temperature, R and C | delay_ns | delay_pos_ns | vin_mv | kick_mv | kick_cm_mv | idd_ua | wrong | memory |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_cold | ss, 1.71 V, -40 C, high | 2.423 | 2.250 | 0.980 | 1.57 | 7.70 | 0.278 | 0 | 0 |
+| ff_hot | ff, 1.71 V, 85 C, low | 1.561 | 1.480 | 0.958 | 2.77 | 13.04 | 0.835 | 0 | 0 |
+| ss_lowrc | ss, 1.71 V, 85 C, low | 2.245 | 2.064 | 0.956 | 2.24 | 11.96 | 0.307 | 0 | 0 |
+| ff_highrc | ff, 1.89 V, -40 C, high | 1.345 | 1.310 | 0.980 | 2.27 | 8.97 | 0.315 | 0 | 0 |
+| sf | sf, 1.8 V, 27 C, typical | 1.589 | 1.484 | 0.969 | 2.13 | 10.91 | 0.300 | 0 | 0 |
+| fs | fs, 1.8 V, 27 C, typical | 1.909 | 1.850 | 0.969 | 2.29 | 9.68 | 0.329 | 0 | 0 |
+
+The slowest decision is at ss and -40 C (2.42 ns), and every crossing decides every input right with no memory. At ff and 85 C the current rises to 0.84 uA, which is leakage.
+
+## Cross-checks
+
+### Regeneration time constant
+
+The delays at two inputs a decade apart give the time constant of the regeneration as `(delay(1 mV) - delay(10 mV)) / ln(vin(10 mV) / vin(1 mV))`. By hand it is `C/gm` of a latch output at the balanced operating point of `comparator_regen` (`signoff sim signoff/readout.toml comparator_regen --corner tt --schematic`): gm of the NMOS latch device 322.8 uS (27 uA), of the PMOS latch device 167.9 uS, and 5.95 fF of device capacitance on OUTN (the drains of its latch and reset devices, the gates of the other side's latch devices and of the first inverter). The outputs start at VDD, so the PMOS latch is off while the imbalance grows, and the NMOS latch regenerates alone.
+
+| netlist | step | delay at 1 mV (ns) | delay at 10 mV (ns) | inputs (mV) | measured (ps) | C (fF) | C/gm_n (ps) | ratio |
+|---|---|---|---|---|---|---|---|---|
+| schematic | 0.02 ns | 0.830 | 0.760 | 1.047, 10.48 | 30.4 | 5.95 | 18.4 | 1.65 |
+| extracted | 0.01 ns | 1.722 | 1.516 | 0.969, 9.70 | 89.4 | 20.3 | 63.0 | 1.42 |
+
+The schematic figures are from `tests/test_comparator_bench.py`, which runs `signoff sim signoff/readout.toml comparator --corner tt --schematic --at vsmall=1m --at step=0.02n` and the same at 10 mV. The extracted ones are from the same runs without `--schematic` and with a step of 0.01 ns, and their C adds the 14.39 fF of OUTN's extracted wiring (junctions left out). `C/(gm_n + gm_p)` would give 12.1 and 41.4 ps.
+
+Both measured figures sit 1.4 to 1.7 times above `C/gm_n`, and far from `C/(gm_n + gm_p)`. A probe of the schematic run that read the local growth rate of OUTP - OUTN and the instantaneous gm gave 16.9 ps against 16.0 ps by hand when the difference was 5 mV. Between 20 and 100 mV both outputs fall together, the NMOS latch's sources (DN and DP) are still being pulled down, and the difference grows with a local time constant of 40 to 120 ps, which is where the excess comes from. `tests/test_comparator_bench.py` holds the schematic's ratio between 1.0 and 2.0, so a delay read from the wrong edge or a time constant out by a factor of two fails.
+
+### Offset
+
+With 20 mismatch samples at tt on the extracted netlist (`signoff sim signoff/readout.toml comparator_offset --corner tt --samples 20 -j 3`, 4 min 49 s), `offset_mv` has a mean of -0.33 mV and a sigma of 3.05 mV, from -7.32 to +4.63 mV.
+
+By hand, the kit's threshold mismatch slope for `nfet_01v8` is 3.356 mV um over the root of the device's area. Each side of the input pair has four fingers of 2 by 0.5 um, so its threshold spreads by 3.356 / sqrt(4) = 1.68 mV, and the pair's offset by sqrt(2) times that, 2.37 mV. The NMOS latch pair spreads by 8.67 mV and the PMOS latch pair by 15.1 mV (slope 5.856 mV um), both divided on the way to the input by the gain of the pair's integration phase. The 20 samples read 29% above the pair alone, and the difference, sqrt(3.05^2 - 2.37^2) = 1.92 mV, is what the latch devices add if the integration gain is about 4.5. A sigma from 20 samples has a relative standard error of about 16%. The loop shapes the offset like the quantizer's own error, so no row holds it.
+
+`tests/test_comparator_bench.py` checks the search itself on the schematic: the balanced comparator reads below 0.01 mV, INP raised by 2 mV reads -2.00 mV and lowered by 3 mV reads +3.00 mV, a shift of 1.4 mV is found inside bounds of 1.5 mV, and a shift of 2 mV outside them prints no figure.
+
+## Limitations
+
+- The bench's numerical settings (0.05 ns and 100 pA) were found by the runs above. A change of the circuit or the deck can bring back the timestep failures of the section on the bench. Such a run then gives no figure and fails the row, never passes it.
+- The bench runs the comparator alone. The kickback into the summer's capacitors reaches `x1` through `cff`, which stays on the OTA's output, and only the modulator's transient will show its effect.
+
+## Layout
+
+`design/comparator.py` draws the cell from `design/comparator_sizes.txt` and the gates from `design/logic_sizes.txt` (through `read_sizes` of `design/logic.py`), and writes `build/gds/comparator.gds`. The schematic `xschem/comparator.sch` reads the same file through the tcl proc `cmpsize`. The generator refuses a sizes file that is missing or garbled, lacks a row or a key, holds a value that is not a number, a device of the wrong kind, or an odd finger count in any row but the reset row.
+
+### Floorplan
+
+The StrongARM latch stands in five rows on the vertical axis, from the bottom edge up, and the gates stand above it in two tiers. The input pair and the tail are single rows centred on the axis. The NMOS latch, the PMOS latch and the reset devices are each drawn once as side A's half row (the devices of OUTN and DN), which is placed left of the axis and mirrored to the right for side B, 2 um tap to tap across the axis. Every row, and every half row, has its own guard ring, and rows stand 2 um tap to tap.
+
+| from the bottom edge | row | device | finger W/L (um) | fingers, left to right | notes |
+|---|---|---|---|---|---|
+| 1 | `cmp_pair` | `nfet_01v8` | 2 / 0.5 | `dAABBdBBAAd` | `inpair`, A on INP and DN, B on INN and DP, gate tracks facing the bottom edge |
+| 2 | `cmp_tail` | `nfet_01v8` | 1 / 0.15 | `TT` | strips VSS, tail, VSS, so the drain lies on the axis |
+| 3 | `cmp_nlatch` | `nfet_01v8` | 1 / 0.15 | `dAAd` a half | strips DN, DN, OUTN, DN, DN on side A |
+| 4 | `cmp_platch` | `pfet_01v8` | 1 / 0.15 | `dAAd` a half | strips VDD, VDD, OUTN, VDD, VDD on side A |
+| 5 | `cmp_reset` | `pfet_01v8` | 1 / 0.15 | `DO` a half | DN's reset outside OUTN's, strips DN, VDD, OUTN |
+
+Here `d` is a dummy finger with its gate on the body. The schematic holds every dummy as a kit instance, three on the pair (drain and source on `tail`), two on each NMOS latch half (on DN or DP) and four on the PMOS latch (on VDD), and the generator checks the drawn rows against these counts. Source strips on the body rise to the row's ring, so those rows have no source track. The tail and the reset devices are not matched and have no dummies.
+
+The gates follow the signal out from the axis on each side. The lower tier holds the two `inv1` (OUTP to OP1 to RB on side B), the upper tier the `nand2` and the `inv4` (RB and Q to QB, then BIT). Side B's gates are placed as drawn and side A's are their mirror images, so each NAND's B input faces outwards. The first `inv1` is placed with its A strap on the output line. Every gate keeps its own two rings, and the lower tier stands 4 um above the reset rows, so the digital part shares no ring and no row with the latch.
+
+An n+ ring at VDD inside a p+ ring at VSS (`double_ring` with `annular=True`, as for the OTA) closes the cell 1.6 um outside its content. The VSS rings (the pair, the NMOS latch halves and the gates' NMOS rings) reach the p ring over met2 bridges across the n ring. The tail's ring is strapped to the pair's on met1. The VDD rings (PMOS latch, reset, the lower tier's PMOS rings) reach the n ring on met1, and the upper tier's PMOS rings are strapped up to its top side.
+
+### Routing
+
+The rows keep their met2 tracks. Every net runs on vertical met3 lines, one at -x on side A and its mirror image at +x on side B, and lands on its tracks with via2. A track that ends short of its line is lengthened over its ring. Both lines of a pair span the tracks of both nets.
+
+| distance from the axis (um) | side A, side B | tracks |
+|---|---|---|
+| 0 | `LATCH` | tail gate, both reset gate tracks (joined on the axis), up to the top edge |
+| 1.2 | `tail` | pair S, tail drain |
+| 1.2 | `OUTP`, `OUTN` | side A's and side B's latch gates |
+| 2.4 | `OUTN`, `OUTP` | latch and reset drains, up into the first inverter's A strap |
+| 2.4 | `INP`, `INN` | pair GA and GB, down to the bottom edge |
+| 3.6 | `DN`, `DP` | pair DA and DB, NMOS latch sources, reset drains |
+
+The latch gates of side A take OUTP, so two met4 jumpers cross the axis in the gap above the NMOS latch, OUTP from its line at +2.4 um to side A's gate line at -1.2 um and OUTN the other way. Both jumpers span from -2.4 to +2.4 um. The gates are joined by met4 tracks that land on their met3 straps with via3: ON1 and OP1 over the lower tier, SB and RB in a channel between the tiers (the straps are lengthened into it), and Q and QB over the upper tier, each spanning the same width on both sides. LATCH enters from the top edge on the axis and never comes closer to the inputs than the tail's gate track. The inputs enter from the bottom edge and end on the pair's gate tracks.
+
+| pin | place |
+|---|---|
+| `INP`, `INN` | bottom edge, met3, 2.4 um left and right of the axis |
+| `LATCH` | top edge, met3, on the axis |
+| `BITB`, `BIT` | top edge, met3, the `inv4` Y straps of side A and side B |
+| `VDD`, `VSS` | bottom sides of the n and p rings, met1 |
+
+### Sign-off and extraction
+
+`signoff run signoff/readout.toml --only drc,lvs,pex` passes drc, lvs ("35 devices and 7 ports match") and pex for `comparator`. The cell is 27.30 by 73.43 um (`comparator.area_um2` = 2004.6) with 226.56 fF of wiring (`comparator.wiring_fF`). `make check-rings` passes it with 24 diffusions in 13 p rings and 13 n rings, 2 of them the outer rings, and the ring rule script needed no change.
+
+The wiring of the matched nets, summed from the `Cw` lines of `build/extracted/comparator.spice` (`signoff extract signoff/readout.toml comparator`, summed per net by `coupling` of `tests/test_mos_variants.py`):
+
+| nets | wiring (fF) | difference (fF) | largest parts (fF) |
+|---|---|---|---|
+| `INP`, `INN` | 5.98, 6.00 | 0.02 | VSS 3.25 and 3.26, each other 2.00 |
+| `OUTN`, `OUTP` | 14.39, 14.39 | 0.006 | VDD 3.79 and 3.75, VSS 3.12 and 3.16, own drain node 2.07, each other 1.98, LATCH 1.52 |
+| `DN`, `DP` | 10.02, 9.96 | 0.07 | VSS 2.60 and 3.24, `tail` 2.31 and 1.58, own output 2.07 |
+
+The inputs have no capacitance to LATCH, to an output or to a gate net. OUTN and OUTP differ by 6 aF, although the cross-coupled gate lines and the jumpers differ between the sides in where their via cuts sit. DN and DP differ as the pair's drains do in `inpair` (`doc/mos.md`, Limitations). The pair's DA track lies next to its S track, so DN has 0.73 fF more to `tail`, and DB's track lies next to the ring's top side, so DP has 0.64 fF more to VSS. LATCH runs between the two halves and couples 1.52 fF into each output.
+
+### Tests
+
+`tests/test_comparator_layout.py` draws the cell and holds:
+
+- nwell, diffusion, tap, poly, both implants, licon, li, mcon, met1, via1, met2, met3 and met4 mirror symmetric about the axis over the whole cell,
+- the via2 and via3 cuts of the two halves at the same distances from the axis, so that they differ only in height,
+- the labels exactly the ports of `xschem/comparator.sym`, in its order, each on its metal, with INP and INN on the bottom edge and LATCH on the top edge at the axis,
+- the dummy fingers of every row equal to the dummy instances of the schematic,
+- the refusal, with its reason, of a sizes file that lacks a row, holds a width that is not a number, an odd finger count in the NMOS latch or a row of four words (`tests/cases/comparator/`, run through `design/comparator.py`), and of a missing file, a zero or fractional count, a key listed twice, an unknown row or key and a device of the wrong kind.
+
+### OTA layout
+
+`Placed`, `place`, `labels`, `layer_box`, `shape_at`, `hbar`, `vbar`, `grid`, `um` and `LINE` moved from `design/ota.py` into `design/floorplan.py`, which both generators import. KLayout's `LayoutDiff` found `build/gds/ota.gds` written by `design/ota.py` before and after the move identical, and the XOR of every layer empty.
