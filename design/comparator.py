@@ -4,12 +4,13 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from design.floorplan import LINE, FloorplanError, grid, hbar, labels, layer_box, place, shape_at, vbar
+from design.floorplan import (LINE, FloorplanError, grid, hbar, labels, layer_box, outer_rings, place, shape_at,
+                              vbar, write_block)
 from design.logic import CELLS as GATES, SizeError, read_sizes as read_gate_sizes
 from mosaic import layers
 from mosaic.geometry import box, new_layout, pin, via
-from mosaic.guardring import WIDTH as RING, RingError, double_ring
-from mosaic.inputs import triples
+from mosaic.guardring import WIDTH as RING, RingError
+from mosaic.inputs import keyed_rows, require_keys
 from mosaic.mos import (DEVICES, MosError, Row, check_cell_name, check_device, check_length, connect, draw_row,
                         inpair, pitch_for, source_nets)
 
@@ -72,14 +73,8 @@ class ComparatorError(ValueError):
 def read_sizes(path=SIZES):
     """{row: {key: value}} with the model as text, w and l in um and m as a whole number of fingers."""
     sizes = {}
-    for number, _, (cell, key, value) in triples(path, "sizes file", "'cell key value'", ComparatorError):
-        if cell not in ROWS:
-            raise ComparatorError(f"{path}:{number}: {cell} is not a row of the comparator; one of {', '.join(ROWS)}")
-        if key not in KEYS:
-            raise ComparatorError(f"{path}:{number}: unknown key {key!r} for {cell}; one of {', '.join(KEYS)}")
+    for number, cell, key, value in keyed_rows(path, ROWS, KEYS, "a row of the comparator", ComparatorError):
         entry = sizes.setdefault(cell, {})
-        if key in entry:
-            raise ComparatorError(f"{path}:{number}: {cell} {key} listed twice")
         if key in ("w", "l"):
             try:
                 value = float(value)
@@ -90,10 +85,8 @@ def read_sizes(path=SIZES):
                 raise ComparatorError(f"{path}:{number}: {cell} m is not a positive whole number: {value!r}")
             value = int(value)
         entry[key] = value
+    require_keys(path, sizes, ROWS, KEYS, ComparatorError)
     for cell, (kind, even) in ROWS.items():
-        missing = [key for key in KEYS if key not in sizes.get(cell, {})]
-        if missing:
-            raise ComparatorError(f"{path}: {cell} has no {', '.join(missing)}")
         entry = sizes[cell]
         if DEVICES.get(entry["model"], kind) != kind:
             raise ComparatorError(f"{path}: {cell} takes an {'NMOS' if kind == 'n' else 'PMOS'} device, "
@@ -291,15 +284,7 @@ def comparator(layout, sizes, gate_sizes, name="comparator"):
     box(top, layers.MET1, edges[0][0], lower_top - RING, edges[0][1], lower_top)
 
     # OUTER RINGS
-    content = top.dbbox()
-    opening = (grid(content.left - MARGIN), grid(content.bottom - MARGIN), grid(content.right + MARGIN),
-               grid(content.top + MARGIN))
-    ring = double_ring(layout, f"{name}_ring", grid(opening[2] - opening[0]), grid(opening[3] - opening[1]),
-                       annular=True)
-    place(top, ring, kdb.Trans.R0, opening[0], opening[1])
-    n_ring = (opening[0] - RING, opening[1] - RING, opening[2] + RING, opening[3] + RING)
-    tx0, ty0, tx1, ty1 = layer_box(ring, layers.TAP)
-    edge = (grid(tx0 + opening[0]), grid(ty0 + opening[1]), grid(tx1 + opening[0]), grid(ty1 + opening[1]))
+    n_ring, edge = outer_rings(layout, top, name, MARGIN)
 
     def to_n_ring(x_side, y):
         """met1 from a ring's outer edge at x_side out to the n ring's side."""
@@ -378,14 +363,7 @@ def main():
         cell, _ = comparator(layout, sizes, gate_sizes)
     except (ComparatorError, FloorplanError, SizeError, MosError, RingError) as error:
         sys.exit(f"comparator: {error}")
-    out = Path(args.out)
-    out.mkdir(parents=True, exist_ok=True)
-    for other in list(layout.top_cells()):
-        if other.cell_index() != cell.cell_index():
-            layout.delete_cell_rec(other.cell_index())
-    cell.write(str(out / "comparator.gds"))
-    b = cell.dbbox()
-    print(f"comparator: {b.width():.2f} by {b.height():.2f} um, {b.width() * b.height():.0f} um2")
+    write_block(layout, cell, args.out)
 
 
 if __name__ == "__main__":

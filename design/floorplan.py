@@ -1,9 +1,11 @@
 from dataclasses import dataclass
+from pathlib import Path
 
 import klayout.db as kdb
 
 from mosaic import layers, rules
 from mosaic.geometry import box, snap
+from mosaic.guardring import WIDTH as RING, double_ring
 
 LINE = 0.4                    # met3 lines and met4 tracks, um
 
@@ -75,3 +77,32 @@ def hbar(cell, layer, x0, x1, y, width=LINE):
 
 def vbar(cell, layer, x, y0, y1, width=LINE):
     box(cell, layer, x - width / 2, min(y0, y1) - width / 2, x + width / 2, max(y0, y1) + width / 2)
+
+
+def write_block(layout, cell, folder):
+    """Write a block as folder/NAME.gds with its subcells only, and print its size and area."""
+    for other in list(layout.top_cells()):
+        if other.cell_index() != cell.cell_index():
+            layout.delete_cell_rec(other.cell_index())
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    cell.write(str(folder / f"{cell.name}.gds"))
+    b = cell.dbbox()
+    print(f"{cell.name}: {b.width():.2f} by {b.height():.2f} um, {b.width() * b.height():.0f} um2")
+
+
+def outer_rings(layout, top, name, margin):
+    """An n+ ring at VDD inside a p+ ring at VSS, margin outside the block's content.
+
+    Returns the outer edges of the n ring and of the p ring's tap, each as (left, bottom, right, top).
+    """
+    content = top.dbbox()
+    opening = (grid(content.left - margin), grid(content.bottom - margin), grid(content.right + margin),
+               grid(content.top + margin))
+    ring = double_ring(layout, f"{name}_ring", grid(opening[2] - opening[0]), grid(opening[3] - opening[1]),
+                       annular=True)
+    place(top, ring, kdb.Trans.R0, opening[0], opening[1])
+    n_ring = (opening[0] - RING, opening[1] - RING, opening[2] + RING, opening[3] + RING)
+    tx0, ty0, tx1, ty1 = layer_box(ring, layers.TAP)
+    edge = (grid(tx0 + opening[0]), grid(ty0 + opening[1]), grid(tx1 + opening[0]), grid(ty1 + opening[1]))
+    return n_ring, edge

@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 from mosaic.geometry import new_layout
-from mosaic.inputs import triples
+from mosaic.inputs import keyed_rows, require_keys
 from mosaic.logic import inverter, nand2, nor2
 from mosaic.mos import MosError
 
@@ -22,23 +22,14 @@ class SizeError(ValueError):
 def read_sizes(path=SIZES):
     """{cell: {key: value}} for every cell of the library, drive as a whole number and the rest in um."""
     sizes = {}
-    for number, _, (cell, key, value) in triples(path, "sizes file", "'cell key value'", SizeError):
-        if cell not in CELLS:
-            raise SizeError(f"{path}:{number}: {cell} is not a logic cell; one of {', '.join(CELLS)}")
-        if key not in KEYS:
-            raise SizeError(f"{path}:{number}: unknown key {key!r} for {cell}; one of {', '.join(KEYS)}")
+    for number, cell, key, value in keyed_rows(path, CELLS, KEYS, "a logic cell", SizeError):
         entry = sizes.setdefault(cell, {})
-        if key in entry:
-            raise SizeError(f"{path}:{number}: {cell} {key} listed twice")
         try:
             entry[key] = int(value) if key == "drive" else float(value)
         except ValueError:
             kind = "a whole number" if key == "drive" else "a number"
             raise SizeError(f"{path}:{number}: {cell} {key} is not {kind}: {value!r}") from None
-    for cell in CELLS:
-        missing = [key for key in KEYS if key not in sizes.get(cell, {})]
-        if missing:
-            raise SizeError(f"{path}: {cell} has no {', '.join(missing)}")
+    require_keys(path, sizes, CELLS, KEYS, SizeError)
     return sizes
 
 

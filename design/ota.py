@@ -4,12 +4,12 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from design.floorplan import (LINE, FloorplanError, grid, hbar, labels, layer_box, place, shape_at, um,
-                              vbar)
+from design.floorplan import (LINE, FloorplanError, grid, hbar, labels, layer_box, outer_rings, place, shape_at,
+                              um, vbar, write_block)
 from mosaic import layers
 from mosaic.capmat import UNIT, CapmatError, capmat
 from mosaic.geometry import box, new_layout, pin, snap, via
-from mosaic.guardring import WIDTH as RING, RingError, double_ring
+from mosaic.guardring import WIDTH as RING, RingError
 from mosaic.inputs import triples
 from mosaic.mos import MosError, cgpair, inpair, mirror
 from mosaic.plan import PlanError, read_plan_and_sides
@@ -363,15 +363,7 @@ def ota(layout, sizes, plan, sides, name="ota"):
         strap_between(upper, lower, grid(narrow - RING - STRAP))
 
     # OUTER RINGS
-    content = top.dbbox()
-    opening = (grid(content.left - MARGIN), grid(content.bottom - MARGIN), grid(content.right + MARGIN),
-               grid(content.top + MARGIN))
-    ring = double_ring(layout, f"{name}_ring", grid(opening[2] - opening[0]), grid(opening[3] - opening[1]),
-                       annular=True)
-    place(top, ring, kdb.Trans.R0, opening[0], opening[1])
-    n_ring = (opening[0] - RING, opening[1] - RING, opening[2] + RING, opening[3] + RING)
-    tx0, ty0, tx1, ty1 = layer_box(ring, layers.TAP)
-    edge = (grid(tx0 + opening[0]), grid(ty0 + opening[1]), grid(tx1 + opening[0]), grid(ty1 + opening[1]))
+    n_ring, edge = outer_rings(layout, top, name, MARGIN)
     p_left, p_right, p_bottom = edge[0] + RING / 2, edge[2] - RING / 2, edge[1] + RING / 2
 
     def to_n_ring(x0, x1, y, width):
@@ -461,14 +453,7 @@ def main():
         cell, _ = ota(layout, sizes, plan, sides)
     except (OtaError, FloorplanError, MosError, RingError, CapmatError, PlanError) as error:
         sys.exit(f"ota: {error}")
-    out = Path(args.out)
-    out.mkdir(parents=True, exist_ok=True)
-    for other in list(layout.top_cells()):
-        if other.cell_index() != cell.cell_index():
-            layout.delete_cell_rec(other.cell_index())
-    cell.write(str(out / "ota.gds"))
-    b = cell.dbbox()
-    print(f"ota: {b.width():.2f} by {b.height():.2f} um, {b.width() * b.height():.0f} um2")
+    write_block(layout, cell, args.out)
 
 
 if __name__ == "__main__":

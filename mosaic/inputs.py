@@ -36,3 +36,29 @@ def triples(path, what, form, error):
         if len(words) != 3:
             raise error(f"{path}:{number}: expected {form}, got {line!r}")
         yield number, line, words
+
+
+def keyed_rows(path, cells, keys, noun, error):
+    """(line number, cell, key, value as text) of every 'cell key value' row of a sizes file.
+
+    A cell other than those named (noun says what they are), an unknown key and a key listed twice
+    for one cell raise error.
+    """
+    seen = set()
+    for number, _, (cell, key, value) in triples(path, "sizes file", "'cell key value'", error):
+        if cell not in cells:
+            raise error(f"{path}:{number}: {cell} is not {noun}; one of {', '.join(cells)}")
+        if key not in keys:
+            raise error(f"{path}:{number}: unknown key {key!r} for {cell}; one of {', '.join(keys)}")
+        if (cell, key) in seen:
+            raise error(f"{path}:{number}: {cell} {key} listed twice")
+        seen.add((cell, key))
+        yield number, cell, key, value
+
+
+def require_keys(path, table, cells, keys, error):
+    """Raise error unless every named cell of the table has every key."""
+    for cell in cells:
+        missing = [key for key in keys if key not in table.get(cell, {})]
+        if missing:
+            raise error(f"{path}: {cell} has no {', '.join(missing)}")

@@ -176,7 +176,7 @@ def test_crossings_script_runs_the_corners_outside_the_spec(tmp_path):
     assert result.returncode == 0, result.stdout + result.stderr
     runs = [line.split()[1:5] for line in result.stdout.splitlines()]
     assert runs == [["signoff/crossings.toml", bench, "--corner", "hot"]
-                    for bench in ("ota_loop", "ota_settle", "ota_bias")]
+                    for bench in ("ota_loop", "ota_settle", "ota_bias", "comparator")]
 
 
 @pytest.mark.parametrize("spec, crossings", [("spec.toml", "garbled.toml"), ("garbled.toml", "crossings.toml"),

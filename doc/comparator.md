@@ -174,4 +174,4 @@ The inputs have no capacitance to LATCH, to an output or to a gate net. OUTN and
 
 ### OTA layout
 
-`Placed`, `place`, `labels`, `layer_box`, `shape_at`, `hbar`, `vbar`, `grid`, `um` and `LINE` moved from `design/ota.py` into `design/floorplan.py`, which both generators import. KLayout's `LayoutDiff` found `build/gds/ota.gds` written by `design/ota.py` before and after the move identical, and the XOR of every layer empty.
+`Placed`, `place`, `labels`, `layer_box`, `shape_at`, `hbar`, `vbar`, `grid`, `um` and `LINE` moved from `design/ota.py` into `design/floorplan.py`, which both generators import. KLayout's `LayoutDiff` found `build/gds/ota.gds` written by `design/ota.py` before and after the move identical, and the XOR of every layer empty. The outer double ring (`outer_rings`) and the writing of the block's GDS (`write_block`) moved there later, and the same comparison found both `ota.gds` and `comparator.gds` unchanged by it. The sizes files of the comparator and of the gates are read through `keyed_rows` and `require_keys` of `mosaic/inputs.py`.
