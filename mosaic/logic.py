@@ -1,12 +1,12 @@
 import klayout.db as kdb
 
 from mosaic import layers, rules
-from mosaic.geometry import box, pin, snap, snap_up, via
+from mosaic.geometry import box, pin, snap_up, via
 from mosaic.guardring import WIDTH
 from mosaic.inputs import whole_number
 from mosaic.mos import (DEVICES, TRACK, MosError, Row, check_cell_name, check_device, check_length, draw_row,
                         pitch_for)
-from mosaic.tgate import RING_GAP, STRAP
+from mosaic.tgate import STRAP, stack
 
 MAX_DRIVE = 32                              # fingers of every device of a gate
 INNER = "m"                                 # inner node of a series stack, never labelled
@@ -98,15 +98,9 @@ def gate(layout, name, kind, drive, wn, wp, l, nmos, pmos):
 
     n_cell, n_row = make_row(layout, f"{name}_n", nmos, wn, l, n_layout, drive, "VSS")
     p_cell, p_row = make_row(layout, f"{name}_p", pmos, wp, l, p_layout, drive, "VDD")
+    cell, dx, dy = stack(layout, name, n_cell, p_cell)
     tap = layout.layer(*layers.TAP)
     n_box, p_box = n_cell.bbox_per_layer(tap), p_cell.bbox_per_layer(tap)
-    dx = (n_box.left + n_box.right) // 2 - (p_box.left + p_box.right) // 2
-    dy = n_box.top + snap(RING_GAP) - p_box.bottom
-    grid = snap(rules.GRID)
-    dx -= dx % grid
-    cell = layout.create_cell(name)
-    cell.insert(kdb.CellInstArray(n_cell.cell_index(), kdb.Trans()))
-    cell.insert(kdb.CellInstArray(p_cell.cell_index(), kdb.Trans(dx, dy)))
     dbu = layout.dbu
     lower = tracks(n_cell)
     upper = {net: (left + dx * dbu, right + dx * dbu, y + dy * dbu) for net, (left, right, y) in tracks(p_cell).items()}

@@ -33,6 +33,23 @@ def track_span(cell):
     return max(b.left for b in wide), min(b.right for b in wide)
 
 
+def stack(layout, name, n_cell, p_cell):
+    """A new cell with the PMOS row centred above the NMOS row, their rings RING_GAP apart.
+
+    Returns the cell and the PMOS row's offset in database units.
+    """
+    tap = layout.layer(*layers.TAP)
+    n_box, p_box = n_cell.bbox_per_layer(tap), p_cell.bbox_per_layer(tap)
+    dx = (n_box.left + n_box.right) // 2 - (p_box.left + p_box.right) // 2
+    dy = n_box.top + snap(RING_GAP) - p_box.bottom
+    grid = snap(rules.GRID)
+    dx -= dx % grid
+    cell = layout.create_cell(name)
+    cell.insert(kdb.CellInstArray(n_cell.cell_index(), kdb.Trans()))
+    cell.insert(kdb.CellInstArray(p_cell.cell_index(), kdb.Trans(dx, dy)))
+    return cell, dx, dy
+
+
 def tgate(layout, name, wn, wp, ln=0.15, lp=0.35, nmos="nfet_01v8_lvt", pmos="pfet_01v8_lvt", widest=WIDEST):
     """CMOS switch between A and Y: the NMOS (gate CLK) below the PMOS (gate CLKB), each in its own guard ring.
 
@@ -54,15 +71,7 @@ def tgate(layout, name, wn, wp, ln=0.15, lp=0.35, nmos="nfet_01v8_lvt", pmos="pf
                           {"N": "CLK"}, "VSS", ring=True)
     p_cell, p_row = build(layout, f"{name}_p", pmos, finger_p, lp, ("P",) * fingers_p, "A", {"P": "Y"},
                           {"P": "CLKB"}, "VDD", ring=True)
-    tap = layout.layer(*layers.TAP)
-    n_box, p_box = n_cell.bbox_per_layer(tap), p_cell.bbox_per_layer(tap)
-    dx = (n_box.left + n_box.right) // 2 - (p_box.left + p_box.right) // 2
-    dy = n_box.top + snap(RING_GAP) - p_box.bottom
-    grid = snap(rules.GRID)
-    dx -= dx % grid
-    cell = layout.create_cell(name)
-    cell.insert(kdb.CellInstArray(n_cell.cell_index(), kdb.Trans()))
-    cell.insert(kdb.CellInstArray(p_cell.cell_index(), kdb.Trans(dx, dy)))
+    cell, dx, dy = stack(layout, name, n_cell, p_cell)
 
     # A AND Y
     # One met3 strap at each end joins a net's track in the NMOS row to its track in the PMOS row.

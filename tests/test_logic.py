@@ -1,5 +1,3 @@
-import json
-import subprocess
 import time
 from pathlib import Path
 
@@ -11,6 +9,7 @@ from mosaic import layers
 from mosaic.geometry import new_layout
 from mosaic.logic import MAX_DRIVE, inverter, nand2, nor2
 from mosaic.mos import MosError
+from tests.drawn import drc_lvs, write_library
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "logic"
@@ -252,15 +251,8 @@ def report():
     netlist = gate_netlist(MISWIRED, "nand2", **VARIANTS["nand2_2"][1])
     (OUT / "spice" / f"{MISWIRED}.spice").write_text(netlist.replace(" A m VSS ", " A VSS VSS ")
                                                      .replace(" m B VSS ", " Y B VSS "))
-    cells = ", ".join(f'"{name}"' for name in [*VARIANTS, MISWIRED])
-    where = OUT.relative_to(ROOT)
-    CONFIG.write_text(f'include = "signoff/readout.limits.toml"\n\n[library]\ncells = [{cells}]\n'
-                      f'layout = "{where}/gds/{{cell}}.gds"\nschematic = "{where}/spice/{{cell}}.spice"\n')
-    REPORT.unlink(missing_ok=True)
-    result = subprocess.run(["signoff", "run", str(CONFIG.relative_to(ROOT)), "--only", "drc,lvs"],
-                            cwd=ROOT, capture_output=True, text=True, timeout=600)
-    assert REPORT.is_file(), result.stdout + result.stderr
-    return json.loads(REPORT.read_text())
+    write_library(OUT, CONFIG, [*VARIANTS, MISWIRED])
+    return drc_lvs(CONFIG, REPORT)
 
 
 @pytest.mark.parametrize("check", ["drc", "lvs"])

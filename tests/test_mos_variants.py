@@ -1,4 +1,3 @@
-import json
 import subprocess
 from pathlib import Path
 
@@ -9,6 +8,7 @@ from mosaic.geometry import new_layout
 from mosaic.guardring import enclose
 from mosaic.mos import cgpair, inpair, mirror
 from mosaic.tgate import split, tgate
+from tests.drawn import drc_lvs, write_library
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "mos_variants"
@@ -135,15 +135,6 @@ def write_pair(folder, name, sizes):
     (folder / "spice" / f"{name}.spice").write_text(pair_netlist(name, **sizes))
 
 
-def write_library(folder, config, names):
-    """A sign-off configuration of the rows drawn into folder, under the project's limits."""
-    cells = ", ".join(f'"{name}"' for name in names)
-    where = folder.relative_to(ROOT)
-    config.write_text(f'include = "signoff/readout.limits.toml"\n\n[library]\ncells = [{cells}]\n'
-                      f'layout = "{where}/gds/{{cell}}.gds"\n'
-                      f'schematic = "{where}/spice/{{cell}}.spice"\n')
-
-
 @pytest.fixture(scope="module")
 def report():
     for folder in ("gds", "spice"):
@@ -178,11 +169,7 @@ def report():
         cell.write(str(OUT / "gds" / f"{name}.gds"))
         (OUT / "spice" / f"{name}.spice").write_text(netlist)
     write_library(OUT, CONFIG, [*PAIRS, *MIRRORS, *CGPAIRS, *TGATES, *ENCLOSED])
-    REPORT.unlink(missing_ok=True)
-    result = subprocess.run(["signoff", "run", str(CONFIG.relative_to(ROOT)), "--only", "drc,lvs"],
-                            cwd=ROOT, capture_output=True, text=True, timeout=600)
-    assert REPORT.is_file(), result.stdout + result.stderr
-    return json.loads(REPORT.read_text())
+    return drc_lvs(CONFIG, REPORT)
 
 
 @pytest.mark.parametrize("check", ["drc", "lvs"])
