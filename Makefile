@@ -43,7 +43,7 @@ views: gds netlist decks
 
 gds: $(GDS)
 
-$(CAPMATS:%=build/gds/%.gds) &: design/capmats.py $(wildcard mosaic/*.py) loop/capplan.txt | $(VENV)/bin/python
+$(CAPMATS:%=build/gds/%.gds) &: design/capmats.py $(wildcard mosaic/*.py) loop/capplan.txt $(CAPMATS:%=xschem/%.sch) | $(VENV)/bin/python
 	$(PYTHON) design/capmats.py --out build/gds $(CAPMATS)
 
 $(PRIMITIVES:%=build/gds/%.gds) &: design/primitives.py $(wildcard mosaic/*.py) | $(VENV)/bin/python
@@ -52,8 +52,9 @@ $(PRIMITIVES:%=build/gds/%.gds) &: design/primitives.py $(wildcard mosaic/*.py) 
 $(LOGIC:%=build/gds/%.gds) &: design/logic.py design/logic_sizes.txt $(wildcard mosaic/*.py) | $(VENV)/bin/python
 	$(PYTHON) design/logic.py --out build/gds $(LOGIC)
 
-# The OTA is drawn from the same sizes as its schematic and from the capacitor plan.
-build/gds/ota.gds: design/ota.py design/floorplan.py design/ota_sizes.txt $(wildcard mosaic/*.py) loop/capplan.txt | $(VENV)/bin/python
+# The OTA is drawn from the same sizes as its schematic and from the capacitor plan, whose rows the
+# matrix's schematic names.
+build/gds/ota.gds: design/ota.py design/floorplan.py design/ota_sizes.txt $(wildcard mosaic/*.py) loop/capplan.txt xschem/capmat_cm.sch | $(VENV)/bin/python
 	$(PYTHON) design/ota.py --out build/gds
 
 # The comparator is drawn from the same sizes as its schematic, and its gates from theirs.

@@ -4,7 +4,7 @@ from pathlib import Path
 
 from mosaic.capmat import UNIT, CapmatError, capmat
 from mosaic.geometry import new_layout
-from mosaic.plan import PLAN, PlanError, read_plan_and_sides
+from mosaic.plan import PLAN, SCHEMATICS, PlanError, check_rows, read_plan_and_sides
 
 
 def main():
@@ -20,11 +20,18 @@ def main():
     cells = args.cells or [cell for cell in plan if cell.startswith("capmat_")]
     if not cells:
         sys.exit("capmats: the plan names no matrix cell (capmat_...), so there is nothing to draw")
-    out = Path(args.out)
-    out.mkdir(parents=True, exist_ok=True)
     for name in cells:
         if name not in plan:
             sys.exit(f"{name}: not in the capacitor plan")
+        # A cell without a schematic is not in the library, so no schematic needs its rows.
+        if (SCHEMATICS / f"{name}.sch").is_file():
+            try:
+                check_rows(args.plan, plan, sides, name)
+            except PlanError as error:
+                sys.exit(f"capmats: {error}")
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    for name in cells:
         layout = new_layout()
         try:
             cell, placement = capmat(layout, name, plan[name], unit=sides.get(name, UNIT))

@@ -11,8 +11,9 @@ from mosaic import layers
 from mosaic.geometry import box, new_layout, pin, via
 from mosaic.guardring import WIDTH as RING, RingError
 from mosaic.inputs import keyed_rows, require_keys
-from mosaic.mos import (DEVICES, MosError, Row, check_cell_name, check_device, check_length, connect, draw_row,
-                        inpair, pitch_for, source_nets)
+from mosaic.mos import (DEVICES, MAX_FINGERS, MAX_LENGTH, MosError, Row, check_cell_name, check_device,
+                        check_dimension, check_length, check_model, check_read, connect, draw_row, inpair, pair_order,
+                        pitch_for, row_length, source_nets)
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZES = ROOT / "design" / "comparator_sizes.txt"
@@ -72,9 +73,10 @@ class ComparatorError(ValueError):
 
 def read_sizes(path=SIZES):
     """{row: {key: value}} with the model as text, w and l in um and m as a whole number of fingers."""
-    sizes = {}
+    sizes, lines = {}, {}
     for number, cell, key, value in keyed_rows(path, ROWS, KEYS, "a row of the comparator", ComparatorError):
         entry = sizes.setdefault(cell, {})
+        lines[(cell, key)] = f"{path}:{number}"
         if key in ("w", "l"):
             try:
                 value = float(value)
@@ -88,13 +90,53 @@ def read_sizes(path=SIZES):
     require_keys(path, sizes, ROWS, KEYS, ComparatorError)
     for cell, (kind, even) in ROWS.items():
         entry = sizes[cell]
+        check_read(lines[(cell, "model")], cell, ComparatorError, check_model, entry["model"])
+        for key in ("w", "l"):
+            check_read(lines[(cell, key)], f"{cell} {key}", ComparatorError, check_dimension, entry["model"],
+                       key.upper(), entry[key])
         if DEVICES.get(entry["model"], kind) != kind:
             raise ComparatorError(f"{path}: {cell} takes an {'NMOS' if kind == 'n' else 'PMOS'} device, "
                                   f"not {entry['model']}")
+        if cell == "cmp_pair":
+            check_pair(lines[(cell, "m")], entry["m"], entry["l"])
         if even and entry["m"] % 2:
             raise ComparatorError(f"{path}: {cell} m = {entry['m']} must be even, so that the row ends on "
                                   f"its source at both sides")
     return sizes
+
+
+def pair_counts(l):
+    """Finger counts of each side of the pair whose row holds the schematic's dummies and fits the row length."""
+    found = []
+    for m in range(2, MAX_FINGERS // 2 + 1, 2):
+        order = pair_order(m, 1)
+        if order.count(None) == DUMMIES["cmp_pair"] and row_length(len(order), l) <= MAX_LENGTH + 1e-9:
+            found.append(m)
+    return found
+
+
+def spelled(counts):
+    if len(counts) > 3 and len({b - a for a, b in zip(counts, counts[1:])}) == 1:
+        return f"{counts[0]}, {counts[1]}, {counts[2]} and so on to {counts[-1]}"
+    return ", ".join(map(str, counts))
+
+
+def check_pair(where, m, l):
+    """Refuse a finger count of the pair that its row cannot hold, naming the counts that fit."""
+    fitting = pair_counts(l)
+    if m in fitting:
+        return
+    if m % 2:
+        reason = "is odd, and the pair's fingers go in twos that share a drain"
+    elif m > MAX_FINGERS // 2:
+        reason = f"is above the {MAX_FINGERS // 2} fingers a side that a pair may take"
+    elif pair_order(m, 1).count(None) != DUMMIES["cmp_pair"]:
+        reason = (f"gives its row {pair_order(m, 1).count(None)} dummy fingers where the schematic holds "
+                  f"{DUMMIES['cmp_pair']}")
+    else:
+        reason = f"makes its row longer than {MAX_LENGTH:g} um at L = {l} um"
+    fits = f"the counts that fit are {spelled(fitting)}" if fitting else f"no count fits at L = {l} um"
+    raise ComparatorError(f"{where}: cmp_pair m = {m} {reason}; {fits}")
 
 
 # ROWS

@@ -71,6 +71,31 @@ def shape_at(cell, layer, x, y):
     raise FloorplanError(f"{cell.name}: no {layer} shape at ({x}, {y})")
 
 
+def landing(placed, label, x, net, width=LINE):
+    """(y, metal) in top coordinates of the labelled shape of a placed cell that a vertical line of net at x lands on.
+
+    The line's via pad, width wide and centred on the label's height, must lie wholly on that shape.
+    """
+    cell = placed.cell
+    for metal, label_layer in layers.LABEL.items():
+        found = labels(cell, label_layer)
+        if label in found:
+            break
+    else:
+        raise FloorplanError(f"{cell.name} has no {label} for the line of {net} to land on")
+    x_label, y_label = found[label]
+    y = placed.point(x_label, y_label)[1]
+    shapes = kdb.Region(cell.begin_shapes_rec(cell.layout().layer(*metal))).merged().transformed(placed.trans)
+    probe = kdb.Box(snap(x_label) - 1, snap(y_label) - 1, snap(x_label) + 1, snap(y_label) + 1)
+    target = shapes.interacting(kdb.Region(placed.trans * probe))
+    pad = kdb.Region(kdb.Box(snap(x - width / 2), snap(y - width / 2), snap(x + width / 2), snap(y + width / 2)))
+    if not (pad - target).is_empty():
+        b = target.bbox()
+        raise FloorplanError(f"the line of {net} at x = {x:g} um misses {label} of {cell.name}, which spans "
+                             f"x = {um(b.left):g} to {um(b.right):g} um at y = {y:g} um")
+    return y, metal
+
+
 def hbar(cell, layer, x0, x1, y, width=LINE):
     box(cell, layer, min(x0, x1) - width / 2, y - width / 2, max(x0, x1) + width / 2, y + width / 2)
 

@@ -4,8 +4,8 @@ from pathlib import Path
 
 from mosaic.geometry import new_layout
 from mosaic.inputs import keyed_rows, require_keys
-from mosaic.logic import inverter, nand2, nor2
-from mosaic.mos import MosError
+from mosaic.logic import NMOS, PMOS, check_drive, inverter, nand2, nor2
+from mosaic.mos import MosError, check_dimension, check_read
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZES = ROOT / "design" / "logic_sizes.txt"
@@ -13,6 +13,7 @@ SIZES = ROOT / "design" / "logic_sizes.txt"
 # Library cells and the gate that draws each. The schematics under xschem/ read the same sizes file.
 CELLS = {"inv1": inverter, "inv4": inverter, "nand2": nand2, "nor2": nor2}
 KEYS = ("drive", "wn", "wp", "l")
+DIMENSIONS = {"wn": ((NMOS, "W"),), "wp": ((PMOS, "W"),), "l": ((NMOS, "L"), (PMOS, "L"))}
 
 
 class SizeError(ValueError):
@@ -29,6 +30,11 @@ def read_sizes(path=SIZES):
         except ValueError:
             kind = "a whole number" if key == "drive" else "a number"
             raise SizeError(f"{path}:{number}: {cell} {key} is not {kind}: {value!r}") from None
+        where, subject = f"{path}:{number}", f"{cell} {key}"
+        if key == "drive":
+            check_read(where, subject, SizeError, check_drive, entry[key])
+        for device, label in DIMENSIONS.get(key, ()):
+            check_read(where, subject, SizeError, check_dimension, device, label, entry[key])
     require_keys(path, sizes, CELLS, KEYS, SizeError)
     return sizes
 

@@ -1,18 +1,19 @@
 import argparse
+import math
 import sys
 from pathlib import Path
 
 import klayout.db as kdb
 
-from design.floorplan import (LINE, FloorplanError, grid, hbar, labels, layer_box, outer_rings, place, shape_at,
-                              um, vbar, write_block)
+from design.floorplan import (LINE, FloorplanError, grid, hbar, labels, landing, layer_box, outer_rings, place,
+                              shape_at, um, vbar, write_block)
 from mosaic import layers
 from mosaic.capmat import UNIT, CapmatError, capmat
 from mosaic.geometry import box, new_layout, pin, snap, via
 from mosaic.guardring import WIDTH as RING, RingError
 from mosaic.inputs import triples
-from mosaic.mos import MosError, cgpair, inpair, mirror
-from mosaic.plan import PlanError, read_plan_and_sides
+from mosaic.mos import MosError, cgpair, check_dimension, check_model, check_read, inpair, mirror
+from mosaic.plan import PLAN, PlanError, check_rows, read_plan_and_sides
 from mosaic.tgate import tgate
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -99,28 +100,44 @@ class OtaError(ValueError):
 
 def read_sizes(path=SIZES):
     """{cell: {key: value}} from the file that the sizing script writes."""
-    sizes = {}
+    sizes, lines = {}, {}
     for number, _, (cell, key, value) in triples(path, "sizes file", "'cell key value'", OtaError):
         entry = sizes.setdefault(cell, {})
         if key in entry:
             raise OtaError(f"{path}:{number}: {cell} {key} listed twice")
+        lines[(cell, key)] = f"{path}:{number}"
         if key != "model":
             try:
                 value = float(value)
             except ValueError:
                 raise OtaError(f"{path}:{number}: {cell} {key} is not a number: {value!r}") from None
+        if key not in ("model", "w", "l") and not whole(value):
+            raise OtaError(f"{path}:{number}: {cell} {key} must be a positive whole number, got {value:g}")
         entry[key] = value
     missing = [cell for cell in ROWS if cell not in sizes]
     if missing:
         raise OtaError(f"{path}: no sizes for {', '.join(missing)}")
+    for cell in ROWS:
+        entry = sizes[cell]
+        for key in ("model", "w", "l"):
+            if key not in entry:
+                raise OtaError(f"{path}: {cell} has no {key}")
+        check_read(lines[(cell, "model")], cell, OtaError, check_model, entry["model"])
+        for key in ("w", "l"):
+            check_read(lines[(cell, key)], f"{cell} {key}", OtaError, check_dimension, entry["model"], key.upper(),
+                       entry[key])
     return sizes
+
+
+def whole(value):
+    return math.isfinite(value) and value == int(value) and value >= 1
 
 
 def count(entry, cell, key):
     value = entry.get(key)
     if value is None:
         raise OtaError(f"sizes: {cell} has no {key}")
-    if value != int(value) or value < 1:
+    if not whole(value):
         raise OtaError(f"sizes: {cell} {key} must be a positive whole number, got {value:g}")
     return int(value)
 
@@ -168,7 +185,7 @@ def join_stack(cell, x, y, metal):
 
 # THE OTA
 
-def ota(layout, sizes, plan, sides, name="ota"):
+def ota(layout, sizes, plan, sides, name="ota", plan_path=PLAN):
     top = layout.create_cell(name)
 
     # ROWS
@@ -285,6 +302,7 @@ def ota(layout, sizes, plan, sides, name="ota"):
 
     # CAPACITOR MATRIX
     # Turned by 180 degrees, so its joins face the switches and its p half lies at +x.
+    check_rows(plan_path, plan, sides, "capmat_cm")
     matrix, _ = capmat(layout, "capmat_cm", plan["capmat_cm"], unit=sides.get("capmat_cm", UNIT))
     my0, my1 = um(matrix.bbox().bottom), um(matrix.bbox().top)
     transition = grid(min(lower_y.values()) - CHANNEL_GAP)
@@ -306,9 +324,9 @@ def ota(layout, sizes, plan, sides, name="ota"):
                 start = jog_y
             else:
                 start = upper_y[key]
+            y_join, metal = landing(placed_matrix, join, sign * x, net)
             vbar(top, layers.MET3, sign * x, start, transition)
             via(top, layers.MET3, layers.MET4, sign * x, transition)
-            y_join, metal = joins[join]
             vbar(top, layers.MET4, sign * x, transition, y_join)
             join_stack(top, sign * x, y_join, metal)
             for row, table in (("U", upper_y), ("L", lower_y)):
@@ -445,12 +463,13 @@ def main():
     parser = argparse.ArgumentParser(description="Write the GDS of the OTA from its sizes and the capacitor plan.")
     parser.add_argument("--out", default="build/gds")
     parser.add_argument("--sizes", default=str(SIZES))
+    parser.add_argument("--plan", default=str(PLAN))
     args = parser.parse_args()
     try:
         sizes = read_sizes(args.sizes)
-        plan, sides = read_plan_and_sides()
+        plan, sides = read_plan_and_sides(args.plan)
         layout = new_layout()
-        cell, _ = ota(layout, sizes, plan, sides)
+        cell, _ = ota(layout, sizes, plan, sides, plan_path=args.plan)
     except (OtaError, FloorplanError, MosError, RingError, CapmatError, PlanError) as error:
         sys.exit(f"ota: {error}")
     write_block(layout, cell, args.out)

@@ -1,6 +1,7 @@
 import argparse
 import bisect
 import math
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -12,6 +13,7 @@ from mosaic.mos import connect, finger_order, pair_order, parted
 ROOT = Path(__file__).resolve().parent.parent
 INPUT = ROOT / "design" / "ota.toml"
 SIZES = ROOT / "design" / "ota_sizes.txt"
+SCHEMATICS = ROOT / "xschem"
 TABLES = ROOT / "design" / "gmid"
 TABLE_WIDTH = 5.0                        # um, the swept device
 GRID = 0.01
@@ -466,20 +468,55 @@ def dummies(cell, sizes, counts):
 def write_sizes(sizes, counts, path=SIZES, source=INPUT):
     lines = [f"# written by design/ota_sizing.py from {Path(source).name}; do not edit",
              "# cell key value: finger width w and length l in um, m fingers of a device or of branch k (mk)"]
+    found = rows(sizes, counts)
+    check_schematics(found)
+    lines += [" ".join(row) for row in found]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def rows(sizes, counts):
+    """(cell, key, value) of every row of the sizes file."""
+    found = []
     for cell, (group, branches) in CELLS.items():
         device, l, fingers, finger = sizes[group]
-        lines.append(f"{cell} model {device}")
-        lines.append(f"{cell} w {finger:g}")
-        lines.append(f"{cell} l {l:g}")
+        found += [(cell, "model", device), (cell, "w", f"{finger:g}"), (cell, "l", f"{l:g}")]
         if branches is None:
-            lines.append(f"{cell} m {fingers}")
+            found.append((cell, "m", str(fingers)))
         else:
             for k, count in enumerate(branch_counts(counts, branches), 1):
-                lines.append(f"{cell} m{k} {count * fingers}")
-            lines.append(f"{cell} fingers {fingers}")
+                found.append((cell, f"m{k}", str(count * fingers)))
+            found.append((cell, "fingers", str(fingers)))
         for key, count in sorted(dummies(cell, sizes, counts).items()):
-            lines.append(f"{cell} {key} {count}")
-    Path(path).write_text("\n".join(lines) + "\n")
+            found.append((cell, key, str(count)))
+    return found
+
+
+# Rows that only the layout reads, through design/ota.py
+LAYOUT_KEYS = ("model", "fingers")
+
+
+def schematic_keys(cell, folder=SCHEMATICS):
+    path = Path(folder) / f"{cell}.sch"
+    if not path.is_file():
+        raise SizingError(f"{cell}: no schematic {path.name}")
+    return set(re.findall(rf"\botasize {cell} (\w+)", path.read_text()))
+
+
+def check_schematics(found, folder=SCHEMATICS):
+    """Refuse sizes that a cell's schematic cannot netlist: a row it does not read, or one it reads and lacks."""
+    for cell in CELLS:
+        wanted = schematic_keys(cell, folder)
+        given = {key: value for c, key, value in found if c == cell}
+        extra = [f"{key} {value}" for key, value in given.items() if key not in wanted and key not in LAYOUT_KEYS]
+        missing = sorted(wanted - set(given))
+        problems = []
+        if extra:
+            problems.append(f"gives {', '.join(extra)}, which {cell}.sch does not read")
+        if missing:
+            problems.append(f"lacks {', '.join(missing)}, which {cell}.sch reads")
+        if problems:
+            units = f" (units of {given['fingers']} fingers of {given['w']} um)" if "fingers" in given else ""
+            raise SizingError(f"{cell}: the sizing {', and '.join(problems)}{units}")
 
 
 def report(result, corner):
@@ -514,9 +551,9 @@ def main():
     args = parser.parse_args()
     try:
         sizes, counts, results = run(args.input)
+        write_sizes(sizes, counts, args.out, args.input)
     except SizingError as error:
         sys.exit(f"ota_sizing: {error}")
-    write_sizes(sizes, counts, args.out, args.input)
     for name, (device, l, count, finger) in sizes.items():
         print(f"{name:9s} {device} L {l:g} um, {count} fingers of {finger:g} um")
     print(f"units: {counts}")

@@ -10,6 +10,7 @@ from mosaic.tgate import STRAP, stack
 
 MAX_DRIVE = 32                              # fingers of every device of a gate
 INNER = "m"                                 # inner node of a series stack, never labelled
+NMOS, PMOS = "nfet_01v8", "pfet_01v8"        # default devices of a gate
 
 
 # FINGERS AND STRIPS
@@ -146,7 +147,7 @@ def gate(layout, name, kind, drive, wn, wp, l, nmos, pmos):
 
 # GATES
 
-def inverter(layout, name, drive=1, wn=1.0, wp=2.0, l=0.15, nmos="nfet_01v8", pmos="pfet_01v8"):
+def inverter(layout, name, drive=1, wn=1.0, wp=2.0, l=0.15, nmos=NMOS, pmos=PMOS):
     """Inverter from A to Y: drive fingers of wn in the NMOS row under drive fingers of wp in the PMOS row.
 
     Each row has its own guard ring, the PMOS row in its n-well. A and Y are met3 straps across the
@@ -156,7 +157,7 @@ def inverter(layout, name, drive=1, wn=1.0, wp=2.0, l=0.15, nmos="nfet_01v8", pm
     return gate(layout, name, "inverter", drive, wn, wp, l, nmos, pmos)
 
 
-def nand2(layout, name, drive=1, wn=1.0, wp=2.0, l=0.15, nmos="nfet_01v8", pmos="pfet_01v8"):
+def nand2(layout, name, drive=1, wn=1.0, wp=2.0, l=0.15, nmos=NMOS, pmos=PMOS):
     """Two-input NAND: a series NMOS stack (B on VSS, A on Y) under parallel PMOS devices.
 
     drive is the fingers of every device, wn and wp the finger widths. A, Y and B are met3 straps
@@ -166,7 +167,7 @@ def nand2(layout, name, drive=1, wn=1.0, wp=2.0, l=0.15, nmos="nfet_01v8", pmos=
     return gate(layout, name, "nand2", drive, wn, wp, l, nmos, pmos)
 
 
-def nor2(layout, name, drive=1, wn=1.0, wp=2.0, l=0.15, nmos="nfet_01v8", pmos="pfet_01v8"):
+def nor2(layout, name, drive=1, wn=1.0, wp=2.0, l=0.15, nmos=NMOS, pmos=PMOS):
     """Two-input NOR: parallel NMOS devices under a series PMOS stack (B on VDD, A on Y).
 
     drive is the fingers of every device, wn and wp the finger widths. A, Y and B are met3 straps

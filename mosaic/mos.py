@@ -45,20 +45,42 @@ def on_grid(value, grid):
     return abs(value / grid - round(value / grid)) < 1e-6
 
 
-def check_device(device, w, l):
+def check_model(device):
     if device not in DEVICES:
         raise MosError(f"unknown device {device!r}: one of {', '.join(DEVICES)}")
-    shortest, length_rule = SHORTEST.get(device, (rules.POLY_1A, "poly.1a"))
-    for label, value, least, most, rule in (("W", w, rules.DIFFTAP_2, MAX_W, "difftap.2"),
-                                            ("L", l, shortest, MAX_L, length_rule)):
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise MosError(f"{label} must be a number of um, got {value!r}")
-        if value < least - 1e-9:
-            raise MosError(f"{label} = {value} um is below the kit's minimum of {least} um ({rule})")
-        if value > most + 1e-9:
-            raise MosError(f"{label} = {value} um is above the {most} um that the kit's models cover")
-        if not on_grid(value, SIZE_GRID):
-            raise MosError(f"{label} = {value} um is not a multiple of {SIZE_GRID} um")
+
+
+def check_dimension(device, label, value):
+    """A finger width (label "W") or length ("L") in um that the kit takes for the device."""
+    check_model(device)
+    if label == "W":
+        least, most, rule = rules.DIFFTAP_2, MAX_W, "difftap.2"
+    elif label == "L":
+        least, rule = SHORTEST.get(device, (rules.POLY_1A, "poly.1a"))
+        most = MAX_L
+    else:
+        raise MosError(f"a dimension is W or L, got {label!r}")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise MosError(f"{label} must be a number of um, got {value!r}")
+    if value < least - 1e-9:
+        raise MosError(f"{label} = {value} um is below the kit's minimum of {least} um ({rule})")
+    if value > most + 1e-9:
+        raise MosError(f"{label} = {value} um is above the {most} um that the kit's models cover")
+    if not on_grid(value, SIZE_GRID):
+        raise MosError(f"{label} = {value} um is not a multiple of {SIZE_GRID} um")
+
+
+def check_device(device, w, l):
+    check_dimension(device, "W", w)
+    check_dimension(device, "L", l)
+
+
+def check_read(where, subject, error, check, *arguments):
+    """A check of this module on values read from a file, refused as error with where (file:line) and subject."""
+    try:
+        check(*arguments)
+    except MosError as problem:
+        raise error(f"{where}: {subject}: {problem}") from None
 
 
 def check_count(label, value, least=1, most=MAX_FINGERS):

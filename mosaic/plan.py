@@ -4,6 +4,7 @@ from pathlib import Path
 from mosaic.inputs import triples
 
 PLAN = Path(__file__).resolve().parent.parent / "loop" / "capplan.txt"
+SCHEMATICS = Path(__file__).resolve().parent.parent / "xschem"
 NAME = re.compile(r"[a-z][a-z0-9_]*")
 COUNT = re.compile(r"[0-9]+")
 SIDE = re.compile(r"[0-9]+(\.[0-9]+)?")
@@ -49,3 +50,29 @@ def read_plan_and_sides(path=PLAN):
         if cell not in plan:
             raise PlanError(f"{path}:{number}: {cell} has a unit side but no capacitors")
     return plan, {cell: side for cell, (_, side) in sides.items()}
+
+
+def schematic_rows(cell, folder=SCHEMATICS):
+    """Capacitors that the schematic of a cell reads from the plan, and whether it reads the cell's unit row."""
+    path = Path(folder) / f"{cell}.sch"
+    if not path.is_file():
+        raise PlanError(f"{cell}: no schematic {path.name} to read its plan rows from")
+    text = path.read_text(encoding="utf-8")
+    capacitors = list(dict.fromkeys(re.findall(rf"\bcapplan {cell} ([a-z][a-z0-9_]*)\b", text)))
+    return capacitors, re.search(rf"\bcapunit {cell}\b", text) is not None
+
+
+def check_rows(path, plan, sides, cell, folder=SCHEMATICS):
+    """Refuse a plan whose rows for a cell are not those that the cell's schematic reads."""
+    capacitors, unit = schematic_rows(cell, folder)
+    found = plan.get(cell, {})
+    missing = [name for name in capacitors if name not in found]
+    if missing:
+        raise PlanError(f"{path}: {cell} has no row for {', '.join(missing)}, which {cell}.sch reads")
+    extra = [name for name in found if name not in capacitors]
+    if extra:
+        raise PlanError(f"{path}: {cell} has a row for {', '.join(extra)}, which {cell}.sch does not read")
+    if unit and cell not in sides:
+        raise PlanError(f"{path}: {cell} has no unit row, which {cell}.sch reads")
+    if not unit and cell in sides:
+        raise PlanError(f"{path}: {cell} has a unit row, which {cell}.sch does not read")

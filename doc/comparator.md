@@ -106,7 +106,7 @@ By hand, the kit's threshold mismatch slope for `nfet_01v8` is 3.356 mV um over 
 
 ## Layout
 
-`design/comparator.py` draws the cell from `design/comparator_sizes.txt` and the gates from `design/logic_sizes.txt` (through `read_sizes` of `design/logic.py`), and writes `build/gds/comparator.gds`. The schematic `xschem/comparator.sch` reads the same file through the tcl proc `cmpsize`. The generator refuses a sizes file that is missing or garbled, lacks a row or a key, holds a value that is not a number, a device of the wrong kind, or an odd finger count in any row but the reset row.
+`design/comparator.py` draws the cell from `design/comparator_sizes.txt` and the gates from `design/logic_sizes.txt` (through `read_sizes` of `design/logic.py`), and writes `build/gds/comparator.gds`. The schematic `xschem/comparator.sch` reads the same file through the tcl proc `cmpsize`. The generator refuses a sizes file that is missing or garbled, lacks a row or a key, holds a value that is not a number, a device of the wrong kind, or an odd finger count in any row but the reset row. A finger count of the pair whose row would not hold the schematic's three dummies, or would be too long, is refused with the counts that fit at its length (4, 8, 12 and so on to 200 at L = 0.5 um), and a device, W or L that the row generator would refuse is refused with the file and line.
 
 ### Floorplan
 

@@ -22,7 +22,7 @@ The diode connection of a mirror's reference branch is left to the level above, 
 
 A row is one diffusion crossed by vertical poly fingers at a fixed pitch. The strips of diffusion between fingers alternate between source and drain, so a drain strip is shared by two fingers of one device (except the outer strip of a split half, described under the finger order), and a source strip by any two on the same source net. The pitch is the gate length plus the narrowest contacted strip (licon.11 on both sides), and at least 0.48 um so that the gate contact pads clear poly.2. Each strip has a column of licons and mcons and a met1 strip that rises to its met2 track above the row. Every gate has a poly contact below the row, inside one npc band, and a met1 stub down to its met2 gate track. Dummy gates run down to the body rail. A row of two gates (the pair) also has a met2 body track on each side of its two gate tracks, tied to the body by a via on every dummy stub, and every gate stub crosses both gate tracks wholly. The section on the pair's gate wiring below gives the reason. A body tap runs along the bottom and the top of the row, and met1 straps at both ends join the two rails. With `ring=True` the two taps and the straps become one closed tap ring in the same place, drawn by `guard_ring` of `mosaic/guardring.py`. A PMOS row sits in one n-well that also holds the taps or the ring. A low-threshold row gets the lvtn implant over every gate with the 0.18 um enclosure of lvtn.4b.
 
-Sizes are checked before anything is drawn. W must be at least 0.42 um (difftap.2), L at least 0.15 um (poly.1a) or 0.35 um for `pfet_01v8_lvt` (poly.1b), both at most the 100 um that the kit's models cover, and both multiples of 0.01 um, so that every finger is symmetric about its own centre line on the 5 nm grid. Counts must be whole numbers, and a finger count of zero or less, an odd finger count, a non-integer unit count or an unknown device raises `MosError` with the reason.
+Sizes are checked before anything is drawn. W must be at least 0.42 um (difftap.2), L at least 0.15 um (poly.1a) or 0.35 um for `pfet_01v8_lvt` (poly.1b), both at most the 100 um that the kit's models cover, and both multiples of 0.01 um, so that every finger is symmetric about its own centre line on the 5 nm grid. Counts must be whole numbers, and a finger count of zero or less, an odd finger count, a non-integer unit count or an unknown device raises `MosError` with the reason. The sizes readers of the OTA, the gates and the comparator refuse a device, W or L with the same checks (`check_model` and `check_dimension`, through `check_read`, which adds the file and line), so a width of -2, `nan`, `2,5` or `4.7.1` stops at the line that holds it. The tcl procs of `xschem/xschemrc` that read the same files refuse a width or length that is not a positive decimal number and a count that is not a positive whole number, and `design/netlist_check.py` refuses a `W`, `L`, `w`, `l`, `width` or `length` on a device line that is not a positive finite number.
 
 The diffusion of a row may be at most 1000 um long, half the 2000 um largest side of a guard ring, so that the row's own ring and a ring drawn around it by `enclose` always fit. The length (fingers, dummies included, times the pitch, plus one strip) is checked before anything is drawn, in `build` for the pair and the mirror and before either row in `tgate`, and a longer row raises `MosError` at once. A pair of 200 fingers a side of L = 100 um (about 40 mm) used to be drawn in full and, with a ring, to fail with `RingError` only after the drawing. `tests/test_mos.py` and `tests/test_tgate.py` draw rows of 999.91 and 999.96 um and refuse rows of 1000.01, 1000.02 and 1002.52 um in under 0.5 s with no cell left in the layout.
 

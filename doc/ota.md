@@ -45,7 +45,7 @@ The sizes, as written by `python3 design/ota_sizing.py` from the committed input
 | NMOS cascode bias | `nfet_01v8` | 0.42 / 8 | 2 a unit | 2.5 uA in its diode (1 unit), 5 uA out (2 units) |
 | PMOS cascode bias | `pfet_01v8` | 0.87 / 8 | 2 a unit | 5 uA in 4 units |
 
-The supply current is 57.5 uA, against 60 uA for each OTA in the budget, and IBIAS adds 5 uA. Both fold sources have an odd count, so their end dummies each stand between a fold source's drain and the source, and the schematic of `ota_fold` holds them so. Every other mirror has at most one odd branch, and its dummies sit on the source. The script writes each cell's dummies by the nets beside them, and refuses a kind that the cell's schematic does not hold. A first sizing with 15 uA a side had a time constant of 89.7 ns at ss with the extracted capacitors and switches, over the 80 ns aim, and 17.5 uA brought it to 77.4 ns. The script refuses an input that leaves a device at tt out of saturation (vds below the larger of vdsat and 0.1 V), a current that is zero, negative or not a whole number of units, a length that the tables lack, VICM at or above VCM, and a missing or garbled input file or table.
+The supply current is 57.5 uA, against 60 uA for each OTA in the budget, and IBIAS adds 5 uA. Both fold sources have an odd count, so their end dummies each stand between a fold source's drain and the source, and the schematic of `ota_fold` holds them so. Every other mirror has at most one odd branch, and its dummies sit on the source. The script writes each cell's dummies by the nets beside them, and refuses a kind that the cell's schematic does not hold. It writes only the rows that a cell's schematic reads (its `otasize` calls) and `model` and `fingers`, which only the layout reads, and refuses sizes that give a schematic a row it does not read or lack one that it reads, before it writes the file. Units of four NMOS fingers (from a widest `nsource` finger of 0.4, 0.5, 0.6 or 0.75 um, where 0.76 um gives units of two fingers and 0.3 um units of six) and an even fold count (`pair_ua` = 15) both put the fold row's end dummies on the source, which `ota_fold.sch` holds no instance for, so both are refused. A first sizing with 15 uA a side had a time constant of 89.7 ns at ss with the extracted capacitors and switches, over the 80 ns aim, and 17.5 uA brought it to 77.4 ns. The script refuses an input that leaves a device at tt out of saturation (vds below the larger of vdsat and 0.1 V), a current that is zero, negative or not a whole number of units, a length that the tables lack, VICM at or above VCM, and a missing or garbled input file or table.
 
 The script prints at each corner and crossing, with the gain once with the CMFB's switched-capacitor load and once without:
 
@@ -65,7 +65,7 @@ The noise is input-referred and differential at 80 kHz, from the pair, the fold 
 
 ## Layout
 
-`design/ota.py` draws the cell from the primitives that the schematic names and writes `build/gds/ota.gds`. It takes every row's device, W, L and fingers from `design/ota_sizes.txt` and `capmat_cm` from `loop/capplan.txt`, checks that each row holds the dummies that the sizes file lists, and refuses a sizes file that is missing, garbled or lacks a row. `make picture` writes the picture below (`doc/ota_layout.png`) from the built GDS with `design/picture.py`.
+`design/ota.py` draws the cell from the primitives that the schematic names and writes `build/gds/ota.gds`. It takes every row's device, W, L and fingers from `design/ota_sizes.txt` and `capmat_cm` from `loop/capplan.txt`, checks that each row holds the dummies that the sizes file lists, and refuses a sizes file that is missing, garbled or lacks a row. A count that is not a positive whole number (`nan` and `inf` included) and a device, W or L that the row generator would refuse are refused with the file and line. `--plan` takes another capacitor plan, whose `capmat_cm` rows must be those of `capmat_cm.sch`, and every drop of the CMFB onto a join of the matrix must land on it (`doc/capmat.md`, Rows of the plan). `make picture` writes the picture below (`doc/ota_layout.png`) from the built GDS with `design/picture.py`.
 
 ![Layout of the OTA](ota_layout.png)
 
