@@ -1,7 +1,10 @@
 import math
+import os
 import re
 import shutil
 import subprocess
+import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
@@ -9,6 +12,7 @@ import pytest
 from tests.benchlog import ROOT, figures, run_bench
 
 OUT = ROOT / "build" / "test_comparator"
+CASES = ROOT / "tests" / "cases" / "comparator_bench"
 DECISION = {"delay_ns", "vin_mv", "wrong", "memory", "kick_mv", "kick_cm_mv"}
 # The regeneration is read from two inputs a decade apart, at a step fine enough to resolve some 20 ps.
 STEP = "step=0.02n"
@@ -118,3 +122,172 @@ def test_offset_past_the_bound_is_not_printed(offset_deck):
 
 def test_offset_just_inside_the_bound_is_found(offset_deck):
     assert offset_of(edited_run(offset_deck[1], "inside", "1.4m", bound="1.5m")) == pytest.approx(-1.4, abs=0.01)
+
+
+# REPLAYED WAVEFORMS
+
+def own_folder(request):
+    """An empty folder under OUT named after the test, which no other test writes."""
+    folder = OUT / re.sub(r"[^\w.-]+", "_", request.node.name)
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    return folder
+
+
+def post(folder):
+    """The exit code and output of the post script on the run.log in folder."""
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), PYTHONPATH=str(ROOT))
+    result = subprocess.run([sys.executable, "benches/comparator_post.py"], cwd=ROOT, env=environment,
+                            capture_output=True, text=True)
+    return result.returncode, result.stdout + result.stderr
+
+
+def bench_lines():
+    """The netlisted bench's parameters and .control block, which hold every measure of a decision."""
+    deck = (ROOT / "build" / "bench" / "comparator.spice").read_text()
+    start = deck.index("**** begin user architecture code")
+    return deck[start:deck.index("**** end user architecture code", start)]
+
+
+def ramp(points, start, end, before, after):
+    points += [f"{start} {before}", f"{end} {after}"]
+
+
+def pwl(points):
+    return "pwl(" + " ".join(points) + ")"
+
+
+def replay_deck(case):
+    """A deck that plays a case's latch outputs and bits into the bench's nets and measures them with the bench's lines.
+
+    The inputs step as the bench steps the summer, without the summer.
+    """
+    rows = [line.split() for line in case.read_text().splitlines() if line and not line.startswith("#")]
+    edge = "'{n}*period + tedge + {ns}n'"
+    outputs = {"OUTN": ["0 'vdd'"], "OUTP": ["0 'vdd'"]}
+    bits = {"BIT": ["0 0"], "BITB": ["0 'vdd'"]}
+    levels = {"BIT": "0", "BITB": "1"}
+    inputs = {"+": ["0 'vcm'"], "-": ["0 'vcm'"]}
+    for n, (number, side, split, bit, bitb, bit_ns, bitb_ns) in enumerate(rows):
+        assert int(number) == n and (side == "none") == (split == "-"), f"{case.name}: decision {n}"
+        if side != "none":
+            ramp(outputs[side], edge.format(n=n, ns=float(split) - 0.9), edge.format(n=n, ns=float(split) + 0.1),
+                 "'vdd'", "0")
+            ramp(outputs[side], f"'{n + 1}*period + gap'", f"'{n + 1}*period + gap + edge'", "0", "'vdd'")
+        for name, level, ns in (("BIT", bit, bit_ns), ("BITB", bitb, bitb_ns)):
+            assert (level != levels[name]) == (ns != "-"), f"{case.name}: decision {n}, {name}"
+            if ns != "-":
+                ramp(bits[name], edge.format(n=n, ns=float(ns) - 0.2), edge.format(n=n, ns=float(ns) + 0.2),
+                     "'vdd'" if levels[name] == "1" else "0", "'vdd'" if level == "1" else "0")
+                levels[name] = level
+        for sign in inputs:
+            step = f"'vcm {sign} s{n}/2'"
+            ramp(inputs[sign], f"'{n}*period + rise'", f"'{n}*period + rise + edge'", "'vcm'", step)
+            ramp(inputs[sign], f"'{n}*period + fall'", f"'{n}*period + fall + edge'", step, "'vcm'")
+    return "\n".join([
+        "* replayed latch waveforms through the comparator bench's measures",
+        bench_lines(),
+        ".param tedge='gap + edge + width - lead + edge/2'",
+        "vsupply vdd 0 'vdd'",
+        "vlatch latch 0 pulse('vdd' 0 'gap' 'edge' 'edge' 'width - lead' 'period')",
+        f"vsump sump 0 {pwl(inputs['+'])}",
+        f"vsumn sumn 0 {pwl(inputs['-'])}",
+        ".subckt comparator INP INN LATCH BIT BITB VDD VSS",
+        f"voutn outn VSS {pwl(outputs['OUTN'])}",
+        f"voutp outp VSS {pwl(outputs['OUTP'])}",
+        f"vbit BIT VSS {pwl(bits['BIT'])}",
+        f"vbitb BITB VSS {pwl(bits['BITB'])}",
+        ".ends comparator",
+        "xcmp sump sumn latch bit bitb vdd 0 comparator",
+        ".end",
+        "",
+    ])
+
+
+def replay(request, name):
+    folder = own_folder(request)
+    (folder / "run.sp").write_text(replay_deck(CASES / f"replay_{name}.txt"))
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
+    text = result.stdout + result.stderr
+    (folder / "run.log").write_text(text)
+    return text, *post(folder)
+
+
+def test_replayed_decisions_give_their_delays(request):
+    text, code, said = replay(request, "right")
+    assert code == 0, said
+    found = figures(said, {"delay_ns", "delay_latch_ns", "delay_bit_ns", "delay_latch_flip_ns",
+                           "delay_latch_repeat_ns", "delay_pos_ns", "delay_neg_ns", "flips", "repeats", "wrong"})
+    expected = {"delay_ns": 2.5, "delay_latch_ns": 1.6, "delay_bit_ns": 2.5, "delay_latch_flip_ns": 1.5,
+                "delay_latch_repeat_ns": 1.6, "delay_pos_ns": 2.3, "delay_neg_ns": 2.5, "flips": 5, "repeats": 4,
+                "wrong": 0}
+    assert found == pytest.approx(expected, abs=0.005)
+
+
+def test_decision_that_never_resolves_fails(request):
+    # The latch outputs of decision 1 stay together, so its measure fails and nothing of an earlier pass stands in.
+    text, code, said = replay(request, "unresolved")
+    assert "delay_latch_ns_0 =" in text and "delay_latch_ns_2 =" in text
+    assert "delay_latch_ns_1 =" not in text
+    assert code != 0 and "decision 1 lacks delay_latch_ns" in said
+
+
+def test_bit_without_bitb_fails(request):
+    text, code, said = replay(request, "bit_alone")
+    assert "delay_bit_ns_1 =" in text and "delay_bitb_ns_1 =" not in text
+    assert code != 0 and "decision 1: BIT and BITB both end high" in said
+
+
+def test_bitb_without_bit_fails(request):
+    text, code, said = replay(request, "bitb_alone")
+    assert "delay_bit_ns_1 =" not in text and "delay_bitb_ns_1 =" not in text
+    assert code != 0 and "decision 1: BIT and BITB both end low" in said
+
+
+# BEHAVIOURAL COMPARATORS
+
+def own_rows():
+    rows = tomllib.loads((ROOT / "signoff" / "readout.toml").read_text())["spec"]
+    return {row["name"]: row for row in rows if row.get("cell") == "comparator"}
+
+
+def behavioural_run(request, heed, lean):
+    """The decisions fixture's 1 mV run at tt, at the bench's own step, with behavioural.spice as the cell."""
+    source = OUT / "small" / "spec" / "comparator" / f"tt_{STEP.replace('=', '_')}_vsmall_1m"
+    folder = own_folder(request)
+    cells = (source / "cells.spice").read_text()
+    start = cells.lower().index(".subckt comparator ")
+    end = cells.lower().index(".ends comparator", start) + len(".ends comparator")
+    model = (CASES / "behavioural.spice").read_text()
+    assert "heed=1 lean=0" in model
+    model = model.replace("heed=1 lean=0", f"heed={heed} lean={lean}")
+    (folder / "cells.spice").write_text(cells[:start] + model + cells[end:])
+
+    # back to the bench's own step, which the row's runs take
+    deck = (source / "run.sp").read_text()
+    (folder / "run.sp").write_text(deck.replace(f".param {STEP}\n", ""))
+    assert STEP.split("=")[1] not in (folder / "run.sp").read_text()
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
+    (folder / "run.log").write_text(result.stdout + result.stderr)
+    assert result.returncode == 0, result.stderr
+    code, said = post(folder)
+    assert code == 0, said
+    return figures(said, {"wrong", "memory", "flips", "repeats", "delay_ns"})
+
+
+def test_honest_behavioural_comparator_passes(request, decisions):
+    found = behavioural_run(request, heed=1, lean=0)
+    rows = own_rows()
+    assert found["wrong"] <= rows["comparator_wrong"]["max"] and found["memory"] <= rows["comparator_memory"]["max"]
+    assert found["flips"] > 0 and found["repeats"] > 0
+
+
+@pytest.mark.parametrize("heed, lean", [
+    (1, "5m"),                                          # leans toward its held bit
+    (0, "-5m"),                                         # ignores its input and changes the bit
+    (1, "-5m"),                                         # leans away from its held bit, wrong only where it repeats
+])
+def test_faulty_behavioural_comparator_fails(request, decisions, heed, lean):
+    found = behavioural_run(request, heed=heed, lean=lean)
+    rows = own_rows()
+    assert found["wrong"] > rows["comparator_wrong"]["max"] or found["memory"] > rows["comparator_memory"]["max"]

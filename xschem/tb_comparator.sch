@@ -40,10 +40,10 @@ C {lab_pin.sym} 0 830 0 1 {name=l_cbit_m sig_type=std_logic lab=0}
 C {capa.sym} 120 800 0 0 {name=cbitb value='cbit' m=1}
 C {lab_pin.sym} 120 770 0 1 {name=l_cbitb_p sig_type=std_logic lab=bitb}
 C {lab_pin.sym} 120 830 0 1 {name=l_cbitb_m sig_type=std_logic lab=0}
-C {vsource.sym} -480 1100 0 0 {name=vdrivep value="pwl(0 'vcm' '0*period + rise' 'vcm' '0*period + rise + edge' 'vcm + k*s0/2' '0*period + fall' 'vcm + k*s0/2' '0*period + fall + edge' 'vcm' '1*period + rise' 'vcm' '1*period + rise + edge' 'vcm + k*s1/2' '1*period + fall' 'vcm + k*s1/2' '1*period + fall + edge' 'vcm' '2*period + rise' 'vcm' '2*period + rise + edge' 'vcm + k*s2/2' '2*period + fall' 'vcm + k*s2/2' '2*period + fall + edge' 'vcm' '3*period + rise' 'vcm' '3*period + rise + edge' 'vcm + k*s3/2' '3*period + fall' 'vcm + k*s3/2' '3*period + fall + edge' 'vcm' '4*period + rise' 'vcm' '4*period + rise + edge' 'vcm + k*s4/2' '4*period + fall' 'vcm + k*s4/2' '4*period + fall + edge' 'vcm' '5*period + rise' 'vcm' '5*period + rise + edge' 'vcm + k*s5/2' '5*period + fall' 'vcm + k*s5/2' '5*period + fall + edge' 'vcm' '6*period + rise' 'vcm' '6*period + rise + edge' 'vcm + k*s6/2' '6*period + fall' 'vcm + k*s6/2' '6*period + fall + edge' 'vcm')"}
+C {vsource.sym} -480 1100 0 0 {name=vdrivep value="pwl(0 'vcm' '0*period + rise' 'vcm' '0*period + rise + edge' 'vcm + k*s0/2' '0*period + fall' 'vcm + k*s0/2' '0*period + fall + edge' 'vcm' '1*period + rise' 'vcm' '1*period + rise + edge' 'vcm + k*s1/2' '1*period + fall' 'vcm + k*s1/2' '1*period + fall + edge' 'vcm' '2*period + rise' 'vcm' '2*period + rise + edge' 'vcm + k*s2/2' '2*period + fall' 'vcm + k*s2/2' '2*period + fall + edge' 'vcm' '3*period + rise' 'vcm' '3*period + rise + edge' 'vcm + k*s3/2' '3*period + fall' 'vcm + k*s3/2' '3*period + fall + edge' 'vcm' '4*period + rise' 'vcm' '4*period + rise + edge' 'vcm + k*s4/2' '4*period + fall' 'vcm + k*s4/2' '4*period + fall + edge' 'vcm' '5*period + rise' 'vcm' '5*period + rise + edge' 'vcm + k*s5/2' '5*period + fall' 'vcm + k*s5/2' '5*period + fall + edge' 'vcm' '6*period + rise' 'vcm' '6*period + rise + edge' 'vcm + k*s6/2' '6*period + fall' 'vcm + k*s6/2' '6*period + fall + edge' 'vcm' '7*period + rise' 'vcm' '7*period + rise + edge' 'vcm + k*s7/2' '7*period + fall' 'vcm + k*s7/2' '7*period + fall + edge' 'vcm' '8*period + rise' 'vcm' '8*period + rise + edge' 'vcm + k*s8/2' '8*period + fall' 'vcm + k*s8/2' '8*period + fall + edge' 'vcm')"}
 C {lab_pin.sym} -480 1070 0 1 {name=l_vdrivep_p sig_type=std_logic lab=drivep}
 C {lab_pin.sym} -480 1130 0 1 {name=l_vdrivep_m sig_type=std_logic lab=0}
-C {vsource.sym} -360 1100 0 0 {name=vdriven value="pwl(0 'vcm' '0*period + rise' 'vcm' '0*period + rise + edge' 'vcm - k*s0/2' '0*period + fall' 'vcm - k*s0/2' '0*period + fall + edge' 'vcm' '1*period + rise' 'vcm' '1*period + rise + edge' 'vcm - k*s1/2' '1*period + fall' 'vcm - k*s1/2' '1*period + fall + edge' 'vcm' '2*period + rise' 'vcm' '2*period + rise + edge' 'vcm - k*s2/2' '2*period + fall' 'vcm - k*s2/2' '2*period + fall + edge' 'vcm' '3*period + rise' 'vcm' '3*period + rise + edge' 'vcm - k*s3/2' '3*period + fall' 'vcm - k*s3/2' '3*period + fall + edge' 'vcm' '4*period + rise' 'vcm' '4*period + rise + edge' 'vcm - k*s4/2' '4*period + fall' 'vcm - k*s4/2' '4*period + fall + edge' 'vcm' '5*period + rise' 'vcm' '5*period + rise + edge' 'vcm - k*s5/2' '5*period + fall' 'vcm - k*s5/2' '5*period + fall + edge' 'vcm' '6*period + rise' 'vcm' '6*period + rise + edge' 'vcm - k*s6/2' '6*period + fall' 'vcm - k*s6/2' '6*period + fall + edge' 'vcm')"}
+C {vsource.sym} -360 1100 0 0 {name=vdriven value="pwl(0 'vcm' '0*period + rise' 'vcm' '0*period + rise + edge' 'vcm - k*s0/2' '0*period + fall' 'vcm - k*s0/2' '0*period + fall + edge' 'vcm' '1*period + rise' 'vcm' '1*period + rise + edge' 'vcm - k*s1/2' '1*period + fall' 'vcm - k*s1/2' '1*period + fall + edge' 'vcm' '2*period + rise' 'vcm' '2*period + rise + edge' 'vcm - k*s2/2' '2*period + fall' 'vcm - k*s2/2' '2*period + fall + edge' 'vcm' '3*period + rise' 'vcm' '3*period + rise + edge' 'vcm - k*s3/2' '3*period + fall' 'vcm - k*s3/2' '3*period + fall + edge' 'vcm' '4*period + rise' 'vcm' '4*period + rise + edge' 'vcm - k*s4/2' '4*period + fall' 'vcm - k*s4/2' '4*period + fall + edge' 'vcm' '5*period + rise' 'vcm' '5*period + rise + edge' 'vcm - k*s5/2' '5*period + fall' 'vcm - k*s5/2' '5*period + fall + edge' 'vcm' '6*period + rise' 'vcm' '6*period + rise + edge' 'vcm - k*s6/2' '6*period + fall' 'vcm - k*s6/2' '6*period + fall + edge' 'vcm' '7*period + rise' 'vcm' '7*period + rise + edge' 'vcm - k*s7/2' '7*period + fall' 'vcm - k*s7/2' '7*period + fall + edge' 'vcm' '8*period + rise' 'vcm' '8*period + rise + edge' 'vcm - k*s8/2' '8*period + fall' 'vcm - k*s8/2' '8*period + fall + edge' 'vcm')"}
 C {lab_pin.sym} -360 1070 0 1 {name=l_vdriven_p sig_type=std_logic lab=driven}
 C {lab_pin.sym} -360 1130 0 1 {name=l_vdriven_m sig_type=std_logic lab=0}
 C {res.sym} -240 1100 0 0 {name=rdrivep value=100 m=1}
@@ -74,12 +74,20 @@ C {code_shown.sym} 800 -600 0 0 {name=control only_toplevel=false value="* METHO
 * Their bottom plates are driven through 100 ohm, and their top plates are reset to VCM on 2e by the
 * project's tgate, as in the modulator. Each period the bottom plates step by k times half the wanted
 * input, where k undoes the division by the top plates' own capacitance to VSS, and the latch rises
-* where 1e falls. Periods 1 and 2 decide +vsmall and -vsmall. Periods 4 and 6 decide -vsmall after
-* +vlarge and +vsmall after -vlarge, so a decision that follows the one before shows as memory. Every
-* measured decision changes the bit, and its delay runs from the latch edge to the later of BIT and BITB
-* crossing half the supply. The kickback is the largest move of the inputs from just before the latch
-* edge until the reset, differential and common mode. Each decision's figures are printed with its
-* number, and benches/comparator_post.py picks the worst of them.
+* where 1e falls. The nine decisions are -vsmall, +vsmall twice, -vsmall twice, +vlarge, -vsmall,
+* -vlarge and +vsmall, so small inputs both change and repeat the held bit. Decisions 6 and 8 follow a
+* large input of the other sign, so a decision that follows the one before shows as memory. Every
+* decision is timed from the latch edge to OUTN and OUTP differing by 90% of the supply, and where the
+* bit changes, also to BIT and to BITB crossing half the supply. The bit is read just before the edge
+* and at the end of the period. The kickback is the largest move of the inputs from just before the
+* latch edge until the reset, differential and common mode. Each decision's figures are printed with
+* its number, and benches/comparator_post.py picks the worst of them.
+*
+* MEASURES OF ONE PASS
+* A measure that fails leaves the vector of its name as it was, so every measure and every vector
+* derived from one carries the decision's number. A failed measure then leaves its decision without
+* that figure, and the post script refuses the run. An if on a missing vector takes its else branch
+* without an error, so the post script, not the deck, takes the later of BIT and BITB.
 *
 * TIME STEP AND CURRENT TOLERANCE
 * With steps of 0.1 ns ngspice decided inputs of 1 and 10 mV wrongly at tt, ss and ff, and steps of
@@ -91,12 +99,14 @@ C {code_shown.sym} 800 -600 0 0 {name=control only_toplevel=false value="* METHO
 .param vdd=1.8 vcm=0.9 period=1.5625u gap=10n edge=2n lead=3n step=0.05n
 .param width='period/2 - 2*gap - 2*edge' rise='2*gap' fall='period/2 + gap + 2*edge'
 .param vsmall=1m vlarge=0.3 cbit=100f csum=1.2264p cpar=75.9f k='(csum + cpar)/csum'
-.param s0='-vsmall' s1='vsmall' s2='-vsmall' s3='vlarge' s4='-vsmall' s5='-vlarge' s6='vsmall'
+.param s0='-vsmall' s1='vsmall' s2='vsmall' s3='-vsmall' s4='-vsmall' s5='vlarge' s6='-vsmall'
+.param s7='-vlarge' s8='vsmall'
 .csparam t_period='period'
 .csparam t_edge='gap + edge + width - lead + edge/2'
-.csparam t_stop='7*period'
+.csparam t_stop='9*period'
 .csparam t_step='step'
 .csparam half='vdd/2'
+.csparam apart='0.9*vdd'
 .option abstol=1e-10
 .ic v(sump)='vcm' v(sumn)='vcm'
 .control
@@ -104,35 +114,58 @@ set num_threads=1
 tran $&t_step $&t_stop 0 $&t_step
 let vd = v(sump) - v(sumn)
 let vc = (v(sump) + v(sumn)) / 2
-compose positive values 0 1 0 0 0 0 1
-compose after values 0 0 0 0 1 0 1
-foreach n 1 2 4 6
+let split = abs(v(xcmp.outp) - v(xcmp.outn))
+compose positive values 0 1 1 0 0 1 0 0 1
+compose after values 0 0 0 0 0 0 1 0 1
+let decisions = length(positive)
+print decisions
+foreach n 0 1 2 3 4 5 6 7 8
   let t0 = $n * t_period
   let tb = t0 + t_edge - 3n
   let tw = t0 + t_period / 2
   let tr = t0 + t_period - 5n
-  meas tran te when v(latch)=$&half rise=1 td=$&t0
-  meas tran tbit when v(bit)=$&half cross=1 td=$&te
-  meas tran tbitb when v(bitb)=$&half cross=1 td=$&te
-  meas tran vd0 find vd at=$&tb
-  meas tran vc0 find vc at=$&tb
-  let kd = abs(vd - vd0)
-  let kc = abs(vc - vc0)
-  meas tran kdmax max kd from=$&tb to=$&tw
-  meas tran kcmax max kc from=$&tb to=$&tw
-  meas tran bitv find v(bit) at=$&tr
-  let later = tbit
-  if tbitb > tbit
-    let later = tbitb
+
+  * edge, latch outputs and bit
+  meas tran te_$n when v(latch)=$&half rise=1 from=$&t0 to=$&tr
+  meas tran tsplit_$n when split=$&apart rise=1 from=$&tb to=$&tr
+  meas tran heldv_$n find v(bit) at=$&tb
+  meas tran bitv_$n find v(bit) at=$&tr
+  meas tran bitbv_$n find v(bitb) at=$&tr
+  if (heldv_$n > half) ne (bitv_$n > half)
+    meas tran tbit_$n when v(bit)=$&half cross=1 from=$&tb to=$&tr
+    meas tran tbitb_$n when v(bitb)=$&half cross=1 from=$&tb to=$&tr
+    let delay_bit_ns_$n = (tbit_$n - te_$n) * 1e9
+    let delay_bitb_ns_$n = (tbitb_$n - te_$n) * 1e9
+    print delay_bit_ns_$n
+    print delay_bitb_ns_$n
   end
+
+  * input and kickback
+  meas tran vd0_$n find vd at=$&tb
+  meas tran vc0_$n find vc at=$&tb
+  let kd_$n = abs(vd - vd0_$n)
+  let kc_$n = abs(vc - vc0_$n)
+  meas tran kdmax_$n max kd_$n from=$&tb to=$&tw
+  meas tran kcmax_$n max kc_$n from=$&tb to=$&tw
+
   let positive_$n = positive[$n]
   let after_large_$n = after[$n]
-  let delay_ns_$n = (later - te) * 1e9
-  let bit_$n = bitv / (2 * half)
-  let vin_mv_$n = vd0 * 1e3
-  let kick_mv_$n = kdmax * 1e3
-  let kick_cm_mv_$n = kcmax * 1e3
-  print positive_$n after_large_$n delay_ns_$n bit_$n vin_mv_$n kick_mv_$n kick_cm_mv_$n
+  let delay_latch_ns_$n = (tsplit_$n - te_$n) * 1e9
+  let held_$n = heldv_$n / (2 * half)
+  let bit_$n = bitv_$n / (2 * half)
+  let bitb_$n = bitbv_$n / (2 * half)
+  let vin_mv_$n = vd0_$n * 1e3
+  let kick_mv_$n = kdmax_$n * 1e3
+  let kick_cm_mv_$n = kcmax_$n * 1e3
+  print positive_$n
+  print after_large_$n
+  print delay_latch_ns_$n
+  print held_$n
+  print bit_$n
+  print bitb_$n
+  print vin_mv_$n
+  print kick_mv_$n
+  print kick_cm_mv_$n
 end
 meas tran iavg avg i(vsupply) from=$&t_period to=$&t_stop
 let idd_ua = -iavg * 1e6

@@ -29,41 +29,86 @@ Each latch output drives an `inv1`, then a second `inv1`, then one input of a NA
 
 `xschem/tb_comparator.sch` (bench `comparator`) drives the inputs as the modulator will. The summer's capacitors are the `capmat_ff` cell, with `cff` and `cr2` of each half joined at the comparator input, their bottom plates driven through 100 ohm and their top plates reset to VCM on 2e by the project's `tgate`. In each period the bottom plates step by k times half the wanted input, where k = 1.062 undoes the division by the top plates' own 75.9 fF to VSS (`doc/capmat.md`, Passive summer). The latch clock falls where phase 1 rises and rises where 1e falls, 766 ns into the period, with the clock edges of the OTA's benches (period 1.5625 us, gap 10 ns, edges 2 ns, lead 3 ns). BIT and BITB each carry 100 fF.
 
-Seven periods decide, in order, -1 mV, +1 mV, -1 mV, +300 mV, -1 mV, -300 mV and +1 mV. The four decisions of 1 mV after the first each change the bit. Periods 4 and 6 follow a large input of the opposite sign, so a decision that follows the one before shows as memory. For each decision the deck prints its delay from LATCH crossing half the supply to the later of BIT and BITB crossing it, the bit at the end of the period, the input at the latch edge and the largest move of the inputs from just before the edge until the reset, differential and common mode. `benches/comparator_post.py` then prints the figures below. It refuses a run whose decision lacks a figure, prints one twice or prints one that is not a finite number, a decision whose input has the wrong sign, and a run with no decision of either sign or none after a large input.
+Nine periods decide, in order, -1 mV, +1 mV twice, -1 mV twice, +300 mV, -1 mV, -300 mV and +1 mV, numbered 0 to 8. Decisions 1, 3, 5, 6 and 8 change the held bit, and decisions 2, 4 and 7 keep it, so an input of 1 mV of either sign both changes and keeps the bit. Decisions 6 and 8 follow a large input of the other sign, so a decision that follows the one before shows as memory. Decision 0 starts from the state that the SR latch takes at power-up, which was low in every run below, so it keeps the bit.
+
+Every decision is timed and its bit is read. For each decision the deck prints:
+
+- the delay from LATCH crossing half the supply to OUTN and OUTP differing by 90% of the supply, so a decision that keeps the bit is timed too,
+- where the bit changes, the delays from the same edge to BIT and to BITB crossing half the supply, each on its own,
+- BIT just before the latch edge, and BIT and BITB at the end of the period, as fractions of the supply,
+- the input at the latch edge, and the largest move of the inputs from just before the edge until the reset, differential and common mode.
+
+The latch outputs are probed inside the cell as `v(xcmp.outn)` and `v(xcmp.outp)`. The extracted netlist keeps both names, so the same lines run on the schematic and on the layout.
+
+ngspice leaves a vector as it was when a measure fails, so every measure and every vector derived from one carries the number of its decision. A decision whose measure fails therefore prints no figure of it, and nothing from an earlier decision takes its place. By signoff's rules a failed measure that other lines use voids the run, and the post script refuses it as well.
+
+`benches/comparator_post.py` reads the count of decisions that the deck prints and refuses a run in which any decision lacks a figure, prints one twice or prints one that is not a finite number. A bit counts only within 10% of a rail (below 0.1 or above 0.9 of the supply), and any level in between refuses the run, naming the decision. The script also refuses a decision whose BIT and BITB end on the same rail, whose bit before the edge is not the bit of the decision before, that changes the bit without both the BIT and the BITB delay or keeps it with either, whose input has the wrong sign, or whose delay is not after the edge. A run with no decision of either sign, none after a large input or no input that repeats the sign of the one before is refused too. It then prints the figures below.
 
 | figure | meaning |
 |---|---|
-| `delay_ns` | worst delay of the four decisions, the `decision` row (at most 100 ns) |
-| `delay_pos_ns`, `delay_neg_ns` | worst delay of the positive and of the negative decisions |
-| `wrong`, `memory` | decisions that went the wrong way, and those of them that follow a large input |
+| `delay_ns` | worst delay of every decision, at the latch outputs and, where the bit changes, at the later of BIT and BITB, the `decision` row (at most 100 ns) |
+| `delay_latch_ns` | worst delay at the latch outputs |
+| `delay_latch_flip_ns`, `delay_latch_repeat_ns` | worst delay at the latch outputs of the decisions that change the bit and of those that keep it |
+| `delay_bit_ns` | worst delay at BIT or BITB, of the decisions that change the bit |
+| `delay_pos_ns`, `delay_neg_ns` | worst delay of the positive and of the negative inputs |
+| `flips`, `repeats` | decisions that changed the bit and that kept it |
+| `wrong`, `memory` | decisions that went the wrong way, and those of them that follow a large input, held at zero by the rows `comparator_wrong` and `comparator_memory` at every corner |
 | `vin_mv` | least input at a latch edge |
 | `kick_mv`, `kick_cm_mv` | largest differential and common-mode kickback on the inputs |
-| `idd_ua` | mean VDD current over periods 1 to 6, the bit loads included |
+| `idd_ua` | mean VDD current over periods 1 to 8, the bit loads included, printed by the deck |
+
+A run that decides every input right both changes and keeps the bit, so `delay_bit_ns`, `delay_latch_flip_ns` or `delay_latch_repeat_ns` can be missing only from a run that the `wrong` row already fails.
 
 The deck runs with a largest step of 0.05 ns and a current tolerance (`abstol`) of 100 pA. With steps of 0.1 ns ngspice decided inputs of 1 and 10 mV wrongly at tt, ss and ff. The kit's MOSFETs split their channel charge 40/60 (`xpart = 0`), so the charge of a switch that is on with no voltage across it jumps as that voltage changes sign between iterations. At an edge of LATCH or 2e the solver then cut its step to nothing and stopped with a timestep too small, at some corners and steps, with the kit's 1 pA default. With 100 pA, twelve schematic runs (tt, ss and ff, 1 and 10 mV, steps of 0.05 and 0.02 ns) all finished and decided every input right.
 
-`xschem/tb_comparator_offset.sch` (bench `comparator_offset`) holds the inputs at VCM plus and minus vin/2 and starts each trial from the reset state. A bisection of 16 trials between -40 and +40 mV finds the input at which the decision turns, and `offset_mv` is that input, so a positive offset needs INP above INN to decide high. The figure is printed only when the decisions at the two bounds differ. `benches/comparator_regen.spice` (bench `comparator_regen`, schematic only) prints the latch's operating point with LATCH high and both inputs at VCM, for the regeneration time constant by hand.
+### Tests of the bench
+
+`tests/test_comparator_post.py` runs the post script on a recorded schematic run (`tests/cases/comparator_post/decisions.txt`) with single lines changed. It holds a level just inside and just outside each 10% band at both rails, for the bit before the edge, BIT and BITB, unequal delays in both orders (latch outputs against BIT, BIT against BITB, a decision that changes the bit against one that keeps it), and the refusal of a missing or garbled figure, a missing or wrong count and each of the refusals above.
+
+`tests/test_comparator_bench.py` runs the bench's own lines in two ways.
+
+- It takes the parameters and the `.control` block from the netlisted bench `build/bench/comparator.spice` and runs them with ngspice on synthetic waveforms of the latch outputs, BIT and BITB (`tests/cases/comparator_bench/replay_*.txt`). A sequence with known delays reads them back to within 5 ps. When the latch outputs of decision 1 stay together, the deck prints no latch delay for it and the post script refuses the run. When only BIT or only BITB of decision 1 changes, the post script refuses the run too.
+- It replaces the comparator in the deck and cells of the 1 mV schematic run at tt with a comparator of B-sources (`tests/cases/comparator_bench/behavioural.spice`) and runs ngspice directly at the bench's own step. signoff supplies the cells itself, so it cannot take the replacement. The honest model decides every input right. One that leans 5 mV toward its held bit reads wrong 5 and memory 2, one that ignores its input and changes the bit every time reads wrong 5 and memory 1, and one that leans 5 mV away from its held bit reads wrong 2 and memory 0, which only the decisions that keep the bit catch. All three fail the rows (`.venv/bin/python -m pytest -q tests/test_comparator_bench.py`).
 
 ## Results
 
-From `signoff run signoff/readout.toml` (extracted netlists of `comparator`, `capmat_ff` and `tgate`), read from its `spec/comparator/CORNER/post.log` and `run.log`:
+From `signoff sim signoff/readout.toml comparator --corner C --out build/cmp_C` for C in tt, ss and ff (extracted netlists of `comparator`, `capmat_ff` and `tgate`), read from `spec/comparator/C/post.log` and `run.log` of each folder. The schematic row is from the same command with `--schematic` at tt. Delays are in ns.
 
-| corner | delay_ns | delay_pos_ns | delay_neg_ns | vin_mv | kick_mv | kick_cm_mv | idd_ua | wrong | memory |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.721 | 1.643 | 1.721 | 0.969 | 2.33 | 10.28 | 0.309 | 0 | 0 |
-| ss | 2.239 | 2.070 | 2.239 | 0.979 | 1.95 | 9.29 | 0.307 | 0 | 0 |
-| ff | 1.344 | 1.310 | 1.344 | 0.957 | 2.53 | 11.33 | 0.315 | 0 | 0 |
+| netlist, corner | delay_ns | delay_latch_flip_ns | delay_latch_repeat_ns | delay_bit_ns | delay_pos_ns | delay_neg_ns |
+|---|---|---|---|---|---|---|
+| extracted, tt | 1.722 | 1.405 | 1.409 | 1.722 | 1.643 | 1.722 |
+| extracted, ss | 2.240 | 1.822 | 1.826 | 2.240 | 2.070 | 2.240 |
+| extracted, ff | 1.345 | 1.102 | 1.106 | 1.345 | 1.310 | 1.345 |
+| schematic, tt | 0.831 | 0.660 | 0.658 | 0.831 | 0.831 | 0.831 |
 
-- The `decision` row holds with a margin of about 45 at every corner. The summer's 1.3 pF per side is most of what the inputs see, so the delay is the latch's own.
-- The extraction almost doubles the delay (0.831 ns at tt on the schematic, `signoff sim signoff/readout.toml comparator --corner tt --schematic`), because each latch output gains 14.4 fF of wiring against 6.0 fF of device capacitance.
-- Negative decisions are slower by 0.03 to 0.17 ns after extraction and equal on the schematic, so the difference comes from the layout of the output path (BIT against BITB).
+| netlist, corner | vin_mv | kick_mv | kick_cm_mv | idd_ua | flips | repeats | wrong | memory |
+|---|---|---|---|---|---|---|---|---|
+| extracted, tt | 0.969 | 7.96 | 10.57 | 0.269 | 5 | 4 | 0 | 0 |
+| extracted, ss | 0.979 | 6.70 | 9.57 | 0.269 | 5 | 4 | 0 | 0 |
+| extracted, ff | 0.957 | 9.57 | 11.58 | 0.274 | 5 | 4 | 0 | 0 |
+| schematic, tt | 1.048 | 9.95 | 11.15 | 0.164 | 5 | 4 | 0 | 0 |
+
+The latch-output delays of single decisions, from the `delay_latch_ns_N` lines of the same run logs, show where the time goes:
+
+| netlist, corner | +1 mV, changes (1) | +1 mV, keeps (2) | -1 mV, changes (3) | -1 mV, keeps (4) | first, -1 mV (0) | 300 mV (5, 7) |
+|---|---|---|---|---|---|---|
+| extracted, tt | 1.317 | 1.317 | 1.405 | 1.405 | 1.409 | 0.758, 0.760 |
+| extracted, ss | 1.636 | 1.636 | 1.822 | 1.822 | 1.826 | 0.977, 0.980 |
+| extracted, ff | 1.065 | 1.065 | 1.102 | 1.102 | 1.106 | 0.563, 0.570 |
+| schematic, tt | 0.656 | 0.656 | 0.656 | 0.656 | 0.658 | 0.410, 0.410 |
+
+- Every corner decides every input right, both where the bit changes and where it is kept, and no decision after a large input follows it. The `decision` row holds with a margin of about 45, and the `comparator_wrong` and `comparator_memory` rows hold at zero.
+- A decision that keeps the bit takes as long at the latch outputs as one of the same input that changes it, to the picosecond. The held bit does not reach the latch, as the two inverters on each output intend.
+- The extraction doubles the delay at the latch outputs as well as at BIT (0.66 against 1.41 ns at tt), because each latch output gains 14.4 fF of wiring against 6.0 fF of device capacitance.
+- Negative decisions are slower after extraction by 0.09 ns at tt, 0.19 ns at ss and 0.04 ns at ff, and equal on the schematic. The latch outputs already carry the whole difference, and the path from them to BIT adds about 0.32 ns at tt to both signs. The difference therefore lies in the latch's own layout, not in the output path. OUTN and OUTP have the same wiring capacitance (Layout), and we have not found the cause.
 - The input at the latch edge reads 0.96 to 0.98 mV after extraction, below the 1 mV of the row, because the extracted summer and switch add capacitance that k does not undo. The row is therefore met with a smaller input than it names.
-- The kickback is the charge of the pair's gates as the tail pulls their sources down. Most of it is common mode and returns to VCM at the reset. The differential part is two to two and a half times the input and does not change the decision, which is taken by then.
-- The current is that of the latch's nodes and the 100 fF bit loads. The loads alone take 0.1 pF x 1.8 V on each of the five bit changes in 9.375 us, or 0.096 uA, so the comparator takes about 0.21 uA against its budget of 10 uA.
+- The kickback is the charge of the pair's gates as the tail pulls their sources down. Most of it is common mode and returns to VCM at the reset. The largest differential kickback comes from the 300 mV decisions, 2.3 to 3.3% of their input. The 1 mV decisions read 1.9 to 2.5 mV after extraction, two to 2.6 times their input. It does not change the decision, which is taken by then.
+- The current is that of the latch's nodes and the 100 fF bit loads. The loads alone take 0.1 pF x 1.8 V on each of the five bit changes in periods 1 to 8 (12.5 us), or 0.072 uA, so the comparator takes about 0.20 uA against its budget of 10 uA.
+- One extracted run of nine decisions took 99 s (tt, 94 s of CPU, with the ss and ff runs beside it). The schematic run took 37 s beside one other run.
 
 ## Crossings
 
-`make crossings` runs the comparator bench on the extracted netlists at the six crossings of `signoff/crossings.toml` that the specification does not hold, with the OTA's benches (`doc/ota.md`, Crossings). The figures below are from `signoff sim signoff/crossings.toml comparator --corner C` for each crossing, run three at a time with the deck of this change, as `signoff/crossings.sh` runs them. A first `make crossings JOBS=3`, with a deck that still had the kit's current tolerance, ran every bench at every crossing in 6.5 minutes. The delays that it printed at ff_hot, ss_lowrc, sf and fs are the same as below.
+`make crossings` runs the comparator bench on the extracted netlists at the six crossings of `signoff/crossings.toml` that the specification does not hold, with the OTA's benches (`doc/ota.md`, Crossings). The figures below are from `signoff sim signoff/crossings.toml comparator --corner C` for each crossing, run three at a time, as `signoff/crossings.sh` runs them, with the earlier deck of seven decisions, which timed only BIT and judged four of them. The present bench has not been run at the crossings. A first `make crossings JOBS=3`, with a deck that still had the kit's current tolerance, ran every bench at every crossing in 6.5 minutes. The delays that it printed at ff_hot, ss_lowrc, sf and fs are the same as below.
 
 | crossing | process, VDD, temperature, R and C | delay_ns | delay_pos_ns | vin_mv | kick_mv | kick_cm_mv | idd_ua | wrong | memory |
 |---|---|---|---|---|---|---|---|---|---|
