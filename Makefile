@@ -103,8 +103,9 @@ picture: build/gds/ota.gds
 study: venv
 	for part in ntf coefficients plan ideal sweep noise sensitivity steps overload; do $(PYTHON) -m loop.study $$part --jobs $(JOBS) || exit 1; done
 
+# A test that runs simulations of its own takes its share of JOBS (tests/workers.py)
 pytest: venv views
-	$(PYTHON) -m pytest -q
+	JOBS=$(JOBS) $(PYTHON) -m pytest -q -n $(JOBS)
 
 test: pytest check-rings signoff
 

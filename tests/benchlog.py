@@ -2,6 +2,8 @@ import re
 import subprocess
 from pathlib import Path
 
+from tests.workers import jobs
+
 ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
@@ -19,21 +21,21 @@ def figures(text, names):
     return found
 
 
-def run_bench(bench, corner, logs, schematic=False, out=None, at=()):
+def run_bench(bench, corner, logs, schematic=False, *, out, at=()):
     """Figures of one signoff sim run of a bench, from the named logs of its run folder.
 
     logs pairs each log's name with the figures that it must hold. The run is on the extracted
-    netlists, or on the schematics with schematic, in out or in signoff's own folder, with the
-    parameters of at ("name=value") set.
+    netlists, or on the schematics with schematic, in the folder out, with the parameters of at
+    ("name=value") set.
     """
-    command = ["signoff", "sim", "signoff/readout.toml", bench, "--corner", corner]
+    command = ["signoff", "sim", "signoff/readout.toml", bench, "--corner", corner, "--out", str(out),
+               "-j", str(jobs())]
     command += ["--schematic"] if schematic else []
-    command += ["--out", str(out)] if out else []
     for setting in at:
         command += ["--at", setting]
     # signoff names a run with parameters set after them, in the order of their names
     run = corner + "".join(f"_{name}_{value}" for name, value in sorted(s.split("=", 1) for s in at))
-    folder = (Path(out) if out else ROOT / "build" / "signoff" / f"readout.sim.{bench}") / "spec" / bench / run
+    folder = Path(out) / "spec" / bench / run
     for name, _ in logs:
         (folder / name).unlink(missing_ok=True)
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=600)
@@ -45,6 +47,6 @@ def run_bench(bench, corner, logs, schematic=False, out=None, at=()):
     return found
 
 
-def simulate(bench, corner, names):
-    """Figures of one signoff sim run of a bench on the extracted netlists."""
-    return run_bench(bench, corner, [("run.log", names)])
+def simulate(bench, corner, names, out):
+    """Figures of one signoff sim run of a bench on the extracted netlists, in the folder out."""
+    return run_bench(bench, corner, [("run.log", names)], out=out)

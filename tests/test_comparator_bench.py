@@ -6,28 +6,29 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from tests.benchlog import ROOT, figures, run_bench
+from tests.benchlog import figures, run_bench
+from tests.workers import fresh_folder, jobs
 
-OUT = ROOT / "build" / "test_comparator"
 DECISION = {"delay_ns", "vin_mv", "wrong", "memory", "kick_mv", "kick_cm_mv"}
 # The regeneration is read from two inputs a decade apart, at a step fine enough to resolve some 20 ps.
 STEP = "step=0.02n"
 
 
-def schematic_run(bench, logs, name, at=()):
-    return run_bench(bench, "tt", logs, schematic=True, out=OUT / name, at=at)
+def schematic_run(bench, logs, out, at=()):
+    return run_bench(bench, "tt", logs, schematic=True, out=out, at=at)
 
 
 @pytest.fixture(scope="module")
-def decisions():
+def decisions(request):
     """The comparator bench at 1 mV and 10 mV, and the latch's operating point, run side by side."""
+    folder = fresh_folder(request)
     runs = {
-        "small": ("comparator", [("post.log", DECISION)], "small", ("vsmall=1m", STEP)),
-        "large": ("comparator", [("post.log", DECISION)], "large", ("vsmall=10m", STEP)),
+        "small": ("comparator", [("post.log", DECISION)], folder / "small", ("vsmall=1m", STEP)),
+        "large": ("comparator", [("post.log", DECISION)], folder / "large", ("vsmall=10m", STEP)),
         "regen": ("comparator_regen", [("run.log", {"gm_n_us", "gm_p_us", "c_device_ff", "outp_v",
-                                                    "outn_v"})], "regen", ()),
+                                                    "outn_v"})], folder / "regen", ()),
     }
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    with ThreadPoolExecutor(max_workers=jobs()) as pool:
         futures = {key: pool.submit(schematic_run, *args) for key, args in runs.items()}
         return {key: future.result() for key, future in futures.items()}
 
@@ -71,18 +72,15 @@ def test_regeneration_time_constant_against_c_over_gm(decisions):
 # OFFSET SEARCH
 
 @pytest.fixture(scope="module")
-def offset_deck():
+def offset_deck(request):
     """The folder of one schematic run of the offset bench, whose deck the cases below edit."""
-    found = schematic_run("comparator_offset", [("run.log", {"offset_mv"})], "offset")
-    folder = OUT / "offset" / "spec" / "comparator_offset" / "tt"
-    return found["offset_mv"], folder
+    out = fresh_folder(request)
+    found = schematic_run("comparator_offset", [("run.log", {"offset_mv"})], out)
+    return found["offset_mv"], out / "spec" / "comparator_offset" / "tt"
 
 
-def edited_run(folder, name, shift, bound=None):
-    """The offset bench with INP raised by shift volts and, if given, its own bound, run by ngspice."""
-    work = OUT / "offset_cases" / name
-    shutil.rmtree(work, ignore_errors=True)
-    work.mkdir(parents=True)
+def edited_run(folder, work, shift, bound=None):
+    """The offset bench with INP raised by shift volts and, if given, its own bound, run by ngspice in work."""
     shutil.copy(folder / "cells.spice", work / "cells.spice")
     deck = (folder / "run.sp").read_text()
     edited = deck.replace("vinp inp 0 'vcm + vin/2'", f"vinp inp 0 'vcm + vin/2 + {shift}'")
@@ -104,17 +102,17 @@ def test_balanced_schematic_has_no_offset(offset_deck):
 
 
 @pytest.mark.parametrize("shift, offset", [("2m", -2.0), ("-3m", 3.0)])
-def test_known_input_shift_reads_as_the_opposite_offset(offset_deck, shift, offset):
+def test_known_input_shift_reads_as_the_opposite_offset(offset_deck, own_folder, shift, offset):
     # INP raised by 2 mV decides high 2 mV early, so INP must sit 2 mV below INN to turn
-    assert offset_of(edited_run(offset_deck[1], f"shift{shift}", shift)) == pytest.approx(offset, abs=0.01)
+    assert offset_of(edited_run(offset_deck[1], own_folder, shift)) == pytest.approx(offset, abs=0.01)
 
 
-def test_offset_past_the_bound_is_not_printed(offset_deck):
-    text = edited_run(offset_deck[1], "unbounded", "2m", bound="1.5m")
+def test_offset_past_the_bound_is_not_printed(offset_deck, own_folder):
+    text = edited_run(offset_deck[1], own_folder, "2m", bound="1.5m")
     assert "does not turn between the bounds" in text
     with pytest.raises(ValueError, match="offset_mv"):
         offset_of(text)
 
 
-def test_offset_just_inside_the_bound_is_found(offset_deck):
-    assert offset_of(edited_run(offset_deck[1], "inside", "1.4m", bound="1.5m")) == pytest.approx(-1.4, abs=0.01)
+def test_offset_just_inside_the_bound_is_found(offset_deck, own_folder):
+    assert offset_of(edited_run(offset_deck[1], own_folder, "1.4m", bound="1.5m")) == pytest.approx(-1.4, abs=0.01)

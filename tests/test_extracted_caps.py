@@ -11,6 +11,7 @@ from design.capmat_parasitics import UNIT_FF as REPORT_UNIT_FF, bottom_loads, bo
 from mosaic import capmat, rules
 from mosaic.capmat import HALVES, UNIT, net, unit_of
 from mosaic.plan import read_plan, read_sides
+from tests.workers import fresh_folder, jobs
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ("capmat_res1", "capmat_res2", "capmat_ff", "capmat_cm")
@@ -23,11 +24,13 @@ def unit_ff(side):
 
 
 @pytest.fixture(scope="module")
-def extraction():
-    result = subprocess.run(["signoff", "extract", "signoff/readout.toml", *CELLS],
+def extraction(request):
+    folder = fresh_folder(request)
+    result = subprocess.run(["signoff", "extract", "signoff/readout.toml", *CELLS, "--out", str(folder / "signoff"),
+                             "--to", str(folder / "extracted"), "-j", str(jobs())],
                             cwd=ROOT, capture_output=True, text=True, timeout=600)
     assert result.returncode == 0, result.stdout + result.stderr
-    return {cell: ROOT / f"build/extracted/{cell}.spice" for cell in CELLS}
+    return {cell: folder / "extracted" / f"{cell}.spice" for cell in CELLS}
 
 
 @pytest.fixture(scope="module")
@@ -147,8 +150,9 @@ def ac_charges(path, netlist, driven, targets, folder):
     lines = "\n".join(f"let c_{label} = imag(v{index[port]}#branch) / (2 * pi * real(frequency))\nprint c_{label}"
                       for label, port in targets.items())
     deck = folder / f"charge_{driven}.spice"
+    # The combined models that the sign-off simulates, not the kit's older set under libs.tech/ngspice
     deck.write_text(f"""AC charge from {driven} of the extracted {netlist.cell}
-.lib "{os.environ['PDK_ROOT']}/sky130A/libs.tech/ngspice/sky130.lib.spice" tt
+.lib "{os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice" tt
 .include "{path}"
 x1 {' '.join(netlist.ports)} {netlist.cell}
 {sources}
@@ -205,11 +209,11 @@ FIGURE = re.compile(r"\bratio(1|2|_ff|_cm)_err_pct = ([-+0-9.eE]+)$", re.M)
 FIGURES = {"1": "capmat_res1", "2": "capmat_res2", "_ff": "capmat_ff", "_cm": "capmat_cm"}
 
 
-def bench_figures(*options, corner="tt"):
+def bench_figures(out, *options, corner="tt"):
     # signoff sim shortens its line of figures, so they are read from the post script's log
-    log = ROOT / "build" / "signoff" / "readout.sim.caps" / "spec" / "caps" / corner / "post.log"
-    log.unlink(missing_ok=True)
-    result = subprocess.run(["signoff", "sim", "signoff/readout.toml", "caps", "--corner", corner, *options],
+    log = out / "spec" / "caps" / corner / "post.log"
+    result = subprocess.run(["signoff", "sim", "signoff/readout.toml", "caps", "--corner", corner, *options,
+                             "--out", str(out), "-j", str(jobs())],
                             cwd=ROOT, capture_output=True, text=True, timeout=600)
     assert result.returncode == 0, result.stdout + result.stderr
     assert log.is_file(), result.stdout + result.stderr
@@ -228,9 +232,9 @@ def hand_count_error_pct(numerator, denominator, numerator_units, denominator_un
     return 100 * ((numerator / denominator) * denominator_units / numerator_units - 1)
 
 
-def test_bench_on_the_schematic_gives_the_drawn_ratio():
+def test_bench_on_the_schematic_gives_the_drawn_ratio(own_folder):
     plan = read_plan()
-    found = bench_figures("--schematic")
+    found = bench_figures(own_folder, "--schematic")
     for cell in ("capmat_res1", "capmat_res2"):
         caps = plan[cell]
         expected = hand_error_pct(caps["crf"], caps["ch1"], caps["cs2"], caps["ch2"])
@@ -239,10 +243,10 @@ def test_bench_on_the_schematic_gives_the_drawn_ratio():
     assert found["capmat_cm"] == pytest.approx(0, abs=1e-3)
 
 
-def test_bench_on_the_layout_agrees_with_the_extracted_netlist(netlists):
+def test_bench_on_the_layout_agrees_with_the_extracted_netlist(netlists, own_folder):
     # The bench prints the half with the larger error, and so does this sum over the netlist
     plan = read_plan()
-    found = bench_figures()
+    found = bench_figures(own_folder)
     caps = plan["capmat_res1"]
     values = capacitances(netlists["capmat_res1"], caps)
     errors = [hand_error_pct(values["crf", half], values["ch1", half], caps["cs2"], caps["ch2"])
@@ -257,16 +261,16 @@ def test_bench_on_the_layout_agrees_with_the_extracted_netlist(netlists):
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
-def test_summer_ratio_on_the_layout(corner):
+def test_summer_ratio_on_the_layout(own_folder, corner):
     # cr2/cff is drawn as exactly 5/7, and every unit with its stubs is drawn alike, so only a
     # difference in the fringe per unit moves it. The fringe is about 2% of a unit, and a
     # difference of 2.5% of it between the two capacitors would move the ratio by 0.05%, the
     # bound that crf/ch1 keeps above. The resonator rows allow 0.3%.
-    assert abs(bench_figures(corner=corner)["capmat_ff"]) <= 0.05
+    assert abs(bench_figures(own_folder, corner=corner)["capmat_ff"]) <= 0.05
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
-def test_common_mode_ratio_on_the_layout(corner):
+def test_common_mode_ratio_on_the_layout(own_folder, corner):
     # cc/cs is drawn as exactly 2, so as for the summer only a difference in the fringe per unit
     # moves it. The fringe is about 3% of a 4 um unit, and the summer's bound of 0.05% holds here too.
-    assert abs(bench_figures(corner=corner)["capmat_cm"]) <= 0.05
+    assert abs(bench_figures(own_folder, corner=corner)["capmat_cm"]) <= 0.05

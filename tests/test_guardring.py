@@ -10,6 +10,8 @@ from mosaic.geometry import box, new_layout
 from mosaic.guardring import (ANNULAR_ENCLOSURE, MIN_OPENING, WIDTH, RingError, double_ring, enclose, guard_ring,
                               opening)
 from mosaic.mos import inpair
+from tests.drawn import write_library
+from tests.workers import jobs
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -258,31 +260,28 @@ def test_port_reader_refuses_a_device_or_a_missing_subckt():
     assert extracted_ports(".subckt guardring VDD VSS\nCw0 VDD VSS 2e-14\n.ends\n", "guardring") == ["VDD", "VSS"]
 
 
-def test_extracted_guard_ring_keeps_its_two_ports_apart():
-    netlist = ROOT / "build" / "extracted" / "guardring.spice"
-    netlist.unlink(missing_ok=True)
-    result = subprocess.run(["signoff", "extract", "signoff/readout.toml", "guardring"], cwd=ROOT,
-                            capture_output=True, text=True, timeout=300)
+def test_extracted_guard_ring_keeps_its_two_ports_apart(own_folder):
+    netlist = own_folder / "extracted" / "guardring.spice"
+    result = subprocess.run(["signoff", "extract", "signoff/readout.toml", "guardring", "--out",
+                             str(own_folder / "signoff"), "--to", str(own_folder / "extracted"), "-j", str(jobs())],
+                            cwd=ROOT, capture_output=True, text=True, timeout=300)
     assert result.returncode == 0 and netlist.is_file(), result.stdout + result.stderr
     assert extracted_ports(netlist.read_text(), "guardring") == ["VDD", "VSS"]
 
 
-def test_a_ring_cell_with_its_rings_shorted_fails_the_extraction(tmp_path):
+def test_a_ring_cell_with_its_rings_shorted_fails_the_extraction(own_folder):
     layout = new_layout()
     cell = double_ring(layout, "gr_short", 10.0, 10.0)
     box(cell, layers.MET1, -1.0, 4.0, 0.0, 4.5)
-    folder = ROOT / "build" / "guardring_short"
-    (folder / "gds").mkdir(parents=True, exist_ok=True)
-    (folder / "spice").mkdir(exist_ok=True)
-    cell.write(str(folder / "gds" / "gr_short.gds"))
-    (folder / "spice" / "gr_short.spice").write_text(".subckt gr_short VDD VSS\n.ends\n")
-    config = folder / "gr_short.toml"
-    config.write_text('include = "signoff/readout.limits.toml"\n\n[library]\ncells = ["gr_short"]\n'
-                      'layout = "build/guardring_short/gds/{cell}.gds"\n'
-                      'schematic = "build/guardring_short/spice/{cell}.spice"\n')
-    netlist = ROOT / "build" / "extracted" / "gr_short.spice"
-    netlist.unlink(missing_ok=True)
-    result = subprocess.run(["signoff", "extract", str(config.relative_to(ROOT)), "gr_short"], cwd=ROOT,
-                            capture_output=True, text=True, timeout=300)
+    (own_folder / "gds").mkdir()
+    (own_folder / "spice").mkdir()
+    cell.write(str(own_folder / "gds" / "gr_short.gds"))
+    (own_folder / "spice" / "gr_short.spice").write_text(".subckt gr_short VDD VSS\n.ends\n")
+    config = own_folder / "gr_short.toml"
+    write_library(own_folder, config, ["gr_short"])
+    netlist = own_folder / "extracted" / "gr_short.spice"
+    result = subprocess.run(["signoff", "extract", str(config.relative_to(ROOT)), "gr_short", "--out",
+                             str(own_folder / "signoff"), "--to", str(own_folder / "extracted"), "-j", str(jobs())],
+                            cwd=ROOT, capture_output=True, text=True, timeout=300)
     assert "shorted" in result.stdout + result.stderr
     assert not netlist.is_file()

@@ -10,12 +10,10 @@ from mosaic.geometry import new_layout
 from mosaic.logic import MAX_DRIVE, inverter, nand2, nor2
 from mosaic.mos import MosError
 from tests.drawn import drc_lvs, write_library
+from tests.workers import fresh_folder
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "logic"
-OUT = ROOT / "build" / "logic_variants"
-CONFIG = OUT / "logic_variants.toml"
-REPORT = ROOT / "build" / "signoff" / "logic_variants" / "report.json"
 GATES = {"inverter": inverter, "nand2": nand2, "nor2": nor2}
 
 
@@ -236,23 +234,25 @@ def gate_netlist(name, gate, drive, wn, wp, l, nmos="nfet_01v8", pmos="pfet_01v8
 
 
 @pytest.fixture(scope="module")
-def report():
-    for folder in ("gds", "spice"):
-        (OUT / folder).mkdir(parents=True, exist_ok=True)
+def report(request):
+    folder = fresh_folder(request)
+    for sub in ("gds", "spice"):
+        (folder / sub).mkdir()
     for name, (gate, sizes) in VARIANTS.items():
         layout = new_layout()
         cell, _, _ = GATES[gate](layout, name, **sizes)
-        cell.write(str(OUT / "gds" / f"{name}.gds"))
-        (OUT / "spice" / f"{name}.spice").write_text(gate_netlist(name, gate, **sizes))
+        cell.write(str(folder / "gds" / f"{name}.gds"))
+        (folder / "spice" / f"{name}.spice").write_text(gate_netlist(name, gate, **sizes))
     # The nand2 of drive 2 once more, against a netlist with its NMOS in parallel, which lvs must refuse
     layout = new_layout()
     cell, _, _ = nand2(layout, MISWIRED, **VARIANTS["nand2_2"][1])
-    cell.write(str(OUT / "gds" / f"{MISWIRED}.gds"))
+    cell.write(str(folder / "gds" / f"{MISWIRED}.gds"))
     netlist = gate_netlist(MISWIRED, "nand2", **VARIANTS["nand2_2"][1])
-    (OUT / "spice" / f"{MISWIRED}.spice").write_text(netlist.replace(" A m VSS ", " A VSS VSS ")
-                                                     .replace(" m B VSS ", " Y B VSS "))
-    write_library(OUT, CONFIG, [*VARIANTS, MISWIRED])
-    return drc_lvs(CONFIG, REPORT)
+    (folder / "spice" / f"{MISWIRED}.spice").write_text(netlist.replace(" A m VSS ", " A VSS VSS ")
+                                                        .replace(" m B VSS ", " Y B VSS "))
+    config = folder / "logic_variants.toml"
+    write_library(folder, config, [*VARIANTS, MISWIRED])
+    return drc_lvs(config, folder / "signoff")
 
 
 @pytest.mark.parametrize("check", ["drc", "lvs"])

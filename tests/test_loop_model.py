@@ -1,6 +1,5 @@
 import functools
 import math
-import os
 import shutil
 import subprocess
 import sys
@@ -14,12 +13,13 @@ from scipy import signal
 
 from loop import coefficients as co
 from loop import model, snr, study
+from tests.workers import jobs
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 PLAN = model.read_plan()
 TT = study.kelvins()["tt"]
-JOBS = int(os.environ.get("JOBS", "3"))
+JOBS = jobs()
 
 
 def six_dbfs(phase=0.0):

@@ -1,13 +1,13 @@
 import math
-import os
 from dataclasses import replace
 
 import numpy as np
 import pytest
 
 from loop import model, study
+from tests.workers import jobs
 
-JOBS = int(os.environ.get("JOBS", "3"))
+JOBS = jobs()
 IDEAL = "ideal parts"
 
 

@@ -1,13 +1,13 @@
 import math
-import os
 from pathlib import Path
 
 import pytest
 
 from loop import model, study
+from tests.workers import jobs
 
 CASES = Path(__file__).resolve().parent / "cases" / "loop_steps"
-JOBS = int(os.environ.get("JOBS", "3"))
+JOBS = jobs()
 
 
 # COMMITTED DECK

@@ -3,6 +3,7 @@ import math
 import pytest
 
 from tests.benchlog import simulate
+from tests.workers import fresh_folder
 
 FS = 640e3
 UNIT_FF = 2.0 * (7 + 0.15) ** 2          # kit model at nominal: 2 fF/um2 over the drawn side plus 0.15 um
@@ -16,8 +17,8 @@ def notch(a):
 
 
 @pytest.fixture(scope="module")
-def tt():
-    return simulate("mim_match", "tt", NAMES)
+def tt(request):
+    return simulate("mim_match", "tt", NAMES, fresh_folder(request))
 
 
 def test_unit_reads_the_kit_capacitance(tt):

@@ -9,11 +9,9 @@ from mosaic.guardring import enclose
 from mosaic.mos import cgpair, inpair, mirror
 from mosaic.tgate import split, tgate
 from tests.drawn import drc_lvs, write_library
+from tests.workers import fresh_folder, jobs
 
 ROOT = Path(__file__).resolve().parent.parent
-OUT = ROOT / "build" / "mos_variants"
-CONFIG = OUT / "mos_variants.toml"
-REPORT = ROOT / "build" / "signoff" / "mos_variants" / "report.json"
 CASES = ROOT / "tests" / "cases" / "gate_coupling"
 
 # Sizes at the kit's minimum, odd and even unit counts, split branches, and more than one dummy.
@@ -136,26 +134,27 @@ def write_pair(folder, name, sizes):
 
 
 @pytest.fixture(scope="module")
-def report():
-    for folder in ("gds", "spice"):
-        (OUT / folder).mkdir(parents=True, exist_ok=True)
+def report(request):
+    folder = fresh_folder(request)
+    for sub in ("gds", "spice"):
+        (folder / sub).mkdir()
     for name, sizes in PAIRS.items():
-        write_pair(OUT, name, sizes)
+        write_pair(folder, name, sizes)
     for name, sizes in MIRRORS.items():
         layout = new_layout()
         cell, _ = mirror(layout, name, **sizes)
-        cell.write(str(OUT / "gds" / f"{name}.gds"))
-        (OUT / "spice" / f"{name}.spice").write_text(mirror_netlist(name, **sizes))
+        cell.write(str(folder / "gds" / f"{name}.gds"))
+        (folder / "spice" / f"{name}.spice").write_text(mirror_netlist(name, **sizes))
     for name, sizes in CGPAIRS.items():
         layout = new_layout()
         cell, _ = cgpair(layout, name, **sizes)
-        cell.write(str(OUT / "gds" / f"{name}.gds"))
-        (OUT / "spice" / f"{name}.spice").write_text(cgpair_netlist(name, **sizes))
+        cell.write(str(folder / "gds" / f"{name}.gds"))
+        (folder / "spice" / f"{name}.spice").write_text(cgpair_netlist(name, **sizes))
     for name, sizes in TGATES.items():
         layout = new_layout()
         cell, _, _ = tgate(layout, name, **sizes)
-        cell.write(str(OUT / "gds" / f"{name}.gds"))
-        (OUT / "spice" / f"{name}.spice").write_text(tgate_netlist(name, **sizes))
+        cell.write(str(folder / "gds" / f"{name}.gds"))
+        (folder / "spice" / f"{name}.spice").write_text(tgate_netlist(name, **sizes))
     for name, entry in ENCLOSED.items():
         inner = entry["make"]
         layout = new_layout()
@@ -166,10 +165,11 @@ def report():
             content, _ = mirror(layout, inner, **MIRRORS[inner])
             netlist = mirror_netlist(name, **MIRRORS[inner])
         cell = enclose(layout, name, content, entry["kind"], entry["net"])
-        cell.write(str(OUT / "gds" / f"{name}.gds"))
-        (OUT / "spice" / f"{name}.spice").write_text(netlist)
-    write_library(OUT, CONFIG, [*PAIRS, *MIRRORS, *CGPAIRS, *TGATES, *ENCLOSED])
-    return drc_lvs(CONFIG, REPORT)
+        cell.write(str(folder / "gds" / f"{name}.gds"))
+        (folder / "spice" / f"{name}.spice").write_text(netlist)
+    config = folder / "mos_variants.toml"
+    write_library(folder, config, [*PAIRS, *MIRRORS, *CGPAIRS, *TGATES, *ENCLOSED])
+    return drc_lvs(config, folder / "signoff")
 
 
 @pytest.mark.parametrize("check", ["drc", "lvs"])
@@ -226,24 +226,25 @@ def imbalance(totals):
 
 
 @pytest.fixture(scope="module")
-def balanced():
-    folder = ROOT / "build" / "mos_balance"
+def balanced(request):
+    folder = fresh_folder(request)
     for sub in ("gds", "spice"):
-        (folder / sub).mkdir(parents=True, exist_ok=True)
+        (folder / sub).mkdir()
     for name, sizes in BALANCED.items():
         write_pair(folder, name, sizes)
-        (ROOT / "build" / "extracted" / f"{name}.spice").unlink(missing_ok=True)
     config = folder / "mos_balance.toml"
     write_library(folder, config, BALANCED)
-    result = subprocess.run(["signoff", "extract", str(config.relative_to(ROOT)), *BALANCED],
+    result = subprocess.run(["signoff", "extract", str(config.relative_to(ROOT)), *BALANCED, "--out",
+                             str(folder / "signoff"), "--to", str(folder / "extracted"), "-j", str(jobs())],
                             cwd=ROOT, capture_output=True, text=True, timeout=600)
-    return result.stdout + result.stderr
+    return folder / "extracted", result.stdout + result.stderr
 
 
 @pytest.mark.parametrize("name", list(BALANCED))
 def test_pair_gates_carry_equal_wiring_within_one_percent(balanced, name):
-    netlist = ROOT / "build" / "extracted" / f"{name}.spice"
-    assert netlist.is_file(), balanced
+    extracted, printed = balanced
+    netlist = extracted / f"{name}.spice"
+    assert netlist.is_file(), printed
     totals = gate_totals(netlist, ("GA", "GB"))
     assert imbalance(totals) <= LIMIT, totals
 

@@ -2,32 +2,33 @@ import pytest
 
 from design.ota_sizing import run
 from loop.study import read_step
-from tests.benchlog import ROOT, run_bench
+from tests.benchlog import run_bench
+from tests.workers import fresh_folder
 
 
-def schematic_run(bench, corner, logs):
-    return run_bench(bench, corner, logs, schematic=True, out=ROOT / "build" / "test_ota" / bench)
-
-
-@pytest.fixture(scope="module")
-def loop():
-    return schematic_run("ota_loop", "tt", [("run.log", {"gain_db", "icm_v", "idd_ua"}),
-                                            ("post.log", {"ugf_mhz", "pm_deg"})])
+def schematic_run(request, bench, corner, logs):
+    return run_bench(bench, corner, logs, schematic=True, out=fresh_folder(request))
 
 
 @pytest.fixture(scope="module")
-def bias():
-    return schematic_run("ota_bias", "tt", [("run.log", {"icm_v", "tail_ua", "idd_ua"})])
+def loop(request):
+    return schematic_run(request, "ota_loop", "tt", [("run.log", {"gain_db", "icm_v", "idd_ua"}),
+                                                     ("post.log", {"ugf_mhz", "pm_deg"})])
 
 
 @pytest.fixture(scope="module")
-def open_loop():
-    return schematic_run("ota_ac", "tt", [("run.log", {"gain_db", "ugf_mhz", "pm_deg", "noise_nv"})])
+def bias(request):
+    return schematic_run(request, "ota_bias", "tt", [("run.log", {"icm_v", "tail_ua", "idd_ua"})])
 
 
 @pytest.fixture(scope="module")
-def settle():
-    return schematic_run("ota_settle", "tt", [("run.log", {"error_pct", "tau_ns", "step_mv", "slew_ns"})])
+def open_loop(request):
+    return schematic_run(request, "ota_ac", "tt", [("run.log", {"gain_db", "ugf_mhz", "pm_deg", "noise_nv"})])
+
+
+@pytest.fixture(scope="module")
+def settle(request):
+    return schematic_run(request, "ota_settle", "tt", [("run.log", {"error_pct", "tau_ns", "step_mv", "slew_ns"})])
 
 
 @pytest.fixture(scope="module")

@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from tests.benchlog import figures, simulate
+from tests.workers import fresh_folder
 
 ROOT = Path(__file__).resolve().parent.parent
 NAMES = {"mirror_ratio2", "mirror_ratio3", "mirror_vgs", "mirror_fold_ratio2", "mirror_fold_ratio3",
@@ -20,8 +21,8 @@ W_SIDE, L_PAIR = 20e-6, 0.5e-6
 
 
 @pytest.fixture(scope="module")
-def tt():
-    return simulate("primitives", "tt", NAMES)
+def tt(request):
+    return simulate("primitives", "tt", NAMES, fresh_folder(request))
 
 
 def test_reader_refuses_a_log_without_every_figure():

@@ -1,14 +1,15 @@
 import pytest
 
 from tests.benchlog import figures, simulate
+from tests.workers import fresh_folder
 
 NAMES = {"ron_peak_kohm", "ron_peak_v", "ron_std_peak_kohm", "ron_mid_kohm", "ron_low_kohm", "ron_mid_ac_kohm",
          "ioff_pa"}
 
 
 @pytest.fixture(scope="module")
-def tt():
-    return simulate("switches", "tt", NAMES)
+def tt(request):
+    return simulate("switches", "tt", NAMES, fresh_folder(request))
 
 
 def test_reader_refuses_a_log_without_every_figure():
@@ -44,6 +45,6 @@ def test_standard_switch_agrees_with_the_review_figure_scaled_to_four_times_its_
     assert tt["ron_std_peak_kohm"] == pytest.approx(5.5 / 4, rel=0.05)
 
 
-def test_a_bench_that_cannot_run_fails():
+def test_a_bench_that_cannot_run_fails(own_folder):
     with pytest.raises(RuntimeError):
-        simulate("no_such_bench", "tt", NAMES)
+        simulate("no_such_bench", "tt", NAMES, own_folder)

@@ -9,7 +9,9 @@ On a fresh machine of the project's kind (sky130A under `$PDK_ROOT`, with ngspic
     make          # builds every layout and netlist, then runs the sign-off
     make test     # the project's own tests, the ring rule script, then the same build and sign-off
 
-Each of them first makes the Python environment in `.venv` when it is missing. It takes klayout, pytest, NumPy, SciPy and pydsm from PyPI, and pydsm builds against Debian's `libopenblas-dev`, which must be installed first.
+Each of them first makes the Python environment in `.venv` when it is missing. It takes klayout, pytest, pytest-xdist, NumPy, SciPy and pydsm from PyPI, and pydsm builds against Debian's `libopenblas-dev`, which must be installed first.
+
+`make pytest` runs the tests alone, on `JOBS` workers (3 by default, `make pytest JOBS=2`), and a test that starts simulations of its own takes its share of `JOBS`, so no more than `JOBS` run at once. Every test that shares a module-scoped fixture runs on one worker (`--dist loadgroup`, set in `pyproject.toml`, with the groups that `tests/conftest.py` marks), so the fixture's simulations run once. Each test writes only in a folder of its own under `build/pytest/` and reads the views that `make views` built in `build/gds`, `build/netlist` and `build/bench`.
 
 The sign-off is the command `signoff`, a tool the project needs installed on the machine. It runs DRC, LVS, parasitic extraction and the benches on the extracted netlists at every corner. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. Items that are not met yet are listed in `signoff/pending`, which `make pending` prints.
 

@@ -76,7 +76,7 @@ Three figures were checked against a second method:
 - An ngspice AC run on the extracted `capmat_res2` drives the p top plate of ch1 and reads the charge into VSS, into the n top plate and into the bottom plate that the report names. All three agree with the report to the six digits that ngspice prints (57.5426, 0.95254 and 0.52021 fF).
 - An ngspice AC run on the extracted `capmat_res1` drives each bottom plate of cs1 in turn and reads the charge into VSS and into the bottom plate of ch2 of the other half. Both halves read 106.59 fF and 3.524 fF, as the report gives them.
 
-Both AC runs are in `tests/test_extracted_caps.py`.
+Both AC runs are in `tests/test_extracted_caps.py` and use the combined models that the sign-off simulates. The same decks on the kit's older models under `libs.tech/ngspice`, run with 12 digits printed, read the same charges to every digit, because the units of the driven plate end on its other plate, which is held at AC ground and not read.
 
 Note that the top plates of different capacitors of the same half still couple through adjacent tracks and buses. The largest such coupling is 71 fF (ch1 and crf of resonator 1). Summed over one half of the resonator, the top plates of cs1, ch1 and crf couple to those of cs2 and ch2 by 67 to 68 fF in `capmat_res1` and 69 to 70 fF in `capmat_res2`, and each group's load to VSS is 176 to 256 fF. These sums come from the same netlists.
 

@@ -92,7 +92,7 @@ are 2.8 um2 on each drain, 5.6 um2 on each source and 2.8 um2 on the body. `test
 
 ## Gate wiring of the pair
 
-The sum of the `Cw` lines that touch each gate in the netlist that signoff extracts gave the pair's gates these wiring capacitances. The 4-finger row is `inpair` (`signoff extract signoff/readout.toml inpair`, then `coupling` of `tests/test_mos_variants.py` on `build/extracted/inpair.spice`). The 8 and 12-finger rows have the same sizes and ring and are extracted by the test `test_pair_gates_carry_equal_wiring_within_one_percent` (`build/extracted/pair_gates_8.spice` and `pair_gates_12.spice`). The figures before were made by extracting rows of the same sizes, drawn by the tree at commit 7dbf339, with `signoff extract` and summing their `Cw` lines the same way.
+The sum of the `Cw` lines that touch each gate in the netlist that signoff extracts gave the pair's gates these wiring capacitances. The 4-finger row is `inpair` (`signoff extract signoff/readout.toml inpair`, then `coupling` of `tests/test_mos_variants.py` on `build/extracted/inpair.spice`). The 8 and 12-finger rows have the same sizes and ring and are extracted by the test `test_pair_gates_carry_equal_wiring_within_one_percent` (`build/pytest/test_mos_variants/balanced/extracted/pair_gates_8.spice` and `pair_gates_12.spice`). The figures before were made by extracting rows of the same sizes, drawn by the tree at commit 7dbf339, with `signoff extract` and summing their `Cw` lines the same way.
 
 | fingers a side | GA before (fF) | GB before (fF) | difference | GA after (fF) | GB after (fF) | difference |
 |---|---|---|---|---|---|---|
