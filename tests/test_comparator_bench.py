@@ -10,30 +10,33 @@ from concurrent.futures import ThreadPoolExecutor
 import pytest
 
 from tests.benchlog import ROOT, figures, run_bench
+from tests.workers import fresh_folder, jobs
 
-OUT = ROOT / "build" / "test_comparator"
 CASES = ROOT / "tests" / "cases" / "comparator_bench"
 DECISION = {"delay_ns", "vin_mv", "wrong", "memory", "kick_mv", "kick_cm_mv"}
 # The regeneration is read from two inputs a decade apart, at a step fine enough to resolve some 20 ps.
 STEP = "step=0.02n"
 
 
-def schematic_run(bench, logs, name, at=()):
-    return run_bench(bench, "tt", logs, schematic=True, out=OUT / name, at=at)
+def schematic_run(bench, logs, out, at=()):
+    return run_bench(bench, "tt", logs, schematic=True, out=out, at=at)
 
 
 @pytest.fixture(scope="module")
-def decisions():
+def decisions(request):
     """The comparator bench at 1 mV and 10 mV, and the latch's operating point, run side by side."""
+    folder = fresh_folder(request)
     runs = {
-        "small": ("comparator", [("post.log", DECISION)], "small", ("vsmall=1m", STEP)),
-        "large": ("comparator", [("post.log", DECISION)], "large", ("vsmall=10m", STEP)),
+        "small": ("comparator", [("post.log", DECISION)], folder / "small", ("vsmall=1m", STEP)),
+        "large": ("comparator", [("post.log", DECISION)], folder / "large", ("vsmall=10m", STEP)),
         "regen": ("comparator_regen", [("run.log", {"gm_n_us", "gm_p_us", "c_device_ff", "outp_v",
-                                                    "outn_v"})], "regen", ()),
+                                                    "outn_v"})], folder / "regen", ()),
     }
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    with ThreadPoolExecutor(max_workers=jobs()) as pool:
         futures = {key: pool.submit(schematic_run, *args) for key, args in runs.items()}
-        return {key: future.result() for key, future in futures.items()}
+        found = {key: future.result() for key, future in futures.items()}
+    found["small_run"] = folder / "small" / "spec" / "comparator" / f"tt_{STEP.replace('=', '_')}_vsmall_1m"
+    return found
 
 
 def test_every_decision_is_right_and_quick(decisions):
@@ -75,18 +78,15 @@ def test_regeneration_time_constant_against_c_over_gm(decisions):
 # OFFSET SEARCH
 
 @pytest.fixture(scope="module")
-def offset_deck():
+def offset_deck(request):
     """The folder of one schematic run of the offset bench, whose deck the cases below edit."""
-    found = schematic_run("comparator_offset", [("run.log", {"offset_mv"})], "offset")
-    folder = OUT / "offset" / "spec" / "comparator_offset" / "tt"
-    return found["offset_mv"], folder
+    out = fresh_folder(request)
+    found = schematic_run("comparator_offset", [("run.log", {"offset_mv"})], out)
+    return found["offset_mv"], out / "spec" / "comparator_offset" / "tt"
 
 
-def edited_run(folder, name, shift, bound=None):
-    """The offset bench with INP raised by shift volts and, if given, its own bound, run by ngspice."""
-    work = OUT / "offset_cases" / name
-    shutil.rmtree(work, ignore_errors=True)
-    work.mkdir(parents=True)
+def edited_run(folder, work, shift, bound=None):
+    """The offset bench with INP raised by shift volts and, if given, its own bound, run by ngspice in work."""
     shutil.copy(folder / "cells.spice", work / "cells.spice")
     deck = (folder / "run.sp").read_text()
     edited = deck.replace("vinp inp 0 'vcm + vin/2'", f"vinp inp 0 'vcm + vin/2 + {shift}'")
@@ -108,31 +108,23 @@ def test_balanced_schematic_has_no_offset(offset_deck):
 
 
 @pytest.mark.parametrize("shift, offset", [("2m", -2.0), ("-3m", 3.0)])
-def test_known_input_shift_reads_as_the_opposite_offset(offset_deck, shift, offset):
+def test_known_input_shift_reads_as_the_opposite_offset(offset_deck, own_folder, shift, offset):
     # INP raised by 2 mV decides high 2 mV early, so INP must sit 2 mV below INN to turn
-    assert offset_of(edited_run(offset_deck[1], f"shift{shift}", shift)) == pytest.approx(offset, abs=0.01)
+    assert offset_of(edited_run(offset_deck[1], own_folder, shift)) == pytest.approx(offset, abs=0.01)
 
 
-def test_offset_past_the_bound_is_not_printed(offset_deck):
-    text = edited_run(offset_deck[1], "unbounded", "2m", bound="1.5m")
+def test_offset_past_the_bound_is_not_printed(offset_deck, own_folder):
+    text = edited_run(offset_deck[1], own_folder, "2m", bound="1.5m")
     assert "does not turn between the bounds" in text
     with pytest.raises(ValueError, match="offset_mv"):
         offset_of(text)
 
 
-def test_offset_just_inside_the_bound_is_found(offset_deck):
-    assert offset_of(edited_run(offset_deck[1], "inside", "1.4m", bound="1.5m")) == pytest.approx(-1.4, abs=0.01)
+def test_offset_just_inside_the_bound_is_found(offset_deck, own_folder):
+    assert offset_of(edited_run(offset_deck[1], own_folder, "1.4m", bound="1.5m")) == pytest.approx(-1.4, abs=0.01)
 
 
 # REPLAYED WAVEFORMS
-
-def own_folder(request):
-    """An empty folder under OUT named after the test, which no other test writes."""
-    folder = OUT / re.sub(r"[^\w.-]+", "_", request.node.name)
-    shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
-    return folder
-
 
 def post(folder):
     """The exit code and output of the post script on the run.log in folder."""
@@ -204,8 +196,7 @@ def replay_deck(case):
     ])
 
 
-def replay(request, name):
-    folder = own_folder(request)
+def replay(folder, name):
     (folder / "run.sp").write_text(replay_deck(CASES / f"replay_{name}.txt"))
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
     text = result.stdout + result.stderr
@@ -213,8 +204,8 @@ def replay(request, name):
     return text, *post(folder)
 
 
-def test_replayed_decisions_give_their_delays(request):
-    text, code, said = replay(request, "right")
+def test_replayed_decisions_give_their_delays(own_folder):
+    text, code, said = replay(own_folder, "right")
     assert code == 0, said
     found = figures(said, {"delay_ns", "delay_latch_ns", "delay_bit_ns", "delay_latch_flip_ns",
                            "delay_latch_repeat_ns", "delay_pos_ns", "delay_neg_ns", "flips", "repeats", "wrong"})
@@ -224,22 +215,22 @@ def test_replayed_decisions_give_their_delays(request):
     assert found == pytest.approx(expected, abs=0.005)
 
 
-def test_decision_that_never_resolves_fails(request):
+def test_decision_that_never_resolves_fails(own_folder):
     # The latch outputs of decision 1 stay together, so its measure fails and nothing of an earlier pass stands in.
-    text, code, said = replay(request, "unresolved")
+    text, code, said = replay(own_folder, "unresolved")
     assert "delay_latch_ns_0 =" in text and "delay_latch_ns_2 =" in text
     assert "delay_latch_ns_1 =" not in text
     assert code != 0 and "decision 1 lacks delay_latch_ns" in said
 
 
-def test_bit_without_bitb_fails(request):
-    text, code, said = replay(request, "bit_alone")
+def test_bit_without_bitb_fails(own_folder):
+    text, code, said = replay(own_folder, "bit_alone")
     assert "delay_bit_ns_1 =" in text and "delay_bitb_ns_1 =" not in text
     assert code != 0 and "decision 1: BIT and BITB both end high" in said
 
 
-def test_bitb_without_bit_fails(request):
-    text, code, said = replay(request, "bitb_alone")
+def test_bitb_without_bit_fails(own_folder):
+    text, code, said = replay(own_folder, "bitb_alone")
     assert "delay_bit_ns_1 =" not in text and "delay_bitb_ns_1 =" not in text
     assert code != 0 and "decision 1: BIT and BITB both end low" in said
 
@@ -251,10 +242,8 @@ def own_rows():
     return {row["name"]: row for row in rows if row.get("cell") == "comparator"}
 
 
-def behavioural_run(request, heed, lean):
+def behavioural_run(source, folder, heed, lean):
     """The decisions fixture's 1 mV run at tt, at the bench's own step, with behavioural.spice as the cell."""
-    source = OUT / "small" / "spec" / "comparator" / f"tt_{STEP.replace('=', '_')}_vsmall_1m"
-    folder = own_folder(request)
     cells = (source / "cells.spice").read_text()
     start = cells.lower().index(".subckt comparator ")
     end = cells.lower().index(".ends comparator", start) + len(".ends comparator")
@@ -275,8 +264,8 @@ def behavioural_run(request, heed, lean):
     return figures(said, {"wrong", "memory", "flips", "repeats", "delay_ns"})
 
 
-def test_honest_behavioural_comparator_passes(request, decisions):
-    found = behavioural_run(request, heed=1, lean=0)
+def test_honest_behavioural_comparator_passes(own_folder, decisions):
+    found = behavioural_run(decisions["small_run"], own_folder, heed=1, lean=0)
     rows = own_rows()
     assert found["wrong"] <= rows["comparator_wrong"]["max"] and found["memory"] <= rows["comparator_memory"]["max"]
     assert found["flips"] > 0 and found["repeats"] > 0
@@ -287,7 +276,7 @@ def test_honest_behavioural_comparator_passes(request, decisions):
     (0, "-5m"),                                         # ignores its input and changes the bit
     (1, "-5m"),                                         # leans away from its held bit, wrong only where it repeats
 ])
-def test_faulty_behavioural_comparator_fails(request, decisions, heed, lean):
-    found = behavioural_run(request, heed=heed, lean=lean)
+def test_faulty_behavioural_comparator_fails(own_folder, decisions, heed, lean):
+    found = behavioural_run(decisions["small_run"], own_folder, heed=heed, lean=lean)
     rows = own_rows()
     assert found["wrong"] > rows["comparator_wrong"]["max"] or found["memory"] > rows["comparator_memory"]["max"]
