@@ -157,3 +157,38 @@ The third review reran the OTA's benches and the loop study by simulation and by
      - moderate
      - ``ota_loop`` reads its gain 16 periods after the ``.ic``, and its output can be held at any level with ``vod0``.
      - At ss on the schematic, 4 and 16 periods agree within 0.03 dB at zero output and differ by 0.67 dB at 0.6 V (``doc/ota.md``, Gain against output level, which also gives the gain at 0, plus and minus 0.4 and 0.6 V at ss and ff_hot).
+
+Measured review of the OTA layout and the comparator
+----------------------------------------------------
+
+The fourth review measured the extracted OTA with its own benches, probed the comparator and its bench, and drew random variants of the generators (the design-review document, section "Measured review of the OTA layout and the comparator"). The OTA's figures reproduced, so its findings concern the comparator's bench and the generators' inputs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 10 30 30
+
+   * - #
+     - case
+     - severity
+     - fix
+     - covered by
+   * - 20
+     - The comparator bench printed ``wrong`` and ``memory`` but no row held them, never timed a decision that keeps the held bit, and counted a mid-rail BIT as a decision.
+     - serious
+     - The bench decides nine inputs (``doc/comparator.md``, The comparator bench), three of which keep the held bit, and reads every decision's bit at the end of its period. Every decision is timed at the latch outputs (LATCH at half the supply to OUTN and OUTP 90% of the supply apart), and those that change the bit also at BIT and BITB. ``benches/comparator_post.py`` counts a level only within 10% of a rail. The own rows ``comparator_wrong`` and ``comparator_memory`` hold both counts at zero.
+     - Both rows pass at tt, ss and ff after extraction, with latch-output delays of 1.405, 1.822 and 1.102 ns for decisions that change the bit and 1.409, 1.826 and 1.106 ns for those that keep it (``signoff sim signoff/readout.toml comparator --corner C``, ``doc/comparator.md``, Results). In ``tests/test_comparator_bench.py`` B-source comparators that lean 5 mV toward their held bit (wrong 5, memory 2), ignore their input (wrong 5, memory 1) or lean 5 mV away from it (wrong 2, memory 0) fail the rows, and an honest one passes. ``tests/test_comparator_post.py`` holds the 10% bands at both rails.
+   * - 21
+     - A failed measure in the bench's loop left the value of an earlier pass, so a decision that never resolved read an earlier decision's delay.
+     - serious
+     - Every measure and every vector derived from one carries its decision's number, so a failed measure prints nothing, and the post script refuses a run in which any decision lacks a figure.
+     - ``tests/test_comparator_bench.py`` runs the netlisted bench's own ``.control`` block on synthetic waveforms. Known delays read back within 5 ps. A decision whose latch outputs stay together prints no delay and the run is refused, and so is a run where only BIT or only BITB changes.
+   * - 23
+     - Generator inputs that drew a broken cell with no message (a ``capmat_cm`` of one ``cc`` and one ``cs`` unit), sizes that the schematics cannot netlist (``ota_fold dummies 2``), a plan drawn without its ``capmat_cm cc`` row, tracebacks on ``nan`` and ``inf``, and widths of ``-2``, ``nan``, ``2,5`` and ``4.7.1`` that passed the netlist check.
+     - moderate
+     - ``landing`` of ``design/floorplan.py`` refuses a drop whose via pad misses its join, naming the net. ``design/ota_sizing.py`` writes only the rows that the OTA's schematics read, and refuses any other result. ``check_rows`` of ``mosaic/plan.py`` refuses a plan whose rows for a matrix are not those that its schematic reads. Every sizes reader refuses a count, width or length that the layout would refuse, with file and line, through the layout's own checks in ``mosaic/mos.py``. ``design/netlist_check.py`` refuses a device W or L that is not a positive number. The comparator's refusal of a pair count names the counts that fit.
+     - ``tests/test_generator_inputs.py``, one or more cases for each input of the finding, with the values just inside and just outside each limit. Every library GDS was compared before and after with KLayout's ``LayoutDiff`` and found identical, and the netlists and ``design/ota_sizes.txt`` are unchanged.
+   * - 24
+     - The tests ran on one core, 408 s for 1435 tests, before any resonator or modulator bench.
+     - moderate
+     - pytest runs ``JOBS`` workers with pytest-xdist. Tests that share a module-scoped fixture run on one worker (``--dist loadgroup``), every test writes in a folder of its own under ``build/pytest/``, and a test that starts simulations takes its share of ``JOBS``.
+     - ``tests/test_workers.py`` holds the share of ``JOBS``, the folder names and the groups. Before the change the suite of 1435 tests ran in 437 s on one worker. After it the suite of 1654 tests ran in 236 s on three (``make pytest`` with ``JOBS=3``), and every test passed in each parallel run.

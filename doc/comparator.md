@@ -108,18 +108,18 @@ The latch-output delays of single decisions, from the `delay_latch_ns_N` lines o
 
 ## Crossings
 
-`make crossings` runs the comparator bench on the extracted netlists at the six crossings of `signoff/crossings.toml` that the specification does not hold, with the OTA's benches (`doc/ota.md`, Crossings). The figures below are from `signoff sim signoff/crossings.toml comparator --corner C` for each crossing, run three at a time, as `signoff/crossings.sh` runs them, with the earlier deck of seven decisions, which timed only BIT and judged four of them. The present bench has not been run at the crossings. A first `make crossings JOBS=3`, with a deck that still had the kit's current tolerance, ran every bench at every crossing in 6.5 minutes. The delays that it printed at ff_hot, ss_lowrc, sf and fs are the same as below.
+`make crossings` runs the comparator bench on the extracted netlists at the six crossings of `signoff/crossings.toml` that the specification does not hold, with the OTA's benches (`doc/ota.md`, Crossings). The figures below are from `signoff sim signoff/crossings.toml comparator --corner C --out build/crossings/comparator-C` for each crossing, run three at a time as `signoff/crossings.sh` runs them, with the bench of nine decisions. Delays are in ns.
 
-| crossing | process, VDD, temperature, R and C | delay_ns | delay_pos_ns | vin_mv | kick_mv | kick_cm_mv | idd_ua | wrong | memory |
-|---|---|---|---|---|---|---|---|---|---|
-| ss_cold | ss, 1.71 V, -40 C, high | 2.423 | 2.250 | 0.980 | 1.57 | 7.70 | 0.278 | 0 | 0 |
-| ff_hot | ff, 1.71 V, 85 C, low | 1.561 | 1.480 | 0.958 | 2.77 | 13.04 | 0.835 | 0 | 0 |
-| ss_lowrc | ss, 1.71 V, 85 C, low | 2.245 | 2.064 | 0.956 | 2.24 | 11.96 | 0.307 | 0 | 0 |
-| ff_highrc | ff, 1.89 V, -40 C, high | 1.345 | 1.310 | 0.980 | 2.27 | 8.97 | 0.315 | 0 | 0 |
-| sf | sf, 1.8 V, 27 C, typical | 1.589 | 1.484 | 0.969 | 2.13 | 10.91 | 0.300 | 0 | 0 |
-| fs | fs, 1.8 V, 27 C, typical | 1.909 | 1.850 | 0.969 | 2.29 | 9.68 | 0.329 | 0 | 0 |
+| crossing | process, VDD, temperature, R and C | delay_ns | delay_latch_flip_ns | delay_latch_repeat_ns | delay_bit_ns | delay_pos_ns | vin_mv | kick_mv | kick_cm_mv | idd_ua | flips | wrong | memory |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold | ss, 1.71 V, -40 C, high | 2.423 | 1.940 | 1.936 | 2.423 | 2.250 | 0.979 | 7.00 | 7.95 | 0.240 | 5 | 0 | 0 |
+| ff_hot | ff, 1.71 V, 85 C, low | 1.571 | 1.278 | 1.266 | 1.571 | 1.480 | 0.957 | 8.50 | 13.38 | 0.797 | 6 | 0 | 0 |
+| ss_lowrc | ss, 1.71 V, 85 C, low | 2.250 | 1.830 | 1.835 | 2.250 | 2.064 | 0.956 | 8.18 | 12.30 | 0.269 | 5 | 0 | 0 |
+| ff_highrc | ff, 1.89 V, -40 C, high | 1.350 | 1.103 | 1.106 | 1.350 | 1.310 | 0.980 | 8.03 | 9.05 | 0.274 | 5 | 0 | 0 |
+| sf | sf, 1.8 V, 27 C, typical | 1.590 | 1.250 | 1.246 | 1.590 | 1.484 | 0.969 | 7.99 | 11.20 | 0.261 | 5 | 0 | 0 |
+| fs | fs, 1.8 V, 27 C, typical | 1.910 | 1.640 | 1.661 | 1.910 | 1.850 | 0.968 | 7.85 | 10.00 | 0.289 | 5 | 0 | 0 |
 
-The slowest decision is at ss and -40 C (2.42 ns), and every crossing decides every input right with no memory. At ff and 85 C the current rises to 0.84 uA, which is leakage.
+The slowest decision is at ss and -40 C (2.42 ns), and every crossing decides every input right, where the bit changes and where it is kept, with no memory. At ff_hot the SR latch came up high at power-up, so decision 0 changed the bit there and the run has six flips and three repeats. At ff and 85 C the current rises to 0.80 uA, which is leakage.
 
 ## Cross-checks
 
