@@ -76,6 +76,84 @@ From `signoff run signoff/readout.toml` (extracted netlists of `comparator`, `ca
 
 The slowest decision is at ss and -40 C (2.42 ns), and every crossing decides every input right with no memory. At ff and 85 C the current rises to 0.84 uA, which is leakage.
 
+## Input common mode
+
+The summer's top plates are reset to VCM on 2e, so the `vcm` parameter of the comparator bench sets the common mode at which the comparator decides (`--at vcm=V` moves the reset level and the drive of the bottom plates together). Finding 22 of the design review reads two wrong decisions, one of them after a large input, at ss with `vcm` at 1.05 V. We traced them to an offset of the extracted latch, worked out the common-mode range that the modulator presents, and hold the bench beyond both ends of it with rows of our own.
+
+### Cause
+
+The extracted comparator has an offset that favours a high bit and grows with the input common mode. DN and DP carry unequal wiring (Layout, Sign-off and extraction). DN has 0.73 fF more to `tail` and DP has 0.64 fF more to VSS. Each extra capacitance slows its own node, but the tail node falls together with DN and DP while the pair integrates, so DN's extra coupling to it loads DN less than DP's extra capacitance to VSS loads DP. DN then falls first and pulls OUTN low, as a positive input would. With plain sources and each trial started from the reset state, `comparator_offset` reads (`signoff sim signoff/readout.toml comparator_offset --corner C --at vcm=V`, a negative offset decides high with INP below INN):
+
+| `vcm` (V) | 0.70 | 0.75 | 0.80 | 0.85 | 0.90 | 0.95 | 1.00 | 1.05 | 1.10 | 1.15 | 1.20 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt (mV) | -0.34 | | | | -0.71 | | | -1.03 | | | -1.28 |
+| ss (mV) | -0.49 | -0.57 | -0.69 | -0.82 | -0.95 | -1.08 | -1.21 | -1.33 | -1.45 | -1.56 | |
+| ff (mV) | -0.18 | | | | -0.44 | | | -0.67 | | | -0.83 |
+
+In the comparator bench the inputs are not at `vcm` when the latch rises. At ss and 1.05 V the tgate's channel charge raises both inputs by 4.0 mV as 2e opens. LATCH falls 23 ns later, and as DN, DP, OUTN and OUTP return to VDD their coupling into the floating inputs raises both by a further 10.7 mV. They drift up by 1.0 mV more before the latch edge, where they sit at 1.0657 V (`vc0` of the bench's log), and the -1 mV decisions arrive as -0.980 mV. That is within the offset there, so they are read high. The +1 mV and 300 mV decisions are right.
+
+The reset is complete. The `tgate` reads 0.72 kohm at 1.05 V at ss (1.71 V, 85 C), 0.60 kohm at 0.9 V and at most 0.73 kohm between 0.6 and 1.4 V (a DC sweep of the extracted cell with 1 mV across it, from the folder of the run below). With the summer's 1.33 pF this is a time constant of about 1 ns against the 754 ns of 2e. At the end of every reset, after the 300 mV inputs too, the top plates' common mode is 1.05 V within 0.5 uV and their difference is below 0.1 nV.
+
+The runs below are at ss on the extracted netlists, with the bench's order of inputs. The first is `signoff sim signoff/readout.toml comparator --corner ss --at vcm=1.05 --out build/icm_ss_1.05`, which took 71 s. The others are probe decks run by ngspice with the header and `cells.spice` of that run's folder, each with the one change named. The unchanged probe reproduces the first run's input at the latch edge within 0.01 uV and `vc0` within 6 uV. The levels of the common mode at 2e, at LATCH falling and at the edge above are from that probe and from the one with the ideal switch, which reads no step at 2e and the same 10.7 mV at LATCH falling.
+
+| run | inputs at the latch edge (V) | input of the -1 mV decisions (mV) | wrong |
+|---|---|---|---|
+| bench, summer reset to 1.05 V by the `tgate` | 1.0657 | -0.980 | 2 |
+| plain sources at 1.05 V | 1.0500 | -0.980 | 0 |
+| plain sources at 1.0657 V | 1.0657 | -0.980 | 2 |
+| summer reset by an ideal switch of 100 ohm | 1.0618 | -0.993 | 0 |
+| summer reset by four `tgate` in parallel | 1.0718 | -0.942 | 2 |
+| summer reset to 0.9 V, bottom plates raised by 150 mV times k after the reset | 1.0592 | -0.972 | 2 |
+| bench with the couplings of DN and DP to `tail` and to VSS each set to the mean of the two | 1.0657 | -0.980 | 0 |
+
+Plain sources decide right at 1.05 V and wrong at 1.0657 V, the level that the summer presents, so the summer matters only through the common mode that it adds. A stronger reset fails, since its channel charge raises the inputs further, and a reset to 0.9 V with the inputs brought up to 1.06 V fails too, so neither the switch nor its level is the cause. The last run isolates it: with DN and DP balanced in the extracted netlist, and nothing else changed, the bench decides right. `comparator_offset` on the balanced netlist reads -0.07, -0.10 and -0.09 mV at 0.75, 1.05 and 1.15 V, against -0.57, -1.33 and -1.56 mV as drawn. Balancing only the couplings to `tail` gives -3.34 mV at 1.05 V, and only those to VSS +1.92 mV, so the two imbalances pull in opposite directions and leave -1.33 mV between them.
+
+The latch nodes of the second decision (-0.98 mV) show the same in the probe of the first run and of the last. Before the edge the pair's sources (`tail`) float at 0.703 V and DN and DP sit at VDD. After the edge the tail device holds `tail` at 0.21 to 0.18 V, in triode, while the saturated pair pulls DN and DP down from 1.5 to 0.9 V. As drawn, DN is 11.1 mV below DP when their mean passes 1.5 V and 5.2 mV below at 0.9 V, so OUTN falls and the bit is high. Balanced, DN is 1.9 and 4.9 mV above DP at the same points, so the bit is low. The inputs' common mode falls by 11.7 mV after the edge (`kick_cm_mv`), and their difference moves by 1.6 mV (`kick_mv`).
+
+The bench's repeated decisions show less offset than `comparator_offset`, which decides once from the operating point. Probe decks with the bench's summer and sequences of small inputs, each after a +1 mV decision, read high down to -0.59 mV and low from -0.69 mV at 0.9 V, and high down to -0.98 mV and low from -1.03 mV at 1.05 V (inputs at the latch edge, ss). We did not trace the difference between the two benches.
+
+### Range
+
+The summer's node holds VCM when 2e opens, with `cff`'s bottom plate on x1 of the last period and `cr2`'s bottom plate on the VCM pin. At the latch edge `cff`'s bottom plate holds the new x1 and `cr2`'s the other half's x2. Each bottom plate's move reaches the top plates scaled by its capacitor's share of the node, 0.538 for `cff` and 0.384 for `cr2` at ss (7/12 and 5/12 of `vin/k`, the rest being the top plates' own 75.9 fF, the switch and the comparator). So x1's common mode reaches the comparator only as far as it changes between 2e and the latch edge, and its absolute level does not. `cr2`, though, passes the whole common-mode error of x2, because its bottom plate moves from the VCM pin to x2.
+
+The OTA's output common mode is set by its CMFB against VCM. In `ota_loop` the feedback shift is VICM - VCM, so the output common mode lies as far from VCM as the input common mode (`ota_icm`) lies from VICM (0.3 V). `ota_icm` holds that within 10 mV, and the extracted OTA reads +2.6 to +10.03 mV over tt, ss, ff and the six crossings (`doc/ota.md`, After extraction and Crossings). The change of an OTA's output common mode between its hold phase and the end of its transfer phase is not held by any row. A probe of `ota_settle` (`signoff sim signoff/readout.toml ota_settle --corner C`, its deck with measures of `(v(outp) + v(outn))/2` added, tt, ss and ff) read -1.37 to +2.21 mV, with the CMFB still settling from the deck's initial condition and across the 380 mV step. We take x1's change within plus and minus 2.21 mV, and bound it by the whole 20 mV width of the `ota_icm` bar for the range that the rows hold.
+
+| part | low (mV) | high (mV) | source |
+|---|---|---|---|
+| VCM pin | 900 | 900 | Ports of the modulator |
+| x2's common-mode error through `cr2` (0.384) | -3.8 | +3.8 | `ota_icm` bar of 10 mV |
+| x1's common-mode change through `cff` (0.538) | -1.2 | +1.2 | `ota_settle` probe, at most 2.21 mV |
+| reset level, the bench's `vcm` | 895.0 | 905.0 | sum of the above |
+| reset level with x1 changing by up to 20 mV | 885.4 | 914.6 | `cff` share times the `ota_icm` bar's width |
+| reset charge and the latch's reset kick | +11.1 | +11.6 | `vc0 - vcm` of the bench at 0.9 V, tt, ss and ff |
+| kickback of the decision | -13.0 | 0 | `kick_cm_mv`, largest at ff_hot (Crossings) |
+
+At 0.9 V the bench's inputs sit at 0.9111 V (ss), 0.9116 V (tt) and 0.9114 V (ff) at the latch edge (`signoff sim signoff/readout.toml comparator --corner C --at vcm=0.9`). The reset charge and the latch's reset kick grow with the level, from 8.5 to 9.0 mV at 0.83 V to 13.3 to 14.6 mV at 0.97 V. The bench makes both of them, and the kickback, in every run, so the rows set only the reset level.
+
+### Rows and edges
+
+`comparator_delay_cm`, `comparator_wrong_cm` and `comparator_memory_cm` in `signoff/readout.toml` hold the bench's `delay_ns` (at most 100 ns, as `decision`), `wrong` and `memory` (both at most 0) with the reset level at 0.83 V and at 0.97 V. These lie 55 mV beyond the bounded range and 65 mV beyond the range of the table's first three parts. The comparator's inputs then sit at 0.838 to 0.839 V and at 0.983 to 0.985 V at the latch edge. `signoff sim signoff/readout.toml comparator --corner ss -j 3` (72 s) and `--corner tt,ff -j 3` (150 s) ran the bench at `vcm` of 0.9 V, 0.83 V and 0.97 V and met every row:
+
+| corner | `delay_ns` at 0.83 V | `delay_ns` at 0.97 V | inputs at the latch edge at 0.83 V, 0.97 V (V) | `kick_cm_mv` at 0.83 V, 0.97 V | `wrong`, `memory` |
+|---|---|---|---|---|---|
+| tt | 2.018 | 1.587 | 0.8390, 0.9842 | 9.01, 11.61 | 0, 0 |
+| ss | 2.516 | 2.141 | 0.8389, 0.9833 | 8.22, 10.41 | 0, 0 |
+| ff | 1.694 | 1.194 | 0.8385, 0.9846 | 9.78, 12.94 | 0, 0 |
+
+We found the edges by stepping `vcm` by 25 mV from 0.83 V down and from 0.97 V up, one run a point (`signoff sim signoff/readout.toml comparator --corner C --at vcm=V --out build/icm_C_V`, 56 to 102 s each with three at a time). The table gives the last level that met every row and the first that did not, with the bench's figures there. Every level between 0.83 V and the last pass met them, and every level tried past the first failure failed too. Further down the decisions stopped resolving within the period, and the post script refused the runs of tt at 0.43 V and ff at 0.48 V.
+
+| corner | low edge, pass / fail (V) | low edge figures | high edge, pass / fail (V) | high edge figures | margin below 0.8854 V, above 0.9146 V (mV) |
+|---|---|---|---|---|---|
+| tt | 0.530 / 0.505 | `delay_ns` 72.9 / 130.4 | 1.195 / 1.220 | `wrong` 0 / 2, `memory` 0 / 1 | 355, 280 |
+| ss | 0.505 / 0.480 | `delay_ns` 62.2 / 101.8 | 1.020 / 1.045 | `wrong` 0 / 2, `memory` 0 / 1 | 380, 105 |
+| ff | 0.580 / 0.555 | `delay_ns` 62.6 / 125.5 | 1.695 / 1.720 | `wrong` 0 / 2, `memory` 0 / 1 | 305, 780 |
+
+- At the low end the pair runs out of overdrive, the delay passes the 100 ns of the rows and every decision is still right. ff gives up first. It runs at -40 C, which raises the thresholds most.
+- At the high end every -1 mV decision reads high, as the offset does once it exceeds the input. ss fails first, and its offset is the largest (table under Cause). At ff the edge lies 0.17 V below VDD, and we did not probe its mechanism there.
+- ss keeps 105 mV above the bounded range, the least margin of any corner.
+
+The edge at ss follows an offset of about 1 mV in the extracted layout, which is also close to the 1 mV input of the `decision` row. The probe above shows that balancing the capacitance of DN and DP to `tail` and to VSS in the layout would remove most of it. The cell meets the rows as drawn, so it is unchanged. The mismatch offset (3.05 mV sigma at tt, Cross-checks) is three times larger, and the loop shapes both as it shapes the quantizer's error.
+
 ## Cross-checks
 
 ### Regeneration time constant
