@@ -182,6 +182,11 @@ The fourth review measured the extracted OTA with its own benches, probed the co
      - serious
      - Every measure and every vector derived from one carries its decision's number, so a failed measure prints nothing, and the post script refuses a run in which any decision lacks a figure.
      - ``tests/test_comparator_bench.py`` runs the netlisted bench's own ``.control`` block on synthetic waveforms. Known delays read back within 5 ps. A decision whose latch outputs stay together prints no delay and the run is refused, and so is a run where only BIT or only BITB changes.
+   * - 22
+     - The comparator decided 1 mV wrongly at ss with the summer reset to 1.05 V, while plain sources at 1.05 V decided right.
+     - moderate
+     - The cause is an offset of the extracted latch that favours a high bit and grows with the input common mode, from unequal wiring of DN and DP (``doc/comparator.md``, Input common mode). The summer's inputs reach the latch edge at 1.0657 V, 15.7 mV above the reset level, where the offset exceeds the input, and plain sources at that level fail too. The modulator presents a reset level of 0.8854 to 0.9146 V. The own rows ``comparator_delay_cm``, ``comparator_wrong_cm`` and ``comparator_memory_cm`` hold the bench at 0.83 and 0.97 V, 55 mV beyond both ends. The cell meets them as drawn and is unchanged.
+     - The rows at tt, ss and ff after extraction. A sweep in steps of 25 mV found the high edge at 1.020 V (ss), 1.195 V (tt) and 1.695 V (ff), and the low edge, below which the delay passes 100 ns, at 0.530, 0.555 and 0.605 V (``doc/comparator.md``, Rows and edges). A probe with the DN and DP couplings balanced in the extracted netlist decides right at 1.05 V.
    * - 23
      - Generator inputs that drew a broken cell with no message (a ``capmat_cm`` of one ``cc`` and one ``cs`` unit), sizes that the schematics cannot netlist (``ota_fold dummies 2``), a plan drawn without its ``capmat_cm cc`` row, tracebacks on ``nan`` and ``inf``, and widths of ``-2``, ``nan``, ``2,5`` and ``4.7.1`` that passed the netlist check.
      - moderate

@@ -177,24 +177,24 @@ At 0.9 V the bench's inputs sit at 0.9111 V (ss), 0.9116 V (tt) and 0.9114 V (ff
 
 ### Rows and edges
 
-`comparator_delay_cm`, `comparator_wrong_cm` and `comparator_memory_cm` in `signoff/readout.toml` hold the bench's `delay_ns` (at most 100 ns, as `decision`), `wrong` and `memory` (both at most 0) with the reset level at 0.83 V and at 0.97 V. These lie 55 mV beyond the bounded range and 65 mV beyond the range of the table's first three parts. The comparator's inputs then sit at 0.838 to 0.839 V and at 0.983 to 0.985 V at the latch edge. `signoff sim signoff/readout.toml comparator --corner ss -j 3` (72 s) and `--corner tt,ff -j 3` (150 s) ran the bench at `vcm` of 0.9 V, 0.83 V and 0.97 V and met every row:
+`comparator_delay_cm`, `comparator_wrong_cm` and `comparator_memory_cm` in `signoff/readout.toml` hold the bench's `delay_ns` (at most 100 ns, as `decision`), `wrong` and `memory` (both at most 0) with the reset level at 0.83 V and at 0.97 V. These lie 55 mV beyond the bounded range and 65 mV beyond the range of the table's first three parts. `signoff run signoff/readout.toml -j 5` ran the bench of nine decisions at 0.9 V, 0.83 V and 0.97 V at each corner on the extracted netlists and met every row. The inputs' common mode at the latch edges (`vc0_N` of its `run.log`) spans the column below over the nine decisions.
 
 | corner | `delay_ns` at 0.83 V | `delay_ns` at 0.97 V | inputs at the latch edge at 0.83 V, 0.97 V (V) | `kick_cm_mv` at 0.83 V, 0.97 V | `wrong`, `memory` |
 |---|---|---|---|---|---|
-| tt | 2.018 | 1.587 | 0.8390, 0.9842 | 9.01, 11.61 | 0, 0 |
-| ss | 2.516 | 2.141 | 0.8389, 0.9833 | 8.22, 10.41 | 0, 0 |
-| ff | 1.694 | 1.194 | 0.8385, 0.9846 | 9.78, 12.94 | 0, 0 |
+| tt | 2.020 | 1.590 | 0.8390 to 0.8392, 0.9815 to 0.9844 | 9.36, 11.91 | 0, 0 |
+| ss | 2.520 | 2.141 | 0.8382 to 0.8391, 0.9804 to 0.9835 | 8.52, 10.67 | 0, 0 |
+| ff | 1.694 | 1.194 | 0.8385 to 0.8388, 0.9817 to 0.9848 | 10.16, 13.22 | 0, 0 |
 
-We found the edges by stepping `vcm` by 25 mV from 0.83 V down and from 0.97 V up, one run a point (`signoff sim signoff/readout.toml comparator --corner C --at vcm=V --out build/icm_C_V`, 56 to 102 s each with three at a time). The table gives the last level that met every row and the first that did not, with the bench's figures there. Every level between 0.83 V and the last pass met them, and every level tried past the first failure failed too. Further down the decisions stopped resolving within the period, and the post script refused the runs of tt at 0.43 V and ff at 0.48 V.
+We found the edges by stepping `vcm` by 25 mV from 0.83 V down and from 0.97 V up, one run a point (`signoff sim signoff/readout.toml comparator --corner C --at vcm=V --out build/icm_C_V`, 56 to 102 s each with three at a time), with the earlier bench of seven decisions, which timed only BIT. Every level between 0.83 V and the last pass met the rows, and every level tried past the first failure failed too. Further down the decisions stopped resolving within the period, and the post script refused the runs of tt at 0.43 V and ff at 0.48 V. The points on either side of each edge were then run again with the bench of nine decisions (`--out build/edge_C_V`), and the low edges were stepped up until they passed. The table gives the edges of the present bench, the last level that met every row and the first that did not, with its figures there.
 
 | corner | low edge, pass / fail (V) | low edge figures | high edge, pass / fail (V) | high edge figures | margin below 0.8854 V, above 0.9146 V (mV) |
 |---|---|---|---|---|---|
-| tt | 0.530 / 0.505 | `delay_ns` 72.9 / 130.4 | 1.195 / 1.220 | `wrong` 0 / 2, `memory` 0 / 1 | 355, 280 |
-| ss | 0.505 / 0.480 | `delay_ns` 62.2 / 101.8 | 1.020 / 1.045 | `wrong` 0 / 2, `memory` 0 / 1 | 380, 105 |
-| ff | 0.580 / 0.555 | `delay_ns` 62.6 / 125.5 | 1.695 / 1.720 | `wrong` 0 / 2, `memory` 0 / 1 | 305, 780 |
+| tt | 0.555 / 0.530 | `delay_ns` 76.1 / 134.0 | 1.195 / 1.220 | `wrong` 0 / 4, `memory` 0 / 1 | 330, 280 |
+| ss | 0.530 / 0.505 | `delay_ns` 70.9 / 114.9 | 1.020 / 1.045 | `wrong` 0 / 4, `memory` 0 / 1 | 355, 105 |
+| ff | 0.605 / 0.580 | `delay_ns` 58.6 / 113.6 | 1.695 / 1.720 | `wrong` 0 / 3, `memory` 0 / 1 | 280, 780 |
 
-- At the low end the pair runs out of overdrive, the delay passes the 100 ns of the rows and every decision is still right. ff gives up first. It runs at -40 C, which raises the thresholds most.
-- At the high end every -1 mV decision reads high, as the offset does once it exceeds the input. ss fails first, and its offset is the largest (table under Cause). At ff the edge lies 0.17 V below VDD, and we did not probe its mechanism there.
+- At the low end the pair runs out of overdrive and the delay passes the 100 ns of the rows, while every decision is still right. The latch outputs take longest to part by 90% of the supply. At tt and 0.53 V they need 134 ns while BIT crosses at 73 ns, so the bench of seven decisions, which timed only BIT, put each low edge 25 mV lower. ff gives up first. It runs at -40 C, which raises the thresholds most.
+- At the high end every -1 mV decision reads high, as the offset does once it exceeds the input. The bench of nine decisions has four of them, against two in the earlier bench. ss fails first, and its offset is the largest (table under Cause). At ff the edge lies 0.17 V below VDD, and we did not probe its mechanism there.
 - ss keeps 105 mV above the bounded range, the least margin of any corner.
 
 The edge at ss follows an offset of about 1 mV in the extracted layout, which is also close to the 1 mV input of the `decision` row. The probe above shows that balancing the capacitance of DN and DP to `tail` and to VSS in the layout would remove most of it. The cell meets the rows as drawn, so it is unchanged. The mismatch offset (3.05 mV sigma at tt, Cross-checks) is three times larger, and the loop shapes both as it shapes the quantizer's error.
@@ -226,6 +226,8 @@ By hand, the kit's threshold mismatch slope for `nfet_01v8` is 3.356 mV um over 
 
 - The bench's numerical settings (0.05 ns and 100 pA) were found by the runs above. A change of the circuit or the deck can bring back the timestep failures of the section on the bench. Such a run then gives no figure and fails the row, never passes it.
 - The bench runs the comparator alone. The kickback into the summer's capacitors reaches `x1` through `cff`, which stays on the OTA's output, and only the modulator's transient will show its effect.
+- BIT is read just before each latch edge and at the end of the period. A glitch of BIT that returns within a decision that keeps the bit is not seen.
+- The extracted latch has an offset of about -1 mV at ss and 0.9 V from the unequal wiring of DN and DP (Input common mode). The rows hold with it, but the 1 mV decisions of the bench have only about 0.3 mV in hand at ss. Balancing the two nodes' capacitance to `tail` and to VSS in the layout would remove most of it, and is not done here.
 
 ## Layout
 
