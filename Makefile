@@ -106,7 +106,7 @@ study: venv
 
 # A test that runs simulations of its own takes its share of JOBS (tests/workers.py)
 pytest: venv views
-	JOBS=$(JOBS) $(PYTHON) -m pytest -q -n $(JOBS)
+	JOBS=$(JOBS) $(PYTHON) -m pytest -q -n $(JOBS) --durations=10
 
 test: pytest check-rings signoff
 
