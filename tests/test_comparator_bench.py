@@ -16,6 +16,9 @@ CASES = ROOT / "tests" / "cases" / "comparator_bench"
 DECISION = {"delay_ns", "vin_mv", "wrong", "memory", "kick_mv", "kick_cm_mv"}
 # The regeneration is read from two inputs a decade apart, at a step fine enough to resolve some 20 ps.
 STEP = "step=0.02n"
+# The rows on the input common mode run the bench at other levels too. Naming the bench's own level
+# runs it there alone.
+NOMINAL = "vcm=" + re.search(r"\bvcm=(\S+)", (ROOT / "build" / "bench" / "comparator.spice").read_text()).group(1)
 
 
 def schematic_run(bench, logs, out, at=()):
@@ -27,16 +30,14 @@ def decisions(request):
     """The comparator bench at 1 mV and 10 mV, and the latch's operating point, run side by side."""
     folder = fresh_folder(request)
     runs = {
-        "small": ("comparator", [("post.log", DECISION)], folder / "small", ("vsmall=1m", STEP)),
-        "large": ("comparator", [("post.log", DECISION)], folder / "large", ("vsmall=10m", STEP)),
+        "small": ("comparator", [("post.log", DECISION)], folder / "small", ("vsmall=1m", STEP, NOMINAL)),
+        "large": ("comparator", [("post.log", DECISION)], folder / "large", ("vsmall=10m", STEP, NOMINAL)),
         "regen": ("comparator_regen", [("run.log", {"gm_n_us", "gm_p_us", "c_device_ff", "outp_v",
                                                     "outn_v"})], folder / "regen", ()),
     }
     with ThreadPoolExecutor(max_workers=jobs()) as pool:
         futures = {key: pool.submit(schematic_run, *args) for key, args in runs.items()}
-        found = {key: future.result() for key, future in futures.items()}
-    found["small_run"] = folder / "small" / "spec" / "comparator" / f"tt_{STEP.replace('=', '_')}_vsmall_1m"
-    return found
+        return {key: future.result() for key, future in futures.items()}
 
 
 def test_every_decision_is_right_and_quick(decisions):
@@ -242,8 +243,16 @@ def own_rows():
     return {row["name"]: row for row in rows if row.get("cell") == "comparator"}
 
 
+@pytest.fixture(scope="module")
+def bench_run(request):
+    """The folder of one schematic run of the comparator bench at tt, whose deck the cases below reuse."""
+    out = fresh_folder(request)
+    schematic_run("comparator", [("post.log", DECISION)], out, at=(NOMINAL,))
+    return out / "spec" / "comparator" / f"tt_{NOMINAL.replace('=', '_')}"
+
+
 def behavioural_run(source, folder, heed, lean):
-    """The decisions fixture's 1 mV run at tt, at the bench's own step, with behavioural.spice as the cell."""
+    """The bench's run at tt, at its own step, with behavioural.spice as the cell."""
     cells = (source / "cells.spice").read_text()
     start = cells.lower().index(".subckt comparator ")
     end = cells.lower().index(".ends comparator", start) + len(".ends comparator")
@@ -251,11 +260,7 @@ def behavioural_run(source, folder, heed, lean):
     assert "heed=1 lean=0" in model
     model = model.replace("heed=1 lean=0", f"heed={heed} lean={lean}")
     (folder / "cells.spice").write_text(cells[:start] + model + cells[end:])
-
-    # back to the bench's own step, which the row's runs take
-    deck = (source / "run.sp").read_text()
-    (folder / "run.sp").write_text(deck.replace(f".param {STEP}\n", ""))
-    assert STEP.split("=")[1] not in (folder / "run.sp").read_text()
+    shutil.copy(source / "run.sp", folder / "run.sp")
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
     (folder / "run.log").write_text(result.stdout + result.stderr)
     assert result.returncode == 0, result.stderr
@@ -264,8 +269,8 @@ def behavioural_run(source, folder, heed, lean):
     return figures(said, {"wrong", "memory", "flips", "repeats", "delay_ns"})
 
 
-def test_honest_behavioural_comparator_passes(own_folder, decisions):
-    found = behavioural_run(decisions["small_run"], own_folder, heed=1, lean=0)
+def test_honest_behavioural_comparator_passes(own_folder, bench_run):
+    found = behavioural_run(bench_run, own_folder, heed=1, lean=0)
     rows = own_rows()
     assert found["wrong"] <= rows["comparator_wrong"]["max"] and found["memory"] <= rows["comparator_memory"]["max"]
     assert found["flips"] > 0 and found["repeats"] > 0
@@ -276,7 +281,7 @@ def test_honest_behavioural_comparator_passes(own_folder, decisions):
     (0, "-5m"),                                         # ignores its input and changes the bit
     (1, "-5m"),                                         # leans away from its held bit, wrong only where it repeats
 ])
-def test_faulty_behavioural_comparator_fails(own_folder, decisions, heed, lean):
-    found = behavioural_run(decisions["small_run"], own_folder, heed=heed, lean=lean)
+def test_faulty_behavioural_comparator_fails(own_folder, bench_run, heed, lean):
+    found = behavioural_run(bench_run, own_folder, heed=heed, lean=lean)
     rows = own_rows()
     assert found["wrong"] > rows["comparator_wrong"]["max"] or found["memory"] > rows["comparator_memory"]["max"]

@@ -68,7 +68,7 @@ The deck runs with a largest step of 0.05 ns and a current tolerance (`abstol`) 
 `tests/test_comparator_bench.py` runs the bench's own lines in two ways.
 
 - It takes the parameters and the `.control` block from the netlisted bench `build/bench/comparator.spice` and runs them with ngspice on synthetic waveforms of the latch outputs, BIT and BITB (`tests/cases/comparator_bench/replay_*.txt`). A sequence with known delays reads them back to within 5 ps. When the latch outputs of decision 1 stay together, the deck prints no latch delay for it and the post script refuses the run. When only BIT or only BITB of decision 1 changes, the post script refuses the run too.
-- It replaces the comparator in the deck and cells of the 1 mV schematic run at tt with a comparator of B-sources (`tests/cases/comparator_bench/behavioural.spice`) and runs ngspice directly at the bench's own step. signoff supplies the cells itself, so it cannot take the replacement. The honest model decides every input right. One that leans 5 mV toward its held bit reads wrong 5 and memory 2, one that ignores its input and changes the bit every time reads wrong 5 and memory 1, and one that leans 5 mV away from its held bit reads wrong 2 and memory 0, which only the decisions that keep the bit catch. All three fail the rows (`.venv/bin/python -m pytest -q tests/test_comparator_bench.py`).
+- It replaces the comparator in the deck and cells of a schematic run of the bench at tt, at its own step and VCM, with a comparator of B-sources (`tests/cases/comparator_bench/behavioural.spice`) and runs ngspice directly. signoff supplies the cells itself, so it cannot take the replacement. The honest model decides every input right. One that leans 5 mV toward its held bit reads wrong 5 and memory 2, one that ignores its input and changes the bit every time reads wrong 5 and memory 1, and one that leans 5 mV away from its held bit reads wrong 2 and memory 0, which only the decisions that keep the bit catch. All three fail the rows (`.venv/bin/python -m pytest -q tests/test_comparator_bench.py`).
 
 ## Results
 
