@@ -1,5 +1,6 @@
 import argparse
 import math
+import multiprocessing
 import os
 import re
 import sys
@@ -32,6 +33,12 @@ INTEGRATORS = ("w1", "x1", "w2", "x2")
 
 class StudyError(ValueError):
     pass
+
+
+# A pytest-xdist worker runs threads, and forking a process that runs threads can deadlock the child,
+# so the pools fork their workers from a server process instead.
+def processes(workers):
+    return ProcessPoolExecutor(workers, mp_context=multiprocessing.get_context("forkserver"))
 
 
 # SPECIFICATION AND CORNERS
@@ -176,7 +183,7 @@ def pydsm_agreement(dbfs=-6.0, phases=AGREEMENT_PHASES, workers=1):
     """SQNR of the ideal model and of pydsm's simulateDSM on the NTF that the plan's ratios realize, from the
     signal and noise powers summed over records with the tone at several phases, in 100 Hz and 1 kHz."""
     jobs = [(dbfs, 2 * math.pi * j / phases) for j in range(phases)]
-    with ProcessPoolExecutor(workers) as pool:
+    with processes(workers) as pool:
         runs = list(pool.map(agreement_run, jobs))
     result = {}
     for index, width in enumerate((100.0, 1000.0)):
@@ -245,7 +252,7 @@ def ota_allowed(loop, target_db):
 
 
 def run_all(jobs, workers):
-    with ProcessPoolExecutor(workers) as pool:
+    with processes(workers) as pool:
         return list(pool.map(level_run, jobs))
 
 
@@ -323,7 +330,7 @@ def referral(res1, workers=1):
     jobs = [(res1, (("res1", "cs1"),), seed, tt) for seed in REFERRAL_SEEDS]
     jobs += [(res1, model.every_switched(), seed, tt) for seed in REFERRAL_SEEDS]
     jobs += [(res1, (("res1", "crf"),), first, tt), (res1, (("res1", "cs2"),), first, tt)]
-    with ProcessPoolExecutor(workers) as pool:
+    with processes(workers) as pool:
         powers = list(pool.map(referral_run, jobs))
     count = len(REFERRAL_SEEDS)
     cs1, every, (crf, cs2) = powers[:count], powers[count:2 * count], powers[2 * count:]
@@ -353,7 +360,7 @@ def show_noise(workers, seeds=NOISE_SEEDS):
         for corner in ("tt", "ss"):
             jobs.append((corner, every, temperatures[corner], density[corner], gain, seed))
         jobs.append(("allowed", every, temperatures["ss"], allowed, gain, seed))
-    with ProcessPoolExecutor(workers) as pool:
+    with processes(workers) as pool:
         results = list(pool.map(noise_run, jobs))
 
     def mean(name, band, part):
@@ -427,7 +434,7 @@ def show_sensitivity(workers, seeds=SENSITIVITY_SEEDS):
     cases += [(f"crf {e:+.1f}%", None, e) for e in CRF_ERRORS_PCT]
     jobs = [(label, g, e, False, SEED, tt) for label, g, e in cases]
     jobs += [(label, g, e, True, seed, tt) for label, g, e in cases for seed in range(1, seeds + 1)]
-    with ProcessPoolExecutor(workers) as pool:
+    with processes(workers) as pool:
         results = list(pool.map(sensitivity_run, jobs))
     rows = []
     for label, g, e in cases:
@@ -484,7 +491,7 @@ def largest_step(best):
 def largest_steps(workers=1):
     """greatest_steps over STEP_PHASES phases of the tone, and the largest integrator output of those runs."""
     phases = [2 * math.pi * j / STEP_PHASES for j in range(STEP_PHASES)]
-    with ProcessPoolExecutor(workers) as pool:
+    with processes(workers) as pool:
         runs = list(pool.map(step_run, phases))
     return greatest_steps(runs), max(run[2] for run in runs)
 
@@ -589,7 +596,7 @@ def overload_run(args):
 def overload(workers=1):
     jobs = [(label, loop, dbfs, 2 * math.pi * j / OVERLOAD_PHASES)
             for label, loop in overload_loops().items() for dbfs in BURSTS_DBFS for j in range(OVERLOAD_PHASES)]
-    with ProcessPoolExecutor(workers) as pool:
+    with processes(workers) as pool:
         return list(pool.map(overload_run, jobs))
 
 
@@ -607,7 +614,7 @@ def clip_run(args):
 
 def clip_effect(workers=1):
     jobs = [(label, loop, dbfs) for label, loop in overload_loops().items() for dbfs in (-6.0, LARGEST_STABLE_DBFS)]
-    with ProcessPoolExecutor(workers) as pool:
+    with processes(workers) as pool:
         return list(pool.map(clip_run, jobs))
 
 

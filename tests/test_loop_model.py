@@ -3,7 +3,6 @@ import math
 import shutil
 import subprocess
 import sys
-from concurrent.futures import ProcessPoolExecutor
 from dataclasses import replace
 from pathlib import Path
 
@@ -198,7 +197,7 @@ def test_largest_stable_needs_a_bounded_run():
 
 def test_swings_stay_below_half_a_volt_up_to_the_largest_stable_input():
     levels = [level for level in study.LEVELS if level >= -12]
-    with ProcessPoolExecutor(JOBS) as pool:
+    with study.processes(JOBS) as pool:
         runs = list(pool.map(study.level_run, [(level, TT, (), 0.0, math.inf) for level in levels]))
     msa, _ = study.largest_stable(runs)
     assert msa == study.LARGEST_STABLE_DBFS
