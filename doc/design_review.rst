@@ -196,4 +196,4 @@ The fourth review measured the extracted OTA with its own benches, probed the co
      - The tests ran on one core, 408 s for 1435 tests, before any resonator or modulator bench.
      - moderate
      - pytest runs ``JOBS`` workers with pytest-xdist. Tests that share a module-scoped fixture run on one worker (``--dist loadgroup``), every test writes in a folder of its own under ``build/pytest/``, and a test that starts simulations takes its share of ``JOBS``.
-     - ``tests/test_workers.py`` holds the share of ``JOBS``, the folder names and the groups. Before the change the suite of 1435 tests ran in 437 s on one worker. After it the suite of 1654 tests ran in 236 s on three (``make pytest`` with ``JOBS=3``), and every test passed in each parallel run.
+     - ``tests/test_workers.py`` holds the share of ``JOBS``, the folder names and the groups. Before the change the suite of 1435 tests ran in 437 s on one worker. After it the suite of 1654 tests ran in 178 s on three, in a clean-clone ``.ci/run`` that took 530 s in all against 742 s before (its slowest test is the comparator's ``decisions`` fixture, 160 s). Every test passed in each parallel run.
