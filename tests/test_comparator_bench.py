@@ -1,15 +1,14 @@
 import math
-import os
 import re
 import shutil
 import subprocess
-import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
 from tests.benchlog import ROOT, figures, run_bench
+from tests.test_comparator_post import run_main
 from tests.workers import fresh_folder, jobs
 
 CASES = ROOT / "tests" / "cases" / "comparator_bench"
@@ -129,9 +128,7 @@ def test_offset_just_inside_the_bound_is_found(offset_deck, own_folder):
 
 def post(folder):
     """The exit code and output of the post script on the run.log in folder."""
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder), PYTHONPATH=str(ROOT))
-    result = subprocess.run([sys.executable, "benches/comparator_post.py"], cwd=ROOT, env=environment,
-                            capture_output=True, text=True)
+    result = run_main(folder)
     return result.returncode, result.stdout + result.stderr
 
 

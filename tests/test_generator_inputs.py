@@ -122,24 +122,20 @@ def test_ota_of_plans_whose_joins_reach_both_sides_is_drawn(tmp_path, cc, cs):
     assert (tmp_path / "ota.gds").is_file()
 
 
-ONE_UNIT = ROOT / "build" / "capmat_one_unit"
-
-
-def test_matrix_of_one_cc_and_one_cs_unit_is_clean_on_its_own(tmp_path):
+def test_matrix_of_one_cc_and_one_cs_unit_is_clean_on_its_own(tmp_path, own_folder):
     # Each join of this matrix reaches one side only, which the matrix itself may do. Only a block that
     # drops onto both sides of a join, as the OTA does, must refuse it.
     plan = plan_with(tmp_path, "cc", 1)
-    shutil.rmtree(ONE_UNIT, ignore_errors=True)
     for folder in ("gds", "spice"):
-        (ONE_UNIT / folder).mkdir(parents=True)
-    drawn = script("design/capmats.py", "--plan", plan, "--out", ONE_UNIT / "gds", "capmat_cm")
+        (own_folder / folder).mkdir()
+    drawn = script("design/capmats.py", "--plan", plan, "--out", own_folder / "gds", "capmat_cm")
     assert drawn.returncode == 0, drawn.stderr
     code, messages = netlisted(tmp_path, "capmat_cm", [("loop/capplan.txt", r"capmat_cm +cc +2", cm_row("cc", 1))])
     assert code == 0, messages
-    shutil.copy(tmp_path / "out" / "capmat_cm.spice", ONE_UNIT / "spice")
-    config = ONE_UNIT / "capmat_one_unit.toml"
-    write_library(ONE_UNIT, config, ["capmat_cm"])
-    report = drc_lvs(config, ROOT / "build" / "signoff" / "capmat_one_unit" / "report.json")
+    shutil.copy(tmp_path / "out" / "capmat_cm.spice", own_folder / "spice")
+    config = own_folder / "capmat_one_unit.toml"
+    write_library(own_folder, config, ["capmat_cm"])
+    report = drc_lvs(config, own_folder / "signoff")
     for check in ("drc", "lvs"):
         items = {item["name"]: item for item in report["checks"][check]["items"]}
         assert items["capmat_cm"]["status"] == "pass", (check, items["capmat_cm"]["text"])

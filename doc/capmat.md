@@ -215,7 +215,7 @@ Every coupling between bottom plates equals its mirror image to the digits print
 
 `design/capmats.py` and `design/ota.py` refuse a plan whose rows for a library matrix are not those that its schematic reads through the `capplan` and `capunit` procs of `xschem/xschemrc`, naming the missing or extra row. A plan without `capmat_cm cc`, with a row that `capmat_ff.sch` does not read, or without the unit row of `capmat_cm` is refused before anything is drawn. A matrix without a schematic (a test cell) needs no rows. A count or a side of `nan` or `inf` is refused by `read_plan` with the file and line, and the procs refuse it too, so its netlist holds `m=?` and `design/netlist_check.py` fails it.
 
-A plan of one `cc` unit and one `cs` unit draws a 2 by 2 matrix whose joins each reach one edge only, and the second odd capacitor (`cs`) has its p half on the right edge and its n half on the left. The matrix alone passes drc and lvs (`tests/test_generator_inputs.py`, which runs `signoff run build/capmat_one_unit/capmat_one_unit.toml --only drc,lvs`), so `capmat()` keeps drawing it. The OTA drops onto the p joins at +x and the n joins at -x, so with this plan its drops onto `cs` met nothing. `design/ota.py` now checks every drop with `landing` of `design/floorplan.py`, which requires the drop's 0.4 um via pad to lie wholly on the labelled join, and refuses the plan with the net and the join's extent. Plans of 2 and 1, 1 and 2 and 3 and 1 units draw.
+A plan of one `cc` unit and one `cs` unit draws a 2 by 2 matrix whose joins each reach one edge only, and the second odd capacitor (`cs`) has its p half on the right edge and its n half on the left. The matrix alone passes drc and lvs (`tests/test_generator_inputs.py`, which runs `signoff run` with `--only drc,lvs` on a configuration of that matrix alone), so `capmat()` keeps drawing it. The OTA drops onto the p joins at +x and the n joins at -x, so with this plan its drops onto `cs` met nothing. `design/ota.py` now checks every drop with `landing` of `design/floorplan.py`, which requires the drop's 0.4 um via pad to lie wholly on the labelled join, and refuses the plan with the net and the join's extent. Plans of 2 and 1, 1 and 2 and 3 and 1 units draw.
 
 ### Unit capacitance and cc/cs
 
